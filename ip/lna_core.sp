@@ -1,0 +1,83 @@
+* Cuyvel LNA core: cascode, replica bias and constant-gm reference
+
+.subckt lna_core g s d vdd vss
+
+* Input pair of the cascode
+* moderate inversion at 2.5 mA, W near the synthesis value (421 um at tt);
+* 96 fingers of 4.5 um, sources at both ends
+xm1 c g s vss sky130_fd_pr__nfet_01v8 w=432 l=0.15 nf=96
++ ad=62.64 as=63.95 pd=459.8 ps=469.4
+* half of M1; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain
+xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=216 l=0.25 nf=48
++ ad=31.32 as=32.63 pd=229.9 ps=239.5
+
+* Replica, M1 and M2 scaled 1/16 from the same finger
+* M1r is diode-connected across M2r, so the stack top sits at V_GS1 and M1r's drain
+* at M1's drain voltage (the plain diode stack left 0.05 V for the feed at ss_cold)
+xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6
++ ad=3.92 as=5.22 pd=28.74 ps=38.32
+xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.25 nf=3
++ ad=2.61 as=2.61 pd=19.16 ps=19.16
+* 30 kohm: noise under 0.1 dB, RB (Cin + Cgs) about 0.15 us
+xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=29
+
+* Cascode gate line
+* sets M1's drain near I_b Rc = 0.3 V
+xm2c vcas vcas rcas vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2
++ ad=1.31 as=2.61 pd=9.58 ps=19.16
+xrc rcas vss vss sky130_fd_pr__res_high_po w=0.35 l=8
+* about 1.8 pF
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* PMOS mirror, unit 80/1 um at I_b
+* Wide and weakly inverted: pfet_01v8 V_th is near 1.1 V at ss_cold. Every mirror
+* device sits under a cascode with its gate on vss, so all of them see the same
+* V_SD (vdd minus one cascode V_SG) and the ratios hold as vdd moves; a cascode
+* gate line tracking vdd has no headroom at 1.46 V.
+xmp1 p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmpc1 bias_n vss p1 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9
+* bias_p taken below the cascode
+xmp2 p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmpc2 bias_p vss p2 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9
+* four units: I_b x 4 = M1's current / 16
+xmpfeed pf bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32
++ ad=46.4 as=49.3 pd=329.28 ps=349.86
+xmpcf gr vss pf vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32
++ ad=46.4 as=49.3 pd=329.28 ps=349.86
+xmpcas vcas bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* Constant-gm pair 1:4, unit 20/1 um
+* unit area 20 um2: sigma(dV_GS) about 0.9 mV for the pair
+xmb1 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmb2a nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmb2b nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmb2c nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmb2d nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xrs nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5.2
+* Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
+xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
++ ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* Start-up
+* weak pull-up, well under 1 uA
+xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* running bias pulls kick to vss
+xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Injects from vdd into bias_n only at zero current. Not from bias_p: with
+* bias_p near bias_n (ss_cold) that path shorted the two lines into a dead state.
+xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends lna_core
