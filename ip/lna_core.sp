@@ -3,19 +3,28 @@
 .subckt lna_core g s d vdd vss
 
 * Input pair of the cascode
-* moderate inversion at 2.5 mA, W near the synthesis value (421 um at tt);
-* 96 fingers of 4.5 um, sources at both ends
-xm1 c g s vss sky130_fd_pr__nfet_01v8 w=432 l=0.15 nf=96
-+ ad=62.64 as=63.95 pd=459.8 ps=469.4
-* half of M1; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain
+* M1 344 um: synthesis at tt (2.5 mA, i_F about 0.9); 80 fingers of 4.3 um, sources at both ends
+xm1 c g s vss sky130_fd_pr__nfet_01v8 w=344 l=0.15 nf=80
++ ad=49.88 as=51.13 pd=367.2 ps=376.38
+* M2 48 fingers of 4.5 um; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain
 xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=216 l=0.25 nf=48
 + ad=31.32 as=32.63 pd=229.9 ps=239.5
+
+* Wire loads, deleted when the core is drawn
+* estimate: M1 gate bus
+cg_est g vss 20f
+* estimate: M1-M2 drain-source strap
+cc_est c vss 30f
+* estimate: M1 source bus to Ls
+cs_est s vss 20f
+* estimate: M2 drain bus to the tank
+cd_est d vss 30f
 
 * Replica, M1 and M2 scaled 1/16 from the same finger
 * M1r is diode-connected across M2r, so the stack top sits at V_GS1 and M1r's drain
 * at M1's drain voltage (the plain diode stack left 0.05 V for the feed at ss_cold)
-xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6
-+ ad=3.92 as=5.22 pd=28.74 ps=38.32
+xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=0.15 nf=5
++ ad=3.74 as=3.74 pd=27.54 ps=27.54
 xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.25 nf=3
 + ad=2.61 as=2.61 pd=19.16 ps=19.16
 * 30 kohm: noise under 0.1 dB, RB (Cin + Cgs) about 0.15 us
