@@ -1,0 +1,202 @@
+# Bench reductions for the Cuyvel decks
+
+namespace eval measure {
+    # bias window of the supply current, mA
+    variable idd_low 1.5
+    variable idd_high 5.0
+}
+
+# Rows of numbers from a wrdata file; every row must have exactly $columns
+# numbers, and at least one row must be there.
+proc measure::table {path columns} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $columns} {
+            error "$path:$number: [llength $row] columns, expected $columns"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "$path:$number: not a number: $value"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no rows"
+    }
+    return $rows
+}
+
+# idd_ma and id_m1_ma as the deck wrote them: one row, scale first
+proc measure::bias {path} {
+    set rows [table $path 3]
+    if {[llength $rows] != 1} {
+        error "$path: [llength $rows] rows, expected 1"
+    }
+    lassign [lindex $rows 0] scale idd id_m1
+    return [list $idd $id_m1]
+}
+
+proc measure::in_window {idd} {
+    variable idd_low
+    variable idd_high
+    expr {$idd >= $idd_low && $idd <= $idd_high}
+}
+
+proc measure::highest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    tcl::mathfunc::max {*}$values
+}
+
+proc measure::lowest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    tcl::mathfunc::min {*}$values
+}
+
+proc measure::db20 {re im} {
+    expr {10.0 * log10($re * $re + $im * $im)}
+}
+
+# Highest |S11| in dB over low to high (Hz); rows are frequency, Re, Im
+proc measure::s11_highest_db {rows low high} {
+    set values {}
+    foreach row $rows {
+        lassign $row frequency re im
+        if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+            lappend values [db20 $re $im]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no point between $low and $high Hz"
+    }
+    highest $values
+}
+
+# Edwards-Sinsky mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|),
+# each S a {re im} pair
+proc measure::mu {s11 s21 s12 s22} {
+    lassign $s11 a11 b11
+    lassign $s21 a21 b21
+    lassign $s12 a12 b12
+    lassign $s22 a22 b22
+
+    # Delta = S11 S22 - S12 S21
+    set delta_re [expr {$a11 * $a22 - $b11 * $b22 - ($a12 * $a21 - $b12 * $b21)}]
+    set delta_im [expr {$a11 * $b22 + $b11 * $a22 - ($a12 * $b21 + $b12 * $a21)}]
+
+    # conj(S11) Delta
+    set product_re [expr {$a11 * $delta_re + $b11 * $delta_im}]
+    set product_im [expr {$a11 * $delta_im - $b11 * $delta_re}]
+
+    set numerator [expr {1.0 - ($a11 * $a11 + $b11 * $b11)}]
+    set mismatch [expr {hypot($a22 - $product_re, $b22 - $product_im)}]
+    set feedback [expr {hypot($a12 * $a21 - $b12 * $b21, $a12 * $b21 + $b12 * $a21)}]
+    set denominator [expr {$mismatch + $feedback}]
+    if {$denominator <= 0} {
+        error "mu undefined: |S22 - conj(S11) Delta| + |S12 S21| is zero"
+    }
+    expr {$numerator / $denominator}
+}
+
+# Lowest mu over rows of frequency and Re, Im of S11, S21, S12, S22
+proc measure::mu_lowest {rows} {
+    set values {}
+    foreach row $rows {
+        lassign $row frequency r11 i11 r21 i21 r12 i12 r22 i22
+        lappend values [mu [list $r11 $i11] [list $r21 $i21] [list $r12 $i12] [list $r22 $i22]]
+    }
+    lowest $values
+}
+
+# Input 1 dB compression point from gains (dB) at levels (dBm). The first
+# level is the small-signal reference, the others rise. Between the last
+# level above the 1 dB drop and the first at or below it, 1 - g / g_ref is
+# interpolated linearly in input power (mW), which is exact for a cubic
+# nonlinearity. Returns {interpolated P} or {lower_bound P_top}; an empty
+# list when a level is missing.
+proc measure::p1db {levels gains expected} {
+    if {[llength $levels] != $expected || [llength $gains] != $expected} {
+        return {}
+    }
+    set reference [lindex $gains 0]
+    set target [expr {1.0 - pow(10.0, -1.0 / 20.0)}]
+    set previous_power [expr {pow(10.0, [lindex $levels 0] / 10.0)}]
+    set previous_loss 0.0
+    set previous_level [lindex $levels 0]
+    foreach level [lrange $levels 1 end] gain [lrange $gains 1 end] {
+        if {$level <= $previous_level} {
+            error "levels must rise: $levels"
+        }
+        set power [expr {pow(10.0, $level / 10.0)}]
+        set loss [expr {1.0 - pow(10.0, ($gain - $reference) / 20.0)}]
+        if {$loss >= $target} {
+            set share [expr {($target - $previous_loss) / ($loss - $previous_loss)}]
+            set point [expr {$previous_power + $share * ($power - $previous_power)}]
+            return [list interpolated [expr {10.0 * log10($point)}]]
+        }
+        set previous_power $power
+        set previous_loss $loss
+        set previous_level $level
+    }
+    return [list lower_bound [lindex $levels end]]
+}
+
+# Time from ramp_end until the current stays within share of its final value
+# (the last sample); rows are time and current. The crossing is interpolated
+# between the last sample outside the band and the next one.
+proc measure::settle {rows ramp_end {share 0.02}} {
+    if {[llength $rows] < 2} {
+        error "too few samples"
+    }
+    set final [lindex $rows end 1]
+    set band [expr {abs($final) * $share}]
+    set last_outside -1
+    set index 0
+    foreach row $rows {
+        lassign $row time current
+        if {$time >= $ramp_end && abs($current - $final) > $band} {
+            set last_outside $index
+        }
+        incr index
+    }
+    if {$last_outside < 0} {
+        return 0.0
+    }
+    lassign [lindex $rows $last_outside] time_out current_out
+    lassign [lindex $rows [expr {$last_outside + 1}]] time_in current_in
+    set excess_out [expr {abs($current_out - $final) - $band}]
+    set excess_in [expr {abs($current_in - $final) - $band}]
+    set crossing $time_in
+    if {$excess_out != $excess_in} {
+        set crossing [expr {$time_out + ($time_in - $time_out) * $excess_out / ($excess_out - $excess_in)}]
+    }
+    expr {max(0.0, $crossing - $ramp_end)}
+}
+
+proc measure::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Runs a post script's body; any error is reported and exits non-zero.
+proc measure::main {body} {
+    if {[catch {uplevel 1 $body} message] == 1} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,72 @@
+Cuyvel p1db: input compression with the mixer switching
+
+.include ../ip/lna.sp
+.include ../ip/coil.sp
+.include parts/pad_esd.sp
+.include parts/mixer25.sp
+.include parts/lo4.sp
+
+vdd vdd 0 {vdd}
+vsource source 0 dc 0 sin(0 1m 2.4G)
+rsource source in 50
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+xmixer rfout lo0 lo1 lo2 lo3 bbip bbqp bbin bbqn vcm 0 mixer25
+vcm vcm 0 {0.9 + 0}
+xlo lo0 lo1 lo2 lo3 0 lo4
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(rfout) i(vdd)
+
+* reference first; the fundamental over one whole IF period after settling.
+* gains.txt gets a row for each level whose fundamental was measured.
+* The top level stops at -14 dBm: ngspice's transient fails (timestep too
+* small) as soon as the kit's pw2nd ESD diode is forward biased by 0.1 V,
+* half its sidewall junction potential, which the pad reaches a few dB higher.
+unset appendwrite
+foreach level -40 -24 -20 -17 -14
+  let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
+  alter @vsource[sin] = [ 0 $&amplitude 2.4G ]
+  tran 2p 200n 0 2p
+  let fundamental_in = v(rfout)
+  let fundamental_freq = 2.4e9
+  let fundamental_from = 100n
+  let fundamental_to = 200n
+  .include lib/fundamental.ctl
+  set gain_ok = "$&fundamental_ok"
+  let gain_db = 20 * log10(fundamental_mag / (amplitude / 2))
+  set gain_db = "$&gain_db"
+
+  if $level eq -40
+    * the fundamental at 0 Hz is twice the mean
+    let fundamental_in = i(vdd)
+    let fundamental_freq = 0
+    .include lib/fundamental.ctl
+    let idd_ma = -1000 * fundamental_re / 2
+    let id_m1_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+    echo "idd_ma = $&idd_ma"
+    echo "id_m1_ma = $&id_m1_ma"
+    set idd_ma = "$&idd_ma"
+    set id_m1_ma = "$&id_m1_ma"
+  end
+
+  if $gain_ok
+    setplot new
+    let level = $level
+    let gain = $gain_db
+    wrdata gains.txt gain
+    set appendwrite
+  end
+end
+
+unset appendwrite
+setplot new
+let index = 0
+let idd_ma = $idd_ma
+let id_m1_ma = $id_m1_ma
+wrdata bias.txt idd_ma id_m1_ma
+.endc
+
+.end

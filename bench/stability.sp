@@ -1,0 +1,36 @@
+Cuyvel stability: two-port mu factor from the input port to the RF port
+
+.include ../ip/lna.sp
+.include ../ip/coil.sp
+.include parts/pad_esd.sp
+
+vdd vdd 0 {vdd}
+vport1 in 0 dc 0 ac 1 portnum 1 z0 50
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* bias
+op
+let idd_ma = -1000 * i(vdd)
+let id_m1_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+echo "idd_ma = $&idd_ma"
+echo "id_m1_ma = $&id_m1_ma"
+set idd_ma = "$&idd_ma"
+set id_m1_ma = "$&id_m1_ma"
+setplot new
+let index = 0
+let idd_ma = $idd_ma
+let id_m1_ma = $id_m1_ma
+wrdata bias.txt idd_ma id_m1_ma
+
+* 0.1 to 20 GHz, 100 points a decade
+sp dec 100 0.1G 20G
+wrdata sparameters.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
+.endc
+
+.end

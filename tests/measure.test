@@ -1,0 +1,236 @@
+# Bench reductions: known answers, worst picks both ways, bad inputs
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+source [file join $root bench lib measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ngspice on a deck under tests/cases; returns its name = number lines as a dict
+proc run_deck {deck} {
+    set here [pwd]
+    cd $::cases
+    try {
+        set output [exec ngspice -b $deck 2>@1]
+    } finally {
+        cd $here
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# a post script on a scratch folder holding the given files; returns {code output}
+proc run_post {script files} {
+    set directory [makeDirectory post_[incr ::post_count]]
+    foreach {name text} $files {
+        set handle [open [file join $directory $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    set code [catch {exec tclsh [file join $::root bench lib $script] $directory 2>@1} output]
+    removeDirectory post_$::post_count
+    list $code $output
+}
+set post_count 0
+
+# fundamental gain of a cubic y = x - a3 x^3 at available power level (dBm);
+# past its zero the fundamental grows again in opposite phase
+proc cubic_gain_db {level a3} {
+    set amplitude [expr {sqrt(8 * 50 * 1e-3 * pow(10, $level / 10.0)) / 2}]
+    expr {20 * log10(max(1e-6, abs(1 - 0.75 * $a3 * $amplitude * $amplitude)))}
+}
+
+# a3 that puts the gain 1 dB under the -40 dBm gain at level (dBm)
+proc cubic_for_p1db {level} {
+    set target [expr {pow(10, -1 / 20.0)}]
+    set x_reference [expr {8 * 50 * 1e-3 * pow(10, -4.0) / 4}]
+    set x_point [expr {8 * 50 * 1e-3 * pow(10, $level / 10.0) / 4}]
+    expr {(1 - $target) / (0.75 * ($x_point - $target * $x_reference))}
+}
+
+set levels {-40 -24 -20 -17 -14}
+
+test p1db-cubic {a cubic table gives its compression point within 0.1 dB} -body {
+    set a3 [cubic_for_p1db -24.5]
+    set gains [lmap level $levels {cubic_gain_db $level $a3}]
+    lassign [measure::p1db $levels $gains 5] kind value
+    list $kind [near $value -24.5 0.1]
+} -result {interpolated 1}
+
+test p1db-cubic-late {a cubic compressing between upper levels} -body {
+    set a3 [cubic_for_p1db -15.5]
+    set gains [lmap level $levels {cubic_gain_db $level $a3}]
+    lassign [measure::p1db $levels $gains 5] kind value
+    list $kind [near $value -15.5 0.1]
+} -result {interpolated 1}
+
+test p1db-expansion {gain rising before it falls: the first fall is taken} -body {
+    lassign [measure::p1db $levels {18.0 18.6 18.2 17.5 16.5} 5] kind value
+    list $kind [expr {$value > -17 && $value < -14}]
+} -result {interpolated 1}
+
+test p1db-flat {a flat table gives the top level as a lower bound} -body {
+    measure::p1db $levels {18 18 17.9 17.95 17.8} 5
+} -result {lower_bound -14}
+
+test p1db-missing {a missing level gives no figure} -body {
+    measure::p1db {-40 -24 -20 -14} {18 17 16 15} 5
+} -result {}
+
+test p1db-post-missing {the post script prints no compression point for a missing level} -body {
+    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt " -40 18\n -24 16\n -20 15\n -14 14\n"]] code output
+    list $code [string match "*icp1db_dbm*" $output]
+} -result {0 0}
+
+test p1db-post {the post script prints the five gains and the point} -body {
+    set a3 [cubic_for_p1db -24.5]
+    set text ""
+    foreach level $levels {
+        append text "$level [cubic_gain_db $level $a3]\n"
+    }
+    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt $text]] code output
+    list $code [regexp {gain_m40_db = } $output] [regexp {gain_m14_db = } $output] \
+        [regexp {icp1db_dbm = (\S+)} $output -> value] [near $value -24.5 0.1]
+} -result {0 1 1 1 1}
+
+test p1db-window {no figure outside the bias window} -body {
+    lassign [run_post p1db.tcl [list bias.txt " 0 0.01 0.0\n" gains.txt " -40 18\n -24 18\n -20 18\n -17 18\n -14 18\n"]] code output
+    list $code [string match "*icp1db_dbm*" $output]
+} -result {0 0}
+
+# Two-ports: a matched 6 dB pi attenuator, mu = 1 / |S21|^2 = 4, and a
+# series -25 ohm between 50 ohm ports, S11 = S22 = -1/3, S21 = S12 = 4/3, mu = 1/3
+set attenuator {{0 0} {0.5 0} {0.5 0} {0 0}}
+set negative {{-0.333333333 0} {1.333333333 0} {1.333333333 0} {-0.333333333 0}}
+
+test mu-passive {a resistive attenuator is stable} -body {
+    set mu [measure::mu {*}$attenuator]
+    list [expr {$mu >= 1}] [near $mu 4 1e-6]
+} -result {1 1}
+
+test mu-negative {a negative resistance is not} -body {
+    set mu [measure::mu {*}$negative]
+    list [expr {$mu < 1}] [near $mu [expr {1 / 3.0}] 1e-6]
+} -result {1 1}
+
+test mu-lowest {the lowest mu is picked in either order} -body {
+    set a [concat 1e9 {*}$attenuator]
+    set b [concat 2e9 {*}$negative]
+    list [near [measure::mu_lowest [list $a $b]] [expr {1 / 3.0}] 1e-6] \
+        [near [measure::mu_lowest [list $b $a]] [expr {1 / 3.0}] 1e-6]
+} -result {1 1}
+
+test mu-post {the post script prints mu_min} -body {
+    set text "1e9 [concat {*}$attenuator]\n2e9 [concat {*}$negative]\n"
+    lassign [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n" sparameters.txt $text]] code output
+    list $code [regexp {mu_min = (\S+)} $output -> value] [near $value 0.333333 1e-4]
+} -result {0 1 1}
+
+test s11-highest {the highest reflection in the band, in either order} -body {
+    set low {2.40e9 0.1 0}
+    set high {2.44e9 0.3 0.4}
+    set outside {2.50e9 0.9 0}
+    list [near [measure::s11_highest_db [list $low $high $outside] 2.40e9 2.48e9] [expr {20 * log10(0.5)}] 1e-9] \
+        [near [measure::s11_highest_db [list $outside $high $low] 2.40e9 2.48e9] [expr {20 * log10(0.5)}] 1e-9]
+} -result {1 1}
+
+test s11-empty-band {no point in the band fails} -body {
+    measure::s11_highest_db {{2.3e9 0.1 0}} 2.40e9 2.48e9
+} -returnCodes error -match glob -result {no point*}
+
+# i(t) = 2.5 mA (1 + 0.5 exp(-(t - t0) / tau)) settles within 2% after tau ln 25
+proc exponential {ramp_end tau stop} {
+    set rows {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$stop * $step / 4000.0}]
+        set current 0.0
+        if {$time >= $ramp_end} {
+            set current [expr {2.5 * (1 + 0.5 * exp(-($time - $ramp_end) / $tau))}]
+        }
+        lappend rows [list $time $current]
+    }
+    return $rows
+}
+
+test settle-exponential {a known exponential settles at tau ln 25} -body {
+    set rows [exponential 1e-6 1e-6 31e-6]
+    near [measure::settle $rows 1e-6] [expr {1e-6 * log(25)}] 0.01e-6
+} -result 1
+
+test settle-steady {a current that never leaves the band settles at once} -body {
+    measure::settle {{0 2.5} {1e-6 2.51} {2e-6 2.5}} 0
+} -result 0.0
+
+proc settle_files {runs} {
+    set files [list ramps.txt ""]
+    set index 0
+    foreach {ramp_end tau} $runs {
+        incr index
+        set text ""
+        foreach row [exponential $ramp_end $tau [expr {$ramp_end + 30e-6}]] {
+            append text [join $row " "] \n
+        }
+        lappend files settle_$index.txt $text
+        lset files 1 "[lindex $files 1]$index $ramp_end\n"
+    }
+    return $files
+}
+
+test settle-largest {the largest of three runs, in either order} -body {
+    set first [run_post startup.tcl [settle_files {1e-6 2e-6 100e-6 0.5e-6 0 0.2e-6}]]
+    set second [run_post startup.tcl [settle_files {0 0.2e-6 100e-6 0.5e-6 1e-6 2e-6}]]
+    list [regexp {settle_us = (\S+)} [lindex $first 1] -> one] [near $one [expr {2 * log(25)}] 0.02] \
+        [regexp {settle_us = (\S+)} [lindex $second 1] -> two] [near $two [expr {2 * log(25)}] 0.02]
+} -result {1 1 1 1}
+
+test settle-window {no figure when a run ends outside the bias window} -body {
+    set files [settle_files {1e-6 1e-6 100e-6 1e-6 0 1e-6}]
+    set index [expr {[lsearch $files settle_3.txt] + 1}]
+    lset files $index " 0 0.0\n 1e-6 0.001\n 3e-5 0.001\n"
+    lassign [run_post startup.tcl $files] code output
+    list $code [string match "*settle_us*" $output]
+} -result {0 0}
+
+test input-missing {a missing input file fails} -body {
+    lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n"]] 0
+} -result 1
+
+test input-garbled {a garbled input file fails} -body {
+    set handle [open [file join $cases bench_garbled.txt] r]
+    set text [read $handle]
+    close $handle
+    lindex [run_post rf.tcl [list bias.txt " 0 2.5 2.3\n" s11.txt $text]] 0
+} -result 1
+
+test input-empty {an empty input file fails} -body {
+    lindex [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt ""]] 0
+} -result 1
+
+test port-rc {a 300 ohm, 300 fF load comes back within 2%} -body {
+    set figures [run_deck bench_port_rc.sp]
+    list [dict get $figures port_ok] \
+        [near [dict get $figures port_r_ohm] 300 6] \
+        [near [dict get $figures port_c_ff] 300e-15 6e-15]
+} -result {1 1 1}
+
+test pad-esd {pad and ESD diodes give 336 fF at tt within 5%} -body {
+    near [dict get [run_deck bench_pad_esd.sp] port_c_ff] 336 16.8
+} -result 1
+
+test source-noise {the source resistor is at 290 K and the load is noiseless} -body {
+    set figures [run_deck bench_source_noise.sp]
+    list [near [dict get $figures source_kelvin] 290 0.5] [near [dict get $figures quiet_share] 0.5 0.005]
+} -result {1 1}
+
+
+cleanupTests
