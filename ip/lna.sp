@@ -24,11 +24,12 @@ xls s vss coil l=0.53n
 * Tank and gain-setting shunt
 * Rp = 450 ohm at Q = 10
 xld vdd d coil l=3n
-* 0.9 pF, bottom plate on vdd; resonance near 2.44 GHz with M2, Cc and the mixer
-xct d vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-* 261 ohm, about 113 ohm across the tank with Ld and the mixer: 18.5 dB at tt.
-* Same poly as RS, so the load tracks 1/gm.
-xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=3.31
+* about 1.05 pF, bottom plate on vdd; peak at 2.44 GHz with M2, Cc, Rsh's own
+* capacitance and the mixer port as the rf bench measures it (1.1 kohm, 36 fF at tt)
+xct d vdd sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
+* 153 ohm at tt, about 18.5 dB into the mixer port. Same poly as RS, so the load
+* tracks 1/gm. Wide and short: its body capacitance sits on the tank.
+xrsh d vdd vss sky130_fd_pr__res_high_po w=7 l=2
 * estimate: Cc bottom plate and drain wire
 cd_est d vss 60f
 
