@@ -5,7 +5,7 @@ TCLSH     ?= tclsh
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := rf stability p1db startup power downconvert
 
-.PHONY: all unit test lock tt-benches table pending check-pdk
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -47,3 +47,14 @@ test: unit
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# datasheet plots (not part of CI)
+STARTUP_RUN := build/signoff/cuyvel.sim.startup/spec/startup/tt
+plots: check-pdk
+	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0
+	gnuplot -e "data='$(STARTUP_RUN)/settle_2.txt'" doc/plots/startup.gp
+
+# error budget at tt: schematic (ngspice) and synthesis model, doc/error_budget.md
+budget: synth-tt
+	ngspice -b bench/budget.sp | grep -E '^[a-z0-9_]+ = '
+	$(TCLSH) synth/budget.tcl

@@ -1,0 +1,149 @@
+Cuyvel error budget: gain, match, noise and each device's share of F - 1 at tt
+
+* run from the project root after make synth-tt: ngspice -b bench/budget.sp
+.include build/synth/tt/header.spice
+.include ip/lna.sp
+.include ip/lna_core.sp
+.include ip/coil.sp
+.include bench/parts/pad_esd.sp
+
+* bin on W per finger, as the sign-off's runs do (ngspice's default bins
+* M1 on its total 344 um)
+.option wnflag=1
+
+vdd vdd 0 {vdd}
+* 2 V open circuit: 1 V available
+vsource source 0 dc 0 ac 2
+* noiseless; the source's share is computed for 290 K below
+rsource source in 50 noisy=0
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+* mixer RF port: the rf bench's figures at tt (1107.7 ohm, 36.453 fF)
+rport rfout 0 1107.7 noisy=0
+cport rfout 0 36.45f
+
+.control
+set num_threads=1
+
+* bias and M1's operating point
+op
+let idd_ma = -1000 * i(vdd)
+let m1_id_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_gm_ms = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let m1_gds_ms = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
+let m1_n = 1 + @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gmbs] / @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let m1_cgb_ff = -1e15 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[cgb]
+let m1_vgs = v(xlna.g) - v(xlna.s)
+let m1_vds = v(xlna.xcore.c) - v(xlna.s)
+let rsh_ohm = @r.xlna.xrsh.rbody[r] + @r.xlna.xrsh.rhead[r]
+echo "idd_ma = $&idd_ma"
+echo "m1_id_ma = $&m1_id_ma"
+echo "m1_gm_ms = $&m1_gm_ms"
+echo "m1_gds_ms = $&m1_gds_ms"
+echo "m1_n = $&m1_n"
+echo "m1_cgb_ff = $&m1_cgb_ff"
+echo "m1_vgs = $&m1_vgs"
+echo "m1_vds = $&m1_vds"
+echo "rsh_ohm = $&rsh_ohm"
+
+* gain, Zin and S11 over the band; the first point is 2.40 GHz
+ac lin 81 2.40G 2.48G
+let gain_db = db(v(rfout)[0])
+let gain_d_db = db(v(xlna.d)[0])
+let zin = 50 * v(in) / (2 - v(in))
+let zin_re = real(zin[0])
+let zin_im = imag(zin[0])
+let s11 = db(v(in) - 1)
+let s11_db = s11[0]
+let s11_worst_db = vecmax(s11)
+let hgain = mag(v(rfout)[0]) / 2
+echo "gain_db = $&gain_db"
+echo "gain_d_db = $&gain_d_db"
+echo "zin_re = $&zin_re"
+echo "zin_im = $&zin_im"
+echo "s11_db = $&s11_db"
+echo "s11_worst_db = $&s11_worst_db"
+set hgain = "$&hgain"
+
+* noise; the points-per-summary 1 keeps each device's output noise
+noise v(rfout) vsource lin 1 2.4G 2.4G 1
+setplot noise1
+* source at 290 K through V_rfout / V_open
+let source = 4 * 1.380649e-23 * 290 * 50 * $hgain^2
+let total = onoise_spectrum^2
+
+* Lg, Ls, Ld: coil losses
+let lg_loss = onoise_r.xlna.xlg.rloss^2 / source
+let ls_loss = onoise_r.xlna.xls.rloss^2 / source
+let ld_loss = onoise_r.xlna.xld.rloss^2 / source
+let gate_resistance = onoise_r.xlna.rgate^2 / source
+
+* M1 and its parts
+let m1 = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8^2 / source
+let m1_channel = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.id^2 / source
+let m1_flicker = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf^2 / source
+let m1_body = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpb^2
+let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbps^2
+let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpd^2
+let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbsb^2
+let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbdb^2
+let m1_body = m1_body / source
+let m2 = onoise.m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8^2 / source
+
+* tank shunt and bias feed
+let rsh = (onoise_r.xlna.xrsh.rbody^2 + onoise_r.xlna.xrsh.rhead^2) / source
+let rb = (onoise_r.xlna.xcore.xrb.rbody^2 + onoise_r.xlna.xcore.xrb.rhead^2) / source
+
+* bias: replica, cascode line, mirror, constant-gm pair, start-up
+let bias = onoise.m.xlna.xcore.xm1r.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xm2r.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xm2c.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise_r.xlna.xcore.xrc.rbody^2 + onoise_r.xlna.xcore.xrc.rhead^2
+let bias = bias + onoise.m.xlna.xcore.xmp1.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmpc1.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmp2.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmpc2.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmpfeed.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmpcf.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmpcas.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmb1.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmb2a.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmb2b.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmb2c.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmb2d.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise_r.xlna.xcore.xrs.rbody^2 + onoise_r.xlna.xcore.xrs.rhead^2
+let bias = bias + onoise.m.xlna.xcore.xmbc.msky130_fd_pr__nfet_01v8_lvt^2
+let bias = bias + onoise.m.xlna.xcore.xmsu.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmss.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xcore.xmsi.msky130_fd_pr__nfet_01v8^2
+let bias = bias / source
+
+* pad and ESD junctions; Cpad is ideal
+let pad_esd = onoise_d.xpad.xdown.dsky130_fd_pr__diode_pw2nd_05v5^2
+let pad_esd = (pad_esd + onoise_d.xpad.xup.dsky130_fd_pr__diode_pd2nw_05v5^2) / source
+
+* Cin, Ct, Cc and the decoupling are MIM: no noise generator in the kit.
+* rest is what no group above holds, zero when the list is complete.
+let f_minus_1 = total / source
+let rest = f_minus_1 - lg_loss - ls_loss - ld_loss - gate_resistance - m1 - m2
+let rest = rest - rsh - rb - bias - pad_esd
+let nf_db = 10 * log10(1 + f_minus_1)
+echo "nf_db = $&nf_db"
+echo "f_minus_1 = $&f_minus_1"
+echo "lg_loss = $&lg_loss"
+echo "ls_loss = $&ls_loss"
+echo "ld_loss = $&ld_loss"
+echo "gate_resistance = $&gate_resistance"
+echo "m1 = $&m1"
+echo "m1_channel = $&m1_channel"
+echo "m1_flicker = $&m1_flicker"
+echo "m1_body = $&m1_body"
+echo "m2 = $&m2"
+echo "rsh = $&rsh"
+echo "rb = $&rb"
+echo "bias = $&bias"
+echo "pad_esd = $&pad_esd"
+echo "rest = $&rest"
+.endc
+
+.end
