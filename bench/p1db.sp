@@ -22,9 +22,9 @@ save v(rfout) i(vdd)
 
 * reference first; the fundamental over one whole IF period after settling.
 * gains.txt gets a row for each level whose fundamental was measured.
-* The top level stops at -14 dBm: ngspice's transient fails (timestep too
-* small) as soon as the kit's pw2nd ESD diode is forward biased by 0.1 V,
-* half its sidewall junction potential, which the pad reaches a few dB higher.
+* The top level stops at -14 dBm. ngspice 45 jumps the diode sidewall charge
+* where the pw2nd ESD junction passes 0.1 V forward, a few dB higher, and the
+* transient then stops with 'timestep too small'.
 unset appendwrite
 foreach level -40 -24 -20 -17 -14
   let amplitude = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
