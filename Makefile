@@ -25,7 +25,7 @@ tt-benches: check-pdk
 
 table:
 	@echo "== figures at tt (schematic)"
-	@cat build/signoff/cuyvel.sim.*/spec/table.md 2>/dev/null | grep -E '^\|' | sort -u || true
+	@cat build/signoff/cuyvel.sim.*/spec/table.md | grep -E '^[|]' | awk '!seen[$$0]++'
 
 unit: check-pdk
 	$(TCLSH) tests/all.tcl
