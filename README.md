@@ -53,7 +53,8 @@ The same benches at the other corners (schematic, one `signoff sim` run per benc
 The lowest mu sits at the ends of the 0.1 to 20 GHz range, where the DC-blocked RF port is nearly
 reactive and S12 S21 is tiny, so mu tends to 1/|S22| (0.9993 at 0.1 GHz). The plan's budget of
 mu >= 1.1 at tt therefore holds only from about 1 GHz to 9 GHz; at 2.4 GHz mu is 2.87 (the
-stability bench's S-parameters at tt, recomputed by hand from its sparameters.txt).
+stability bench's S-parameters at tt, from its sparameters.txt by a one-off script that is not
+part of the project).
 
 The supply ramp at tt is in doc/plots/startup_tt.png (`make plots`). The noise, match and gain
 budget against the synthesis is in doc/error_budget.md, and the design review in
