@@ -51,8 +51,8 @@ The same benches at the other corners (schematic, one `signoff sim` run per benc
 | ff, 1.98 V, 85 C | 17.76 | 2.90 | -23.8 | 4.03 | 1.0005 | 0.62 | 17.74 |
 
 The lowest mu sits at the ends of the 0.1 to 20 GHz range, where the DC-blocked RF port is nearly
-reactive and S12 S21 is tiny, so mu tends to 1/|S22| (0.9993 at 0.1 GHz). The plan's budget of
-mu >= 1.1 at tt therefore holds only from about 1 GHz to 9 GHz; at 2.4 GHz mu is 2.87 (the
+reactive and S12 S21 is tiny, so mu tends to 1/|S22| (|S22| = 0.9993 at 0.1 GHz). The plan's budget of
+mu >= 1.1 at tt therefore holds only from 0.91 to 6.6 GHz; at 2.4 GHz mu is 2.87 (the
 stability bench's S-parameters at tt, from its sparameters.txt by a one-off script that is not
 part of the project).
 
