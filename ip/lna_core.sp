@@ -72,6 +72,8 @@ xmb2c nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmb2d nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
+* RS 1.48 kohm at tt: I_b about 40 uA and I RS 49 to 75 mV over the corners;
+* same poly as Rsh, so gm and the load move together
 xrs nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5.2
 * Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
 xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
