@@ -5,7 +5,10 @@ TCLSH     ?= tclsh
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := rf stability p1db startup power downconvert
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget
+MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := layout/lna_core.tcl layout/rf_half.tcl layout/bias_half.tcl
+
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout crossings gnuplot
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -34,7 +37,16 @@ unit: check-pdk
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-test: unit
+# the drawn core, from the Magic script (never committed)
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: $(LAYOUT_SOURCES) | check-pdk
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic.log; exit 1; }
+
+test: unit layout
 	@mkdir -p build; set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1 || true; \
@@ -48,9 +60,21 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# datasheet plots (not part of CI)
+# crossed corners, outside CI: figures into build/crossings/table.md
+CROSSINGS_VIEW ?= extracted
+crossings: check-pdk layout
+	tclsh bench/crossings.tcl $(CROSSINGS_VIEW)
+
+# datasheet plots (not part of CI); installs gnuplot where it can
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	  mkdir -p build; echo "plots: gnuplot is missing, installing gnuplot-nox"; \
+	  { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; } > build/gnuplot-install.log 2>&1 \
+	  && command -v gnuplot >/dev/null 2>&1 \
+	  || { echo "plots: gnuplot is not installed and could not be installed (build/gnuplot-install.log); install it and run make plots again" >&2; exit 1; }; }
+
 STARTUP_RUN := build/signoff/cuyvel.sim.startup/spec/startup/tt
-plots: check-pdk
+plots: check-pdk gnuplot
 	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0
 	gnuplot -e "data='$(STARTUP_RUN)/settle_2.txt'" doc/plots/startup.gp
 

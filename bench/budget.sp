@@ -28,7 +28,7 @@ set num_threads=1
 * bias and M1's operating point
 op
 let idd_ma = -1000 * i(vdd)
-let m1_id_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let m1_id_ma = 1000 * i(l.xlna.xls.lcoil)
 let m1_gm_ms = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
 let m1_gds_ms = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
 let m1_n = 1 + @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gmbs] / @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]

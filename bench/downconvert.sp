@@ -18,7 +18,7 @@ xlo lo0 lo1 lo2 lo3 0 lo4
 
 .control
 set num_threads=1
-save v(rfout) v(bbip) v(bbqp) v(bbin) v(bbqn) i(vdd)
+save v(rfout) v(bbip) v(bbqp) v(bbin) v(bbqn) i(vdd) l.xlna.xls.lcoil#branch
 
 * one whole IF period after settling
 tran 2p 200n 0 2p
@@ -29,7 +29,9 @@ let fundamental_from = 100n
 let fundamental_to = 200n
 .include lib/fundamental.ctl
 let idd_ma = -1000 * fundamental_re / 2
-let id_m1_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let fundamental_in = i(l.xlna.xls.lcoil)
+.include lib/fundamental.ctl
+let id_m1_ma = 1000 * fundamental_re / 2
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
 let in_window = fundamental_ok and (idd_ma ge 1.5) and (idd_ma le 5.0)

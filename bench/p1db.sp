@@ -18,7 +18,7 @@ xlo lo0 lo1 lo2 lo3 0 lo4
 .control
 set num_threads=1
 set wr_singlescale
-save v(rfout) i(vdd)
+save v(rfout) i(vdd) l.xlna.xls.lcoil#branch
 
 * reference first; the fundamental over one whole IF period after settling.
 * gains.txt gets a row for each level whose fundamental was measured.
@@ -45,7 +45,9 @@ foreach level -40 -24 -20 -17 -14
     let fundamental_freq = 0
     .include lib/fundamental.ctl
     let idd_ma = -1000 * fundamental_re / 2
-    let id_m1_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+    let fundamental_in = i(l.xlna.xls.lcoil)
+    .include lib/fundamental.ctl
+    let id_m1_ma = 1000 * fundamental_re / 2
     echo "idd_ma = $&idd_ma"
     echo "id_m1_ma = $&id_m1_ma"
     set idd_ma = "$&idd_ma"

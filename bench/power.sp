@@ -17,7 +17,7 @@ xlo lo0 lo1 lo2 lo3 0 lo4
 
 .control
 set num_threads=1
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) l.xlna.xls.lcoil#branch
 
 * average over whole LO periods after the first 20 ns
 tran 2p 120n 0 2p
@@ -29,7 +29,9 @@ let fundamental_to = 20n + 239 / 2.39e9
 .include lib/fundamental.ctl
 let idd_ma = -1000 * fundamental_re / 2
 let vdd_value = v(vdd)[0]
-let id_m1_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let fundamental_in = i(l.xlna.xls.lcoil)
+.include lib/fundamental.ctl
+let id_m1_ma = 1000 * fundamental_re / 2
 let power_mw = vdd_value * idd_ma
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"

@@ -17,7 +17,7 @@ set wr_singlescale
 * bias
 op
 let idd_ma = -1000 * i(vdd)
-let id_m1_ma = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let id_m1_ma = 1000 * i(l.xlna.xls.lcoil)
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
 set idd_ma = "$&idd_ma"
@@ -31,6 +31,10 @@ wrdata bias.txt idd_ma id_m1_ma
 * 0.1 to 20 GHz, 100 points a decade
 sp dec 100 0.1G 20G
 wrdata sparameters.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
+
+* the band itself
+sp lin 1 2.4G 2.4G
+wrdata sparameters_2g4.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
 .endc
 
 .end

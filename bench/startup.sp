@@ -59,12 +59,12 @@ let ramp_end[2] = 0
 wrdata ramps.txt ramp_end
 
 * M1's supply sensitivity and the feed PMOS's headroom, from vdd down to 0.9 vdd
-save i(vdd) v(vdd) v(xlna.xcore.pf) @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) v(vdd) v(xlna.xcore.pf) l.xlna.xls.lcoil#branch
 let supply_low = 0.9 * $supply
 let supply_step = 0.01 * $supply
 dc vdd $supply $&supply_low -$&supply_step
 let last = length(v(vdd)) - 1
-let id_m1 = @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let id_m1 = i(l.xlna.xls.lcoil)
 let idd_ma = -1000 * i(vdd)[0]
 let id_m1_ma = 1000 * id_m1[0]
 let supply_sensitivity = ((id_m1[0] - id_m1[last]) / id_m1[0]) / ((v(vdd)[0] - v(vdd)[last]) / v(vdd)[0])

@@ -130,11 +130,28 @@ test mu-lowest {the lowest mu is picked in either order} -body {
         [near [measure::mu_lowest [list $b $a]] [expr {1 / 3.0}] 1e-6]
 } -result {1 1}
 
-test mu-post {the post script prints mu_min} -body {
-    set text "1e9 [concat {*}$attenuator]\n2e9 [concat {*}$negative]\n"
-    lassign [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n" sparameters.txt $text]] code output
-    list $code [regexp {mu_min = (\S+)} $output -> value] [near $value 0.333333 1e-4]
-} -result {0 1 1}
+test mu-post {the post script prints mu over the sweep, the band and at 2.4 GHz} -body {
+    set text "1e8 [concat {*}$negative]\n1e9 [concat {*}$attenuator]\n"
+    set band "2.4e9 [concat {*}$attenuator]\n"
+    lassign [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n" sparameters.txt $text \
+        sparameters_2g4.txt $band]] code output
+    list $code [regexp {mu_min = (\S+)} $output -> low] [near $low 0.333333 1e-4] \
+        [regexp {mu_min_band = (\S+)} $output -> band_low] [near $band_low 4 1e-4] \
+        [regexp {mu_2g4 = (\S+)} $output -> centre] [near $centre 4 1e-4]
+} -result {0 1 1 1 1 1 1}
+
+test mu-band {only rows inside the band count, in either order} -body {
+    set inside [concat 1e9 {*}$attenuator]
+    set outside [concat 10e9 {*}$negative]
+    list [near [measure::mu_lowest [measure::between [list $inside $outside] 0.5e9 6e9]] 4 1e-6] \
+        [near [measure::mu_lowest [measure::between [list $outside $inside] 0.5e9 6e9]] 4 1e-6]
+} -result {1 1}
+
+test mu-post-no-band-point {a missing 2.4 GHz point fails} -body {
+    set text "1e9 [concat {*}$attenuator]\n"
+    lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n" sparameters.txt $text \
+        sparameters_2g4.txt ""]] 0
+} -result 1
 
 test s11-highest {the highest reflection in the band, in either order} -body {
     set low {2.40e9 0.1 0}
@@ -209,8 +226,12 @@ test input-garbled {a garbled input file fails} -body {
     set handle [open [file join $cases bench_garbled.txt] r]
     set text [read $handle]
     close $handle
-    lindex [run_post rf.tcl [list bias.txt " 0 2.5 2.3\n" s11.txt $text]] 0
-} -result 1
+    set path [file join [makeDirectory garbled] s11.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    measure::table $path 3
+} -returnCodes error -match glob -result {*not a number*}
 
 test input-empty {an empty input file fails} -body {
     lindex [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt ""]] 0

@@ -73,17 +73,27 @@ proc measure::db20 {re im} {
     expr {10.0 * log10($re * $re + $im * $im)}
 }
 
+# Rows whose first column (frequency) lies in low to high; none fails
+proc measure::between {rows low high} {
+    set kept {}
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
+            lappend kept $row
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "no point between $low and $high Hz"
+    }
+    return $kept
+}
+
 # Highest |S11| in dB over low to high (Hz); rows are frequency, Re, Im
 proc measure::s11_highest_db {rows low high} {
     set values {}
-    foreach row $rows {
+    foreach row [between $rows $low $high] {
         lassign $row frequency re im
-        if {$frequency >= $low * (1 - 1e-9) && $frequency <= $high * (1 + 1e-9)} {
-            lappend values [db20 $re $im]
-        }
-    }
-    if {[llength $values] == 0} {
-        error "no point between $low and $high Hz"
+        lappend values [db20 $re $im]
     }
     highest $values
 }

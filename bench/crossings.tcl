@@ -1,0 +1,72 @@
+# Crossed corners side by side (make crossings): one signoff sim a bench and
+# corner, four at a time, then one table of what each printed.
+# usage: tclsh bench/crossings.tcl [view]   (view: schematic or extracted)
+
+set config signoff/crossings/cuyvel.toml
+set benches {core rf startup}
+set corners {ss_cold_high_vdd ff_hot_low_vdd ff_cold_low_vdd ss_hot_high_vdd ss_low_passives ff_high_passives}
+set view [expr {$argc > 0 ? [lindex $argv 0] : "schematic"}]
+set jobs 4
+set folder build/crossings
+file mkdir $folder
+
+# runs
+set queue {}
+foreach bench $benches {
+    foreach corner $corners {
+        lappend queue [list $bench $corner]
+    }
+}
+set running {}
+proc collect {key channel log} {
+    global running
+    puts -nonewline $log [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        close $log
+        dict unset running $key
+    }
+}
+while {[llength $queue] > 0 || [dict size $running] > 0} {
+    while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+        lassign [lindex $queue 0] bench corner
+        set queue [lrange $queue 1 end]
+        set key $bench.$corner
+        set command [list signoff sim $config $bench --corner $corner --samples 0 -D run=$key]
+        if {$view eq "schematic"} {
+            lappend command --schematic
+        }
+        set channel [open "| $command 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $key $channel [open $folder/$key.log w]]
+        dict set running $key $channel
+    }
+    vwait running
+}
+
+# table: one line a run, as signoff sim summarised it
+set table [open $folder/table.md w]
+puts $table "| bench | corner | figures ($view) |"
+puts $table "|---|---|---|"
+set failed 0
+foreach bench $benches {
+    foreach corner $corners {
+        set handle [open $folder/$bench.$corner.log r]
+        set text [read $handle]
+        close $handle
+        if {[regexp -line "^$bench $corner: (.*)\$" $text -> figures]} {
+            puts $table "| $bench | $corner | $figures |"
+        } else {
+            puts $table "| $bench | $corner | no figures: see $folder/$bench.$corner.log |"
+            incr failed
+        }
+    }
+}
+close $table
+puts [string trimright [read [set handle [open $folder/table.md r]]]]
+close $handle
+if {$failed > 0} {
+    puts "crossings: $failed runs printed no figures"
+    exit 1
+}

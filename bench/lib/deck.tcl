@@ -1,0 +1,65 @@
+# ngspice runs for the command benches: a deck body from bench/ behind the
+# corner's header and the netlist that signoff gives
+
+namespace eval deck {}
+
+# Writes NAME.cir in directory: title, parameters, the given includes (the
+# body last), then runs ngspice there. Returns its name = number lines as a
+# dict. Any error line, a non-zero exit or a missing input fails.
+proc deck::run {name directory includes {parameters {}}} {
+    foreach path $includes {
+        if {![file readable $path]} {
+            error "$name: missing input $path"
+        }
+    }
+    set deck [file join $directory $name.cir]
+    set handle [open $deck w]
+    puts $handle "Cuyvel $name (written by bench/lib/deck.tcl)"
+    dict for {key value} $parameters {
+        puts $handle ".param $key = $value"
+    }
+    foreach path $includes {
+        puts $handle ".include [file normalize $path]"
+    }
+    puts $handle ".end"
+    close $handle
+
+    set log [file join $directory $name.log]
+    set here [pwd]
+    cd $directory
+    set code [catch {exec ngspice -b $name.cir >& $log} message]
+    cd $here
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    if {$code != 0} {
+        error "$name: ngspice failed ($message), see $log"
+    }
+    return [figures $name $output]
+}
+
+# name = number lines of an ngspice log; an error line fails the run
+proc deck::figures {name output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\M|\merror:|timestep too small|singular matrix} $line]} {
+            error "$name: $line"
+        }
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                error "$name: not a number: $line"
+            }
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# The figures that must be there
+proc deck::require {name figures keys} {
+    foreach key $keys {
+        if {![dict exists $figures $key]} {
+            error "$name: no $key (a measure failed)"
+        }
+    }
+}

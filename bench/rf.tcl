@@ -1,0 +1,35 @@
+# Cuyvel rf: the mixer port from its own transient, then gain, match and
+# noise of the amplifier into that port (command bench, cell lna_core)
+
+set bench [file dirname [file normalize [info script]]]
+source [file join $bench lib measure.tcl]
+source [file join $bench lib deck.tcl]
+
+measure::main {
+    set directory $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+
+    # mixer port alone
+    set port [deck::run port $directory [list $header [file join $bench rf_port.sp]]]
+    deck::require port $port {mixer_r_ohm mixer_c_ff}
+    set resistance [dict get $port mixer_r_ohm]
+    set capacitance [expr {[dict get $port mixer_c_ff] * 1e-15}]
+
+    # amplifier into the port's R and C
+    set lna [deck::run lna $directory \
+        [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
+        [dict create mixer_r $resistance mixer_c $capacitance]]
+    deck::require lna $lna {idd_ma id_m1_ma gain_db nf_db}
+    set idd [dict get $lna idd_ma]
+    measure::figure idd_ma $idd
+    measure::figure id_m1_ma [dict get $lna id_m1_ma]
+    set s11 [measure::s11_highest_db [measure::table [file join $directory s11.txt] 3] 2.40e9 2.48e9]
+
+    if {[measure::in_window $idd]} {
+        measure::figure gain_db [dict get $lna gain_db]
+        measure::figure nf_db [dict get $lna nf_db]
+        measure::figure s11_db $s11
+        measure::figure mixer_r_ohm $resistance
+        measure::figure mixer_c_ff [dict get $port mixer_c_ff]
+    }
+}

@@ -1,0 +1,43 @@
+* Cuyvel rf: gain, match and noise of the amplifier into the mixer port
+* (deck body; bench/rf.tcl puts the header, the core's netlist and the
+* port's mixer_r and mixer_c in front of it)
+
+.include ../ip/lna.sp
+.include ../ip/coil.sp
+.include parts/pad_esd.sp
+
+vdd vdd 0 {vdd}
+vsource source 0 dc 0 ac 2
+rsource source in 50
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+* noisy=0: the switching mixer's noise is not this R's thermal noise
+rport rfout 0 {mixer_r} noisy=0
+cport rfout 0 {mixer_c}
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* bias; M1's current is the source coil's, since extracted devices are renumbered
+op
+let idd_ma = -1000 * i(vdd)
+let id_m1_ma = 1000 * i(l.xlna.xls.lcoil)
+echo "idd_ma = $&idd_ma"
+echo "id_m1_ma = $&id_m1_ma"
+
+* gain and match; 2 V open circuit makes the available voltage 1 V
+ac lin 81 2.40G 2.48G
+let gain_db = db(v(rfout)[0])
+echo "gain_db = $&gain_db"
+let s11 = v(in) - 1
+wrdata s11.txt real(s11) imag(s11)
+
+* noise with the source resistor at 290 K at every corner: its instance
+* temp does not give 290 K in ngspice's noise, dtemp does
+let source_dtemp = 16.85 - @rsource[temp]
+alter rsource dtemp = $&source_dtemp
+noise v(rfout) vsource lin 1 2.4G 2.4G
+let nf_db = 10 * log10(inoise_spectrum^2 / (4 * boltz * 290 * 50))
+echo "nf_db = $&nf_db"
+.endc

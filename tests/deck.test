@@ -1,0 +1,44 @@
+# Deck runner of the command benches: parameters reach the body, errors fail
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+source [file join $root bench lib deck.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test deck-divider {a 3 k over 1 k divider of 2 V gives 0.5 V} -body {
+    set directory [makeDirectory divider]
+    set figures [deck::run divider $directory [list [file join $cases deck_divider.sp]] \
+        [dict create top 2 upper 3k lower 1k]]
+    near [dict get $figures out_v] 0.5 1e-6
+} -result 1
+
+test deck-divider-swapped {the swapped divider gives 1.5 V} -body {
+    set directory [makeDirectory swapped]
+    set figures [deck::run swapped $directory [list [file join $cases deck_divider.sp]] \
+        [dict create top 2 upper 1k lower 3k]]
+    near [dict get $figures out_v] 1.5 1e-6
+} -result 1
+
+test deck-missing {a missing body fails before ngspice runs} -body {
+    deck::run missing [makeDirectory missing] [list [file join $cases no_such_deck.sp]]
+} -returnCodes error -match glob -result {*missing input*}
+
+test deck-error {an ngspice error fails the run, even with figures printed} -body {
+    deck::run bad [makeDirectory bad] [list [file join $cases deck_bad_model.sp]]
+} -returnCodes error -match glob -result {bad:*}
+
+test deck-garbled {a figure that is not a number fails} -body {
+    deck::figures garbled "gain_db = nan\n"
+} -returnCodes error -match glob -result {*not a number*}
+
+test deck-require {a figure that was not printed fails} -body {
+    deck::require run [dict create idd_ma 2.9] {idd_ma gain_db}
+} -returnCodes error -match glob -result {*no gain_db*}
+
+cleanupTests
