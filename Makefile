@@ -1,6 +1,7 @@
 # Cuyvel: 2.4 GHz LNA on sky130A
 
 SIGNOFF   ?= signoff
+PYTHON_EXE ?= python3
 TCLSH     ?= tclsh
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := rf stability p1db startup power downconvert
@@ -8,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout crossings gnuplot
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout layout-plot crossings gnuplot
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -41,16 +42,17 @@ lock:
 layout: build/layout/lna_core.gds
 
 build/layout/lna_core.gds: $(LAYOUT_SOURCES) | check-pdk
-	@mkdir -p build/layout
+	@mkdir -p build/layout; rm -f $@; echo "== layout: magic layout/lna_core.tcl"
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic.log; exit 1; }
 
 test: unit layout
 	@mkdir -p build; set -e; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1 || true; \
 	  cat build/signoff-run.log; \
+	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	  last=$$(tail -n 1 build/signoff-run.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff run $$config ended: $$last"; exit 1;; esac; \
 	done
@@ -59,6 +61,10 @@ test: unit layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# picture of the drawn core for the docs
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/plots/lna_core_layout.png
 
 # crossed corners, outside CI: figures into build/crossings/table.md
 CROSSINGS_VIEW ?= extracted

@@ -10,16 +10,6 @@ xm1 c g s vss sky130_fd_pr__nfet_01v8 w=344 l=0.15 nf=80
 xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=216 l=0.25 nf=48
 + ad=31.32 as=32.63 pd=229.9 ps=239.5
 
-* Wire loads, deleted when the core is drawn
-* estimate: M1 gate bus
-cg_est g vss 20f
-* estimate: M1-M2 drain-source strap
-cc_est c vss 30f
-* estimate: M1 source bus to Ls
-cs_est s vss 20f
-* estimate: M2 drain bus to the tank
-cd_est d vss 30f
-
 * Replica, M1 and M2 scaled 1/16 from the same finger
 * M1r is diode-connected across M2r, so the stack top sits at V_GS1 and M1r's drain
 * at M1's drain voltage (the plain diode stack left 0.05 V for the feed at ss_cold)

@@ -1,0 +1,386 @@
+# Bias half of lna_core: PMOS mirror, constant-gm pair, start-up, RB, Rc, Ccas
+
+namespace eval bias {
+    variable x0 0.0
+    variable y0 0.0
+    variable count 0
+
+    # Trunk columns (met3, vertical), west of the device arrays
+    variable trunk
+    array set trunk {vss 38.0 gr 39.6 vcas 41.2 kick 42.8 bias_n 44.4
+                     bias_p 46.0 nrs 47.6 p1 49.2 p2 50.8 pf 52.4}
+}
+
+# Box in um relative to the half's origin
+proc bias::place {xl yl xh yh} {
+    variable x0
+    variable y0
+    set c {}
+    foreach v [list [expr {$x0 + $xl}] [expr {$y0 + $yl}] [expr {$x0 + $xh}] [expr {$y0 + $yh}]] {
+        lappend c [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+    }
+    box {*}$c
+}
+
+proc bias::rect {layer xl yl xh yh} {
+    bias::place $xl $yl $xh $yh
+    paint $layer
+}
+
+proc bias::tag {name layer xl yl xh yh} {
+    bias::place $xl $yl $xh $yh
+    label $name c $layer
+}
+
+# Device generator instance with its lower-left corner at (x, y)
+proc bias::device {type x y params} {
+    variable count
+    incr count
+    bias::place $x $y $x $y
+    magic::gencell sky130::$type bias_d$count {*}$params
+}
+
+# Via1 on a vertical met1 stripe centred at xc, inside a track yl..yh
+proc bias::via1 {xc yl yh} {
+    bias::rect metal1 [expr {$xc - 0.13}] [expr {$yl + 0.07}] [expr {$xc + 0.13}] [expr {$yh - 0.07}]
+    bias::rect via1 [expr {$xc - 0.13}] [expr {$yl + 0.1}] [expr {$xc + 0.13}] [expr {$yh - 0.1}]
+}
+
+# Via2 from a met2 track (yl..yh) onto the trunk of net
+proc bias::drop {net yl yh} {
+    variable trunk
+    set xc $trunk($net)
+    set yc [expr {($yl + $yh) / 2.0}]
+    bias::rect via2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+}
+
+# Met2 track from the trunk of net east to xh, with its drop
+proc bias::track {net yl yh xh} {
+    variable trunk
+    bias::rect metal2 [expr {$trunk($net) - 0.4}] $yl $xh $yh
+    bias::drop $net $yl $yh
+}
+
+# Met3 trunk of net between yl and yh
+proc bias::trunk {net yl yh} {
+    variable trunk
+    bias::rect metal3 [expr {$trunk($net) - 0.4}] $yl [expr {$trunk($net) + 0.4}] $yh
+}
+
+# Stack met1 to met3 centred at (xc, yc)
+proc bias::stack13 {xc yc} {
+    bias::rect metal1 [expr {$xc - 0.25}] [expr {$yc - 0.25}] [expr {$xc + 0.25}] [expr {$yc + 0.25}]
+    bias::rect via1 [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
+    bias::rect metal2 [expr {$xc - 0.3}] [expr {$yc - 0.3}] [expr {$xc + 0.3}] [expr {$yc + 0.3}]
+    bias::rect via2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+    bias::rect metal3 [expr {$xc - 0.3}] [expr {$yc - 0.3}] [expr {$xc + 0.3}] [expr {$yc + 0.3}]
+}
+
+# Tap strip: diffusion, contacts and li; mcon and met1 too if metal is 1
+proc bias::strip {diff cont xl yl xh yh metal} {
+    bias::rect $diff $xl $yl $xh $yh
+    bias::rect locali [expr {$xl + 0.1}] [expr {$yl + 0.1}] [expr {$xh - 0.1}] [expr {$yh - 0.1}]
+    bias::rect $cont [expr {$xl + 0.215}] [expr {$yl + 0.215}] [expr {$xh - 0.215}] [expr {$yh - 0.215}]
+    if {$metal} {
+        bias::rect mcon [expr {$xl + 0.215}] [expr {$yl + 0.215}] [expr {$xh - 0.215}] [expr {$yh - 0.215}]
+        bias::rect metal1 $xl $yl $xh $yh
+    }
+}
+
+# Tap ring inside the box, 0.6 um wide; met1 on the listed sides
+proc bias::ring {diff cont xl yl xh yh m1sides} {
+    set b 0.6
+    set sides [dict create \
+        s [list $xl $yl $xh [expr {$yl + $b}]] \
+        n [list $xl [expr {$yh - $b}] $xh $yh] \
+        w [list $xl $yl [expr {$xl + $b}] $yh] \
+        e [list [expr {$xh - $b}] $yl $xh $yh]]
+    dict for {side r} $sides {
+        bias::strip $diff $cont {*}$r [expr {[string first $side $m1sides] >= 0}]
+    }
+}
+
+# PMOS row of nf=4 units (10 um fingers, l = 1): unit geometry of the generator
+#   stripes at x 0.21 + 1.29 k (0.23 wide, y 0.5..10.5), even k source, odd k drain
+#   gate pads at x 0.49 + 1.29 k .. 1.45 + 1.29 k, y 0.065..0.295 and 10.705..10.935
+# pattern: D (dummy) or a unit letter per unit; nets: letter -> {source drain}
+proc bias::prow {y xs pattern nets tracks gate} {
+    set pitch 6.0
+    set n [llength $pattern]
+    set first -1
+    set last -1
+    for {set i 0} {$i < $n} {incr i} {
+        set u [expr {$xs + $pitch * $i}]
+        bias::device sky130_fd_pr__pfet_01v8 $u $y {w 10 l 1 nf 4 guard 0 topc 1 botc 1}
+        set role [lindex $pattern $i]
+        if {$role eq "D"} {
+            # Dummy: gate, source and drain on one plate of vdd, joined to the ring
+            if {$i == 0} {set pl 36.0} else {set pl [expr {$u + 0.21}]}
+            if {$i == $n - 1} {set ph 110.1} else {set ph [expr {$u + 5.6}]}
+            bias::rect metal1 $pl [expr {$y + 0.065}] $ph [expr {$y + 10.935}]
+            continue
+        }
+        if {$first < 0} {set first $i}
+        set last $i
+        lassign [dict get $nets $role] snet dnet
+        for {set k 0} {$k < 5} {incr k} {
+            set net [expr {$k % 2 ? $dnet : $snet}]
+            lassign [dict get $tracks $net] tl th
+            bias::via1 [expr {$u + 0.325 + 1.29 * $k}] [expr {$y + $tl}] [expr {$y + $th}]
+        }
+    }
+
+    # Gate straps over the pads of the active units
+    set gl [expr {$xs + $pitch * $first + 0.49}]
+    set gh [expr {$xs + $pitch * $last + 5.32}]
+    bias::rect metal1 $gl [expr {$y + 0.065}] $gh [expr {$y + 0.295}]
+    bias::rect metal1 $gl [expr {$y + 10.705}] $gh [expr {$y + 10.935}]
+
+    # Gate riser and stub to the gate's trunk
+    bias::rect metal1 $gl [expr {$y + 10.705}] [expr {$gl + 0.4}] [expr {$y + 11.6}]
+    bias::rect via1 [expr {$gl + 0.07}] [expr {$y + 11.22}] [expr {$gl + 0.33}] [expr {$y + 11.53}]
+    bias::track $gate [expr {$y + 11.15}] [expr {$y + 11.6}] [expr {$gl + 0.4}]
+
+    # Source and drain tracks across the row
+    set xe [expr {$xs + $pitch * $last + 5.81}]
+    dict for {net t} $tracks {
+        lassign $t tl th
+        if {$net eq "vdd"} {
+            # Joined to the dummy plates, which reach the ring
+            bias::rect metal2 [expr {$xs + 0.21}] [expr {$y + $tl}] [expr {$xs + $pitch * ($n - 1) + 5.6}] [expr {$y + $th}]
+            bias::via1 [expr {$xs + 2.9}] [expr {$y + $tl}] [expr {$y + $th}]
+            bias::via1 [expr {$xs + $pitch * ($n - 1) + 2.9}] [expr {$y + $tl}] [expr {$y + $th}]
+        } else {
+            bias::track $net [expr {$y + $tl}] [expr {$y + $th}] $xe
+        }
+    }
+}
+
+# Constant-gm row: D B B A B B D (nf=2 units of 20/1), then the cascode MBC
+#   unit stripes at x 0.03 + 1.29 k (y 0.44..10.44), pads y 0.05..0.28 and 10.6..10.83
+proc bias::nrow {y} {
+    set xs 54.5
+    set pitch 3.4
+    set tracks {vss {1.0 1.9} nrs {2.8 3.7} bias_n {4.6 5.5} nb {6.4 7.3} bias_p {8.2 9.1}}
+    set pattern {D B B A B B D}
+    set nets {A {vss bias_n} B {nrs nb}}
+    for {set i 0} {$i < 7} {incr i} {
+        set u [expr {$xs + $pitch * $i}]
+        bias::device sky130_fd_pr__nfet_01v8 $u $y {w 10 l 1 nf 2 guard 0 topc 1 botc 1}
+        set role [lindex $pattern $i]
+        if {$role eq "D"} {
+            # Dummy plate on vss: the west one reaches the ring, the east one the vss track
+            if {$i == 0} {set pl 36.0} else {set pl [expr {$u + 0.03}]}
+            bias::rect metal1 $pl [expr {$y + 0.05}] [expr {$u + 2.84}] [expr {$y + 10.83}]
+            if {$i != 0} {
+                bias::via1 [expr {$u + 1.435}] [expr {$y + 1.0}] [expr {$y + 1.9}]
+            }
+            continue
+        }
+        lassign [dict get $nets $role] snet dnet
+        for {set k 0} {$k < 3} {incr k} {
+            set net [expr {$k % 2 ? $dnet : $snet}]
+            lassign [dict get $tracks $net] tl th
+            bias::via1 [expr {$u + 0.145 + 1.29 * $k}] [expr {$y + $tl}] [expr {$y + $th}]
+        }
+    }
+
+    # MBC: nf=8, 10 um fingers, l = 0.5 (stripe pitch 0.79); source nb, drain bias_p
+    set xb 79.5
+    bias::device sky130_fd_pr__nfet_01v8_lvt $xb $y {w 10 l 0.5 nf 8 guard 0 topc 1 botc 1}
+    for {set k 0} {$k < 9} {incr k} {
+        set net [expr {$k % 2 ? "bias_p" : "nb"}]
+        lassign [dict get $tracks $net] tl th
+        bias::via1 [expr {$xb + 0.145 + 0.79 * $k}] [expr {$y + $tl}] [expr {$y + $th}]
+    }
+
+    # Gate straps (bias_n) and risers to the bias_n track of the channel above
+    set gl [expr {$xs + $pitch + 0.31}]
+    set gh [expr {$xs + $pitch * 5 + 2.56}]
+    bias::rect metal1 $gl [expr {$y + 10.6}] $gh [expr {$y + 10.83}]
+    bias::rect metal1 $gl [expr {$y + 0.05}] $gh [expr {$y + 0.28}]
+    bias::rect metal1 [expr {$xb + 0.31}] [expr {$y + 10.6}] [expr {$xb + 6.3}] [expr {$y + 10.83}]
+    bias::rect metal1 [expr {$xb + 0.31}] [expr {$y + 0.05}] [expr {$xb + 6.3}] [expr {$y + 0.28}]
+    foreach x [list $gl [expr {$xb + 0.31}]] {
+        bias::rect metal1 $x [expr {$y + 10.6}] [expr {$x + 0.4}] 15.5
+        bias::via1 [expr {$x + 0.2}] 15.0 15.5
+    }
+
+    # Tracks
+    set xe [expr {$xb + 6.61}]
+    bias::track vss [expr {$y + 1.0}] [expr {$y + 1.9}] [expr {$xs + $pitch * 6 + 2.87}]
+    bias::track nrs [expr {$y + 2.8}] [expr {$y + 3.7}] [expr {$xs + $pitch * 5 + 2.87}]
+    bias::track bias_n [expr {$y + 4.6}] [expr {$y + 5.5}] [expr {$xs + $pitch * 3 + 2.87}]
+    bias::rect metal2 [expr {$xs + $pitch}] [expr {$y + 6.4}] $xe [expr {$y + 7.3}]
+    bias::track bias_p [expr {$y + 8.2}] [expr {$y + 9.1}] $xe
+    bias::tag nb metal2 [expr {$xs + $pitch}] [expr {$y + 6.4}] [expr {$xs + $pitch + 1.0}] [expr {$y + 7.3}]
+}
+
+# Draw the bias half with its lower-left corner at (X0, Y0); returns bbox and pins
+proc bias_half {X0 Y0} {
+    set bias::x0 $X0
+    set bias::y0 $Y0
+
+    # Guard rings: p-tap on vss around the NMOS, n-tap on vdd around the PMOS
+    bias::ring psubdiff psubdiffcont 36.0 1.0 89.6 37.8 swe
+    bias::ring nsubdiff nsubdiffcont 36.0 39.0 110.1 92.6 swne
+    bias::rect nwell 35.6 38.6 110.5 93.0
+
+    # Tap strips across the blocks: no diffusion more than 15 um from a tap
+    bias::strip psubdiff psubdiffcont 36.0 18.9 89.6 19.5 0
+    foreach y {55.2 67.2 79.2} {
+        bias::strip nsubdiff nsubdiffcont 36.0 $y 110.1 [expr {$y + 0.6}] 0
+    }
+
+    # Constant-gm pair and MBC
+    bias::nrow 3.5
+
+    # Channel under the small devices
+    bias::track bias_n 15.0 15.5 86.0
+    bias::track kick 16.0 16.5 68.4
+    bias::track nrs 17.0 17.5 61.0
+    bias::track vcas 18.0 18.5 55.3
+
+    # Channel over the small devices
+    bias::track vss 33.0 33.5 64.0
+    bias::track kick 34.0 34.5 65.2
+    bias::track bias_n 35.0 35.5 67.6
+    bias::track vcas 36.0 36.5 55.7
+
+    # Cascode gate line M2C: two fingers of 4.5 um, diode on vcas, source rcas
+    set x 54.5
+    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 4.5 l 0.25 nf 2 guard 0}
+    bias::rect metal1 [expr {$x + 0.27}] 18.0 [expr {$x + 0.56}] 20.28
+    bias::via1 [expr {$x + 0.415}] 18.0 18.5
+    bias::rect metal1 [expr {$x + 0.57}] 24.9 [expr {$x + 0.8}] 25.33
+    bias::rect metal1 [expr {$x + 0.57}] 25.1 [expr {$x + 1.1}] 25.33
+    bias::rect metal1 [expr {$x + 0.81}] 25.1 [expr {$x + 1.1}] 36.5
+    bias::via1 [expr {$x + 0.955}] 36.0 36.5
+    bias::via1 [expr {$x + 0.145}] 21.0 21.5
+    bias::via1 [expr {$x + 1.225}] 21.0 21.5
+    bias::tag rcas metal2 [expr {$x + 0.1}] 21.0 [expr {$x + 1.3}] 21.5
+
+    # Rc from rcas to vss
+    set x 57.5
+    bias::device sky130_fd_pr__res_high_po_0p35 $x 20.0 {w 0.35 l 8 guard 0}
+    bias::rect metal2 54.5 21.0 [expr {$x + 0.4}] 21.5
+    bias::via1 [expr {$x + 0.175}] 21.0 21.5
+    bias::rect metal1 [expr {$x + 0.05}] 30.0 [expr {$x + 0.3}] 33.5
+    bias::via1 [expr {$x + 0.175}] 33.0 33.5
+
+    # RS from nrs to vss
+    set x 60.0
+    bias::device sky130_fd_pr__res_high_po_1p41 $x 20.0 {w 1.41 l 5.2 guard 0}
+    bias::rect metal1 [expr {$x + 0.05}] 17.0 [expr {$x + 0.55}] 22.1
+    bias::via1 [expr {$x + 0.3}] 17.0 17.5
+    bias::rect metal1 [expr {$x + 0.05}] 27.3 [expr {$x + 0.55}] 33.5
+    bias::via1 [expr {$x + 0.3}] 33.0 33.5
+
+    # Start-up sense MSS: kick to vss, gate bias_n
+    set x 63.5
+    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 2 l 1 nf 1 guard 0 topc 0 botc 1}
+    bias::rect metal1 [expr {$x + 0.59}] 15.0 [expr {$x + 0.99}] 20.28
+    bias::via1 [expr {$x + 0.79}] 15.0 15.5
+    bias::rect metal1 [expr {$x + 0.03}] 22.4 [expr {$x + 0.26}] 33.5
+    bias::via1 [expr {$x + 0.145}] 33.0 33.5
+    bias::rect metal1 [expr {$x + 1.32}] 22.4 [expr {$x + 1.55}] 34.5
+    bias::via1 [expr {$x + 1.435}] 34.0 34.5
+
+    # Start-up injector MSI: bias_n from vdd, gate kick
+    set x 67.0
+    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
+    bias::rect metal1 [expr {$x + 0.59}] 16.0 [expr {$x + 0.99}] 20.28
+    bias::via1 [expr {$x + 0.79}] 16.0 16.5
+    bias::rect metal1 [expr {$x + 0.03}] 21.4 [expr {$x + 0.26}] 35.5
+    bias::via1 [expr {$x + 0.145}] 35.0 35.5
+
+    # Start-up injector drain to vdd (the n-tap ring)
+    bias::rect metal1 [expr {$x + 1.32}] 21.4 [expr {$x + 1.55}] 39.6
+
+    # Start-up pull-up MSU: kick from vdd, gate vss
+    set x 56.0
+    set y 40.5
+    bias::device sky130_fd_pr__pfet_01v8 $x $y {w 0.42 l 8 nf 1 guard 0 topc 1 botc 0}
+    bias::rect metal1 [expr {$x + 0.21}] 39.0 [expr {$x + 0.44}] [expr {$y + 0.73}]
+    bias::rect metal1 [expr {$x + 8.48}] [expr {$y + 0.31}] [expr {$x + 8.75}] [expr {$y + 0.73}]
+    bias::rect via1 [expr {$x + 8.485}] [expr {$y + 0.39}] [expr {$x + 8.745}] [expr {$y + 0.65}]
+    bias::track kick [expr {$y + 0.25}] [expr {$y + 0.8}] [expr {$x + 8.8}]
+    bias::rect metal1 [expr {$x + 4.0}] [expr {$y + 0.935}] [expr {$x + 4.4}] [expr {$y + 2.0}]
+    bias::via1 [expr {$x + 4.2}] [expr {$y + 1.45}] [expr {$y + 2.0}]
+    bias::track vss [expr {$y + 1.45}] [expr {$y + 2.0}] [expr {$x + 4.4}]
+    bias::tag kick metal2 [expr {$x + 7.0}] [expr {$y + 0.25}] [expr {$x + 8.0}] [expr {$y + 0.8}]
+
+    # PMOS mirror and cascode rows: mirror rows cross-coupled, each ratio's centroid at the centre
+    set mtracks {vdd {1.0 1.9} p1 {2.8 3.7} p2 {4.6 5.5} vcas {6.4 7.3} pf {8.2 9.1}}
+    set mnets {A {vdd p1} B {vdd p2} C {vdd vcas} F {vdd pf}}
+    set ctracks {p1 {1.0 1.8} p2 {2.5 3.3} pf {4.0 4.8} bias_n {5.5 6.3} bias_p {7.0 7.8} gr {8.5 9.3}}
+    set cnets {A {p1 bias_n} B {p2 bias_p} F {pf gr}}
+    bias::prow 44.0 57.5 {D F A F F B F D} $cnets $ctracks vss
+    bias::prow 56.0 54.5 {D F A F B F C F D} $mnets $mtracks bias_p
+    bias::prow 68.0 54.5 {D F C F B F A F D} $mnets $mtracks bias_p
+    bias::prow 80.0 57.5 {D F B F F A F D} $cnets $ctracks vss
+
+    # Inner net labels on the mirror tracks
+    foreach {net yl yh} {p1 58.8 59.7 p2 60.6 61.5 pf 64.2 65.1 bias_p 67.15 67.6} {
+        bias::tag $net metal2 53.0 $yl 54.0 $yh
+    }
+    bias::tag bias_n metal2 53.0 8.1 54.0 9.0
+    bias::tag nrs metal2 53.0 6.3 54.0 7.2
+
+    # Ccas: MIM, top plate vcas on met4, bottom plate vss on met3
+    bias::device sky130_fd_pr__cap_mim_m3_1 2.0 2.0 {w 30 l 30}
+    bias::rect metal3 33.5 9.0 38.4 11.0
+    bias::rect metal4 26.0 31.0 28.0 34.6
+    bias::rect metal4 26.0 33.6 41.7 34.6
+    bias::rect via3 41.0 33.9 41.4 34.3
+
+    # RB from gr (south end) to g (north end)
+    set x 20.0
+    set y 36.5
+    bias::device sky130_fd_pr__res_high_po_0p35 $x $y {w 0.35 l 29 guard 0}
+    bias::via1 [expr {$x + 0.175}] [expr {$y + 0.6}] [expr {$y + 1.2}]
+    bias::rect metal2 18.4 [expr {$y + 0.55}] 40.0 [expr {$y + 1.25}]
+    bias::drop gr [expr {$y + 0.55}] [expr {$y + 1.25}]
+    bias::rect via2 18.6 [expr {$y + 0.7}] 19.0 [expr {$y + 1.1}]
+    bias::rect metal3 0.0 [expr {$y + 0.5}] 19.1 [expr {$y + 1.3}]
+    bias::via1 [expr {$x + 0.175}] [expr {$y + 31.5}] [expr {$y + 32.1}]
+    bias::rect metal2 18.4 [expr {$y + 31.45}] [expr {$x + 0.4}] [expr {$y + 32.15}]
+    bias::rect via2 18.6 [expr {$y + 31.6}] 19.0 [expr {$y + 32.0}]
+    bias::rect metal3 0.0 [expr {$y + 31.4}] 19.1 [expr {$y + 32.2}]
+
+    # Trunks
+    bias::trunk vss 1.0 92.0
+    bias::trunk gr 36.8 89.7
+    bias::trunk vcas 17.8 75.7
+    bias::trunk kick 15.8 41.4
+    bias::trunk bias_n 8.0 86.4
+    bias::trunk bias_p 11.6 87.9
+    bias::trunk nrs 6.2 17.6
+    bias::trunk p1 44.9 81.9
+    bias::trunk p2 46.4 83.4
+    bias::trunk pf 47.9 84.9
+
+    # vss trunk onto the p-tap ring
+    bias::stack13 38.0 1.3
+
+    # vdd pin stack on the north side of the n-tap ring
+    bias::stack13 80.0 92.3
+    bias::rect metal3 79.0 92.0 81.0 94.0
+
+    # Pins
+    set pins [dict create \
+        g    [list metal3 0.0 67.9 2.0 68.7] \
+        gr   [list metal3 0.0 37.0 2.0 37.8] \
+        vcas [list metal4 0.0 14.0 2.4 16.0] \
+        vss  [list metal3 0.0 4.0 2.0 6.0] \
+        vdd  [list metal3 79.0 93.0 81.0 94.0]]
+    bias::rect metal4 0.0 14.0 2.4 16.0
+    bias::rect metal3 0.0 4.0 2.0 6.0
+    set abs {}
+    dict for {net p} $pins {
+        lassign $p layer xl yl xh yh
+        dict set abs $net [list $layer [expr {$X0 + $xl}] [expr {$Y0 + $yl}] [expr {$X0 + $xh}] [expr {$Y0 + $yh}]]
+    }
+
+    return [dict create bbox [list $X0 $Y0 [expr {$X0 + 110.5}] [expr {$Y0 + 94.0}]] pins $abs]
+}

@@ -1,0 +1,357 @@
+# RF half of lna_core: cascode M1/M2 with the replica M1r/M2r in the middle of its arrays
+
+namespace eval rf {
+    variable x0 0
+    variable y0 0
+
+    # Finger pitch and end margin of the nfet generator (um)
+    variable pitch1 0.48
+    variable pitch2 0.54
+    variable edge 0.145
+    variable height1 5.18
+    variable height2 5.38
+}
+
+# Paint one rectangle, local coordinates in um
+proc rf::rect {layer xl yl xh yh} {
+    variable x0
+    variable y0
+    set coords {}
+    foreach v [list [expr {$x0 + $xl}] [expr {$y0 + $yl}] [expr {$x0 + $xh}] [expr {$y0 + $yh}]] {
+        lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+    }
+    box values {*}$coords
+    paint $layer
+}
+
+# Label one net on metal
+proc rf::tag {net layer xl yl xh yh} {
+    variable x0
+    variable y0
+    set coords {}
+    foreach v [list [expr {$x0 + $xl}] [expr {$y0 + $yl}] [expr {$x0 + $xh}] [expr {$y0 + $yh}]] {
+        lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+    }
+    box values {*}$coords
+    label $net FreeSans 0.3um 0 0 0 c $layer
+}
+
+# Place a generated nfet with its lower-left corner at (x, y); odd and even stripes
+# get their own metal1 coverage (the generator calls the even ones drains)
+proc rf::nfet {name w l nf x y odd even} {
+    variable x0
+    variable y0
+    set xs [format %.3fum [expr {round(($x0 + $x) * 200.0) / 200.0}]]
+    set ys [format %.3fum [expr {round(($y0 + $y) * 200.0) / 200.0}]]
+    box values $xs $ys $xs $ys
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf $nf guard 0 \
+        topc 1 botc 1 full_metal 1 viasrc $odd viadrn $even viagate 100
+}
+
+# Width of an array of nf fingers at a pitch
+proc rf::span {nf pitch end} {
+    return [expr {($nf - 1) * $pitch + $end}]
+}
+
+# Centre x of every source/drain stripe
+proc rf::stripes {xl nf pitch} {
+    variable edge
+    set xs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend xs [expr {$xl + $edge + $i * $pitch}]
+    }
+    return $xs
+}
+
+# Via1 column on a finger stripe, metal1 past both ends
+proc rf::via1_column {x yl yh} {
+    rect m1 [expr {$x - 0.13}] [expr {$yl - 0.05}] [expr {$x + 0.13}] [expr {$yh + 0.05}]
+    rect via1 [expr {$x - 0.13}] $yl [expr {$x + 0.13}] $yh
+}
+
+# Band of metal2 over every second stripe (parity 0 or 1)
+proc rf::band {xs parity yl yh} {
+    set picked {}
+    foreach x $xs i [lsearch -all $xs *] {
+        if {$i % 2 == $parity} {
+            via1_column $x $yl $yh
+            lappend picked $x
+        }
+    }
+    set xl [expr {[lindex $picked 0] - 0.18}]
+    set xh [expr {[lindex $picked end] + 0.18}]
+    rect m2 $xl [expr {$yl - 0.05}] $xh [expr {$yh + 0.05}]
+    return [list $xl $xh]
+}
+
+# Poly bar joining the gate ends of one array, top or bottom
+proc rf::poly_bar {xl xh inset yl yh} {
+    rect poly [expr {$xl + $inset}] $yl [expr {$xh - $inset}] $yh
+}
+
+# Poly bar with a second, continuous row of contacts beyond the generator's
+# (one contact per finger end is all the finger pitch leaves room for); side 1 top, -1 bottom
+proc rf::gate_bar {xl xh inset yc side} {
+    set a [expr {$xl + $inset}]
+    set b [expr {$xh - $inset}]
+    set y0 [expr {$yc + $side * 2.26}]
+    set y1 [expr {$yc + $side * 2.95}]
+    set c0 [expr {$yc + $side * 2.70}]
+    set c1 [expr {$yc + $side * 2.87}]
+    rect poly $a [expr {min($y0, $y1)}] $b [expr {max($y0, $y1)}]
+    rect li [expr {$a + 0.05}] [expr {min($c0, $c1)}] [expr {$b - 0.05}] [expr {max($c0, $c1)}]
+    rect pc [expr {$a + 0.15}] [expr {min($c0, $c1)}] [expr {$b - 0.15}] [expr {max($c0, $c1)}]
+    rect mcon [expr {$a + 0.2}] [expr {min($c0, $c1)}] [expr {$b - 0.2}] [expr {max($c0, $c1)}]
+}
+
+# Via1 below via2 on a metal2 pad, centre x, from metal1 up to metal3
+proc rf::stack_13 {x ylow} {
+    rect m2 [expr {$x - 0.25}] $ylow [expr {$x + 0.25}] [expr {$ylow + 1.0}]
+    rect m3 [expr {$x - 0.25}] [expr {$ylow + 0.52}] [expr {$x + 0.25}] [expr {$ylow + 1.0}]
+    rect via1 [expr {$x - 0.13}] [expr {$ylow + 0.05}] [expr {$x + 0.13}] [expr {$ylow + 0.31}]
+    rect via2 [expr {$x - 0.14}] [expr {$ylow + 0.62}] [expr {$x + 0.14}] [expr {$ylow + 0.90}]
+}
+
+# p-tap ring on vss with metal1 over it
+proc rf::ring {xl yl xh yh t} {
+    foreach side [list \
+        [list $xl $yl $xh [expr {$yl + $t}]] \
+        [list $xl [expr {$yh - $t}] $xh $yh] \
+        [list $xl $yl [expr {$xl + $t}] $yh] \
+        [list [expr {$xh - $t}] $yl $xh $yh]] {
+        rect psd {*}$side
+        rect li {*}$side
+        rect m1 {*}$side
+    }
+
+    # Contacts along the centre line, clear of the corners
+    set h [expr {$t / 2.0}]
+    set c 0.085
+    set k 0.5
+    foreach layer {psc mcon} {
+        rect $layer [expr {$xl + $k}] [expr {$yl + $h - $c}] [expr {$xh - $k}] [expr {$yl + $h + $c}]
+        rect $layer [expr {$xl + $k}] [expr {$yh - $h - $c}] [expr {$xh - $k}] [expr {$yh - $h + $c}]
+        rect $layer [expr {$xl + $h - $c}] [expr {$yl + $k}] [expr {$xl + $h + $c}] [expr {$yh - $k}]
+        rect $layer [expr {$xh - $h - $c}] [expr {$yl + $k}] [expr {$xh - $h + $c}] [expr {$yh - $k}]
+    }
+}
+
+proc rf_half {X0 Y0} {
+    set rf::x0 $X0
+    set rf::y0 $Y0
+    set p1 $rf::pitch1
+    set p2 $rf::pitch2
+
+    # Rows: M1 centre line, M2 centre line
+    set yc1 4.13
+    set yc2 [expr {$yc1 + 6.2}]
+    set gap 0.8
+    set t 0.6
+
+    # Margin that keeps the ring's implant inside the outline
+    set m 0.13
+
+    # M1 row: M1 40 fingers, M1r 5, M1 40 (x extents of diffusion)
+    set ax0 2.03
+    set ax1 [expr {$ax0 + [rf::span 40 $p1 0.77]}]
+    set rx0 [expr {$ax1 + $gap}]
+    set rx1 [expr {$rx0 + [rf::span 5 $p1 0.77]}]
+    set bx0 [expr {$rx1 + $gap}]
+    set bx1 [expr {$bx0 + [rf::span 40 $p1 0.77]}]
+    set xm [expr {($rx0 + $rx1) / 2.0}]
+
+    # M2 row: M2 24 fingers, M2r 3, M2 24, M2r over M1r
+    set qx0 [expr {$xm - [rf::span 3 $p2 0.83] / 2.0}]
+    set qx1 [expr {$qx0 + [rf::span 3 $p2 0.83]}]
+    set cx1 [expr {$qx0 - 0.5}]
+    set cx0 [expr {$cx1 - [rf::span 24 $p2 0.83]}]
+    set dx0 [expr {$qx1 + 0.5}]
+    set dx1 [expr {$dx0 + [rf::span 24 $p2 0.83]}]
+
+    # Outline
+    set width [expr {$bx1 + 0.8 + 0.45 + $t + $m}]
+    set height [expr {$yc2 + 4.2 + $m}]
+
+    # Devices
+    set ya [expr {$yc1 - $rf::height1 / 2.0}]
+    set yb [expr {$yc2 - $rf::height2 / 2.0}]
+    # Metal1 only over the part of a stripe under its band, except on M1's sources
+    # (full length for low source resistance): less wiring capacitance at c and d
+    rf::nfet rf_m1a 4.3 0.15 40 $ax0 $ya -30 100
+    rf::nfet rf_m1r 4.3 0.15 5 $rx0 $ya -30 100
+    rf::nfet rf_m1b 4.3 0.15 40 $bx0 $ya -30 100
+    rf::nfet rf_m2a 4.5 0.25 24 $cx0 $yb +30 -35
+    rf::nfet rf_m2r 4.5 0.25 3 $qx0 $yb +30 -35
+    rf::nfet rf_m2b 4.5 0.25 24 $dx0 $yb +30 -35
+
+    set sa [rf::stripes $ax0 40 $p1]
+    set sr [rf::stripes $rx0 5 $p1]
+    set sb [rf::stripes $bx0 40 $p1]
+    set ta [rf::stripes $cx0 24 $p2]
+    set tr [rf::stripes $qx0 3 $p2]
+    set tb [rf::stripes $dx0 24 $p2]
+
+    # Gate ends: the generator contacts each finger at one end, alternately top and
+    # bottom; bars of poly join all ends, on M1 and M1r with a second contact row
+    foreach {xl xh} [list $ax0 $ax1 $rx0 $rx1 $bx0 $bx1] {
+        rf::gate_bar $xl $xh 0.22 $yc1 1
+        rf::gate_bar $xl $xh 0.22 $yc1 -1
+    }
+    foreach {xl xh} [list $cx0 $cx1 $qx0 $qx1 $dx0 $dx1] {
+        rf::poly_bar $xl $xh 0.25 [expr {$yc2 + 2.36}] [expr {$yc2 + 2.69}]
+        rf::poly_bar $xl $xh 0.25 [expr {$yc2 - 2.69}] [expr {$yc2 - 2.36}]
+    }
+
+    # Gate g: top and bottom buses of M1, joined at both outer ends
+    set gw0 [expr {$ax0 - 0.8}]
+    set gw1 [expr {$ax0 - 0.4}]
+    set ge0 [expr {$bx1 + 0.4}]
+    set ge1 [expr {$bx1 + 0.8}]
+    rf::rect m1 $gw0 [expr {$yc1 + 2.31}] $ax1 [expr {$yc1 + 2.94}]
+    rf::rect m1 $bx0 [expr {$yc1 + 2.31}] $ge1 [expr {$yc1 + 2.94}]
+    rf::rect m1 $gw0 [expr {$yc1 - 2.94}] $ax1 [expr {$yc1 - 2.31}]
+    rf::rect m1 $bx0 [expr {$yc1 - 2.94}] $ge1 [expr {$yc1 - 2.31}]
+    rf::rect m1 $gw0 [expr {$yc1 - 2.94}] $gw1 [expr {$yc1 + 2.94}]
+    rf::rect m1 $ge0 [expr {$yc1 - 2.94}] $ge1 [expr {$yc1 + 2.94}]
+
+    # Gate g on metal3 from the west edge across M1's middle to the east edge
+    set gxw [expr {($gw0 + $gw1) / 2.0}]
+    set gxe [expr {($ge0 + $ge1) / 2.0}]
+    rf::stack_13 $gxw [expr {$yc1 - 0.4}]
+    rf::stack_13 $gxe [expr {$yc1 - 0.4}]
+    set gyl [expr {$yc1 - 0.55}]
+    set gyh [expr {$yc1 + 0.65}]
+    rf::rect m3 0 $gyl $width $gyh
+    rf::rect m4 0 $gyl $width $gyh
+    rf::rect via3 [expr {$gxw + 0.5}] [expr {$gyl + 0.1}] [expr {$gxe - 0.5}] [expr {$gyh - 0.1}]
+
+    # Gate gr of M1r: top and bottom buses joined in both gaps beside it
+    set rl0 [expr {$ax1 + 0.3}]
+    set rh1 [expr {$bx0 - 0.3}]
+    rf::rect m1 $rl0 [expr {$yc1 + 2.31}] $rh1 [expr {$yc1 + 2.94}]
+    rf::rect m1 $rl0 [expr {$yc1 - 2.94}] $rh1 [expr {$yc1 - 2.31}]
+    rf::rect m1 $rl0 [expr {$yc1 - 2.94}] [expr {$rl0 + 0.2}] [expr {$yc1 + 2.94}]
+    rf::rect m1 [expr {$rh1 - 0.2}] [expr {$yc1 - 2.94}] $rh1 [expr {$yc1 + 2.94}]
+
+    # Gate vcas: top and bottom buses across all of M2's row, joined at both ends
+    set vw0 [expr {$cx0 - 0.7}]
+    set vw1 [expr {$cx0 - 0.3}]
+    set ve0 [expr {$dx1 + 0.3}]
+    set ve1 [expr {$dx1 + 0.7}]
+    rf::rect m1 $vw0 [expr {$yc2 + 2.41}] $ve1 [expr {$yc2 + 3.0}]
+    rf::rect m1 $vw0 [expr {$yc2 - 3.0}] $ve1 [expr {$yc2 - 2.41}]
+    rf::rect m1 $vw0 [expr {$yc2 - 3.0}] $vw1 [expr {$yc2 + 3.0}]
+    rf::rect m1 $ve0 [expr {$yc2 - 3.0}] $ve1 [expr {$yc2 + 3.0}]
+    set vxe [expr {($ve0 + $ve1) / 2.0}]
+    rf::stack_13 $vxe [expr {$yc2 - 1.72}]
+    set vyl [expr {$yc2 - 1.2}]
+    set vyh [expr {$yc2 - 0.72}]
+    rf::rect m3 [expr {$vxe - 0.25}] $vyl $width $vyh
+
+    # Source s: M1's even stripes (both ends of each array) to a metal2 band,
+    # stacked to metal4 and out south as one wide, short strap
+    set lo0 [expr {$yc1 - 2.0}]
+    set lo1 [expr {$yc1 - 1.0}]
+    set hi0 [expr {$yc1 + 1.0}]
+    set hi1 [expr {$yc1 + 2.0}]
+    set sax [rf::band $sa 0 $lo0 $lo1]
+    set sbx [rf::band $sb 0 $lo0 $lo1]
+    set stop [expr {$yc1 - 0.95}]
+    rf::rect m2 [lindex $sax 0] 0 [lindex $sax 1] $stop
+    rf::rect m2 [lindex $sbx 0] 0 [lindex $sbx 1] $stop
+    set sx0 [lindex $sax 0]
+    set sx1 [lindex $sbx 1]
+    rf::rect m3 $sx0 0 $sx1 $stop
+    rf::rect m4 $sx0 0 $sx1 $stop
+    # via2 row below the band on each half, via3 over the band across the whole strap
+    foreach part [list $sax $sbx] {
+        rf::rect via2 [expr {[lindex $part 0] + 0.1}] [expr {$m + 0.1}] [expr {[lindex $part 1] - 0.1}] [expr {$m + 1.4}]
+    }
+    rf::rect via3 [expr {$sx0 + 0.1}] [expr {$lo0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$stop - 0.15}]
+
+    # M1r's source on vss: band down to the ring
+    set vrx [rf::band $sr 0 $lo0 $lo1]
+    rf::rect m2 [lindex $vrx 0] [expr {$m + 0.1}] [lindex $vrx 1] $stop
+    rf::rect via1 [expr {[lindex $vrx 0] + 0.1}] [expr {$m + 0.17}] [expr {[lindex $vrx 1] - 0.1}] [expr {$m + 0.43}]
+
+    # Node c: M1's odd stripes, M2's odd stripes, one short plate on each side
+    rf::band $sa 1 $hi0 $hi1
+    rf::band $sb 1 $hi0 $hi1
+    set m2lo0 [expr {$yc2 - 2.1}]
+    set m2lo1 [expr {$yc2 - 1.1}]
+    set m2hi0 [expr {$yc2 + 1.1}]
+    set m2hi1 [expr {$yc2 + 2.1}]
+    set ccx [rf::band $ta 1 $m2lo0 $m2lo1]
+    set cdx [rf::band $tb 1 $m2lo0 $m2lo1]
+    rf::rect m2 [lindex $ccx 0] $hi1 [lindex $ccx 1] $m2lo0
+    rf::rect m2 [lindex $cdx 0] $hi1 [lindex $cdx 1] $m2lo0
+    rf::tag c m2 [lindex $ccx 0] $hi1 [lindex $ccx 1] $m2lo0
+
+    # Node c: the two plates joined on metal3 over the replica
+    set jl [expr {[lindex $sa 34] - 0.2}]
+    set jh [expr {[lindex $sb 6] + 0.2}]
+    rf::rect m3 $jl [expr {$yc1 + 1.0}] $jh [expr {$yc1 + 1.9}]
+    foreach x [list [lindex $sa 34] [lindex $sa 36] [lindex $sa 38] \
+                   [lindex $sb 2] [lindex $sb 4] [lindex $sb 6]] {
+        rf::rect via2 [expr {$x - 0.14}] [expr {$yc1 + 1.08}] [expr {$x + 0.14}] [expr {$yc1 + 1.8}]
+    }
+
+    # Node rc: M1r's drains up to M2r's sources
+    rf::band $sr 1 $hi0 $hi1
+    rf::band $tr 1 $m2lo0 $m2lo1
+    set rcl [expr {$rx0 + 1.1}]
+    set rch [expr {$rx0 + 1.8}]
+    rf::rect m2 $rcl $hi1 $rch $m2lo0
+    rf::tag rc m2 $rcl $hi1 $rch $m2lo0
+
+    # Net gr: M2r's drains down to M1r's gate on metal3, and out east
+    rf::band $tr 0 $m2hi0 $m2hi1
+    set gx [expr {$rx0 + 0.6}]
+    rf::rect m2 [expr {$gx - 0.3}] [expr {$yc1 + 2.28}] [expr {$gx + 0.3}] [expr {$yc1 + 3.3}]
+    rf::rect via1 [expr {$gx - 0.13}] [expr {$yc1 + 2.375}] [expr {$gx + 0.13}] [expr {$yc1 + 2.635}]
+    rf::rect via2 [expr {$gx - 0.14}] [expr {$yc1 + 2.87}] [expr {$gx + 0.14}] [expr {$yc1 + 3.15}]
+    rf::rect m3 [expr {$gx - 0.3}] [expr {$yc1 + 2.28}] [expr {$gx + 0.3}] $m2hi1
+    rf::rect via2 [expr {$gx - 0.14}] [expr {$m2hi0 + 0.15}] [expr {$gx + 0.14}] [expr {$m2hi1 - 0.15}]
+    set ryl [expr {$yc2 - 0.25}]
+    set ryh [expr {$yc2 + 0.25}]
+    rf::rect m3 [expr {$gx - 0.3}] $ryl $width $ryh
+
+    # Drain d: M2's even stripes (both ends of each array), up across the gate bus
+    # to a bar on the north edge
+    set dax [rf::band $ta 0 $m2hi0 $m2hi1]
+    set dbx [rf::band $tb 0 $m2hi0 $m2hi1]
+    set bar [expr {$yc2 + 3.2}]
+    rf::rect m2 [lindex $dax 0] $m2hi1 [lindex $dax 1] $bar
+    rf::rect m2 [lindex $dbx 0] $m2hi1 [lindex $dbx 1] $bar
+    set dl [lindex $dax 0]
+    set dh [lindex $dbx 1]
+    rf::rect m2 $dl $bar $dh $height
+    rf::rect m3 $dl $bar $dh $height
+    rf::rect via2 [expr {$dl + 0.1}] [expr {$bar + 0.1}] [expr {$dh - 0.1}] [expr {$height - 0.1}]
+
+    # Guard ring
+    rf::ring $m $m [expr {$width - $m}] [expr {$height - $m}] $t
+    rf::rect m1 [expr {$width - $m}] $m $width [expr {$height - $m}]
+
+    # Extent and pins
+    set bbox {}
+    foreach v [list $X0 $Y0 [expr {$X0 + $width}] [expr {$Y0 + $height}]] {
+        lappend bbox [expr {round($v * 200.0) / 200.0}]
+    }
+    set pins [dict create]
+    foreach {net layer xl yl xh yh} [list \
+        g    metal3 0 $gyl [expr {$gxw + 0.25}] $gyh \
+        s    metal4 $sx0 0 $sx1 $stop \
+        d    metal3 $dl $bar $dh $height \
+        vss  metal1 [expr {$width - $m - $t}] $m $width [expr {$height - $m}] \
+        vcas metal3 [expr {$vxe - 0.25}] $vyl $width $vyh \
+        gr   metal3 [expr {$gx - 0.3}] $ryl $width $ryh \
+        g_east metal3 [expr {$gxe - 0.25}] $gyl $width $gyh] {
+        set box {}
+        foreach v [list [expr {$X0 + $xl}] [expr {$Y0 + $yl}] [expr {$X0 + $xh}] [expr {$Y0 + $yh}]] {
+            lappend box [expr {round($v * 200.0) / 200.0}]
+        }
+        dict set pins $net [list $layer {*}$box]
+    }
+    return [dict create bbox $bbox pins $pins]
+}
