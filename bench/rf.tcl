@@ -19,7 +19,7 @@ measure::main {
     set lna [deck::run lna $directory \
         [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
         [dict create mixer_r $resistance mixer_c $capacitance]]
-    deck::require lna $lna {idd_ma id_m1_ma gain_db nf_db}
+    deck::require lna $lna {idd_ma id_m1_ma gain_db gain_top_db nf_db}
     set idd [dict get $lna idd_ma]
     measure::figure idd_ma $idd
     measure::figure id_m1_ma [dict get $lna id_m1_ma]
@@ -27,6 +27,7 @@ measure::main {
 
     if {[measure::in_window $idd]} {
         measure::figure gain_db [dict get $lna gain_db]
+        measure::figure gain_top_db [dict get $lna gain_top_db]
         measure::figure nf_db [dict get $lna nf_db]
         measure::figure s11_db $s11
         measure::figure mixer_r_ohm $resistance

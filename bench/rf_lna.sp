@@ -26,10 +26,13 @@ let id_m1_ma = 1000 * i(l.xlna.xls.lcoil)
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
 
-* gain and match; 2 V open circuit makes the available voltage 1 V
+* gain at 2.40 and 2.48 GHz, and match; 2 V open circuit makes the available
+* voltage 1 V
 ac lin 81 2.40G 2.48G
 let gain_db = db(v(rfout)[0])
+let gain_top_db = db(v(rfout)[80])
 echo "gain_db = $&gain_db"
+echo "gain_top_db = $&gain_top_db"
 let s11 = v(in) - 1
 wrdata s11.txt real(s11) imag(s11)
 
