@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout layout-plot crossings gnuplot
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -47,7 +47,16 @@ build/layout/lna_core.gds: $(LAYOUT_SOURCES) | check-pdk
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic.log; exit 1; }
 
-test: unit layout
+# Magic's netlist of the drawn core, and the same with each device's fingers
+# merged, which the benches simulate
+extract: build/extracted/lna_core.merged.spice
+
+build/extracted/lna_core.merged.spice: build/layout/lna_core.gds layout/merge.tcl
+	@rm -f $@ build/extracted/lna_core.spice
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(TCLSH) layout/merge.tcl build/extracted/lna_core.spice $@
+
+test: unit extract
 	@mkdir -p build; set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1 || true; \
@@ -68,7 +77,7 @@ layout-plot: layout
 
 # crossed corners, outside CI: figures into build/crossings/table.md
 CROSSINGS_VIEW ?= extracted
-crossings: check-pdk layout
+crossings: check-pdk extract
 	tclsh bench/crossings.tcl $(CROSSINGS_VIEW)
 
 # datasheet plots (not part of CI); installs gnuplot where it can
