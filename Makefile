@@ -21,7 +21,7 @@ include synth/synth.mk
 # main job: synthesis and every bench at tt
 all: synth-tt tt-benches table
 
-tt-benches: check-pdk
+tt-benches: check-pdk extract
 	@mkdir -p build; set -e; for bench in $(TT_BENCHES); do \
 	  echo "== signoff sim $$bench at tt"; \
 	  $(SIGNOFF) sim signoff/cuyvel.toml $$bench --corner tt --samples 0 | tee build/sim.$$bench.log; \
@@ -93,7 +93,8 @@ plots: check-pdk gnuplot
 	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0
 	gnuplot -e "data='$(STARTUP_RUN)/settle_2.txt'" doc/plots/startup.gp
 
-# error budget at tt: schematic (ngspice) and synthesis model, doc/error_budget.md
-budget: synth-tt
+# error budget at tt: schematic (ngspice), synthesis model and extracted core, doc/error_budget.md
+budget: synth-tt extract
 	ngspice -b bench/budget.sp | grep -E '^[a-z0-9_]+ = '
 	$(TCLSH) synth/budget.tcl
+	$(TCLSH) bench/budget_extracted.tcl

@@ -6,6 +6,10 @@ set config signoff/crossings/cuyvel.toml
 set benches {core rf startup}
 set corners {ss_cold_high_vdd ff_hot_low_vdd ff_cold_low_vdd ss_hot_high_vdd ss_low_passives ff_high_passives}
 set view [expr {$argc > 0 ? [lindex $argv 0] : "schematic"}]
+if {$view ni {schematic extracted}} {
+    puts stderr "crossings: view is schematic or extracted, not $view"
+    exit 1
+}
 set jobs 4
 set folder build/crossings
 file mkdir $folder
@@ -49,13 +53,18 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
 set table [open $folder/table.md w]
 puts $table "| bench | corner | figures ($view) |"
 puts $table "|---|---|---|"
+# signoff sim names the netlist it simulated; a run on the other view fails
+set netlist [dict get {schematic "Schematic of lna_core" extracted "Configured netlists"} $view]
 set failed 0
 foreach bench $benches {
     foreach corner $corners {
         set handle [open $folder/$bench.$corner.log r]
         set text [read $handle]
         close $handle
-        if {[regexp -line "^$bench $corner: (.*)\$" $text -> figures]} {
+        if {[string first "Not a sign-off. $netlist" $text] < 0} {
+            puts $table "| $bench | $corner | not the $view netlist: see $folder/$bench.$corner.log |"
+            incr failed
+        } elseif {[regexp -line "^$bench $corner: (.*)\$" $text -> figures]} {
             puts $table "| $bench | $corner | $figures |"
         } else {
             puts $table "| $bench | $corner | no figures: see $folder/$bench.$corner.log |"

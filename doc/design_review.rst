@@ -72,17 +72,26 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - Extracted one device a finger, M1 and M2 in 2.5 um fingers would make p1db's transients run
        past CI's time.
      - risk: time-out
-     - M1 has 80 fingers of 4.3 um and M2 48 of 4.5 um.
-     - Not yet run: a timed downconvert transient on the first extraction, with the netlist's
-       device count (drawn core, listed in signoff/pending).
+     - M1 has 80 fingers of 4.3 um and M2 48 of 4.5 um. Magic still extracts one MOSFET a finger
+       (299), so ``make extract`` merges the fingers that share all four nets, model and length
+       into one device, as netgen does for LVS, keeping every capacitor (layout/merge.tcl, tests
+       in tests/merge.test, design note on transient time). signoff/cuyvel.toml names that
+       netlist as lna_core's extracted view.
+     - ``signoff sim signoff/cuyvel.toml downconvert --corner tt`` on the extracted core: 242 s
+       finger by finger, 20 s merged (24 devices). ``signoff run signoff/cuyvel.toml`` on the
+       merged netlist, five corners, 20 samples and the fault: 2 min 13 s on 8 cores.
    * - R7
      - Extraction adds gate-node capacitance and detunes the match (+20% takes S11 from -24 to
        -9 dB); the kit's nfet has no gate resistance, so .noise never sees it.
      - risk to S11; NF optimistic
-     - lna carries M1's gate resistance, 1.44 ohm from the finger geometry, as a commented
-       estimate. Lg and Ls are re-centred on the extracted core once it exists.
-     - make budget: the gate resistance takes 0.031 of F - 1 in .noise at tt. Re-centring on the
-       extracted core not yet run (drawn core, listed in signoff/pending).
+     - lna carries M1's gate resistance as a commented estimate: 1.44 ohm from the finger
+       geometry (both ends contacted, as drawn) and 0.3 ohm for the drawn g strip. On the
+       extracted core S11 fell to -12.8 dB at tt, so Lg and Ls were re-centred there (9.87 to
+       8.8 nH, 0.53 to 0.58 nH) and Rsh lengthened (2 to 2.4 um) to bring the gain back to
+       18.5 dB (design note on the extracted match).
+     - ``signoff run signoff/cuyvel.toml``, extracted: S11 -21.6 to -25.0 dB, gain 17.41 to
+       19.04 dB, NF 2.03 to 3.36 dB over the five corners. make budget: the gate resistance takes
+       0.038 of F - 1 at tt.
    * - R8
      - Both supply ramps start the bias loop even with the start-up branch dead: the ramp's
        displacement current through the PMOS diode (1.6 nA on the slow ramp) is enough for a loop
@@ -102,5 +111,127 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - lna carries its own estimates, which stay after extraction: 60 fF at the Cin-Lg node
        (Cin's bottom plate and wire), 20 fF at the coil end of the gate line, 60 fF at d (Cc's
        bottom plate and drain wire), 20 fF at rfout. The core's own estimates (g 20 fF, c 30 fF,
-       s 20 fF, d 30 fF) go when it is drawn. Lg and Ls were re-centred with all of them present.
-     - sim rf at the five corners: worst S11 -23.3 to -25.5 dB.
+       s 20 fF, d 30 fF) went when it was drawn. Drawn, it carries 82.8, 85.4, 82.7 and 36.0 fF
+       of wiring on those nets (make budget), and Lg and Ls were re-centred on it.
+     - sim rf at the five corners, schematic: worst S11 -23.3 to -25.5 dB; extracted (R7):
+       -21.6 to -25.0 dB.
+   * - R10
+     - Once the core is drawn, every bench simulates the netlist extracted from the unchanged
+       GDS, so a fault that edits only ip/lna_core.sp no longer reaches the simulation;
+       model_gain cannot catch a circuit fault, since the model is refitted from the same
+       transistors; and a via left out beside others changes nothing.
+     - faults check fails from the first drawn landing
+     - dead_startup patches layout/bias_half.tcl as well (the injector's drain strap is left
+       out) and rebuilds with ``make extract``, so LVS still matches and the extracted core
+       carries the slip. The layout fault gr_vcas_short draws gr's exit strap at vcas's height,
+       which shorts the two lines (tests/faults/gr_vcas_short.patch).
+     - ``signoff run signoff/cuyvel.toml``: dead_startup fails spec:startup (faults 1 of 1).
+       ``signoff run signoff/lna_core.toml``: gr_vcas_short fails lvs with DRC still clean
+       (faults 1 of 1).
+   * - R11
+     - rf simulated the whole idle LNA through its 200 ns mixer transient, which would cost
+       about 125 core-minutes a CI run on a finger-by-finger extraction.
+     - CI time-out
+     - rf is a command bench (bench/rf.tcl, cell lna_core): the mixer port's transient in a deck
+       of its own (bench/rf_port.sp), then .op, .ac and .noise of the amplifier with the
+       extracted netlist into that R and C (bench/rf_lna.sp). It exits non-zero when a run or a
+       measure fails (bench/lib/deck.tcl, tests in tests/deck.test). Benches probe no device by
+       name: M1's current is the source coil's.
+     - ``signoff sim signoff/cuyvel.toml rf --corner tt``: 6 s against 24 s, with the same
+       figures on the schematic (18.684 dB, 2.620 dB, -24.38 dB).
+   * - R12
+     - Over 0.1 to 20 GHz the lowest mu is the asymptote 1/|S22| of the DC-blocked RF port at
+       the ends of the sweep, so mu_min says nothing about the margin in the band.
+     - misread stability margin
+     - The stability bench also prints mu_2g4 (at 2.4 GHz) and mu_min_band (lowest over 0.5 to
+       6 GHz). The row stays on mu_min over 0.1 to 20 GHz.
+     - ``signoff run signoff/cuyvel.toml``, extracted: mu_min 1.0005 to 1.0008, mu_min_band
+       1.016 to 1.025 (at 0.5 GHz), mu_2g4 2.12 to 3.70 over the five corners.
+   * - R13
+     - ``make plots`` failed on a machine without gnuplot with make's own error.
+     - tooling
+     - make plots installs gnuplot-nox through apt where it can, and otherwise stops with a
+       message that names the missing tool.
+     - ``make plots`` on this machine, which had no gnuplot: it installed gnuplot-nox
+       (build/gnuplot-install.log) and drew doc/plots/startup_tt.png from the extracted core.
+       The failing branch (no apt, no gnuplot) was not run.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at the corners that the specification's ranges allow but the
+five signed-off corners do not hold: slow devices cold at the high supply, fast devices hot and
+cold at the low supply, slow devices hot at the high supply, and the passives against the
+transistors (slow devices with low resistance and capacitance, fast devices with high). They are
+not in CI. ``make crossings`` runs the core bench (lna_core alone), rf and startup (lna) side by
+side through signoff/crossings/cuyvel.toml and writes build/crossings/table.md.
+
+The last run was on the extracted core, after the re-centring (``make crossings``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core id (mA)
+     - gain (dB)
+     - NF (dB)
+     - S11 (dB)
+     - idd (mA)
+     - settle (us)
+     - S
+   * - ss, 1.98 V, -40 C
+     - 1.99
+     - 19.12
+     - 2.32
+     - -25.0
+     - 2.14
+     - 1.03
+     - 0.053
+   * - ff, 1.62 V, 85 C
+     - 3.72
+     - 17.33
+     - 3.01
+     - -21.7
+     - 3.96
+     - 0.90
+     - 0.076
+   * - ff, 1.62 V, -40 C
+     - 2.81
+     - 17.49
+     - 2.04
+     - -23.0
+     - 2.99
+     - 0.87
+     - 0.087
+   * - ss, 1.98 V, 85 C
+     - 2.60
+     - 18.84
+     - 3.34
+     - -24.6
+     - 2.79
+     - 1.35
+     - 0.056
+   * - ss, low res and cap, 1.8 V, 27 C
+     - 3.40
+     - 18.20
+     - 2.63
+     - -20.8
+     - 3.61
+     - 0.66
+     - 0.064
+   * - ff, high res and cap, 1.8 V, 27 C
+     - 2.29
+     - 17.90
+     - 2.84
+     - -20.7
+     - 2.47
+     - 0.71
+     - 0.063
+
+Every row holds at every crossing: gain 17.33 to 19.12 dB, NF at most 3.34 dB, S11 at most
+-20.7 dB, the core's own current 1.99 to 3.72 mA, start-up within 1.35 us. The feed PMOS keeps
+0.20 V at 0.9 vdd at the fast, cold, low-supply crossing, the least of all (0.337 V at vdd). No
+block stopped or missed a row, so no case was added as a row. An earlier run on the schematic,
+before the core was drawn (``make crossings CROSSINGS_VIEW=schematic`` at that design point:
+Lg 9.87 nH, Ls 0.53 nH, Rsh 153 ohm, the core's wire estimates in place), gave gain 17.68 to
+19.35 dB, NF 1.99 to 3.19 dB and S11 -20.1 to -25.4 dB.

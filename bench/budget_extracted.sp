@@ -1,0 +1,58 @@
+Cuyvel error budget on the extracted core: M1's bias, match, and the shares of Lg, M1 and M2
+
+* written out by bench/budget_extracted.tcl, which puts the merged extracted
+* netlist's names for M1 and M2 in place of M1_NAME and M2_NAME
+.include build/synth/tt/header.spice
+.include ip/lna.sp
+.include EXTRACTED
+.include ip/coil.sp
+.include bench/parts/pad_esd.sp
+.option wnflag=1
+
+vdd vdd 0 {vdd}
+vsource source 0 dc 0 ac 2
+rsource source in 50 noisy=0
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+rport rfout 0 1107.7 noisy=0
+cport rfout 0 36.45f
+
+.control
+set num_threads=1
+op
+let idd_ma = -1000 * i(vdd)
+let m1_cgg_ff = 1e15 * @m.xlna.xcore.M1_NAME.msky130_fd_pr__nfet_01v8[cgg]
+let m2_css_ff = 1e15 * @m.xlna.xcore.M2_NAME.msky130_fd_pr__nfet_01v8[css]
+echo "idd_ma = $&idd_ma"
+echo "m1_cgg_ff = $&m1_cgg_ff"
+echo "m2_css_ff = $&m2_css_ff"
+
+ac lin 81 2.40G 2.48G
+let gain_db = db(v(rfout)[0])
+let zin = 50 * v(in) / (2 - v(in))
+let zin_re = real(zin[0])
+let zin_im = imag(zin[0])
+let s11_worst_db = vecmax(db(v(in) - 1))
+let hgain = mag(v(rfout)[0]) / 2
+echo "gain_db = $&gain_db"
+echo "zin_re = $&zin_re"
+echo "zin_im = $&zin_im"
+echo "s11_worst_db = $&s11_worst_db"
+set hgain = "$&hgain"
+
+noise v(rfout) vsource lin 1 2.4G 2.4G 1
+setplot noise1
+let source = 4 * 1.380649e-23 * 290 * 50 * $hgain^2
+let f_minus_1 = onoise_spectrum^2 / source
+let lg_loss = onoise_r.xlna.xlg.rloss^2 / source
+let m1 = onoise.m.xlna.xcore.M1_NAME.msky130_fd_pr__nfet_01v8^2 / source
+let m2 = onoise.m.xlna.xcore.M2_NAME.msky130_fd_pr__nfet_01v8^2 / source
+let nf_db = 10 * log10(1 + f_minus_1)
+echo "nf_db = $&nf_db"
+echo "f_minus_1 = $&f_minus_1"
+echo "lg_loss = $&lg_loss"
+echo "m1 = $&m1"
+echo "m2 = $&m2"
+.endc
+
+.end

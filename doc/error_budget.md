@@ -1,5 +1,38 @@
 # Error budget at tt
 
+The core is now drawn, and the design point has moved with it (Lg 8.8 nH, Ls 0.58 nH, Rsh 171
+ohm, no wire estimates inside the core). The first section compares the schematic and the
+extracted core at that point. The sections after it were made at the schematic's design point
+before the core was drawn, which they describe, and are kept for the comparison with the
+synthesis model. `make budget` runs today's point, so its schematic lines now print the first
+section's schematic column, not the older tables.
+
+## Extracted core against the schematic
+
+Both columns use bench/budget.sp's source, pad, ESD and port at tt (1107.7 ohm, 36.45 fF). The
+schematic column is `ngspice -b bench/budget.sp` on ip/lna_core.sp, whose wire estimates are gone.
+The extracted column is `tclsh bench/budget_extracted.tcl` on build/extracted/lna_core.merged.spice
+(`make extract`). Wiring is the sum of the extracted capacitances from the net to every other net.
+
+| quantity | schematic | extracted |
+|---|---|---|
+| wiring at node c (M1's drain, M2's source) | 30 fF estimate, removed when drawn | 85.4 fF |
+| wiring at g (the core's part of the gate node) | 20 fF estimate, removed when drawn | 82.8 fF |
+| wiring at s and d | 20 and 30 fF estimates | 82.7 and 36.0 fF |
+| gate node: M1's Cgg at its bias, plus the core's wiring | 249 fF + 0 | 249 fF + 83 fF = 332 fF |
+| M2's share of F - 1 | 0.118 | 0.155 |
+| M1's share of F - 1 | 0.239 | 0.245 |
+| Lg loss's share of F - 1 | 0.308 | 0.308 |
+| F - 1, NF | 0.818, 2.60 dB | 0.872, 2.72 dB |
+| gain to rfout, worst S11 | 18.94 dB, -11.6 dB | 18.39 dB, -24.9 dB |
+
+The schematic column has no wiring in the core, so its match is off: Lg and Ls are centred on the
+extracted core, whose gate node carries 33% more capacitance than M1 alone. Node c's drawn 85 fF is
+near the top of the 60 to 90 fF the plan expected, and raises M2's share by 0.037 of F - 1, about
+0.09 dB of NF. M1's Cgg is 249.1 fF in both columns (the schematic's from a scratch copy of bench/budget.sp that
+prints it), so the gate node's growth is all wiring: the g strip across M1 and the gate buses at
+both ends of its fingers.
+
 The input stage is M1 at 344 um (80 fingers of 4.3 um, L 0.15 um) under cascode M2, with Lg 9.87 nH,
 Ls 0.53 nH and a 1.44 ohm gate-resistance estimate. The tank is Ld 3 nH, Ct 22.8 x 22.8 um and Rsh
 153 ohm (res_high_po w 7, l 2), into the mixer's RF port as the rf bench measures it at tt, 1107.7 ohm
