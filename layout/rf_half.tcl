@@ -12,8 +12,8 @@ namespace eval rf {
     variable height2 5.38
 }
 
-# Paint one rectangle, local coordinates in um
-proc rf::rect {layer xl yl xh yh} {
+# Box over a rectangle, local coordinates in um
+proc rf::place {xl yl xh yh} {
     variable x0
     variable y0
     set coords {}
@@ -21,18 +21,17 @@ proc rf::rect {layer xl yl xh yh} {
         lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
     }
     box values {*}$coords
+}
+
+# Paint one rectangle
+proc rf::rect {layer xl yl xh yh} {
+    rf::place $xl $yl $xh $yh
     paint $layer
 }
 
 # Label one net on metal
 proc rf::tag {net layer xl yl xh yh} {
-    variable x0
-    variable y0
-    set coords {}
-    foreach v [list [expr {$x0 + $xl}] [expr {$y0 + $yl}] [expr {$x0 + $xh}] [expr {$y0 + $yh}]] {
-        lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
-    }
-    box values {*}$coords
+    rf::place $xl $yl $xh $yh
     label $net FreeSans 0.3um 0 0 0 c $layer
 }
 
