@@ -78,7 +78,8 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        in tests/merge.test, design note on transient time). signoff/cuyvel.toml names that
        netlist as lna_core's extracted view.
      - ``signoff sim signoff/cuyvel.toml downconvert --corner tt`` on the extracted core: 242 s
-       finger by finger, 20 s merged (24 devices). ``signoff run signoff/cuyvel.toml`` on the
+       finger by finger (299 MOSFETs), 20 s merged (20 MOSFETs, the dummies in two of them; make
+       extract prints both counts). ``signoff run signoff/cuyvel.toml`` on the
        merged netlist, five corners, 20 samples and the fault: 2 min 13 s on 8 cores.
    * - R7
      - Extraction adds gate-node capacitance and detunes the match (+20% takes S11 from -24 to

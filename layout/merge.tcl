@@ -115,6 +115,11 @@ proc merge::main {argv} {
     set handle [open $output w]
     puts -nonewline $handle $merged
     close $handle
+    puts "merge: [count $text] MOSFETs extracted, [count $merged] after merging fingers"
+}
+
+proc merge::count {text} {
+    llength [regexp -all -inline -line {^[Xx]\S*(?:\s+\S+){4}\s+\S*fet\S*\s} $text]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "merge.tcl"} {

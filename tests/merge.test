@@ -48,6 +48,11 @@ test merge-other-lines {resistors, capacitors and subcircuit lines stay in place
         [string match "Cw0 a b *" [lindex $lines 6]] [lindex $lines 7]
 } -result {{.subckt pair a b g vss} 1 1 {.ends pair}}
 
+test merge-count {fingers are counted before and after} -body {
+    set text [read_case merge_fingers.spice]
+    list [merge::count $text] [merge::count [merge::netlist $text]]
+} -result {5 2}
+
 test merge-suffix {a scale suffix is read} -body {
     list [merge::number 1.5k] [merge::number 2u] [merge::number 3meg] [merge::number 4]
 } -result {1500.0 2e-6 3000000.0 4}
