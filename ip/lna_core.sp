@@ -3,18 +3,20 @@
 .subckt lna_core g s d vdd vss
 
 * Input pair of the cascode
-* M1 344 um: synthesis at tt (2.5 mA, i_F about 0.9); 80 fingers of 4.3 um, sources at both ends
+* M1 344 um: synthesis at tt (2.5 mA, i_F about 0.9); 80 fingers of 4.3 um, sources at both
+* ends. Junctions as drawn: the generator's 0.48 um finger pitch makes 0.33 um stripes.
 xm1 c g s vss sky130_fd_pr__nfet_01v8 w=344 l=0.15 nf=80
-+ ad=49.88 as=51.13 pd=367.2 ps=376.38
-* M2 48 fingers of 4.5 um; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain
++ ad=56.76 as=59.25 pd=370.4 ps=388.76
+* M2 48 fingers of 4.5 um; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain.
+* Drains at both ends as drawn, which keeps node c's stripes inside.
 xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=216 l=0.25 nf=48
-+ ad=31.32 as=32.63 pd=229.9 ps=239.5
++ ad=33.93 as=31.32 pd=249.08 ps=229.92
 
 * Replica, M1 and M2 scaled 1/16 from the same finger
 * M1r is diode-connected across M2r, so the stack top sits at V_GS1 and M1r's drain
 * at M1's drain voltage (the plain diode stack left 0.05 V for the feed at ss_cold)
 xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=0.15 nf=5
-+ ad=3.74 as=3.74 pd=27.54 ps=27.54
++ ad=4.17 as=4.17 pd=27.74 ps=27.74
 xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.25 nf=3
 + ad=2.61 as=2.61 pd=19.16 ps=19.16
 * 30 kohm: noise under 0.1 dB, RB (Cin + Cgs) about 0.15 us
