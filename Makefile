@@ -7,7 +7,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := rf stability p1db startup power downconvert
 
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SOURCES := layout/lna_core.tcl layout/rf_half.tcl layout/bias_half.tcl
+LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
 .PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot
 .DEFAULT_GOAL := all

@@ -15,11 +15,7 @@ namespace eval bias {
 proc bias::place {xl yl xh yh} {
     variable x0
     variable y0
-    set c {}
-    foreach v [list [expr {$x0 + $xl}] [expr {$y0 + $yl}] [expr {$x0 + $xh}] [expr {$y0 + $yh}]] {
-        lappend c [format %.3fum [expr {round($v * 200.0) / 200.0}]]
-    }
-    box {*}$c
+    layout::frame $x0 $y0 $xl $yl $xh $yh
 }
 
 proc bias::rect {layer xl yl xh yh} {

@@ -2,6 +2,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
 source [file join $here rf_half.tcl]
 source [file join $here bias_half.tcl]
 
@@ -9,12 +10,8 @@ source [file join $here bias_half.tcl]
 # generators call them.
 namespace eval core {}
 
-proc core::um {value} {
-    format %.3fum [expr {round($value * 200.0) / 200.0}]
-}
-
 proc core::rect {layer xl yl xh yh} {
-    box values [um $xl] [um $yl] [um $xh] [um $yh]
+    layout::frame 0 0 $xl $yl $xh $yh
     paint $layer
 }
 
@@ -24,7 +21,7 @@ proc core::via {type xc yc} {
 }
 
 proc core::label_port {net index layer xl yl xh yh} {
-    box values [um $xl] [um $yl] [um $xh] [um $yh]
+    layout::frame 0 0 $xl $yl $xh $yh
     label $net FreeSans 0.5um 0 0 0 c $layer
     port make $index
 }
@@ -113,6 +110,7 @@ if {[catch {
     gds write build/layout/lna_core.gds
 } message]} {
     puts stderr "lna_core: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt

@@ -16,11 +16,7 @@ namespace eval rf {
 proc rf::place {xl yl xh yh} {
     variable x0
     variable y0
-    set coords {}
-    foreach v [list [expr {$x0 + $xl}] [expr {$y0 + $yl}] [expr {$x0 + $xh}] [expr {$y0 + $yh}]] {
-        lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
-    }
-    box values {*}$coords
+    layout::frame $x0 $y0 $xl $yl $xh $yh
 }
 
 # Paint one rectangle
