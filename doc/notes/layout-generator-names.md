@@ -19,3 +19,7 @@ GDS of the first run.
 The top script's procedures live in the namespace `core` (as the halves' do in `rf` and `bias`)
 and reuse no name of Magic's. The drawing runs inside a catch that exits 1 on any error, and make
 deletes the GDS before Magic runs, so a failed script can never leave an old layout in place.
+
+A later shared procedure, layout::frame in layout/common.tcl, called Magic's box command as
+`::box`, which Magic refuses with an empty error, so it calls it by its plain name and itself
+bears another.
