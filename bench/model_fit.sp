@@ -1,0 +1,47 @@
+* Cuyvel model fit: the amplifier alone between a resistive source and the mixer port
+* (deck body; bench/model.tcl puts the header, the core's netlist, rs and the
+* port's mixer_r and mixer_c in front of it)
+
+.include ../ip/lna.sp
+.include ../ip/coil.sp
+
+vdd vdd 0 {vdd}
+* 1 V open circuit behind rs, noiseless: inoise is the amplifier's own
+vsource source 0 dc 0 ac 1
+rsource source rfin {rs} noisy=0
+xlna rfin rfout vdd 0 lna
+rport rfout 0 {mixer_r} noisy=0
+cport rfout 0 {mixer_c}
+* test current into rfout for the output impedance, off until then
+itest 0 rfout dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+
+op
+let idd_ma = -1000 * i(vdd)
+echo "idd_ma = $&idd_ma"
+
+* Zin = rs v(rfin) / (1 - v(rfin)) over the fitting band
+ac lin 21 2.3G 2.5G
+let rs_ohm = @rsource[r]
+let zin = rs_ohm * v(rfin) / (1 - v(rfin))
+wrdata zin.txt real(zin) imag(zin)
+
+* equivalent input noise at 2.4 GHz, referred to the open-circuit source
+noise v(rfout) vsource lin 1 2.4G 2.4G
+let noise_v = inoise_spectrum
+echo "noise_v = $&noise_v"
+
+* output impedance at 2.4 GHz with the port taken away
+alter vsource ac = 0
+alter itest ac = 1
+alter rport = 1e12
+alter cport = 1e-21
+ac lin 1 2.4G 2.4G
+let zout_re = real(v(rfout))
+let zout_im = imag(v(rfout))
+echo "zout_re = $&zout_re"
+echo "zout_im = $&zout_im"
+.endc
