@@ -44,9 +44,9 @@ measure::main {
     # input branch, output and noise of the amplifier alone, at two source resistances
     set fit50 [deck::run fit50 $directory [list $header $netlist [file join $bench model_fit.sp]] \
         [dict merge $port {rs 50}]]
-    deck::require fit50 $fit50 {noise_v zout_re zout_im}
+    deck::require fit50 $fit50 {noise_v}
     lassign [fit::rlc [measure::table [file join $directory zin.txt] 3]] rin lin cin
-    lassign [fit::parallel_rc 2.4e9 [dict get $fit50 zout_re] [dict get $fit50 zout_im]] rout cout
+    lassign [fit::parallel_rlc [measure::table [file join $directory yout.txt] 3]] rout lout cout
     set fit150 [deck::run fit150 $directory [list $header $netlist [file join $bench model_fit.sp]] \
         [dict merge $port {rs 150}]]
     deck::require fit150 $fit150 {noise_v}
@@ -63,7 +63,7 @@ measure::main {
 
     # g1 scales the gain: one run at 1 mS, then the g1 that gives the transistors' gain
     set parameters [dict create model_rin $rin model_lin $lin model_cin $cin model_g1 1e-3 \
-        model_g3 0 model_rout $rout model_cout $cout model_en $en model_in $in]
+        model_g3 0 model_rout $rout model_lout $lout model_cout $cout model_en $en model_in $in]
     set unit [run_model unit $directory $header $osdi $port $parameters]
     set g1 [expr {1e-3 * pow(10.0, ([dict get $lna gain_db] - [dict get $unit gain_db]) / 20.0)}]
     dict set parameters model_g1 $g1

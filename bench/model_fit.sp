@@ -34,14 +34,12 @@ noise v(rfout) vsource lin 1 2.4G 2.4G
 let noise_v = inoise_spectrum
 echo "noise_v = $&noise_v"
 
-* output impedance at 2.4 GHz with the port taken away
+* output admittance over the fitting band with the port taken away
 alter vsource ac = 0
 alter itest ac = 1
 alter rport = 1e12
 alter cport = 1e-21
-ac lin 1 2.4G 2.4G
-let zout_re = real(v(rfout))
-let zout_im = imag(v(rfout))
-echo "zout_re = $&zout_re"
-echo "zout_im = $&zout_im"
+ac lin 21 2.3G 2.5G
+let yout = 1 / v(rfout)
+wrdata yout.txt real(yout) imag(yout)
 .endc

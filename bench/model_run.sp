@@ -12,7 +12,7 @@ nlna in rfout 0 lna_model
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
 .model lna_model cuyvel_lna rin={model_rin} lin={model_lin} cin={model_cin}
-+ g1={model_g1} g3={model_g3} rout={model_rout} cout={model_cout}
++ g1={model_g1} g3={model_g3} rout={model_rout} lout={model_lout} cout={model_cout}
 + en={model_en} in={model_in}
 
 .control

@@ -53,19 +53,17 @@ proc fit::rlc {rows} {
     list $resistance $inductance [expr {1.0 / $elastance}]
 }
 
-# Parallel R and C from an impedance re + j im at frequency
-proc fit::parallel_rc {frequency re im} {
-    variable pi
-    set magnitude [expr {$re * $re + $im * $im}]
-    if {$magnitude <= 0} {
-        error "fit::parallel_rc: zero impedance"
+# Parallel R, L, C from Yout at two or more frequencies: G is the mean of
+# Re Y, and B = w C - 1 / (w L) is fitted by least squares in C and 1/L.
+# rows: {frequency re im} of the admittance
+proc fit::parallel_rlc {rows} {
+    set dual $rows
+    # the series branch's least squares, with G, C and 1/L in place of R, L and 1/C
+    if {[catch {rlc $dual} result]} {
+        error "fit::parallel_rlc: no parallel R, L, C fits ($result)"
     }
-    set conductance [expr {$re / $magnitude}]
-    set susceptance [expr {-$im / $magnitude}]
-    if {$conductance <= 0 || $susceptance < 0} {
-        error "fit::parallel_rc: not a parallel R and C (G $conductance, B $susceptance)"
-    }
-    list [expr {1.0 / $conductance}] [expr {$susceptance / (2 * $pi * $frequency)}]
+    lassign $result conductance capacitance inductance
+    list [expr {1.0 / $conductance}] $inductance $capacitance
 }
 
 # Uncorrelated series voltage and parallel current noise (per root Hz) from

@@ -39,17 +39,30 @@ test fit-rlc-not-series {a parallel-looking reactance is refused} -body {
     fit::rlc {{2.3e9 40 100} {2.5e9 40 50}}
 } -returnCodes error -match glob -result {*not a series*}
 
-test fit-parallel {100 ohm parallel 10 fF at 2.4 GHz comes back within 1%} -body {
-    set w [expr {2 * 3.14159265358979 * 2.4e9}]
-    set y_im [expr {$w * 10e-15}]
-    set magnitude [expr {0.01 * 0.01 + $y_im * $y_im}]
-    lassign [fit::parallel_rc 2.4e9 [expr {0.01 / $magnitude}] [expr {-$y_im / $magnitude}]] r c
-    list [near $r 100 0.01] [near $c 10e-15 0.01]
-} -result {1 1}
+# parallel 100 ohm, 3 nH, 1.2 pF as an admittance
+proc parallel_rows {frequencies} {
+    set rows {}
+    foreach frequency $frequencies {
+        set w [expr {2 * 3.14159265358979 * $frequency}]
+        lappend rows [list $frequency 0.01 [expr {$w * 1.2e-12 - 1 / ($w * 3e-9)}]]
+    }
+    return $rows
+}
 
-test fit-parallel-inductive {an inductive output is refused} -body {
-    fit::parallel_rc 2.4e9 50 30
-} -returnCodes error -match glob -result {*not a parallel*}
+test fit-parallel {a known parallel R, L, C comes back within 1%} -body {
+    lassign [fit::parallel_rlc [parallel_rows {2.3e9 2.4e9 2.5e9}]] r l c
+    list [near $r 100 0.01] [near $l 3e-9 0.01] [near $c 1.2e-12 0.01]
+} -result {1 1 1}
+
+test fit-parallel-order {the rows' order does not matter} -body {
+    set forward [fit::parallel_rlc [parallel_rows {2.3e9 2.5e9}]]
+    set backward [fit::parallel_rlc [lreverse [parallel_rows {2.3e9 2.5e9}]]]
+    expr {abs([lindex $forward 1] - [lindex $backward 1]) < 1e-15}
+} -result 1
+
+test fit-parallel-series {a series-looking admittance is refused} -body {
+    fit::parallel_rlc {{2.3e9 0.01 0.02} {2.5e9 0.01 0.01}}
+} -returnCodes error -match glob -result {*no parallel R, L, C*}
 
 test fit-noise {en 0.7 nV and in 8.5 pA per root Hz come back within 1%} -body {
     set v50 [expr {sqrt(0.7e-9 ** 2 + (8.5e-12 * 50) ** 2)}]
