@@ -236,3 +236,35 @@ block stopped or missed a row, so no case was added as a row. An earlier run on 
 before the core was drawn (``make crossings CROSSINGS_VIEW=schematic`` at that design point:
 Lg 9.87 nH, Ls 0.53 nH, Rsh 153 ohm, the core's wire estimates in place), gave gain 17.68 to
 19.35 dB, NF 1.99 to 3.19 dB and S11 -20.1 to -25.4 dB.
+
+Planted faults
+--------------
+
+Each fault is a patch on a copy of the project (tests/faults/), whose first lines say it is a
+deliberate test bug. ``signoff run`` plants it, rebuilds what it touches and reruns the row it
+names at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - caught by
+   * - dead_startup
+     - the start-up injector's drain left on a net of its own, in ip/lna_core.sp and in the
+       layout script (its strap to the n-tap ring left out)
+     - spec:startup in signoff/cuyvel.toml (run 3 stays at zero current)
+   * - gr_vcas_short
+     - gr's exit strap in the RF half drawn at the height of vcas's, shorting M2's cascode gate
+       line to the replica's gate
+     - lvs in signoff/lna_core.toml (DRC stays clean)
+   * - small_coupling
+     - the coupling capacitor Cc drawn 3.1 x 3.1 um instead of 31 x 31 um in ip/lna.sp
+     - spec:gain in signoff/cuyvel.toml
+
+small_coupling moves the model with the transistors, so model_gain cannot catch it (R10). In a
+patched copy at tt (``signoff sim signoff/cuyvel.toml rf`` and ``model``, extracted) the
+transistors' gain fell from 18.39 to 5.92 dB, and the refitted model followed: its gain from 18.39
+to 5.92 dB, g1 from 31.0 to 1.06 mS, rout from 107 ohm to 90 kohm, and gain_error_db stayed 0 in
+both runs. Zin and NF hardly moved (S11 -24.92 to -24.86 dB, NF 2.72 dB in both), since the port is
+noiseless and the cascode isolates the input from the load.

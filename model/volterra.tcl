@@ -365,7 +365,7 @@ proc volterra::worst {figures} {
     }
     set worst {}
     dict for {corner value} $figures {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
             error "corner $corner: not a number: $value"
         }
         if {$worst eq {} || $value < [dict get $figures $worst]} {
