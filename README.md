@@ -75,6 +75,28 @@ doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/
 (`make plots`). The noise, match and gain budget against the synthesis is in doc/error_budget.md,
 with the extracted core's wiring and M2's share, and the design review in doc/design_review.rst.
 
+## Behavioural model
+
+model/lna.va is a Verilog-A model of lna for OpenVAF, continuous-time only. It holds a series R, L,
+C input branch that reproduces Zin near 2.4 GHz, a transconductance g1 v + g3 v^3 driven by the
+voltage across that C, the output tank as the port sees it (R, L and C in parallel), and the
+equivalent input noise as a series voltage and a parallel current source. The `model` bench fits
+every parameter at the corner from transistor runs of the extracted core, compiles the model in its
+run folder and runs it with the rf bench's source, pad and port:
+
+| figure at tt | transistors (extracted) | model |
+|---|---|---|
+| gain at 2.4 GHz | 18.39 dB | 18.39 dB |
+| NF at 2.4 GHz | 2.72 dB | 2.73 dB |
+| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -25.0 dB |
+
+Both columns are from `sim model` at tt. g1 is fitted to the transistors' gain, so gain_error_db is
+0 at every corner and model_gain shows that the fitting chain runs, not that the model predicts; a
+circuit slip moves both (doc/design_review.rst, planted faults). g3 comes from the gain at -24 dBm
+against -40 dBm with the mixer switching. It is positive (the gain expands there), and the IIP3 it
+implies (-9.1 to -6.3 dBm over the corners) is compared with the two-tone runs in doc/iip3.md. The
+fitted parameters at each corner are in doc/datasheet.md.
+
 ## Commands
 
     make          # synthesis at tt, the drawn core, then every bench at tt through signoff sim, then the figures
@@ -104,6 +126,7 @@ layout picture needs KLayout's Python module (`PYTHON_EXE`).
 | folder | contents |
 |---|---|
 | ip/ | the IP: lna (top), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil) |
+| model/ | the Verilog-A model and its fitting procedures |
 | layout/ | Magic script of lna_core (top, RF half, bias half), the finger merge, the layout picture |
 | synth/ | moderate-inversion synthesis in Tcl, its kit sweeps and results |
 | bench/ | ngspice benches and the rf command bench, bench/parts (pad and ESD, mixer, LO), bench/lib (reductions, deck runner) |
