@@ -17,6 +17,7 @@ check-pdk:
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "no sky130A models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 include synth/synth.mk
+include doc/datasheet.mk
 
 # main job: synthesis and every bench at tt
 all: synth-tt tt-benches table
@@ -28,7 +29,7 @@ tt-benches: check-pdk extract
 	done
 
 table:
-	@echo "== figures at tt (schematic)"
+	@echo "== figures at tt (extracted core)"
 	@cat build/signoff/cuyvel.sim.*/spec/table.md | grep -E '^[|]' | awk '!seen[$$0]++'
 
 unit: check-pdk

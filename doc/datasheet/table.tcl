@@ -1,0 +1,602 @@
+# Datasheet tables from a signoff run: results against the locked rows, and the model's parameters
+# usage: tclsh doc/datasheet/table.tcl VALUES_CSV LIMITS_TOML PENDING RUN [--model DIR] [--iip3 PNG] [--into DATASHEET]
+
+namespace eval table {
+    variable script [file normalize [info script]]
+}
+
+# Limits file: the few keys of [[corner]], [[spec]] and [[goal]] that the table
+# needs. Only one-line values are read (strings, numbers, booleans, arrays of
+# those); anything else fails, and so does a spec row with neither min nor max.
+proc table::limits {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set corners {}
+    set specs {}
+    set goals {}
+    set section top
+    set entry {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [strip_comment $line $path $number]]
+        if {$line eq ""} continue
+
+        if {[regexp {^\[\[\s*([A-Za-z_]+)\s*\]\]$} $line -> name]} {
+            close_entry $section $entry corners specs goals $path
+            set section $name
+            set entry [dict create line $number]
+            continue
+        }
+        if {[regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> name]} {
+            close_entry $section $entry corners specs goals $path
+            set section table:$name
+            set entry {}
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$path:$number: cannot read: $line"
+        }
+        set value [toml_value $value "$path:$number"]
+        if {$section in {corner spec goal}} {
+            if {[dict exists $entry $key]} {
+                error "$path:$number: $key twice in one \[\[$section\]\]"
+            }
+            dict set entry $key $value
+        }
+    }
+    close_entry $section $entry corners specs goals $path
+
+    if {[llength $corners] == 0} {
+        error "$path: no \[\[corner\]\]"
+    }
+    if {[llength $specs] == 0} {
+        error "$path: no \[\[spec\]\]"
+    }
+    return [dict create corners $corners specs $specs goals $goals]
+}
+
+# Text before an unquoted #
+proc table::strip_comment {line path number} {
+    set quoted 0
+    set escaped 0
+    set index 0
+    foreach character [split $line ""] {
+        if {$escaped} {
+            set escaped 0
+        } elseif {$quoted && $character eq "\\"} {
+            set escaped 1
+        } elseif {$character eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $character eq "#"} {
+            return [string range $line 0 [expr {$index - 1}]]
+        }
+        incr index
+    }
+    if {$quoted} {
+        error "$path:$number: unterminated string"
+    }
+    return $line
+}
+
+# One TOML value on one line: a basic string, a number, a boolean or an array of those
+proc table::toml_value {text where} {
+    set text [string trim $text]
+    if {[string index $text 0] eq "\["} {
+        if {[string index $text end] ne "\]"} {
+            error "$where: an array must close on its line: $text"
+        }
+        set items {}
+        set inner [string trim [string range $text 1 end-1]]
+        while {$inner ne ""} {
+            if {[regexp {^("(?:[^"\\]|\\.)*"|[^,"\[\]]+)\s*(?:,\s*|$)(.*)$} $inner -> item rest]} {
+                lappend items [toml_value $item $where]
+                set inner [string trim $rest]
+            } else {
+                error "$where: cannot read the array $text"
+            }
+        }
+        return $items
+    }
+    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> body]} {
+        if {[regexp {\\[^"\\nt]} $body]} {
+            error "$where: unsupported escape in $text"
+        }
+        return [string map {\\\" \" \\\\ \\ \\n \n \\t \t} $body]
+    }
+    if {$text in {true false}} {
+        return [expr {$text eq "true"}]
+    }
+    set number [string map {_ ""} $text]
+    if {[regexp {^[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?$} $number]} {
+        return [expr {$number + 0}]
+    }
+    error "$where: cannot read the value $text"
+}
+
+proc table::close_entry {section entry cornersName specsName goalsName path} {
+    upvar 1 $cornersName corners $specsName specs $goalsName goals
+    switch -- $section {
+        corner {
+            need $entry name $path corner
+            lappend corners [dict get $entry name]
+        }
+        spec {
+            need $entry name $path spec
+            if {![dict exists $entry min] && ![dict exists $entry max]} {
+                error "$path:[dict get $entry line]: spec [dict get $entry name] has neither min nor max"
+            }
+            if {[dict exists $entry statistic]} {
+                error "$path:[dict get $entry line]: spec [dict get $entry name] has a statistic, which the table does not judge"
+            }
+            foreach key {min max samples} {
+                if {[dict exists $entry $key] && ![string is double -strict [dict get $entry $key]]} {
+                    error "$path:[dict get $entry line]: $key of [dict get $entry name] is not a number"
+                }
+            }
+            foreach {key default} {unit "" stretch 0 corners {} samples 0} {
+                if {![dict exists $entry $key]} {
+                    dict set entry $key $default
+                }
+            }
+            lappend specs $entry
+        }
+        goal {
+            need $entry figure $path goal
+            need $entry value $path goal
+            lappend goals $entry
+        }
+    }
+}
+
+proc table::need {entry key path section} {
+    if {![dict exists $entry $key]} {
+        error "$path:[dict get $entry line]: \[\[$section\]\] without $key"
+    }
+}
+
+# values.csv of a signoff run: row,where,value,unit,netlist. Returns a dict
+# row -> list of {where value netlist}; any other shape fails.
+proc table::values {path} {
+    if {![file readable $path]} {
+        error "$path: missing (run signoff run first)"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split [string trimright $text \n] \n]
+    if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
+        error "$path:1: header is not row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != 5} {
+            error "$path:$number: [llength $fields] fields, expected 5"
+        }
+        lassign $fields row where value unit netlist
+        if {![regexp {^\w+$} $row] || $where eq ""} {
+            error "$path:$number: cannot read: $line"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$path:$number: not a number: $value"
+        }
+        dict lappend values $row [list $where $value $netlist]
+    }
+    if {[dict size $values] == 0} {
+        error "$path: no values"
+    }
+    return $values
+}
+
+# signoff/pending: key -> reason
+proc table::pending {path} {
+    set reasons {}
+    if {![file readable $path]} {
+        return $reasons
+    }
+    set handle [open $path r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
+        if {[regexp {^(\S+)\s+(.*\S)\s*$} $line -> key reason]} {
+            dict set reasons $key $reason
+        }
+    }
+    close $handle
+    return $reasons
+}
+
+# Distance to the limit, positive when met; the nearer bound for a row with both
+proc table::margin {spec value} {
+    set margins {}
+    if {[dict exists $spec min]} {
+        lappend margins [expr {$value - [dict get $spec min]}]
+    }
+    if {[dict exists $spec max]} {
+        lappend margins [expr {[dict get $spec max] - $value}]
+    }
+    tcl::mathfunc::min {*}$margins
+}
+
+# The entry {where value netlist} with the smallest margin
+proc table::worst {spec entries} {
+    set worst {}
+    foreach entry $entries {
+        set margin [margin $spec [lindex $entry 1]]
+        if {$worst eq "" || $margin < $lowest} {
+            set worst $entry
+            set lowest $margin
+        }
+    }
+    return $worst
+}
+
+# Mismatch sample entries of a row: every where other than a plain corner name
+proc table::samples {entries corners} {
+    lmap entry $entries {
+        if {[lindex $entry 0] in $corners} continue
+        set entry
+    }
+}
+
+proc table::number {value {digits 5}} {
+    set text [format %.${digits}g $value]
+    if {$text eq "-0"} {
+        set text 0
+    }
+    return $text
+}
+
+# A margin in dBm is a difference in dB
+proc table::margin_text {spec margin} {
+    set unit [dict get $spec unit]
+    if {$unit eq "dBm"} {
+        set unit dB
+    }
+    string trim "[number $margin 3] $unit"
+}
+
+proc table::limit_text {spec} {
+    set unit [dict get $spec unit]
+    set parts {}
+    if {[dict exists $spec min]} {
+        lappend parts ">= [number [dict get $spec min]]"
+    }
+    if {[dict exists $spec max]} {
+        lappend parts "<= [number [dict get $spec max]]"
+    }
+    string trim "[join $parts { and }] $unit"
+}
+
+# The results table as markdown lines
+proc table::results {limits values reasons run {name cuyvel}} {
+    set corners [dict get $limits corners]
+    set lines {}
+    lappend lines "<!-- generated by doc/datasheet/table.tcl from $run; do not edit -->"
+    lappend lines ""
+    set header "| row | limit | [join $corners { | }] | mismatch samples (min / max) | worst | margin |"
+    lappend lines $header
+    lappend lines "|[string repeat ---| [expr {[llength $corners] + 5}]]"
+
+    set schematic 0
+    set worst_values {}
+    foreach spec [dict get $limits specs] {
+        set row [dict get $spec name]
+        set label $row
+        if {[dict get $spec stretch]} {
+            append label " (stretch)"
+        }
+        set entries [expr {[dict exists $values $row] ? [dict get $values $row] : {}}]
+        foreach entry $entries {
+            if {[lindex $entry 2] ne "configured"} {
+                set schematic 1
+            }
+        }
+
+        # a row with no value at all
+        if {[llength $entries] == 0} {
+            set reason "no value in this run"
+            set key "$name:spec:$row"
+            dict for {pattern text} $reasons {
+                if {[string match $pattern $key]} {
+                    set reason $text
+                    break
+                }
+            }
+            set rest [lrepeat [expr {[llength $corners] + 2}] ""]
+            lappend lines "| $label | [limit_text $spec] | not measured: $reason | [join $rest { | }] |"
+            continue
+        }
+
+        # corners, then samples
+        set rowCorners [dict get $spec corners]
+        if {[llength $rowCorners] == 0} {
+            set rowCorners $corners
+        }
+        set cells {}
+        set sampleEntries [samples $entries $corners]
+        foreach corner $corners {
+            set cell ""
+            if {[dict get $spec samples] == 0 && $corner in $rowCorners} {
+                set cell "no value"
+                foreach entry $entries {
+                    if {[lindex $entry 0] eq $corner} {
+                        set cell [number [lindex $entry 1]]
+                    }
+                }
+            }
+            lappend cells $cell
+        }
+        set sampleCell ""
+        if {[dict get $spec samples] > 0} {
+            if {[llength $sampleEntries] == 0} {
+                error "row $row asks for samples and values.csv has none"
+            }
+            set sampleValues [lmap entry $sampleEntries {lindex $entry 1}]
+            set sampleCell "[number [tcl::mathfunc::min {*}$sampleValues]] / [number [tcl::mathfunc::max {*}$sampleValues]] ([llength $sampleValues])"
+            set judged $sampleEntries
+        } else {
+            set judged [lmap entry $entries {
+                if {[lindex $entry 0] ni $rowCorners} continue
+                set entry
+            }]
+        }
+        foreach entry $entries {
+            set where [lindex $entry 0]
+            if {$where ni $corners && !([regexp {^(\w+) sample \d+$} $where -> corner] && $corner in $corners)} {
+                error "row $row: values.csv names $where, which is neither a corner nor a sample of one"
+            }
+        }
+        set missing [expr {"no value" in $cells}]
+        if {[llength $judged] == 0} {
+            error "row $row has values but none at its corners"
+        }
+        set worst [worst $spec $judged]
+        lassign $worst where value
+        set margin [margin $spec $value]
+        dict set worst_values $row $value
+        set marginText [margin_text $spec $margin]
+        if {$margin < 0} {
+            append marginText " (missed)"
+        }
+        if {$missing} {
+            append marginText " (a corner has no value)"
+        }
+        lappend lines "| $label | [limit_text $spec] | [join $cells { | }] | $sampleCell | [number $value] ($where) | [string trim $marginText] |"
+    }
+
+    # goals of the form spec.A - spec.B, on the rows' worst values
+    foreach goal [dict get $limits goals] {
+        set expression [dict get $goal value]
+        if {![regexp {^\s*spec\.(\w+)\s*-\s*spec\.(\w+)\s*$} $expression -> first second]} {
+            error "goal [dict get $goal figure]: cannot evaluate $expression"
+        }
+        set unit ""
+        foreach spec [dict get $limits specs] {
+            if {[dict get $spec name] eq $first} {
+                set unit [dict get $spec unit]
+            }
+        }
+        set goalSpec [dict create name [dict get $goal figure] unit $unit]
+        foreach key {min max} {
+            if {[dict exists $goal $key]} {
+                dict set goalSpec $key [dict get $goal $key]
+            }
+        }
+        set cells [lrepeat [llength $corners] ""]
+        if {[dict exists $worst_values $first] && [dict exists $worst_values $second]} {
+            set value [expr {[dict get $worst_values $first] - [dict get $worst_values $second]}]
+            set margin [margin $goalSpec $value]
+            set marginText [margin_text $goalSpec $margin]
+            if {$margin < 0} {
+                append marginText " (missed)"
+            }
+            lappend lines "| [dict get $goal figure] (goal) | [limit_text $goalSpec] | [join $cells { | }] |  | [number $value] ($first - $second) | $marginText |"
+        } else {
+            set rest [lrepeat [expr {[llength $corners] + 2}] ""]
+            lappend lines "| [dict get $goal figure] (goal) | [limit_text $goalSpec] | not measured: $first or $second has no value | [join $rest { | }] |"
+        }
+    }
+
+    lappend lines ""
+    if {$schematic} {
+        lappend lines "Some values of this run were simulated on the schematic, not on the extracted core."
+    } else {
+        lappend lines "Every value was simulated on the extracted core (values.csv: netlist configured)."
+    }
+    return $lines
+}
+
+# Rows with mismatch samples: count, lowest, mean, highest and standard
+# deviation over the samples
+proc table::mismatch {limits values run} {
+    set corners [dict get $limits corners]
+    set lines [list "<!-- generated by doc/datasheet/table.tcl from $run; do not edit -->" ""]
+    lappend lines "| row | samples | lowest | mean | highest | standard deviation | limit |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    set count 0
+    foreach spec [dict get $limits specs] {
+        if {[dict get $spec samples] == 0} continue
+        set row [dict get $spec name]
+        set entries [expr {[dict exists $values $row] ? [samples [dict get $values $row] $corners] : {}}]
+        if {[llength $entries] == 0} {
+            error "row $row asks for samples and values.csv has none"
+        }
+        set sampleValues [lmap entry $entries {lindex $entry 1}]
+        set size [llength $sampleValues]
+        set mean [expr {[tcl::mathop::+ {*}$sampleValues] / double($size)}]
+        set squares 0.0
+        foreach value $sampleValues {
+            set squares [expr {$squares + ($value - $mean) ** 2}]
+        }
+        set deviation [expr {$size > 1 ? sqrt($squares / ($size - 1)) : 0.0}]
+        set unit [dict get $spec unit]
+        lappend lines "| $row | $size | [number [tcl::mathfunc::min {*}$sampleValues]] |\
+            [number $mean] | [number [tcl::mathfunc::max {*}$sampleValues]] |\
+            [string trim "[number $deviation 3] $unit"] | [limit_text $spec] |"
+        incr count
+    }
+    if {$count == 0} {
+        error "no row has mismatch samples"
+    }
+    return $lines
+}
+
+# The model's parameters a corner a column, from DIR/CORNER/parameters.txt
+proc table::model {directory corners run} {
+    set lines {}
+    set found {}
+    foreach corner $corners {
+        set path [file join $directory $corner parameters.txt]
+        if {[file exists $path]} {
+            dict set found $corner [parameters $path]
+        }
+    }
+    if {[dict size $found] == 0} {
+        lappend lines "<!-- generated by doc/datasheet/table.tcl; no parameters.txt under $directory -->"
+        lappend lines ""
+        lappend lines "The model and its `model` bench are not built yet, so the last sign-off run has no\
+            parameters for it and the row model_gain has no value."
+        return $lines
+    }
+    set names {}
+    dict for {corner parameters} $found {
+        foreach name [dict keys $parameters] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    set columns [dict keys $found]
+    lappend lines "<!-- generated by doc/datasheet/table.tcl from $directory, $run; do not edit -->"
+    lappend lines ""
+    lappend lines "| parameter | [join $columns { | }] |"
+    lappend lines "|[string repeat ---| [expr {[llength $columns] + 1}]]"
+    foreach name $names {
+        set cells [lmap corner $columns {
+            set parameters [dict get $found $corner]
+            expr {[dict exists $parameters $name] ? [number [dict get $parameters $name]] : "none"}
+        }]
+        lappend lines "| $name | [join $cells { | }] |"
+    }
+    set absent [lmap corner $corners {
+        if {$corner in $columns} continue
+        set corner
+    }]
+    if {[llength $absent] > 0} {
+        lappend lines ""
+        lappend lines "This run wrote no parameters at [join $absent {, }]."
+    }
+    return $lines
+}
+
+# name = value lines; anything else but blanks and # comments fails
+proc table::parameters {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set parameters {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [regexp {^\s*#} $line]} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]
+                || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$path:$number: cannot read: $line"
+        }
+        dict set parameters $name $value
+    }
+    if {[dict size $parameters] == 0} {
+        error "$path: no parameters"
+    }
+    return $parameters
+}
+
+# The two-tone IIP3 section: a pointer to its page and its plot, each where it exists
+proc table::iip3 {picture page} {
+    set lines [list "<!-- generated by doc/datasheet/table.tcl; do not edit -->" ""]
+    if {![file exists $picture] && ![file exists $page]} {
+        lappend lines "The two-tone IIP3 ($page) is not built yet."
+        return $lines
+    }
+    if {[file exists $page]} {
+        lappend lines "The two-tone IIP3, by Volterra series and checked against two-tone transients of the\
+            extracted circuit, is described with its runs and results in $page."
+    } else {
+        lappend lines "The two-tone IIP3's page ($page) is not written yet. Its plot at tt is below."
+    }
+    if {[file exists $picture]} {
+        lappend lines "" "!\[Two-tone IIP3 at tt\](plots/[file tail $picture])"
+    }
+    return $lines
+}
+
+# Replaces the text between <!-- NAME: begin --> and <!-- NAME: end --> in a file
+proc table::fill {path name lines} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set begin "<!-- $name: begin -->"
+    set end "<!-- $name: end -->"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first || [string first $begin $text [expr {$first + 1}]] >= 0} {
+        error "$path: needs exactly one $begin before $end"
+    }
+    set head [string range $text 0 [expr {$first + [string length $begin] - 1}]]
+    set tail [string range $text $last end]
+    set text "$head\n[join $lines \n]\n$tail"
+    set handle [open $path.new w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.new $path
+}
+
+proc table::main {arguments} {
+    if {[llength $arguments] < 4} {
+        error "usage: tclsh doc/datasheet/table.tcl VALUES_CSV LIMITS_TOML PENDING RUN \[--model DIR\] \[--iip3 PNG\] \[--into DATASHEET\]"
+    }
+    lassign $arguments valuesPath limitsPath pendingPath run
+    set options [dict create --model "" --iip3 "" --into ""]
+    foreach {key value} [lrange $arguments 4 end] {
+        if {![dict exists $options $key] || $value eq ""} {
+            error "unknown or empty option $key"
+        }
+        dict set options $key $value
+    }
+    set limits [limits $limitsPath]
+    set name [lindex [split [file tail $limitsPath] .] 0]
+    set lines [results $limits [values $valuesPath] [pending $pendingPath] $run $name]
+    set into [dict get $options --into]
+    if {$into eq ""} {
+        puts [join $lines \n]
+        return
+    }
+    fill $into results $lines
+    fill $into mismatch [mismatch $limits [values $valuesPath] $run]
+    if {[dict get $options --model] ne ""} {
+        fill $into model [model [dict get $options --model] [dict get $limits corners] $run]
+    }
+    if {[dict get $options --iip3] ne ""} {
+        set picture [dict get $options --iip3]
+        fill $into iip3 [iip3 $picture [file join [file dirname [file dirname $picture]] iip3.md]]
+    }
+    puts "datasheet: $into filled from $run"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq $table::script} {
+    if {[catch {table::main $argv} message]} {
+        puts stderr "table: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,9 @@
+[[corner]]
+name = "tt"
+
+[[spec]]
+name = "gain"
+min = 16
+corners = [
+  "tt",
+]
