@@ -18,6 +18,7 @@ check-pdk:
 
 include synth/synth.mk
 include doc/datasheet.mk
+include model/iip3.mk
 
 # main job: synthesis and every bench at tt
 all: synth-tt tt-benches table

@@ -1,14 +1,4 @@
-# Two-tone IIP3 of the amplifier by Volterra series (command bench volterra, cell lna_core)
-#
-# The network is linear (.ac at the operating point, every device in it);
-# M1 and M2 each add a nonlinear drain current, the order-2 and order-3 terms
-# of their Taylor series in V_GS and V_DS, as a current beside the device.
-# Order by order, method of nonlinear currents: first-order voltages drive
-# the order-2 currents, whose voltages at f2 - f1, DC and 2f (through the
-# network's impedances there) and the order-3 terms give the order-3 currents
-# at 2f1 - f2 and 2f2 - f1. Signals are spectra, a dict of {m n} -> complex
-# coefficient c of c exp(j (m w1 + n w2) t), so that a tone of amplitude A
-# has A / 2 at {1 0} and its conjugate at {-1 0}.
+# Two-tone IIP3 by Volterra series (command bench volterra, cell lna_core)
 
 namespace eval volterra {
     variable tones {2.410e9 2.415e9}
@@ -210,6 +200,10 @@ proc volterra::voltages {network elements currents quantities} {
     return $result
 }
 
+# Method of nonlinear currents. The network is linear (.ac at the operating
+# point, every device in it); each element adds its order-2 and order-3
+# Taylor terms as a current beside it. Signals are spectra, {m n} -> complex
+# c of c exp(j (m w1 + n w2) t), so a tone of amplitude A has A / 2 at {1 0}.
 # The whole analysis for two tones of open-circuit amplitude 1. elements: a
 # list of dicts with name (the network's drive of its test current),
 # controls (quantities of the network) and coefficients ({powers} ->

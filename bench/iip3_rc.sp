@@ -1,0 +1,30 @@
+Cuyvel iip3_rc: two tones at 2.410 and 2.415 GHz into the mixer port's R and C
+
+.include ../ip/lna.sp
+.include ../ip/coil.sp
+.include parts/pad_esd.sp
+
+* level: available power of each tone, dBm; mixer_r, mixer_c: the RF port at
+* this corner as the volterra bench prints it (signoff sim --at)
+.param power_dbm = {level}
+.param tone = {sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))}
+vdd vdd 0 {vdd}
+vtone1 source between dc 0 sin(0 {tone} 2.410G)
+vtone2 between 0 dc 0 sin(0 {tone} 2.415G)
+rsource source in 50
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+rport rfout 0 {mixer_r}
+cport rfout 0 {mixer_c}
+
+.control
+set num_threads=1
+save v(rfout) v(xlna.g) v(xlna.s) i(vdd) l.xlna.xls.lcoil#branch
+
+* 100 ns to settle, then two windows of 200 ns; saving starts a little
+* earlier, so that the first window lies inside the saved run
+tran 2p 500n 90n 2p
+.include iip3_tones.ctl
+.endc
+
+.end
