@@ -6,6 +6,7 @@ drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a consta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
 RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.9 mA
 from 1.8 V. The IP has no logic: there is no SystemVerilog, digital flow or logic fault in it.
+Its datasheet is doc/datasheet.md, and its behavioural model model/lna.va.
 
 ```
  bench                 | lna (ip/lna.sp)                                             | bench
@@ -106,20 +107,24 @@ fitted parameters at each corner are in doc/datasheet.md.
 `make layout` draws the core into build/layout/lna_core.gds, `make extract` extracts it with
 `signoff extract` and merges its fingers (build/extracted/), `make synth` runs the synthesis at all
 five corners (writes synth/results.txt), `make budget` the error budget's runs, `make crossings` the
-crossed corners (build/crossings/table.md), `make plots` the start-up plot, `make layout-plot` the
-layout picture and `make lock` copies the locked rows from the shared lock folder.
+crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Volterra series against
+transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet` refreshes the
+datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
+plot, `make layout-plot` the layout picture and `make lock` copies the locked rows from the shared
+lock folder. The crossings, IIP3, curves and datasheet targets are not part of CI.
 
 ## Tools
 
-The project needs ngspice (45), tclsh 8.6 with tcllib, GNU make, Magic (8.3), netgen and KLayout,
+The project needs ngspice (45), tclsh 8.6 with tcllib, GNU make, Magic (8.3), netgen, KLayout, OpenVAF,
 the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`).
 `make test` runs `signoff run signoff/lna_core.toml` (the drawn core: DRC, LVS, extraction, its own
 bias row and the layout fault) and `signoff run signoff/cuyvel.toml`, which simulates every bench
 on the extracted core at the five corners of the specification and the mismatch samples and judges
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. Until the items in signoff/pending are done the amplifier's run ends SIGNOFF
-OPEN. gnuplot is needed for `make plots` only, and that target installs it where it can; the
-layout picture needs KLayout's Python module (`PYTHON_EXE`).
+OPEN. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
+where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
+compiles model/lna.va with OpenVAF.
 
 ## Folders
 
@@ -130,6 +135,6 @@ layout picture needs KLayout's Python module (`PYTHON_EXE`).
 | layout/ | Magic script of lna_core (top, RF half, bias half), the finger merge, the layout picture |
 | synth/ | moderate-inversion synthesis in Tcl, its kit sweeps and results |
 | bench/ | ngspice benches and the rf command bench, bench/parts (pad and ESD, mixer, LO), bench/lib (reductions, deck runner) |
-| signoff/ | sign-off configurations (cuyvel, lna_core), locked rows, pending list, signoff/crossings (crossed corners, not in CI) |
+| signoff/ | sign-off configurations (cuyvel, lna_core), locked rows, pending list; crossings, curves and iip3 hold the configurations of runs outside CI |
 | tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted faults) |
-| doc/ | design review, error budget, design notes, plots |
+| doc/ | datasheet, design review, error budget, IIP3, design notes, plots |
