@@ -121,8 +121,9 @@ the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off command 
 bias row and the layout fault) and `signoff run signoff/cuyvel.toml`, which simulates every bench
 on the extracted core at the five corners of the specification and the mismatch samples and judges
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
-PASS is signed off. Until the items in signoff/pending are done the amplifier's run ends SIGNOFF
-OPEN. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
+PASS is signed off. signoff/pending lists what is still open, which CI prints after the runs: today
+only the p1db bench's top level, a limit of ngspice's diode model, with the compression point
+printed as a lower bound that meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
 where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
 compiles model/lna.va with OpenVAF.
 
