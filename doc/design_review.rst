@@ -268,3 +268,13 @@ transistors' gain fell from 18.39 to 5.92 dB, and the refitted model followed: i
 to 5.92 dB, g1 from 31.0 to 1.06 mS, rout from 107 ohm to 90 kohm, and gain_error_db stayed 0 in
 both runs. Zin and NF hardly moved (S11 -24.92 to -24.86 dB, NF 2.72 dB in both), since the port is
 noiseless and the cascode isolates the input from the load.
+
+Release run
+-----------
+
+``signoff run signoff/cuyvel.toml --release`` ended SIGNOFF PASS (lock, spec 13 of 13, goals,
+faults 2 of 2; 2 min 47 s on 8 cores), and ``signoff run signoff/lna_core.toml --release`` ended
+SIGNOFF PASS (lock, drc, lvs, pex, spec, faults). The one row left in signoff/pending is the
+project's own 'tool:' row on the p1db bench's top level: icp1db is printed as the lower bound
+-14 dBm at every corner, which meets the row's -24 dBm, and the levels above it stop in ngspice's
+diode model at the pad, not in the circuit.
