@@ -48,10 +48,9 @@ measure::main {
     set header $env(SIGNOFF_HEADER)
 
     # mixer port alone, exactly as the rf bench takes it
-    set port [deck::run port $directory [list $header [file join $bench rf_port.sp]]]
-    deck::require port $port {mixer_r_ohm mixer_c_ff}
-    set resistance [dict get $port mixer_r_ohm]
-    set capacitance [expr {[dict get $port mixer_c_ff] * 1e-15}]
+    set port [deck::mixer_port $directory $header]
+    set resistance [dict get $port mixer_r]
+    set capacitance [dict get $port mixer_c]
 
     # amplifier into the port's R and C
     set lna [deck::run lna $directory \

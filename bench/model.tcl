@@ -28,10 +28,7 @@ measure::main {
     set netlist $env(SIGNOFF_NETLIST)
 
     # mixer port and the transistors' own figures, as the rf bench takes them
-    set port_figures [deck::run port $directory [list $header [file join $bench rf_port.sp]]]
-    deck::require port $port_figures {mixer_r_ohm mixer_c_ff}
-    set port [dict create mixer_r [dict get $port_figures mixer_r_ohm] \
-        mixer_c [expr {[dict get $port_figures mixer_c_ff] * 1e-15}]]
+    set port [dict remove [deck::mixer_port $directory $header] mixer_c_ff]
     set lna [deck::run lna $directory [list $header $netlist [file join $bench rf_lna.sp]] $port]
     deck::require lna $lna {idd_ma gain_db nf_db}
     set s11 [measure::s11_highest_db [measure::table [file join $directory s11.txt] 3] 2.40e9 2.48e9]

@@ -1,5 +1,8 @@
 # Two-tone IIP3 by Volterra series (command bench volterra, cell lna_core)
 
+source [file join [file dirname [file normalize [info script]]] .. bench lib measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bench lib deck.tcl]
+
 namespace eval volterra {
     variable tones {2.410e9 2.415e9}
     variable source_ohm 50.0
@@ -512,43 +515,11 @@ proc volterra::solve {matrix vector} {
 
 # ---- Reading the decks' files ----
 
-# Rows of numbers, each exactly columns long; at least one
-proc volterra::table {path columns} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != $columns} {
-            error "$path:$number: [llength $row] columns, expected $columns"
-        }
-        foreach value $row {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
-                error "$path:$number: not a number: $value"
-            }
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] == 0} {
-        error "$path: no rows"
-    }
-    return $rows
-}
-
 # The sweep deck's sweep.txt (scale, V_G, V_D, V_S, I_D) as rows of
 # V_GS V_DS I_D
 proc volterra::read_sweep {path} {
     set rows {}
-    foreach row [table $path 5] {
+    foreach row [measure::table $path 5] {
         lassign $row scale gate drain source current
         lappend rows [list [expr {$gate - $source}] [expr {$drain - $source}] $current]
     }
@@ -564,7 +535,7 @@ proc volterra::read_network {path} {
     set quantities {vgs1 vds1 vgs2 vds2 out gate source}
     set drives {0 source 1 m1 2 m2}
     set network {}
-    foreach row [table $path [expr {2 + 2 * [llength $quantities]}]] {
+    foreach row [measure::table $path [expr {2 + 2 * [llength $quantities]}]] {
         set frequency [lindex $row 0]
         set index [expr {int([lindex $row 1])}]
         if {![dict exists $drives $index]} {
@@ -635,10 +606,9 @@ proc volterra::main {} {
     set netlist $env(SIGNOFF_NETLIST)
 
     # mixer port alone
-    set port [deck::run port $directory [list $header [file join $bench rf_port.sp]]]
-    deck::require port $port {mixer_r_ohm mixer_c_ff}
-    set resistance [dict get $port mixer_r_ohm]
-    set capacitance [expr {[dict get $port mixer_c_ff] * 1e-15}]
+    set port [deck::mixer_port $directory $header]
+    set resistance [dict get $port mixer_r]
+    set capacitance [dict get $port mixer_c]
 
     # operating point and network
     set run [deck::run network $directory \
@@ -750,8 +720,6 @@ proc volterra::report {network elements directory} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set volterra::bench [file normalize [file join [file dirname [info script]] .. bench]]
-    source [file join $volterra::bench lib measure.tcl]
-    source [file join $volterra::bench lib deck.tcl]
     measure::main {
         volterra::main
     }

@@ -1,7 +1,9 @@
 # ngspice runs for the command benches: a deck body from bench/ behind the
 # corner's header and the netlist that signoff gives
 
-namespace eval deck {}
+namespace eval deck {
+    variable bench [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # Writes NAME.cir in directory: title, parameters, the given includes (the
 # body last), then runs ngspice there. Returns its name = number lines as a
@@ -62,4 +64,16 @@ proc deck::require {name figures keys} {
             error "$name: no $key (a measure failed)"
         }
     }
+}
+
+# The mixer's RF port as a parallel R and C at 2.4 GHz, from its own transient
+# (bench/rf_port.sp): mixer_r in ohm and mixer_c in F for the deck bodies, and
+# mixer_c_ff as printed
+proc deck::mixer_port {directory header} {
+    variable bench
+    set port [run port $directory [list $header [file join $bench rf_port.sp]]]
+    require port $port {mixer_r_ohm mixer_c_ff}
+    dict create mixer_r [dict get $port mixer_r_ohm] \
+        mixer_c [expr {[dict get $port mixer_c_ff] * 1e-15}] \
+        mixer_c_ff [dict get $port mixer_c_ff]
 }
