@@ -80,7 +80,9 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - ``signoff sim signoff/cuyvel.toml downconvert --corner tt`` on the extracted core: 242 s
        finger by finger (299 MOSFETs), 20 s merged (20 MOSFETs, the dummies in two of them; make
        extract prints both counts). ``signoff run signoff/cuyvel.toml`` on the
-       merged netlist, five corners, 20 samples and the fault: 2 min 13 s on 8 cores.
+       merged netlist, five corners, 20 samples and the fault: 2 min 13 s on 8 cores. With the
+       model bench and a second fault added, ``.ci/run`` on a clean clone took 180 s, of which
+       ``signoff run signoff/cuyvel.toml`` 154 s and ``signoff/lna_core.toml`` 14 s.
    * - R7
      - Extraction adds gate-node capacitance and detunes the match (+20% takes S11 from -24 to
        -9 dB); the kit's nfet has no gate resistance, so .noise never sees it.
