@@ -258,8 +258,8 @@ proc volterra::analyse {network elements output} {
         foreach element $elements {
             switch -- $class {
                 all {}
-                cubic {set element [cubic_only $element]}
-                default {set element [quadratic_only $element]}
+                cubic {set element [order_only $element 3]}
+                default {set element [order_only $element 2]}
             }
             dict set currents_3 [dict get $element name] [current_3 $element $first $through]
         }
@@ -305,20 +305,11 @@ proc volterra::network_quantities {network} {
     return $quantities
 }
 
-proc volterra::cubic_only {element} {
+# The element with only its coefficients of total order
+proc volterra::order_only {element order} {
     set kept {}
     dict for {powers coefficient} [dict get $element coefficients] {
-        if {[tcl::mathop::+ {*}$powers] == 3} {
-            dict set kept $powers $coefficient
-        }
-    }
-    dict set element coefficients $kept
-    return $element
-}
-proc volterra::quadratic_only {element} {
-    set kept {}
-    dict for {powers coefficient} [dict get $element coefficients] {
-        if {[tcl::mathop::+ {*}$powers] == 2} {
+        if {[tcl::mathop::+ {*}$powers] == $order} {
             dict set kept $powers $coefficient
         }
     }

@@ -5,16 +5,22 @@ namespace eval table {
     variable script [file normalize [info script]]
 }
 
-# Limits file: the few keys of [[corner]], [[spec]] and [[goal]] that the table
-# needs. Only one-line values are read (strings, numbers, booleans, arrays of
-# those); anything else fails, and so does a spec row with neither min nor max.
-proc table::limits {path} {
+# Whole text of a file that must be there
+proc table::text {path {hint ""}} {
     if {![file readable $path]} {
-        error "$path: missing"
+        error "$path: missing$hint"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Limits file: the few keys of [[corner]], [[spec]] and [[goal]] that the table
+# needs. Only one-line values are read (strings, numbers, booleans, arrays of
+# those); anything else fails, and so does a spec row with neither min nor max.
+proc table::limits {path} {
+    set text [text $path]
 
     set corners {}
     set specs {}
@@ -163,12 +169,7 @@ proc table::need {entry key path section} {
 # values.csv of a signoff run: row,where,value,unit,netlist. Returns a dict
 # row -> list of {where value netlist}; any other shape fails.
 proc table::values {path} {
-    if {![file readable $path]} {
-        error "$path: missing (run signoff run first)"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [text $path " (run signoff run first)"]
     set lines [split [string trimright $text \n] \n]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
         error "$path:1: header is not row,where,value,unit,netlist"
@@ -201,17 +202,12 @@ proc table::values {path} {
 # signoff/pending: key -> reason
 proc table::pending {path} {
     set reasons {}
-    if {![file readable $path]} {
-        return $reasons
-    }
-    set handle [open $path r]
-    foreach line [split [read $handle] \n] {
+    foreach line [split [text $path] \n] {
         if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
         if {[regexp {^(\S+)\s+(.*\S)\s*$} $line -> key reason]} {
             dict set reasons $key $reason
         }
     }
-    close $handle
     return $reasons
 }
 
@@ -501,9 +497,7 @@ proc table::model {directory corners run} {
 
 # name = value lines; anything else but blanks and # comments fails
 proc table::parameters {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [text $path]
     set parameters {}
     set number 0
     foreach line [split $text \n] {
@@ -543,9 +537,7 @@ proc table::iip3 {picture page} {
 
 # Replaces the text between <!-- NAME: begin --> and <!-- NAME: end --> in a file
 proc table::fill {path name lines} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [text $path]
     set begin "<!-- $name: begin -->"
     set end "<!-- $name: end -->"
     set first [string first $begin $text]
