@@ -3,22 +3,24 @@
 .subckt lna_core g s d vdd vss
 
 * Input pair of the cascode
-* M1 344 um: synthesis at tt (2.5 mA, i_F about 0.9); 80 fingers of 4.3 um, sources at both
+* M1 275 um: 64 fingers of 4.3 um, the finger count nearest the synthesis's width at
+* 2.3 mA that keeps the replica a whole number of fingers at 1/32; sources at both
 * ends. Junctions as drawn: the generator's 0.48 um finger pitch makes 0.33 um stripes.
-xm1 c g s vss sky130_fd_pr__nfet_01v8 w=344 l=0.15 nf=80
-+ ad=56.76 as=59.25 pd=370.4 ps=388.76
-* M2 48 fingers of 4.5 um; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain.
-* Drains at both ends as drawn, which keeps node c's stripes inside.
-xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=216 l=0.25 nf=48
-+ ad=33.93 as=31.32 pd=249.08 ps=229.92
+xm1 c g s vss sky130_fd_pr__nfet_01v8 w=275.2 l=0.15 nf=64
++ ad=45.41 as=47.90 pd=296.32 ps=314.68
+* M2 32 fingers of 4.5 um; L = 0.25 um cuts DIBL, since its drain follows vdd and moves M1's drain.
+* Half of M1's width is enough at 2.3 mA and keeps node c small. Drains at both ends
+* as drawn, which keeps node c's stripes inside.
+xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=144 l=0.25 nf=32
++ ad=23.49 as=20.88 pd=172.44 ps=153.28
 
-* Replica, M1 and M2 scaled 1/16 from the same finger
+* Replica, M1 and M2 scaled 1/32 from the same finger: half the feed current of 1/16
 * M1r is diode-connected across M2r, so the stack top sits at V_GS1 and M1r's drain
 * at M1's drain voltage (the plain diode stack left 0.05 V for the feed at ss_cold)
-xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=0.15 nf=5
-+ ad=4.17 as=4.17 pd=27.74 ps=27.74
-xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.25 nf=3
-+ ad=2.61 as=2.61 pd=19.16 ps=19.16
+xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=2
++ ad=1.42 as=2.67 pd=9.26 ps=18.44
+xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1
++ ad=1.31 as=1.31 pd=9.58 ps=9.58
 * 30 kohm: noise under 0.1 dB, RB (Cin + Cgs) about 0.15 us
 xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=29
 
@@ -44,11 +46,11 @@ xmp2 p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmpc2 bias_p vss p2 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
-* four units: I_b x 4 = M1's current / 16
-xmpfeed pf bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32
-+ ad=46.4 as=49.3 pd=329.28 ps=349.86
-xmpcf gr vss pf vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32
-+ ad=46.4 as=49.3 pd=329.28 ps=349.86
+* two units: I_b x 2 = M1's current / 32
+xmpfeed pf bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
++ ad=23.2 as=29.0 pd=164.64 ps=205.8
+xmpcf gr vss pf vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
++ ad=23.2 as=29.0 pd=164.64 ps=205.8
 xmpcas vcas bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
 
@@ -64,9 +66,9 @@ xmb2c nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmb2d nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
-* RS 1.48 kohm at tt: I_b about 40 uA and I RS 49 to 75 mV over the corners;
+* RS 1.64 kohm at tt: I_b about 36 uA, which sets M1 at 2.3 mA through the 1/32 replica;
 * same poly as Rsh, so gm and the load move together
-xrs nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5.2
+xrs nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5.9
 * Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
 xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9

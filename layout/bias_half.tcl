@@ -111,7 +111,14 @@ proc bias::prow {y xs pattern nets tracks gate} {
         set role [lindex $pattern $i]
         if {$role eq "D"} {
             # Dummy: gate, source and drain on one plate of vdd, joined to the ring
-            if {$i == 0} {set pl 36.0} else {set pl [expr {$u + 0.21}]}
+            # Neighbouring dummies share one plate, so each reaches the ring
+            if {$i == 0} {
+                set pl 36.0
+            } elseif {[lindex $pattern [expr {$i - 1}]] eq "D"} {
+                set pl [expr {$u - 0.4}]
+            } else {
+                set pl [expr {$u + 0.21}]
+            }
             if {$i == $n - 1} {set ph 110.1} else {set ph [expr {$u + 5.6}]}
             bias::rect metal1 $pl [expr {$y + 0.065}] $ph [expr {$y + 10.935}]
             continue
@@ -266,10 +273,11 @@ proc bias_half {X0 Y0} {
 
     # RS from nrs to vss
     set x 60.0
-    bias::device sky130_fd_pr__res_high_po_1p41 $x 20.0 {w 1.41 l 5.2 guard 0}
+    set rs_length 5.9
+    bias::device sky130_fd_pr__res_high_po_1p41 $x 20.0 [list w 1.41 l $rs_length guard 0]
     bias::rect metal1 [expr {$x + 0.05}] 17.0 [expr {$x + 0.55}] 22.1
     bias::via1 [expr {$x + 0.3}] 17.0 17.5
-    bias::rect metal1 [expr {$x + 0.05}] 27.3 [expr {$x + 0.55}] 33.5
+    bias::rect metal1 [expr {$x + 0.05}] [expr {22.1 + $rs_length}] [expr {$x + 0.55}] 33.5
     bias::via1 [expr {$x + 0.3}] 33.0 33.5
 
     # Start-up sense MSS: kick to vss, gate bias_n
@@ -311,10 +319,12 @@ proc bias_half {X0 Y0} {
     set mnets {A {vdd p1} B {vdd p2} C {vdd vcas} F {vdd pf}}
     set ctracks {p1 {1.0 1.8} p2 {2.5 3.3} pf {4.0 4.8} bias_n {5.5 6.3} bias_p {7.0 7.8} gr {8.5 9.3}}
     set cnets {A {p1 bias_n} B {p2 bias_p} F {pf gr}}
-    bias::prow 44.0 57.5 {D F A F F B F D} $cnets $ctracks vss
-    bias::prow 56.0 54.5 {D F A F B F C F D} $mnets $mtracks bias_p
-    bias::prow 68.0 54.5 {D F C F B F A F D} $mnets $mtracks bias_p
-    bias::prow 80.0 57.5 {D F B F F A F D} $cnets $ctracks vss
+    # The feed is two units of each row set (1/32 replica); the spare places hold
+    # dummies, so the rows and the ring keep their size.
+    bias::prow 44.0 57.5 {D D F A B F D D} $cnets $ctracks vss
+    bias::prow 56.0 54.5 {D D F A B C F D D} $mnets $mtracks bias_p
+    bias::prow 68.0 54.5 {D D F C B A F D D} $mnets $mtracks bias_p
+    bias::prow 80.0 57.5 {D D F B A F D D} $cnets $ctracks vss
 
     # Inner net labels on the mirror tracks
     foreach {net yl yh} {p1 58.8 59.7 p2 60.6 61.5 pf 64.2 65.1 bias_p 67.15 67.6} {

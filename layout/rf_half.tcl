@@ -146,22 +146,26 @@ proc rf_half {X0 Y0} {
     # Margin that keeps the ring's implant inside the outline
     set m 0.13
 
-    # M1 row: M1 40 fingers, M1r 5, M1 40 (x extents of diffusion)
+    # M1 row: M1 32 fingers, M1r 2, M1 32 (x extents of diffusion)
+    set n1 32
+    set n1r 2
+    set n2 16
+    set n2r 1
     set ax0 2.03
-    set ax1 [expr {$ax0 + [rf::span 40 $p1 0.77]}]
+    set ax1 [expr {$ax0 + [rf::span $n1 $p1 0.77]}]
     set rx0 [expr {$ax1 + $gap}]
-    set rx1 [expr {$rx0 + [rf::span 5 $p1 0.77]}]
+    set rx1 [expr {$rx0 + [rf::span $n1r $p1 0.77]}]
     set bx0 [expr {$rx1 + $gap}]
-    set bx1 [expr {$bx0 + [rf::span 40 $p1 0.77]}]
+    set bx1 [expr {$bx0 + [rf::span $n1 $p1 0.77]}]
     set xm [expr {($rx0 + $rx1) / 2.0}]
 
-    # M2 row: M2 24 fingers, M2r 3, M2 24, M2r over M1r
-    set qx0 [expr {$xm - [rf::span 3 $p2 0.83] / 2.0}]
-    set qx1 [expr {$qx0 + [rf::span 3 $p2 0.83]}]
+    # M2 row: M2 16 fingers, M2r 1, M2 16, M2r over M1r
+    set qx0 [expr {$xm - [rf::span $n2r $p2 0.83] / 2.0}]
+    set qx1 [expr {$qx0 + [rf::span $n2r $p2 0.83]}]
     set cx1 [expr {$qx0 - 0.5}]
-    set cx0 [expr {$cx1 - [rf::span 24 $p2 0.83]}]
+    set cx0 [expr {$cx1 - [rf::span $n2 $p2 0.83]}]
     set dx0 [expr {$qx1 + 0.5}]
-    set dx1 [expr {$dx0 + [rf::span 24 $p2 0.83]}]
+    set dx1 [expr {$dx0 + [rf::span $n2 $p2 0.83]}]
 
     # Outline
     set width [expr {$bx1 + 0.8 + 0.45 + $t + $m}]
@@ -172,19 +176,19 @@ proc rf_half {X0 Y0} {
     set yb [expr {$yc2 - $rf::height2 / 2.0}]
     # Metal1 only over the part of a stripe under its band, except on M1's sources
     # (full length for low source resistance): less wiring capacitance at c and d
-    rf::nfet rf_m1a 4.3 0.15 40 $ax0 $ya -30 100
-    rf::nfet rf_m1r 4.3 0.15 5 $rx0 $ya -30 100
-    rf::nfet rf_m1b 4.3 0.15 40 $bx0 $ya -30 100
-    rf::nfet rf_m2a 4.5 0.25 24 $cx0 $yb +30 -35
-    rf::nfet rf_m2r 4.5 0.25 3 $qx0 $yb +30 -35
-    rf::nfet rf_m2b 4.5 0.25 24 $dx0 $yb +30 -35
+    rf::nfet rf_m1a 4.3 0.15 $n1 $ax0 $ya -30 100
+    rf::nfet rf_m1r 4.3 0.15 $n1r $rx0 $ya -30 100
+    rf::nfet rf_m1b 4.3 0.15 $n1 $bx0 $ya -30 100
+    rf::nfet rf_m2a 4.5 0.25 $n2 $cx0 $yb +30 -35
+    rf::nfet rf_m2r 4.5 0.25 $n2r $qx0 $yb +30 -35
+    rf::nfet rf_m2b 4.5 0.25 $n2 $dx0 $yb +30 -35
 
-    set sa [rf::stripes $ax0 40 $p1]
-    set sr [rf::stripes $rx0 5 $p1]
-    set sb [rf::stripes $bx0 40 $p1]
-    set ta [rf::stripes $cx0 24 $p2]
-    set tr [rf::stripes $qx0 3 $p2]
-    set tb [rf::stripes $dx0 24 $p2]
+    set sa [rf::stripes $ax0 $n1 $p1]
+    set sr [rf::stripes $rx0 $n1r $p1]
+    set sb [rf::stripes $bx0 $n1 $p1]
+    set ta [rf::stripes $cx0 $n2 $p2]
+    set tr [rf::stripes $qx0 $n2r $p2]
+    set tb [rf::stripes $dx0 $n2 $p2]
 
     # Gate ends: the generator contacts each finger at one end, alternately top and
     # bottom; bars of poly join all ends, on M1 and M1r with a second contact row
@@ -283,32 +287,36 @@ proc rf_half {X0 Y0} {
     rf::tag c m2 [lindex $ccx 0] $hi1 [lindex $ccx 1] $m2lo0
 
     # Node c: the two plates joined on metal3 over the replica
-    set jl [expr {[lindex $sa 34] - 0.2}]
+    set jl [expr {[lindex $sa end-6] - 0.2}]
     set jh [expr {[lindex $sb 6] + 0.2}]
     rf::rect m3 $jl [expr {$yc1 + 1.0}] $jh [expr {$yc1 + 1.9}]
-    foreach x [list [lindex $sa 34] [lindex $sa 36] [lindex $sa 38] \
+    foreach x [list [lindex $sa end-6] [lindex $sa end-4] [lindex $sa end-2] \
                    [lindex $sb 2] [lindex $sb 4] [lindex $sb 6]] {
         rf::rect via2 [expr {$x - 0.14}] [expr {$yc1 + 1.08}] [expr {$x + 0.14}] [expr {$yc1 + 1.8}]
     }
 
-    # Node rc: M1r's drains up to M2r's sources
-    rf::band $sr 1 $hi0 $hi1
-    rf::band $tr 1 $m2lo0 $m2lo1
-    set rcl [expr {$rx0 + 1.1}]
-    set rch [expr {$rx0 + 1.8}]
+    # Node rc: M1r's drain up to M2r's source, a strap over both bands
+    set rcm [rf::band $sr 1 $hi0 $hi1]
+    set rcr [rf::band $tr 1 $m2lo0 $m2lo1]
+    set rcl [lindex $rcm 0]
+    set rch [lindex $rcr 1]
     rf::rect m2 $rcl $hi1 $rch $m2lo0
     rf::tag rc m2 $rcl $hi1 $rch $m2lo0
 
-    # Net gr: M2r's drains down to M1r's gate on metal3, and out east
-    rf::band $tr 0 $m2hi0 $m2hi1
-    set gx [expr {$rx0 + 0.6}]
-    rf::rect m2 [expr {$gx - 0.3}] [expr {$yc1 + 2.28}] [expr {$gx + 0.3}] [expr {$yc1 + 3.3}]
+    # Net gr: M2r's drain down to M1r's gate on metal3, and out east. The drop onto
+    # the gate bus sits in the gap west of M1r, clear of the rc strap; a second
+    # column of metal3 reaches the drain band over M2r.
+    set grx [rf::band $tr 0 $m2hi0 $m2hi1]
+    set gx [expr {$rx0 - 0.25}]
+    rf::rect m2 [expr {$gx - 0.2}] [expr {$yc1 + 2.28}] [expr {$gx + 0.2}] [expr {$yc1 + 3.3}]
     rf::rect via1 [expr {$gx - 0.13}] [expr {$yc1 + 2.375}] [expr {$gx + 0.13}] [expr {$yc1 + 2.635}]
     rf::rect via2 [expr {$gx - 0.14}] [expr {$yc1 + 2.87}] [expr {$gx + 0.14}] [expr {$yc1 + 3.15}]
-    rf::rect m3 [expr {$gx - 0.3}] [expr {$yc1 + 2.28}] [expr {$gx + 0.3}] $m2hi1
-    rf::rect via2 [expr {$gx - 0.14}] [expr {$m2hi0 + 0.15}] [expr {$gx + 0.14}] [expr {$m2hi1 - 0.15}]
     set ryl [expr {$yc2 - 0.25}]
     set ryh [expr {$yc2 + 0.25}]
+    set grc [expr {([lindex $grx 0] + [lindex $grx 1]) / 2.0}]
+    rf::rect m3 [expr {$gx - 0.3}] [expr {$yc1 + 2.28}] [expr {$gx + 0.3}] $ryh
+    rf::rect m3 [expr {$gx - 0.3}] $ryl [expr {$grc + 0.3}] $m2hi1
+    rf::rect via2 [expr {$grc - 0.14}] [expr {$m2hi0 + 0.15}] [expr {$grc + 0.14}] [expr {$m2hi1 - 0.15}]
     rf::rect m3 [expr {$gx - 0.3}] $ryl $width $ryh
 
     # Drain d: M2's even stripes (both ends of each array), up across the gate bus
