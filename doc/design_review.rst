@@ -169,7 +169,8 @@ transistors (slow devices with low resistance and capacitance, fast devices with
 not in CI. ``make crossings`` runs the core bench (lna_core alone), rf and startup (lna) side by
 side through signoff/crossings/cuyvel.toml and writes build/crossings/table.md.
 
-The last run was on the extracted core, after the re-centring (``make crossings``):
+The last run was on the extracted core at M1's 2.3 mA (1/32 replica, Lg 10.25 nH, Ls 0.53 nH),
+``make crossings``:
 
 .. list-table::
    :header-rows: 1
@@ -183,61 +184,61 @@ The last run was on the extracted core, after the re-centring (``make crossings`
      - settle (us)
      - S
    * - ss, 1.98 V, -40 C
-     - 1.99
-     - 19.12
-     - 2.32
-     - -25.0
-     - 2.14
-     - 1.03
-     - 0.053
+     - 1.78
+     - 19.31
+     - 2.34
+     - -24.3
+     - 1.86
+     - 1.22
+     - 0.055
    * - ff, 1.62 V, 85 C
-     - 3.72
-     - 17.33
-     - 3.01
-     - -21.7
-     - 3.96
-     - 0.90
-     - 0.076
+     - 3.20
+     - 17.16
+     - 3.12
+     - -21.9
+     - 3.35
+     - 0.89
+     - 0.073
    * - ff, 1.62 V, -40 C
-     - 2.81
-     - 17.49
-     - 2.04
-     - -23.0
-     - 2.99
-     - 0.87
-     - 0.087
+     - 2.42
+     - 17.35
+     - 2.13
+     - -23.2
+     - 2.52
+     - 0.89
+     - 0.085
    * - ss, 1.98 V, 85 C
-     - 2.60
-     - 18.84
-     - 3.34
-     - -24.6
-     - 2.79
-     - 1.35
+     - 2.31
+     - 19.00
+     - 3.36
+     - -23.5
+     - 2.42
+     - 1.33
      - 0.056
    * - ss, low res and cap, 1.8 V, 27 C
-     - 3.40
-     - 18.20
-     - 2.63
-     - -20.8
-     - 3.61
-     - 0.66
-     - 0.064
-   * - ff, high res and cap, 1.8 V, 27 C
-     - 2.29
-     - 17.90
-     - 2.84
-     - -20.7
-     - 2.47
-     - 0.71
+     - 2.99
+     - 18.09
+     - 2.70
+     - -20.3
+     - 3.11
+     - 0.79
      - 0.063
+   * - ff, high res and cap, 1.8 V, 27 C
+     - 1.99
+     - 17.91
+     - 2.91
+     - -22.4
+     - 2.09
+     - 1.23
+     - 0.065
 
-Every row holds at every crossing: gain 17.33 to 19.12 dB, NF at most 3.34 dB, S11 at most
--20.7 dB, the core's own current 1.99 to 3.72 mA, start-up within 1.35 us. The feed PMOS keeps
-0.20 V at 0.9 vdd at the fast, cold, low-supply crossing, the least of all (0.337 V at vdd). No
-block stopped or missed a row, so no case was added as a row. An earlier run on the schematic,
-before the core was drawn (``make crossings CROSSINGS_VIEW=schematic`` at that design point:
-Lg 9.87 nH, Ls 0.53 nH, Rsh 153 ohm, the core's wire estimates in place), gave gain 17.68 to
-19.35 dB, NF 1.99 to 3.19 dB and S11 -20.1 to -25.4 dB.
+Every row holds at every crossing: gain 17.16 to 19.31 dB, NF at most 3.36 dB, S11 at most
+-20.3 dB, the core's own current 1.78 to 3.20 mA, start-up within 1.33 us. The feed PMOS keeps
+0.21 V at 0.9 vdd at the fast, cold, low-supply crossing, the least of all (0.344 V at vdd). No
+block stopped or missed a row, so no case was added as a row. The same run on the schematic at
+the same design point (``make crossings CROSSINGS_VIEW=schematic``, no wiring inside the core)
+gave gain 17.59 to 19.85 dB, NF 2.08 to 3.30 dB and S11 -9.7 to -10.6 dB: Lg and Ls are centred
+on the extracted core, whose gate node carries the drawn wiring that the schematic lacks.
 
 Planted faults
 --------------
