@@ -202,7 +202,7 @@ test tones-known {the reduction over whole periods gives known tones back beside
     cd $here
     set figures [iip3::figures $output]
     list [near [dict get $figures out_f1_mv] 100 0.001] [near [dict get $figures out_f2_mv] 90 0.001] \
-        [near [dict get $figures out_low_uv] 100 0.02] [near [dict get $figures out_high_uv] 200 0.02] \
+        [near [dict get $figures out_low_uv] 100 0.001] [near [dict get $figures out_high_uv] 200 0.001] \
         [near [dict get $figures beat_gate_uv] 1000 0.001] [near [dict get $figures beat_source_uv] 500 0.001] \
         [near [dict get $figures level_dbm] -31.01 0.001] [near [dict get $figures idd_ma] 3 0.001]
 } -result {1 1 1 1 1 1 1 1}

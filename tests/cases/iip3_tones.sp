@@ -15,7 +15,7 @@ vf1 rfout n1 dc 0 sin(0 0.1 2.410G)
 vf2 n1 n2 dc 0 sin(0 0.09 2.415G 0 0 30)
 vlow n2 n3 dc 0 sin(0 100u 2.405G)
 vhigh n3 n4 dc 0 sin(0 200u 2.420G)
-vlo n4 n5 dc 0 pulse(0 0.1 0 20p 20p 189.2p 418.41p)
+vlo n4 n5 dc 0 pulse(0 0.1 0 20p 20p {1 / 2.39e9 / 2 - 20p} {1 / 2.39e9})
 vdc n5 0 dc 0.5
 * the 5 MHz beat: 1 mV on the gate, 0.5 mV on the source
 vgate g 0 dc 0.75 sin(0.75 1m 5e6)
