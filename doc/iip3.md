@@ -16,9 +16,25 @@ Tones: 2.410 and 2.415 GHz, so the products fall at 2.405 and 2.420 GHz. Every L
 available power of each tone. The window is 300 to 500 ns, and it holds whole periods of both
 tones (482 and 483), both products (481 and 484), the LO (478), the IFs (4 and 5) and the 5 MHz
 beat (1). In tests/volterra.test, known tones are read back beside a 2.39 GHz square LO: 100 uV
-at 2.405 GHz comes back within 2%. The spectrum of the -35 dBm run at tt has lines at 2.405
-GHz (182 uV) and 2.420 GHz (195 uV). Every other 5 MHz bin from 2.37 to 2.445 GHz is at or below
-3.7 uV, so the products are real lines and not a floor of the reduction.
+at 2.405 GHz comes back within 0.1%. The spectrum of the -35 dBm run with the mixer at tt
+(`signoff sim signoff/iip3/cuyvel.toml mixer --corner tt --at level=-35`, extracted, v(rfout)
+over 300 to 500 ns) has lines at 2.405 GHz (181.6 uV) and 2.420 GHz (195.3 uV). Every other
+5 MHz bin from 2.37 to 2.445 GHz reads 0.05 to 3.7 uV, the largest at 2.395, 2.400, 2.425 and
+2.430 GHz (LO and fifth-order mixing lines; every m f1 + n f2 + k LO falls on a 5 MHz bin). Each
+bin reads the same within 1% from the solver's points, from a uniform 2 ps grid (`linearize`),
+and from an exact integral of the straight lines between the points (that run's deck rerun by
+hand to 501 ns, so that the uniform grid covers the window), so these lines are in the waveform
+and not a floor of the reduction.
+
+The reduction (bench/lib/fundamental.ctl) used to take the step across the window's start as a
+whole half step. That added x(from) (h - 2 (t1 - from)) / T to every bin, where h is that step
+and t1 the first point inside. With the port's DC and LO on v(rfout) that was about 7.3 uV in
+the run above: the bins at 2.370, 2.375 and 2.385 GHz, now under 0.1 uV, read 7.2 to 7.3 uV.
+The products then read 174.6 and 201.4 uV instead of 181.6 and 195.3 uV, which puts the
+one-level IIP3 with the mixer at -35 dBm at -11.33 instead of -11.19 dBm. The reduction now cuts
+both end steps at the window. The tables below were made before that change and have not been
+rerun; the same few uV weigh less at the higher levels. The cause and the runs are in
+doc/notes/fundamental-leakage.md.
 
 ![IIP3 at tt](plots/iip3_tt.png)
 
