@@ -95,8 +95,7 @@ plots: check-pdk gnuplot
 	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0
 	gnuplot -e "data='$(STARTUP_RUN)/settle_2.txt'" doc/plots/startup.gp
 
-# error budget at tt: schematic (ngspice), synthesis model and extracted core, doc/error_budget.md
+# error budget at tt: the synthesis model against ngspice on the schematic and the
+# extracted core, at the design point in ip/ (doc/error_budget.md)
 budget: synth-tt extract
-	ngspice -b bench/budget.sp | grep -E '^[a-z0-9_]+ = '
-	$(TCLSH) synth/budget.tcl
-	$(TCLSH) bench/budget_extracted.tcl
+	$(TCLSH) bench/budget.tcl

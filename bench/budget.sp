@@ -35,7 +35,6 @@ let m1_n = 1 + @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gmbs] / @m.xlna.xcore.
 let m1_cgb_ff = -1e15 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[cgb]
 let m1_vgs = v(xlna.g) - v(xlna.s)
 let m1_vds = v(xlna.xcore.c) - v(xlna.s)
-let rsh_ohm = @r.xlna.xrsh.rbody[r] + @r.xlna.xrsh.rhead[r]
 echo "idd_ma = $&idd_ma"
 echo "m1_id_ma = $&m1_id_ma"
 echo "m1_gm_ms = $&m1_gm_ms"
@@ -44,7 +43,18 @@ echo "m1_n = $&m1_n"
 echo "m1_cgb_ff = $&m1_cgb_ff"
 echo "m1_vgs = $&m1_vgs"
 echo "m1_vds = $&m1_vds"
+let rsh_ohm = @r.xlna.xrsh.rbody[r] + @r.xlna.xrsh.rhead[r]
+let cin_pf = 1e12 * @c.xlna.xcin.c1[capacitance]
+let cc_pf = 1e12 * @c.xlna.xcc.c1[capacitance]
+let ct_pf = 1e12 * @c.xlna.xct.c1[capacitance]
+let rport_ohm = @rport[resistance]
+let cport_ff = 1e15 * @cport[capacitance]
 echo "rsh_ohm = $&rsh_ohm"
+echo "cin_pf = $&cin_pf"
+echo "cc_pf = $&cc_pf"
+echo "ct_pf = $&ct_pf"
+echo "rport_ohm = $&rport_ohm"
+echo "cport_ff = $&cport_ff"
 
 * gain, Zin and S11 over the band; the first point is 2.40 GHz
 ac lin 81 2.40G 2.48G

@@ -23,7 +23,21 @@ op
 let idd_ma = -1000 * i(vdd)
 let m1_cgg_ff = 1e15 * @m.xlna.xcore.M1_NAME.msky130_fd_pr__nfet_01v8[cgg]
 let m2_css_ff = 1e15 * @m.xlna.xcore.M2_NAME.msky130_fd_pr__nfet_01v8[css]
+let m1_id_ma = 1000 * i(l.xlna.xls.lcoil)
 echo "idd_ma = $&idd_ma"
+echo "m1_id_ma = $&m1_id_ma"
+let rsh_ohm = @r.xlna.xrsh.rbody[r] + @r.xlna.xrsh.rhead[r]
+let cin_pf = 1e12 * @c.xlna.xcin.c1[capacitance]
+let cc_pf = 1e12 * @c.xlna.xcc.c1[capacitance]
+let ct_pf = 1e12 * @c.xlna.xct.c1[capacitance]
+let rport_ohm = @rport[resistance]
+let cport_ff = 1e15 * @cport[capacitance]
+echo "rsh_ohm = $&rsh_ohm"
+echo "cin_pf = $&cin_pf"
+echo "cc_pf = $&cc_pf"
+echo "ct_pf = $&ct_pf"
+echo "rport_ohm = $&rport_ohm"
+echo "cport_ff = $&cport_ff"
 echo "m1_cgg_ff = $&m1_cgg_ff"
 echo "m2_css_ff = $&m2_css_ff"
 

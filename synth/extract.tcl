@@ -1,14 +1,20 @@
-# Sweep file reader and gm/ID extraction of n and Ispec
+# Sweep file reader, gm/ID extraction of n and Ispec, and the kit's values at a current density
 
 source [file join [file dirname [info script]] ekv.tcl]
 
 namespace eval extract {
-    variable required {temp vdd vds width length c_esd}
+    variable required {temp vdd vds vc width length m2_length c_esd}
+    variable devices {m1 rows m1c op_rows m2 m2_rows}
+    variable columns {vgs id gm gmbs gds cgg cgs cgd cdd css sid}
 }
 
-# Lines are comments (#), "name = number" or five numbers: vgs id gm cgs cgd.
+# Lines are comments (#), "name = number", or a device and the eleven numbers of
+# extract::columns: m1 is M1's finger at vds, m1c the same at node c's voltage vc,
+# m2 M2's finger with its source at vc.
 proc extract::read {path} {
     variable required
+    variable columns
+    variable devices
     if {![file exists $path]} {
         error "missing sweep file $path"
     }
@@ -16,13 +22,13 @@ proc extract::read {path} {
     set text [::read $handle]
     close $handle
 
-    set data [dict create rows {}]
+    set data [dict create rows {} op_rows {} m2_rows {}]
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[regexp {^([a-z_]+)\s*=\s*(\S+)$} $line -> name value]} {
+        if {[regexp {^([a-z_0-9]+)\s*=\s*(\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$path:$number: garbled value in '$line'"
             }
@@ -30,7 +36,9 @@ proc extract::read {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5} {
+        set device [lindex $fields 0]
+        set fields [lrange $fields 1 end]
+        if {![dict exists $devices $device] || [llength $fields] != [llength $columns]} {
             error "$path:$number: garbled line '$line'"
         }
         foreach field $fields {
@@ -38,17 +46,35 @@ proc extract::read {path} {
                 error "$path:$number: garbled line '$line'"
             }
         }
-        dict lappend data rows $fields
+        dict lappend data [dict get $devices $device] $fields
     }
     foreach name $required {
         if {![dict exists $data $name]} {
             error "$path: no '$name = ...' line"
         }
     }
-    if {[llength [dict get $data rows]] < 20} {
-        error "$path: [llength [dict get $data rows]] sweep rows, at least 20 needed"
+    dict for {device key} $devices {
+        if {[llength [dict get $data $key]] < 20} {
+            error "$path: [llength [dict get $data $key]] $device sweep rows, at least 20 needed"
+        }
     }
     return $data
+}
+
+# rows as dicts of extract::columns, conducting ones only
+proc extract::points {rows} {
+    variable columns
+    set points {}
+    foreach row $rows {
+        set point [dict create]
+        foreach name $columns value $row {
+            dict set point $name $value
+        }
+        if {[dict get $point id] > 0.0 && [dict get $point gm] > 0.0} {
+            lappend points $point
+        }
+    }
+    return $points
 }
 
 # n from the weak-inversion plateau of gm/ID, (gm/ID)max = 1 / (n U_T).
@@ -60,19 +86,13 @@ proc extract::device {data} {
     set width [dict get $data width]
     set length [dict get $data length]
 
-    set points {}
-    foreach row [dict get $data rows] {
-        lassign $row vgs id gm cgs cgd
-        if {$id > 0.0 && $gm > 0.0} {
-            lappend points [list $vgs $id [expr {$gm / $id}] $cgs $cgd]
-        }
-    }
+    set points [points [dict get $data rows]]
     if {[llength $points] < 20} {
         error "too few conducting points in the sweep"
     }
     set peak 0.0
     foreach point $points {
-        set peak [expr {max($peak, [lindex $point 2])}]
+        set peak [expr {max($peak, [dict get $point gm] / [dict get $point id])}]
     }
     set n [expr {1.0 / ($ut * $peak)}]
 
@@ -80,15 +100,15 @@ proc extract::device {data} {
     set previous {}
     set ispec {}
     foreach point $points {
-        set normalised [expr {[lindex $point 2] * $n * $ut}]
+        set normalised [expr {[dict get $point gm] / [dict get $point id] * $n * $ut}]
         if {$previous ne "" && [lindex $previous 0] >= $target && $normalised < $target} {
             lassign $previous upper upper_point
             set fraction [expr {($upper - $target) / ($upper - $normalised)}]
-            set log_id [expr {log([lindex $upper_point 1])
-                + $fraction * (log([lindex $point 1]) - log([lindex $upper_point 1]))}]
+            set log_id [expr {log([dict get $upper_point id])
+                + $fraction * (log([dict get $point id]) - log([dict get $upper_point id]))}]
             set ispec [expr {exp($log_id)}]
-            set cgd [expr {[lindex $upper_point 4]
-                + $fraction * ([lindex $point 4] - [lindex $upper_point 4])}]
+            set cgd [expr {[dict get $upper_point cgd]
+                + $fraction * ([dict get $point cgd] - [dict get $upper_point cgd])}]
             break
         }
         set previous [list $normalised $point]
@@ -96,32 +116,48 @@ proc extract::device {data} {
     if {$ispec eq ""} {
         error "gm n U_T / I_D never falls to G(1) in the sweep"
     }
+    foreach key {op_rows m2_rows} {
+        if {[llength [points [dict get $data $key]]] < 20} {
+            error "too few conducting points in the sweep's $key"
+        }
+    }
     dict create n $n ut $ut \
         ispec_square [expr {$ispec * $length / $width}] \
         cgdo [expr {$cgd / $width}] cgso [expr {$cgd / $width}] \
-        cox [ekv::oxide_capacitance] points $points width $width length $length
+        cox [ekv::oxide_capacitance] points $points width $width length $length \
+        op_points [points [dict get $data op_rows]] m2_points [points [dict get $data m2_rows]] \
+        m2_length [dict get $data m2_length] vc [dict get $data vc]
 }
 
-# Kit gm and Cgs of a device of width W at drain current I_D, from the
-# sweep at the same current density. With clamp set, a density outside the
-# sweep takes its nearest end (for trial points of a search).
-proc extract::kit_point {device width drain_current {clamp 0}} {
+# The kit's values for a device of width W at drain current I_D, from the sweep
+# at the same current density, interpolated in log I_D and scaled by W: gm, gmbs,
+# gds, the capacitances and the drain noise density sid. With clamp set, a density
+# outside the sweep takes its nearest end (for trial points of a search).
+# which is op_points (M1 at node c's voltage), points (M1 at vds) or m2_points.
+proc extract::kit_point {device width drain_current {clamp 0} {which op_points}} {
+    variable columns
+    set points [dict get $device $which]
     set density [expr {$drain_current / $width * [dict get $device width]}]
     if {$clamp} {
-        set points [dict get $device points]
-        set lowest [expr {[lindex $points 0 1] * 1.000001}]
-        set highest [expr {[lindex $points end 1] * 0.999999}]
+        set lowest [expr {[dict get [lindex $points 0] id] * 1.000001}]
+        set highest [expr {[dict get [lindex $points end] id] * 0.999999}]
         set density [expr {min(max($density, $lowest), $highest)}]
     }
     set previous {}
-    foreach point [dict get $device points] {
-        if {$previous ne "" && [lindex $previous 1] <= $density && [lindex $point 1] > $density} {
-            set fraction [expr {(log($density) - log([lindex $previous 1]))
-                / (log([lindex $point 1]) - log([lindex $previous 1]))}]
-            set ratio [expr {[lindex $previous 2] + $fraction * ([lindex $point 2] - [lindex $previous 2])}]
-            set cgs [expr {[lindex $previous 3] + $fraction * ([lindex $point 3] - [lindex $previous 3])}]
+    foreach point $points {
+        if {$previous ne "" && [dict get $previous id] <= $density && [dict get $point id] > $density} {
+            set fraction [expr {(log($density) - log([dict get $previous id]))
+                / (log([dict get $point id]) - log([dict get $previous id]))}]
             set scale [expr {$width / [dict get $device width]}]
-            return [dict create gm [expr {$ratio * $drain_current}] cgs [expr {$cgs * $scale}]]
+            set result [dict create]
+            foreach name [lrange $columns 2 end] {
+                set low [dict get $previous $name]
+                set value [expr {$low + $fraction * ([dict get $point $name] - $low)}]
+                dict set result $name [expr {$value * $scale}]
+            }
+            dict set result vgs [expr {[dict get $previous vgs]
+                + $fraction * ([dict get $point vgs] - [dict get $previous vgs])}]
+            return $result
         }
         set previous $point
     }

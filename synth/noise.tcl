@@ -118,32 +118,87 @@ proc cx::transpose {matrix} {
 namespace eval noise {
     variable boltzmann 1.380649e-23
     variable reference_kelvin 290.0
-    variable nodes {pad g s d}
+    variable nodes {pad in gate g s c d}
 
+    # Every input past the first line defaults to nothing: a design without
+    # them is the plain model (cascode drawn as M1 into a resistive load).
     variable defaults {
         frequency 2.4e9  celsius 27  rs 50.0  load 60.0
         cpad 150e-15  cesd 186e-15  cin 4e-12  q 10.0
         rgate 0.0  cwire 0.0
         correlation {0.0 -0.395}
+        cwire_in 0.0  cwire_gate 0.0  cwire_s 0.0  cwire_c 0.0  cwire_d 0.0  wiring {}
+        lstrap 0.0  cgb 0.0  gmb {}  gds 0.0  csb 0.0  cdb 0.0  excess 1.0
+        gm2 {}  gmb2 {}  gds2 0.0  css2 {}  cdd2 0.0  gnoise2 {}  excess2 {}
+        rsh {}  ld 3e-9  cc 2e-12  rport {}  cport 0.0  ct {}  ftank 2.44e9
+        terms {cgb 1 m2 1 load 1 excess 1}
     }
+    # Terms, each switched off by 0 in terms:
+    #   cgb     M1's gate-bulk capacitance
+    #   m2      M2's channel noise (its capacitance at c stays)
+    #   load    noise of Rsh and Ld's loss, or of the plain load
+    #   excess  the kit's drain noise over the EKV G_nch, on M1 and M2
 }
 
-# Node admittance matrix over {pad g s d}; pad carries the port shunt
-# Cpad + C_ESD, the series branch Cin, Lg (with R_Lg) and the gate resistance
-# goes to g, Ls with R_Ls from s to ground. M1 is a bulk-referenced VCCS
-# gm v_g - n gm v_s from d to s. The cascode is a conductance n gm with
-# capacitance Cgs at d (M2 drawn as M1), passing its current to the load.
-proc noise::branches {design} {
-    set omega [expr {2.0 * acos(-1) * [dict get $design frequency]}]
-    set q [dict get $design q]
-    set lg [dict get $design lg]
-    set ls [dict get $design ls]
+proc noise::omega {design} {
+    expr {2.0 * acos(-1) * [dict get $design frequency]}
+}
 
-    set resistance_gate [expr {$omega * $lg / $q + [dict get $design rgate]}]
-    set series [list $resistance_gate \
-        [expr {$omega * $lg - 1.0 / ($omega * [dict get $design cin])}]]
-    set source [list [expr {$omega * $ls / $q}] [expr {$omega * $ls}]]
-    dict create omega $omega series $series source $source
+# series R + jwL of a Q coil, and its admittance
+proc noise::coil {omega inductance q} {
+    list [expr {$omega * $inductance / $q}] [expr {$omega * $inductance}]
+}
+
+proc noise::branches {design} {
+    set omega [omega $design]
+    set q [dict get $design q]
+    set lg [coil $omega [dict get $design lg] $q]
+    set ls [coil $omega [dict get $design ls] $q]
+    lset ls 1 [expr {[lindex $ls 1] + $omega * [dict get $design lstrap]}]
+    set cin [list 0.0 [expr {-1.0 / ($omega * [dict get $design cin])}]]
+    set series [cx::add [cx::add $cin $lg] [list [dict get $design rgate] 0.0]]
+    dict create omega $omega lg $lg source $ls series $series cin $cin
+}
+
+# The tank at d: Rsh, Ld with its loss, the port through Cc, and Ct, or without ct a
+# capacitance that resonates the node at ftank with the wiring and M2's drain. Without
+# rsh the tank is the resistor load.
+proc noise::tank {design omega} {
+    if {[dict get $design rsh] eq ""} {
+        return [dict create shunt [list [expr {1.0 / [dict get $design load]}] 0.0] \
+            noise_g [expr {1.0 / [dict get $design load]}] port {}]
+    }
+    set q [dict get $design q]
+    set result [dict create]
+    foreach name {run tuned} w [list $omega [expr {2.0 * acos(-1) * [dict get $design ftank]}]] {
+        set coil [cx::inverse [coil $w [dict get $design ld] $q]]
+        set port {0.0 0.0}
+        if {[dict get $design rport] ne ""} {
+            set port_z [cx::inverse [list [expr {1.0 / [dict get $design rport]}] \
+                [expr {$w * [dict get $design cport]}]]]
+            set port [cx::inverse [cx::add $port_z \
+                [list 0.0 [expr {-1.0 / ($w * [dict get $design cc])}]]]]
+        }
+        dict set result $name [dict create coil $coil port $port]
+    }
+    set tuned [dict get $result tuned]
+    set fixed [expr {[dict get $design cwire_d] + [dict get $design cdd2]}]
+    set w_tank [expr {2.0 * acos(-1) * [dict get $design ftank]}]
+    set ct [dict get $design ct]
+    if {$ct eq ""} {
+        set ct [expr {-([lindex [dict get $tuned coil] 1] + [lindex [dict get $tuned port] 1]) / $w_tank
+                      - $fixed}]
+    }
+    if {$ct < 0.0} {
+        error "the tank cannot resonate at [dict get $design ftank] Hz"
+    }
+    set run [dict get $result run]
+    set coil [dict get $run coil]
+    set shunt [cx::add [cx::add $coil [dict get $run port]] \
+        [list [expr {1.0 / [dict get $design rsh]}] [expr {$omega * $ct}]]]
+    dict create shunt $shunt ct $ct port [dict get $run port] \
+        noise_g [expr {1.0 / [dict get $design rsh] + [lindex $coil 0]}] \
+        rsh_g [expr {1.0 / [dict get $design rsh]}] ld_g [lindex $coil 0]
 }
 
 proc noise::stamp {matrixName a b admittance} {
@@ -163,34 +218,73 @@ proc noise::stamp {matrixName a b admittance} {
     }
 }
 
+# current from node a to node b inside the device, controlled by v(p) - v(m)
+proc noise::transconductance {matrixName a b p m g} {
+    upvar 1 $matrixName matrix
+    variable nodes
+    set rows [list [lsearch -exact $nodes $a] 1.0 [lsearch -exact $nodes $b] -1.0]
+    set columns [list [lsearch -exact $nodes $p] 1.0 [lsearch -exact $nodes $m] -1.0]
+    foreach {row sign} $rows {
+        if {$row < 0} continue
+        foreach {column polarity} $columns {
+            if {$column < 0} continue
+            lset matrix $row $column [cx::add [lindex $matrix $row $column] \
+                [list [expr {$sign * $polarity * $g}] 0.0]]
+        }
+    }
+}
+
+proc noise::capacitor {matrixName a b omega capacitance} {
+    upvar 1 $matrixName matrix
+    stamp matrix $a $b [list 0.0 [expr {$omega * $capacitance}]]
+}
+
+# Node admittance matrix over noise::nodes: pad with the port shunt Cpad + C_ESD,
+# Cin to in, Lg (with R_Lg) to gate, the gate resistance to g, Ls (with R_Ls and the
+# strap) from s to ground. M1 (g, s, drain c, bulk at ground) is gm v_gs + gmb v_bs +
+# gds v_ds with Cgs, Cgd, Cgb and its junctions. M2 (gate at AC ground, source c,
+# drain d) likewise, into the tank at d.
 proc noise::ymatrix {design {with_source 0}} {
     variable nodes
     set branch [branches $design]
     set omega [dict get $branch omega]
     set size [llength $nodes]
     set matrix [lrepeat $size [lrepeat $size {0.0 0.0}]]
+    set terms [dict get $design terms]
 
-    set cport [expr {[dict get $design cpad] + [dict get $design cesd]}]
-    stamp matrix pad 0 [list 0.0 [expr {$omega * $cport}]]
+    capacitor matrix pad 0 $omega [expr {[dict get $design cpad] + [dict get $design cesd]}]
     if {$with_source} {
         stamp matrix pad 0 [list [expr {1.0 / [dict get $design rs]}] 0.0]
     }
-    stamp matrix pad g [cx::inverse [dict get $branch series]]
-    stamp matrix g 0 [list 0.0 [expr {$omega * [dict get $design cwire]}]]
-    stamp matrix g s [list 0.0 [expr {$omega * [dict get $design cgs]}]]
-    stamp matrix g d [list 0.0 [expr {$omega * [dict get $design cgd]}]]
+    stamp matrix pad in [cx::inverse [dict get $branch cin]]
+    capacitor matrix in 0 $omega [dict get $design cwire_in]
+    stamp matrix in gate [cx::inverse [dict get $branch lg]]
+    capacitor matrix gate 0 $omega [dict get $design cwire_gate]
+    stamp matrix gate g [list [expr {1.0 / max([dict get $design rgate], 1e-3)}] 0.0]
+    capacitor matrix g 0 $omega [dict get $design cwire]
+    capacitor matrix s 0 $omega [expr {[dict get $design cwire_s] + [dict get $design csb]}]
+    capacitor matrix c 0 $omega [expr {[dict get $design cwire_c] + [dict get $design cdb]
+                                       + [dict get $design css2]}]
+    foreach {a b capacitance} [dict get $design wiring] {
+        capacitor matrix $a $b $omega $capacitance
+    }
     stamp matrix s 0 [cx::inverse [dict get $branch source]]
-    stamp matrix d 0 [list [dict get $design gcascode] [expr {$omega * [dict get $design cdrain]}]]
 
-    set gm [dict get $design gm]
-    set gms [expr {[dict get $design n] * $gm}]
-    set g 1
-    set s 2
-    set d 3
-    lset matrix $d $g [cx::add [lindex $matrix $d $g] [list $gm 0.0]]
-    lset matrix $d $s [cx::sub [lindex $matrix $d $s] [list $gms 0.0]]
-    lset matrix $s $g [cx::sub [lindex $matrix $s $g] [list $gm 0.0]]
-    lset matrix $s $s [cx::add [lindex $matrix $s $s] [list $gms 0.0]]
+    # M1
+    capacitor matrix g s $omega [dict get $design cgs]
+    capacitor matrix g c $omega [dict get $design cgd]
+    if {[dict get $terms cgb]} {
+        capacitor matrix g 0 $omega [dict get $design cgb]
+    }
+    transconductance matrix c s g s [dict get $design gm]
+    transconductance matrix c s 0 s [dict get $design gmb]
+    transconductance matrix c s c s [dict get $design gds]
+
+    # M2
+    transconductance matrix d c 0 c [expr {[dict get $design gm2] + [dict get $design gmb2]}]
+    transconductance matrix d c d c [dict get $design gds2]
+    capacitor matrix d 0 $omega [dict get $design cdd2]
+    stamp matrix d 0 [dict get [tank $design $omega] shunt]
     return $matrix
 }
 
@@ -222,16 +316,32 @@ proc noise::transfer {matrix output} {
 proc noise::complete {design} {
     variable defaults
     set design [dict merge $defaults $design]
+    dict set design terms [dict merge [dict get $defaults terms] [dict get $design terms]]
     foreach key {gm n cgs cgd inversion lg ls} {
         if {![dict exists $design $key]} {
             error "design lacks $key"
         }
     }
-    if {![dict exists $design gcascode]} {
-        dict set design gcascode [expr {[dict get $design n] * [dict get $design gm]}]
+    set gm [dict get $design gm]
+    set n [dict get $design n]
+    if {[dict get $design gmb] eq ""} {
+        dict set design gmb [expr {($n - 1.0) * $gm}]
     }
-    if {![dict exists $design cdrain]} {
-        dict set design cdrain [dict get $design cgs]
+    if {[dict get $design gm2] eq ""} {
+        dict set design gm2 $gm
+    }
+    if {[dict get $design gmb2] eq ""} {
+        dict set design gmb2 [expr {($n - 1.0) * [dict get $design gm2]}]
+    }
+    if {[dict get $design css2] eq ""} {
+        dict set design css2 [dict get $design cgs]
+    }
+    if {[dict get $design excess2] eq ""} {
+        dict set design excess2 [dict get $design excess]
+    }
+    if {[dict get $design gnoise2] eq ""} {
+        dict set design gnoise2 [ekv::channel_noise_conductance [dict get $design gm2] $n \
+            [dict get $design inversion]]
     }
     return $design
 }
@@ -240,7 +350,9 @@ proc noise::complete {design} {
 proc noise::analyse {design} {
     variable boltzmann
     variable reference_kelvin
+    variable nodes
     set design [complete $design]
+    set terms [dict get $design terms]
     set branch [branches $design]
     set omega [dict get $branch omega]
     set kelvin [expr {[dict get $design celsius] + 273.15}]
@@ -249,44 +361,85 @@ proc noise::analyse {design} {
     set zin [port_impedance [ymatrix $design]]
     set gamma [cx::div [cx::sub $zin [list $rs 0.0]] [cx::add $zin [list $rs 0.0]]]
 
-    lassign [transfer [ymatrix $design 1] 3] zpad zg zs zd
+    set output [lsearch -exact $nodes d]
+    foreach node $nodes value [transfer [ymatrix $design 1] $output] {
+        set z($node) $value
+    }
+    set z(0) {0.0 0.0}
 
     # source
-    set source [expr {4.0 * $boltzmann * $reference_kelvin / $rs * [cx::abs $zpad] ** 2}]
+    set source [expr {4.0 * $boltzmann * $reference_kelvin / $rs * [cx::abs $z(pad)] ** 2}]
+    set thermal [expr {4.0 * $boltzmann * $kelvin}]
 
     # coil and gate resistance losses
-    set thermal [expr {4.0 * $boltzmann * $kelvin}]
-    set series [dict get $branch series]
-    set gate_loss [expr {$thermal * [lindex $series 0] / [cx::abs $series] ** 2
-                         * [cx::abs [cx::sub $zpad $zg]] ** 2}]
-    set degeneration [dict get $branch source]
-    set source_loss [expr {$thermal * [lindex $degeneration 0] / [cx::abs $degeneration] ** 2
-                           * [cx::abs $zs] ** 2}]
+    set shares [dict create]
+    set lg_g [lindex [cx::inverse [dict get $branch lg]] 0]
+    dict set shares lg_loss [expr {$thermal * $lg_g * [cx::abs [cx::sub $z(in) $z(gate)]] ** 2}]
+    set rgate [dict get $design rgate]
+    dict set shares gate_resistance [expr {$rgate > 0.0
+        ? $thermal / $rgate * [cx::abs [cx::sub $z(gate) $z(g)]] ** 2 : 0.0}]
+    set ls_g [lindex [cx::inverse [dict get $branch source]] 0]
+    dict set shares ls_loss [expr {$thermal * $ls_g * [cx::abs $z(s)] ** 2}]
 
-    # channel noise into d (out of s), induced gate noise from g to s
+    # M1: channel noise from c to s, induced gate noise from s to g
     set gm [dict get $design gm]
     set n [dict get $design n]
-    set inversion [dict get $design inversion]
-    set channel_g [ekv::channel_noise_conductance $gm $n $inversion]
+    set excess [expr {[dict get $terms excess] ? [dict get $design excess] : 1.0}]
+    set channel_ekv [ekv::channel_noise_conductance $gm $n [dict get $design inversion]]
+    set channel_g [expr {$excess * $channel_ekv}]
     set gate_g [ekv::gate_noise_conductance $omega [dict get $design cgs] $gm $n]
     set c [dict get $design correlation]
-    set drain_transfer [cx::sub $zd $zs]
-    set gate_transfer [cx::sub $zs $zg]
+    set drain_transfer [cx::sub $z(c) $z(s)]
+    set gate_transfer [cx::sub $z(s) $z(g)]
     set correlated [cx::add $drain_transfer \
         [cx::scale [expr {sqrt($gate_g / $channel_g)}] [cx::mul $c $gate_transfer]]]
-    set channel [expr {$thermal * $channel_g * [cx::abs $correlated] ** 2}]
-    set gate [expr {$thermal * $gate_g * (1.0 - [cx::abs $c] ** 2)
-                    * [cx::abs $gate_transfer] ** 2}]
+    dict set shares m1_channel [expr {$thermal * $channel_g * [cx::abs $correlated] ** 2}]
+    dict set shares m1_gate [expr {$thermal * $gate_g * (1.0 - [cx::abs $c] ** 2)
+                                   * [cx::abs $gate_transfer] ** 2}]
 
-    set factor [expr {($source + $gate_loss + $source_loss + $channel + $gate) / $source}]
-    set gain [expr {2.0 * [dict get $design gcascode] * [dict get $design load]
-                    * [cx::abs $zpad] / $rs}]
+    # M2 from d to c
+    set gnoise2 [dict get $design gnoise2]
+    if {[dict get $terms excess]} {
+        set gnoise2 [expr {$gnoise2 * [dict get $design excess2]}]
+    }
+    dict set shares m2 [expr {[dict get $terms m2]
+        ? $thermal * $gnoise2 * [cx::abs [cx::sub $z(d) $z(c)]] ** 2 : 0.0}]
+
+    # load at d
+    set tank [tank $design $omega]
+    foreach name {rsh ld_loss} key {rsh_g ld_g} {
+        dict set shares $name 0.0
+    }
+    if {[dict get $terms load]} {
+        if {[dict exists $tank rsh_g]} {
+            dict set shares rsh [expr {$thermal * [dict get $tank rsh_g] * [cx::abs $z(d)] ** 2}]
+            dict set shares ld_loss [expr {$thermal * [dict get $tank ld_g] * [cx::abs $z(d)] ** 2}]
+        } else {
+            dict set shares rsh [expr {$thermal * [dict get $tank noise_g] * [cx::abs $z(d)] ** 2}]
+        }
+    }
+
+    set total $source
+    dict for {name value} $shares {
+        set total [expr {$total + $value}]
+        dict set shares $name [expr {$value / $source}]
+    }
+    set factor [expr {$total / $source}]
+
+    # gain from the available source voltage to d, and on to the port through Cc
+    set gain_d [expr {2.0 * [cx::abs $z(pad)] / $rs}]
+    set gain $gain_d
+    if {[dict get $tank port] ne ""} {
+        set port_z [cx::inverse [list [expr {1.0 / [dict get $design rport]}] \
+            [expr {$omega * [dict get $design cport]}]]]
+        set series [cx::add $port_z [list 0.0 [expr {-1.0 / ($omega * [dict get $design cc])}]]]
+        set gain [expr {$gain_d * [cx::abs $port_z] / [cx::abs $series]}]
+    }
 
     dict create zin $zin gamma [cx::abs $gamma] factor $factor \
         nf_db [expr {10.0 * log10($factor)}] \
         s11_db [expr {20.0 * log10(max([cx::abs $gamma], 1e-12))}] \
         gain $gain gain_db [expr {20.0 * log10($gain)}] \
-        shares [dict create gate_loss [expr {$gate_loss / $source}] \
-                    source_loss [expr {$source_loss / $source}] \
-                    channel [expr {$channel / $source}] gate [expr {$gate / $source}]]
+        gain_d_db [expr {20.0 * log10($gain_d)}] \
+        excess $excess channel_ekv $channel_ekv shares $shares
 }

@@ -2,7 +2,18 @@
 
 SYNTH_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SYNTH_SWEEPS := $(foreach corner,$(SYNTH_CORNERS),build/synth/$(corner)/sweep.dat)
-SYNTH_SOURCES := synth/ekv.tcl synth/noise.tcl synth/dfp.tcl synth/extract.tcl synth/synth.tcl
+SYNTH_SOURCES := synth/ekv.tcl synth/noise.tcl synth/dfp.tcl synth/extract.tcl synth/design.tcl \
+  synth/netlist.tcl synth/synth.tcl
+SYNTH_EXTRACTED := build/extracted/lna_core.merged.spice
+
+# M1's current after the cut, and the circuit around the input stage at tt (make budget
+# prints Rsh, Cin, Ct, Cc and the port from bench/budget.sp): gain to the port, wiring
+# of the extracted core
+SYNTH_CURRENT := 2.3e-3
+SYNTH_CIRCUIT := -current $(SYNTH_CURRENT) -rgate 1.74 -lstrap 2e-12 -cin 3.898e-12 \
+  -cwire_in 60e-15 -cwire_gate 20e-15 -cwire_d 60e-15 -m2_width 216e-6 \
+  -rsh 171.25 -ld 3e-9 -ct 1.053e-12 -cc 1.941e-12 -rport 1107.7 -cport 56.45e-15 \
+  -extracted $(SYNTH_EXTRACTED)
 
 .PHONY: synth synth-tt synth-pdk
 
@@ -12,8 +23,8 @@ synth-pdk:
 build/synth/%/sweep.dat: synth/sweep.sp synth/sweep.tcl | synth-pdk
 	tclsh synth/sweep.tcl $*
 
-synth: $(SYNTH_SWEEPS) $(SYNTH_SOURCES) | synth-pdk
-	tclsh synth/synth.tcl -cgs "ekv kit" -out synth/results.txt $(SYNTH_CORNERS)
+synth: $(SYNTH_SWEEPS) $(SYNTH_SOURCES) $(SYNTH_EXTRACTED) | synth-pdk
+	tclsh synth/synth.tcl -cgs "ekv kit" $(SYNTH_CIRCUIT) -out synth/results.txt $(SYNTH_CORNERS)
 
-synth-tt: build/synth/tt/sweep.dat $(SYNTH_SOURCES) | synth-pdk
-	tclsh synth/synth.tcl -cgs "ekv kit" -out build/synth/results-tt.txt tt
+synth-tt: build/synth/tt/sweep.dat $(SYNTH_SOURCES) $(SYNTH_EXTRACTED) | synth-pdk
+	tclsh synth/synth.tcl -cgs "ekv kit" $(SYNTH_CIRCUIT) -out build/synth/results-tt.txt tt

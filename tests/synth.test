@@ -4,8 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root synth extract.tcl]
-source [file join $root synth noise.tcl]
+source [file join $root synth design.tcl]
 source [file join $root synth dfp.tcl]
 
 proc close_to {value expected tolerance} {
@@ -15,22 +14,31 @@ proc close_to {value expected tolerance} {
 # Charge-based EKV sweep with known n and Ispec: i = q^2 + q,
 # (V_G - V_T0) / (n U_T) = 2q + ln q, gm = I_D / (n U_T (q + 1)).
 # leakage adds a constant drain current, which moves the gm/ID peak off the first row.
+# The same rows stand for M1 at node c (m1c) and, at L 0.25 um, for M2. gmbs is (n - 1) gm,
+# Cgb 0.3 Cgs, and the drain noise 1.5 (M1) and 2.0 (M2) times 4 k T G_nch of (9).
 proc ekv_sweep {path n ispec_square {leakage 0.0}} {
     set ut [ekv::thermal_voltage 27]
+    set thermal [expr {4.0 * $noise::boltzmann * 300.15}]
     set width 4.5e-6
-    set length 0.15e-6
-    set ispec [expr {$ispec_square * $width / $length}]
     set handle [open $path w]
     puts $handle "# charge-based EKV sweep, n = $n, Ispec per square = $ispec_square"
-    puts $handle "temp = 27\nvdd = 1.8\nvds = 0.9\nwidth = $width\nlength = $length\nc_esd = 1.86e-13"
-    for {set k 0} {$k <= 400} {incr k} {
-        set q [expr {1e-4 * 10 ** ($k / 80.0)}]
-        set vgs [expr {0.45 + $n * $ut * (2.0 * $q + log($q))}]
-        set current [expr {$ispec * ($q * $q + $q)}]
-        set gm [expr {$current / ($n * $ut * ($q + 1.0))}]
-        set inversion [expr {$q * $q + $q}]
-        set cgs [ekv::cgs $width $length [ekv::oxide_capacitance] 2.45e-10 $inversion]
-        puts $handle [list $vgs [expr {$current + $leakage}] $gm $cgs [expr {2.45e-10 * $width}]]
+    puts $handle "temp = 27\nvdd = 1.8\nvds = 0.9\nvc = 0.32\nwidth = $width\nlength = 0.15e-6"
+    puts $handle "m2_length = 0.25e-6\nc_esd = 1.86e-13"
+    foreach device {m1 m1c m2} length {0.15e-6 0.15e-6 0.25e-6} excess {1.5 1.5 2.0} {
+        set ispec [expr {$ispec_square * $width / $length}]
+        for {set k 0} {$k <= 400} {incr k} {
+            set q [expr {1e-4 * 10 ** ($k / 80.0)}]
+            set vgs [expr {0.45 + $n * $ut * (2.0 * $q + log($q))}]
+            set current [expr {$ispec * ($q * $q + $q)}]
+            set gm [expr {$current / ($n * $ut * ($q + 1.0))}]
+            set inversion [expr {$q * $q + $q}]
+            set cgs [ekv::cgs $width $length [ekv::oxide_capacitance] 2.45e-10 $inversion]
+            set cgd [expr {2.45e-10 * $width}]
+            set sid [expr {$excess * $thermal * [ekv::channel_noise_conductance $gm $n $inversion]}]
+            puts $handle [list $device $vgs [expr {$current + $leakage}] $gm [expr {($n - 1.0) * $gm}] \
+                [expr {0.02 * $gm}] [expr {1.3 * $cgs + $cgd}] $cgs $cgd [expr {$cgd + 1e-15}] \
+                [expr {$cgs + 1e-15}] $sid]
+        }
     }
     close $handle
 }
@@ -48,6 +56,24 @@ proc nf_of {output} {
         }
     }
     error "no tt row in: $output"
+}
+
+proc width_of {output} {
+    foreach line [split $output \n] {
+        if {[string match "tt *" $line]} {
+            return [lindex $line 4]
+        }
+    }
+    error "no tt row in: $output"
+}
+
+# design at the built sizes, with each new term's input given
+set built [dict create gm 0.04 n 1.17 cgs 261e-15 cgd 85e-15 cgb 71e-15 inversion 1.0 \
+    lg 8.8e-9 ls 0.58e-9 rgate 1.74 cin 3.9e-12 rsh 171.0 ld 3e-9 rport 1107.7 cport 56e-15 \
+    cc 1.94e-12 ct 1.05e-12 gm2 0.032 gmb2 0.006 css2 287e-15 cdb 132e-15 excess 1.5 excess2 2.0]
+proc without {design term} {
+    dict set design terms [dict create $term 0]
+    noise::analyse $design
 }
 
 set work [file join [temporaryDirectory] synth_test]
@@ -132,10 +158,17 @@ test synth-dfp-bound {the iteration bound stops DFP and says so} -body {
     list [dict get $search converged] [dict get $search iterations]
 } -result {0 2}
 
-test synth-correlation-sign {c = +j0.395 changes the NF found} -body {
+test synth-correlation-sign {c = +j0.395 changes the NF found by the plain model} -body {
+    lassign [run_synth -sweep $sweep -gain_min 0 -terms {} tt] status_negative negative
+    lassign [run_synth -sweep $sweep -gain_min 0 -terms {} -correlation 0.395 tt] status_positive positive
+    list $status_negative $status_positive [expr {[nf_of $positive] - [nf_of $negative] > 0.05}]
+} -result {0 0 1}
+
+test synth-correlation-sign-terms {with every term in, c = +j0.395 moves W by more than 3 %} -body {
     lassign [run_synth -sweep $sweep -gain_min 0 tt] status_negative negative
     lassign [run_synth -sweep $sweep -gain_min 0 -correlation 0.395 tt] status_positive positive
-    list $status_negative $status_positive [expr {[nf_of $positive] - [nf_of $negative] > 0.05}]
+    list $status_negative $status_positive \
+        [expr {abs([width_of $positive] / [width_of $negative] - 1.0) > 0.03}]
 } -result {0 0 1}
 
 test synth-correlation-default {the sign shows at the default gain floor too} -body {
@@ -145,6 +178,52 @@ test synth-correlation-default {the sign shows at the default gain floor too} -b
         inversion 0.8 lg 12e-9 ls 0.3e-9 correlation {0.0 0.395}]]
     expr {abs([dict get $positive factor] - [dict get $negative factor]) > 1e-3}
 } -result 1
+
+test synth-term-cgb {M1's 71 fF gate-bulk capacitance raises Im(Zin) by 17.5 ohm and lowers NF} -body {
+    set with [noise::analyse $built]
+    set other [without $built cgb]
+    set rise [expr {[lindex [dict get $with zin] 1] - [lindex [dict get $other zin] 1]}]
+    list [close_to $rise 17.5 1.0] [expr {[dict get $with nf_db] < [dict get $other nf_db] - 0.05}]
+} -result {1 1}
+
+test synth-term-m2 {M2's channel noise adds 0.15 dB, its share twice with twice its excess} -body {
+    set with [noise::analyse $built]
+    set other [without $built m2]
+    set doubled [noise::analyse [dict replace $built excess2 4.0]]
+    list [close_to [expr {[dict get $with nf_db] - [dict get $other nf_db]}] 0.15 0.02] \
+        [dict get $other shares m2] \
+        [close_to [expr {[dict get $doubled shares m2] / [dict get $with shares m2]}] 2.0 1e-9]
+} -result {1 0.0 1}
+
+test synth-term-load {Rsh and Ld's loss add 0.20 dB, in the ratio of their conductances} -body {
+    set with [noise::analyse $built]
+    set other [without $built load]
+    set omega [expr {2.0 * acos(-1) * 2.4e9}]
+    set coil [expr {$omega * 3e-9 / 10.0 / (($omega * 3e-9 / 10.0) ** 2 + ($omega * 3e-9) ** 2)}]
+    list [close_to [expr {[dict get $with nf_db] - [dict get $other nf_db]}] 0.20 0.02] \
+        [close_to [expr {[dict get $with shares rsh] / [dict get $with shares ld_loss]}] \
+            [expr {1.0 / 171.0 / $coil}] 1e-6] \
+        [expr {[dict get $other shares rsh] + [dict get $other shares ld_loss]}]
+} -result {1 1 0.0}
+
+test synth-term-excess {the excess factors scale M1's and M2's channel noise (c = 0)} -body {
+    set plain [dict replace $built correlation {0.0 0.0}]
+    set with [noise::analyse $plain]
+    set other [without $plain excess]
+    list [close_to [expr {[dict get $with shares m1_channel] / [dict get $other shares m1_channel]}] 1.5 1e-9] \
+        [close_to [expr {[dict get $with shares m2] / [dict get $other shares m2]}] 2.0 1e-9] \
+        [close_to [expr {[dict get [noise::analyse $built] nf_db] - [dict get [without $built excess] nf_db]}] \
+            0.20 0.02]
+} -result {1 1 1}
+
+test synth-kit-point {excess factors, Cgb and body transconductance come back from the sweep} -body {
+    set device [design::device $sweep]
+    set design [design::point $device [dict replace $design::options -current 2.5e-3] 344e-6 0.5e-9 9e-9]
+    set kit [extract::kit_point $device 344e-6 2.5e-3]
+    list [close_to [dict get $design excess] 1.5 0.02] [close_to [dict get $design excess2] 2.0 0.03] \
+        [close_to [expr {[dict get $design cgb] / [dict get $kit cgs]}] 0.3 1e-6] \
+        [close_to [expr {[dict get $design gmb] / [dict get $design gm]}] 0.4 1e-6]
+} -result {1 1 1 1}
 
 test synth-missing-sweep {a missing sweep file fails and names the file} -body {
     lassign [run_synth -sweep [file join $work nothing.dat] tt] status output

@@ -1,0 +1,160 @@
+# Error budget at tt (make budget): the synthesis model against ngspice at the built sizes,
+# on the schematic (bench/budget.sp) and on the extracted core (bench/budget_extracted.tcl).
+# The design point comes from ip/lna.sp and ip/lna_core.sp, M1's current, Rsh, Cin, Cc and
+# the port from the operating point of the same ngspice run.
+# usage, from the project root after make synth-tt extract: tclsh bench/budget.tcl
+
+source synth/design.tcl
+source synth/netlist.tcl
+
+set limits {nf_db 0.3 zin_percent 10.0}
+set extracted build/extracted/lna_core.merged.spice
+set sweep build/synth/tt/sweep.dat
+
+proc fail {message} {
+    puts stderr "budget: $message"
+    exit 1
+}
+
+# name = number lines of a run's output
+proc figures {output required run} {
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            fail "$run: $line"
+        }
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "$run: garbled figure '$line'"
+            }
+            dict set result $name $value
+        }
+    }
+    foreach name $required {
+        if {![dict exists $result $name]} {
+            fail "$run printed no $name"
+        }
+    }
+    return $result
+}
+
+proc run {command} {
+    if {[catch {exec {*}$command 2>@1} output]} {
+        fail "[join $command] failed: $output"
+    }
+    return $output
+}
+
+# script options for one view
+proc options_for {point op wiring} {
+    dict merge $design::options [dict create \
+        -current [expr {[dict get $op m1_id_ma] * 1e-3}] -length [expr {[dict get $point m1_l] * 1e-6}] \
+        -cgs kit -rgate [dict get $point rgate] -lstrap [dict get $point lstrap] \
+        -cin [expr {[dict get $op cin_pf] * 1e-12}] \
+        -cwire_in [dict get $point cwire_in] -cwire_gate [dict get $point cwire_gate] \
+        -cwire_d [dict get $point cwire_d] -wiring $wiring \
+        -m2_width [expr {[dict get $point m2_w] * 1e-6}] \
+        -rsh [dict get $op rsh_ohm] -ld [dict get $point ld] -cc [expr {[dict get $op cc_pf] * 1e-12}] \
+        -rport [dict get $op rport_ohm] -ct [expr {[dict get $op ct_pf] * 1e-12}] \
+        -cport [expr {[dict get $op cport_ff] * 1e-15 + [dict get $point cwire_rfout]}]]
+}
+
+proc model {device options point} {
+    design::check $options
+    set design [design::point $device $options [expr {[dict get $point m1_w] * 1e-6}] \
+        [dict get $point ls] [dict get $point lg]]
+    list $design [noise::analyse $design]
+}
+
+foreach path [list $sweep build/synth/tt/header.spice $extracted bench/budget.sp] {
+    if {![file readable $path]} {
+        fail "missing $path (make synth-tt extract)"
+    }
+}
+if {[catch {
+    set point [netlist::design_point ip/lna.sp ip/lna_core.sp]
+    set device [design::device $sweep]
+    set wiring [netlist::wiring $extracted {g c s d}]
+} message]} {
+    fail $message
+}
+
+set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
+set views [dict create \
+    schematic [dict create run "ngspice -b bench/budget.sp" \
+        op [figures [run {ngspice -b bench/budget.sp}] $required "ngspice -b bench/budget.sp"] wiring {}] \
+    extracted [dict create run "tclsh bench/budget_extracted.tcl" \
+        op [figures [run {tclsh bench/budget_extracted.tcl}] $required "tclsh bench/budget_extracted.tcl"] \
+        wiring $wiring]]
+
+puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.3g nH, Ls %.3g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %gx%g, Cin %gx%g" \
+    [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
+    [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
+    [expr {[dict get $point ls] * 1e9}] [expr {[dict get $point lstrap] * 1e12}] [dict get $point rgate] \
+    [expr {[dict get $point ld] * 1e9}] [dict get $point rsh_w] [dict get $point rsh_l] \
+    [dict get $point ct_w] [dict get $point ct_l] [dict get $point cc_w] [dict get $point cc_l] \
+    [dict get $point cin_w] [dict get $point cin_l]]
+puts -nonewline "extracted wiring (F):"
+foreach {a b capacitance} $wiring {
+    puts -nonewline [format " %s-%s %.1f f" $a $b [expr {$capacitance * 1e15}]]
+}
+puts ""
+
+set passed 0
+set total 0
+dict for {view setting} $views {
+    set op [dict get $setting op]
+    set options [options_for $point $op [dict get $setting wiring]]
+    lassign [model $device $options $point] design result
+    set run [dict get $setting run]
+    puts [format "%s: %s, M1 %.4f mA, Rsh %.2f ohm, Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
+        $view $run [dict get $op m1_id_ma] [dict get $op rsh_ohm] [dict get $op cin_pf] \
+        [dict get $op ct_pf] [dict get $op cc_pf] [dict get $op rport_ohm] [dict get $op cport_ff]]
+
+    # NF
+    set nf_script [dict get $result nf_db]
+    set nf_spice [dict get $op nf_db]
+    set difference [expr {$nf_script - $nf_spice}]
+    set verdict [expr {abs($difference) <= [dict get $limits nf_db] ? "pass" : "miss"}]
+    incr total
+    if {$verdict eq "pass"} {incr passed}
+    puts [format "%s nf_db: script %.3f, ngspice %.3f, difference %+.3f dB, limit %.1f dB: %s" \
+        $view $nf_script $nf_spice $difference [dict get $limits nf_db] $verdict]
+
+    # Zin, as the distance between the two over ngspice's |Zin|
+    lassign [dict get $result zin] re im
+    set spice_re [dict get $op zin_re]
+    set spice_im [dict get $op zin_im]
+    set percent [expr {100.0 * hypot($re - $spice_re, $im - $spice_im) / hypot($spice_re, $spice_im)}]
+    set verdict [expr {$percent <= [dict get $limits zin_percent] ? "pass" : "miss"}]
+    incr total
+    if {$verdict eq "pass"} {incr passed}
+    puts [format "%s zin_ohm: script %.2f %+.2fj, ngspice %.2f %+.2fj, |difference| / |Zin| %.1f %%, limit %.0f %%: %s" \
+        $view $re $im $spice_re $spice_im $percent [dict get $limits zin_percent] $verdict]
+
+    # shares of F - 1, where ngspice prints the same group
+    set shares [dict get $result shares]
+    set line "$view shares of F - 1 (script/ngspice):"
+    foreach {name spice} {lg_loss lg_loss gate_resistance gate_resistance ls_loss ls_loss \
+                          m1 m1 m2 m2 rsh rsh ld_loss ld_loss} {
+        set value [expr {$name eq "m1" ? [dict get $shares m1_channel] + [dict get $shares m1_gate]
+                         : [dict get $shares $name]}]
+        append line [format " %s %.3f/%s" $name $value \
+            [expr {[dict exists $op $spice] ? [format %.3f [dict get $op $spice]] : "-"}]]
+    }
+    puts $line
+    puts [format "%s gain_db: script %.2f, ngspice %.2f (to rfout), %.2f and %s (to d); M1 excess %.2f, M2 excess %.2f" \
+        $view [dict get $result gain_db] [dict get $op gain_db] [dict get $result gain_d_db] \
+        [expr {[dict exists $op gain_d_db] ? [format %.2f [dict get $op gain_d_db]] : "-"}] [dict get $design excess] [dict get $design excess2]]
+
+    # each new term switched off in turn
+    foreach term $design::terms {
+        set without [lsearch -all -inline -not -exact $design::terms $term]
+        lassign [model $device [dict replace $options -terms $without] $point] - other
+        lassign [dict get $other zin] other_re other_im
+        puts [format "%s without %s: nf_db %.3f (term %+.3f dB), zin_ohm %.2f %+.2fj (term %+.2f %+.2fj)" \
+            $view $term [dict get $other nf_db] [expr {$nf_script - [dict get $other nf_db]}] \
+            $other_re $other_im [expr {$re - $other_re}] [expr {$im - $other_im}]]
+    }
+}
+puts "budget: $passed of $total figures within 0.3 dB and 10 %"
