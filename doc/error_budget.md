@@ -1,5 +1,89 @@
 # Error budget at tt
 
+The synthesis model now carries M1's gate-bulk capacitance, M2 with the capacitance at node c,
+the noise of Rsh and of Ld's loss, and the kit's excess channel noise. This section compares it with
+ngspice at the built sizes, on the schematic and on the extracted core. `make budget` runs
+`tclsh bench/budget.tcl`, which reads the design point from ip/lna.sp and ip/lna_core.sp, runs both
+decks, takes M1's current (the coil current through Ls), Rsh, Cin, Ct, Cc and the port from the
+operating point of the same run, and prints the model beside ngspice with a pass or a miss against
+0.3 dB of NF and 10% of Zin. The Zin figure is |Zin,script - Zin,ngspice| / |Zin,ngspice|, the
+distance between the two over ngspice's magnitude.
+
+## Model against ngspice at the built sizes
+
+Design point read from ip/: M1 344 um (80 fingers, L 0.15 um), M2 216 um (L 0.25 um), Lg 8.8 nH,
+Ls 0.58 nH, Lstrap 2 pH, gate resistance 1.74 ohm, Ld 3 nH, Rsh w 7 l 2.4 (171.25 ohm), Ct
+1.053 pF, Cc 1.941 pF, Cin 3.898 pF, the Cin, gate and drain wire estimates, and the port at
+1107.7 ohm in parallel with 36.45 fF plus the 20 fF output wire estimate. M1 runs 2.618 mA in both
+views. All figures are from one `make budget` (ngspice 45, sky130A at tt; extracted is
+build/extracted/lna_core.merged.spice from `make extract`).
+
+| figure | model | ngspice | difference | limit | |
+|---|---|---|---|---|---|
+| NF, schematic (`ngspice -b bench/budget.sp`) | 2.462 dB | 2.600 dB | -0.138 dB | 0.3 dB | pass |
+| Zin, schematic | 38.32 - j25.50 ohm | 40.39 - j22.47 ohm | 7.9 % of \|Zin\| | 10 % | pass |
+| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.503 dB | 2.723 dB | -0.220 dB | 0.3 dB | pass |
+| Zin, extracted | 42.93 - j6.17 ohm | 45.45 - j2.94 ohm | 9.0 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | 19.28 dB | 18.94 dB | +0.34 dB | none | |
+| gain to rfout, extracted | 18.89 dB | 18.39 dB | +0.50 dB | none | |
+
+Both Zin figures pass on |Zin|, not on Re and Im apart: the model's Im(Zin) is 3.0 ohm (schematic)
+and 3.2 ohm (extracted) more capacitive than ngspice's, which is 13% and over 100% of the small
+imaginary parts. The extracted core's wiring enters the model pair by pair (g-s 28.2 fF, c-s 41.1,
+c-g 16.8, c-d 15.4, and 37.6, 11.9, 13.5 and 20.4 fF from g, c, s and d to the AC grounds), read by
+synth/netlist.tcl from the extracted netlist.
+
+Shares of F - 1 on the schematic:
+
+| term | model | ngspice |
+|---|---|---|
+| Lg loss | 0.308 | 0.308 |
+| gate resistance | 0.038 | 0.038 |
+| Ls loss | 0.014 | 0.015 |
+| M1 (channel with the kit's excess, induced gate noise) | 0.247 | 0.239 (drain, flicker, body resistors) |
+| M2 | 0.075 | 0.119 |
+| Rsh | 0.058 | 0.065 |
+| Ld loss | 0.022 | 0.024 |
+
+M2 is the term left between the two: the model's node c and M2 take 0.044 less of F - 1 than
+ngspice, and the model's gain to d reads 0.35 dB high, which lowers every share referred through
+it (M2, Rsh, Ld). The bias network and RB (0.011 together) are still outside the model.
+
+### What each term moved
+
+Each line is the model with every term in against the same model with that term alone switched
+off, at the same design point (the `without` lines of `make budget`).
+
+| term | NF, schematic | Zin, schematic | NF, extracted | Zin, extracted |
+|---|---|---|---|---|
+| M1's gate-bulk capacitance (71 fF, kit sweep at node c's bias) | -0.125 dB | +0.35 + j16.41 ohm | -0.025 dB | +0.47 + j14.83 ohm |
+| M2's channel noise (kit excess 2.17 over EKV's G_nch) | +0.189 dB | none | +0.254 dB | none |
+| Rsh and Ld's loss | +0.202 dB | none | +0.226 dB | none |
+| kit excess channel noise (M1 1.77, M2 2.17) | +0.350 dB | none | +0.373 dB | none |
+
+Cgb lowers NF at this Lg because it brings the gate node near resonance: without it the model's
+input is 42 ohm capacitive. M2's capacitance at node c (its Css at 287 fF, M1's drain junctions
+132 fF, the extracted wiring) is always in and not switched. The excess factor is the kit's drain
+noise density (every generator of the device, with its terminals held) over 4 k T G_nch of the
+EKV form at the same current density, from the sweep's noise runs at 2.4 GHz.
+
+### Synthesis at the new current
+
+`tclsh synth/synth.tcl -cgs kit -current 2.3e-3 -rgate 1.74 -lstrap 2e-12 -cin 3.898e-12
+-cwire_in 60e-15 -cwire_gate 20e-15 -cwire_d 60e-15 -m2_width 216e-6 -rsh 171.25 -ld 3e-9 -ct
+1.053e-12 -cc 1.941e-12 -rport 1107.7 -cport 56.45e-15 -extracted
+build/extracted/lna_core.merged.spice tt`, the real load and the extracted wiring with every term
+in, gives W 254 um, Ls 0.493 nH and Lg 11.25 nH, with NF 2.60 dB and 19.42 dB to the port in the
+model (gain floor 18.5 dB, not binding). With Cgs from (4) it gives W 288 um, Ls 0.488 nH and
+Lg 11.17 nH. synth/results.txt holds both rows at the five corners (`make synth`), each corner with
+the tt load and wiring.
+
+## Older sections
+
+The sections below are older. They were written before the new terms, with synth/budget.tcl (now
+replaced by bench/budget.tcl), and describe the model as it was then. They are kept for the
+comparison.
+
 The core is now drawn, and the design point has moved with it (Lg 8.8 nH, Ls 0.58 nH, Rsh 171
 ohm, no wire estimates inside the core). The first section compares the schematic and the
 extracted core at that point. The sections after it were made at the schematic's design point
@@ -7,7 +91,7 @@ before the core was drawn, which they describe, and are kept for the comparison 
 synthesis model. `make budget` runs today's point, so its schematic lines now print the first
 section's schematic column, not the older tables.
 
-## Extracted core against the schematic
+### Extracted core against the schematic (older)
 
 Both columns use bench/budget.sp's source, pad, ESD and port at tt (1107.7 ohm, 36.45 fF). The
 schematic column is `ngspice -b bench/budget.sp` on ip/lna_core.sp, whose wire estimates are gone.
@@ -42,7 +126,7 @@ This page compares what the synthesis model predicts at exactly this design poin
 gives for the schematic, for noise figure, input impedance and gain, and says where each difference
 comes from.
 
-## Runs
+### Runs
 
 Both main runs are `make budget`: `make synth-tt`, then `ngspice -b bench/budget.sp` and
 `tclsh synth/budget.tcl` from the project root. Each prints `name = number` lines.
@@ -86,7 +170,7 @@ The two agree to the digits printed. The rf bench keeps its source resistor nois
 with dtemp and reads inoise_spectrum; bench/budget.sp keeps the source noiseless and divides by the
 source's share at 290 K. Both give the same quantity.
 
-## Noise figure
+### Noise figure
 
 Shares of F - 1, each term's output noise over the source's share at 290 K:
 
@@ -113,7 +197,7 @@ agree within 0.02. Against the earlier tank (Rsh 261 ohm), Rsh's share rose from
 lower shunt holds the same gain into the lighter mixer port. Only tt is budgeted here; the rf bench
 covers the other corners.
 
-## Input impedance at 2.40 GHz
+### Input impedance at 2.40 GHz
 
 The model's match at this point is poor because its input network differs from the schematic's. Each
 step below puts one of the schematic's quantities into the model (synth/budget.tcl, lines `b_` to
@@ -138,7 +222,7 @@ conductance (2.9 mS at V_DS 0.32 V) and the source-node capacitance are outside 
 moves Zin only through M2 and Cgd: the schematic read 47.2 - j3.9 ohm with the earlier tank and the
 default bins.
 
-## Gain
+### Gain
 
 | figure | model | schematic |
 |---|---|---|
@@ -156,7 +240,7 @@ In all, the model reads 2.1 dB high at the RF port at this design point, so the 
 is not a gain the schematic reaches at the same load. That is why the gain is set by Rsh on the
 schematic, not by the script's load.
 
-## Decks
+### Decks
 
 bench/budget.sp is the schematic deck and synth/budget.tcl the model driver; both take the design
 point as it stands in ip/. synth/budget.tcl reads its design point from the top of the file, and any
