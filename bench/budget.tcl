@@ -21,18 +21,18 @@ proc figures {output required run} {
     set result [dict create]
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*error} $line]} {
-            fail "$run: $line"
+            error "$run: $line"
         }
         if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
-                fail "$run: garbled figure '$line'"
+                error "$run: garbled figure '$line'"
             }
             dict set result $name $value
         }
     }
     foreach name $required {
         if {![dict exists $result $name]} {
-            fail "$run printed no $name"
+            error "$run printed no $name"
         }
     }
     return $result
@@ -40,9 +40,25 @@ proc figures {output required run} {
 
 proc run {command} {
     if {[catch {exec {*}$command 2>@1} output]} {
-        fail "[join $command] failed: $output"
+        error "[join $command] failed: $output"
     }
     return $output
+}
+
+# NF against ngspice: {difference verdict}
+proc nf_verdict {script spice limit} {
+    set difference [expr {$script - $spice}]
+    list $difference [expr {abs($difference) <= $limit ? "pass" : "miss"}]
+}
+
+# Zin against ngspice, the distance between the two over ngspice's |Zin|: {percent verdict}
+proc zin_verdict {script_re script_im spice_re spice_im limit} {
+    set magnitude [expr {hypot($spice_re, $spice_im)}]
+    if {$magnitude == 0.0} {
+        error "ngspice's Zin is zero"
+    }
+    set percent [expr {100.0 * hypot($script_re - $spice_re, $script_im - $spice_im) / $magnitude}]
+    list $percent [expr {$percent <= $limit ? "pass" : "miss"}]
 }
 
 # script options for one view
@@ -66,95 +82,102 @@ proc model {device options point} {
     list $design [noise::analyse $design]
 }
 
-foreach path [list $sweep build/synth/tt/header.spice $extracted bench/budget.sp] {
-    if {![file readable $path]} {
-        fail "missing $path (make synth-tt extract)"
+proc main {} {
+    global limits extracted sweep
+    foreach path [list $sweep build/synth/tt/header.spice $extracted bench/budget.sp] {
+        if {![file readable $path]} {
+            fail "missing $path (make synth-tt extract)"
+        }
     }
-}
-if {[catch {
     set point [netlist::design_point ip/lna.sp ip/lna_core.sp]
     set device [design::device $sweep]
     set wiring [netlist::wiring $extracted {g c s d}]
-} message]} {
-    fail $message
-}
 
-set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
-set views [dict create \
-    schematic [dict create run "ngspice -b bench/budget.sp" \
-        op [figures [run {ngspice -b bench/budget.sp}] $required "ngspice -b bench/budget.sp"] wiring {}] \
-    extracted [dict create run "tclsh bench/budget_extracted.tcl" \
-        op [figures [run {tclsh bench/budget_extracted.tcl}] $required "tclsh bench/budget_extracted.tcl"] \
-        wiring $wiring]]
+    set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
+    set views [dict create \
+        schematic [dict create run "ngspice -b bench/budget.sp" \
+            op [figures [run {ngspice -b bench/budget.sp}] $required "ngspice -b bench/budget.sp"] wiring {}] \
+        extracted [dict create run "tclsh bench/budget_extracted.tcl" \
+            op [figures [run {tclsh bench/budget_extracted.tcl}] $required "tclsh bench/budget_extracted.tcl"] \
+            wiring $wiring]]
 
-puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.3g nH, Ls %.3g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %gx%g, Cin %gx%g" \
-    [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
-    [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
-    [expr {[dict get $point ls] * 1e9}] [expr {[dict get $point lstrap] * 1e12}] [dict get $point rgate] \
-    [expr {[dict get $point ld] * 1e9}] [dict get $point rsh_w] [dict get $point rsh_l] \
-    [dict get $point ct_w] [dict get $point ct_l] [dict get $point cc_w] [dict get $point cc_l] \
-    [dict get $point cin_w] [dict get $point cin_l]]
-puts -nonewline "extracted wiring (F):"
-foreach {a b capacitance} $wiring {
-    puts -nonewline [format " %s-%s %.1f f" $a $b [expr {$capacitance * 1e15}]]
-}
-puts ""
-
-set passed 0
-set total 0
-dict for {view setting} $views {
-    set op [dict get $setting op]
-    set options [options_for $point $op [dict get $setting wiring]]
-    lassign [model $device $options $point] design result
-    set run [dict get $setting run]
-    puts [format "%s: %s, M1 %.4f mA, Rsh %.2f ohm, Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
-        $view $run [dict get $op m1_id_ma] [dict get $op rsh_ohm] [dict get $op cin_pf] \
-        [dict get $op ct_pf] [dict get $op cc_pf] [dict get $op rport_ohm] [dict get $op cport_ff]]
-
-    # NF
-    set nf_script [dict get $result nf_db]
-    set nf_spice [dict get $op nf_db]
-    set difference [expr {$nf_script - $nf_spice}]
-    set verdict [expr {abs($difference) <= [dict get $limits nf_db] ? "pass" : "miss"}]
-    incr total
-    if {$verdict eq "pass"} {incr passed}
-    puts [format "%s nf_db: script %.3f, ngspice %.3f, difference %+.3f dB, limit %.1f dB: %s" \
-        $view $nf_script $nf_spice $difference [dict get $limits nf_db] $verdict]
-
-    # Zin, as the distance between the two over ngspice's |Zin|
-    lassign [dict get $result zin] re im
-    set spice_re [dict get $op zin_re]
-    set spice_im [dict get $op zin_im]
-    set percent [expr {100.0 * hypot($re - $spice_re, $im - $spice_im) / hypot($spice_re, $spice_im)}]
-    set verdict [expr {$percent <= [dict get $limits zin_percent] ? "pass" : "miss"}]
-    incr total
-    if {$verdict eq "pass"} {incr passed}
-    puts [format "%s zin_ohm: script %.2f %+.2fj, ngspice %.2f %+.2fj, |difference| / |Zin| %.1f %%, limit %.0f %%: %s" \
-        $view $re $im $spice_re $spice_im $percent [dict get $limits zin_percent] $verdict]
-
-    # shares of F - 1, where ngspice prints the same group
-    set shares [dict get $result shares]
-    set line "$view shares of F - 1 (script/ngspice):"
-    foreach {name spice} {lg_loss lg_loss gate_resistance gate_resistance ls_loss ls_loss \
-                          m1 m1 m2 m2 rsh rsh ld_loss ld_loss} {
-        set value [expr {$name eq "m1" ? [dict get $shares m1_channel] + [dict get $shares m1_gate]
-                         : [dict get $shares $name]}]
-        append line [format " %s %.3f/%s" $name $value \
-            [expr {[dict exists $op $spice] ? [format %.3f [dict get $op $spice]] : "-"}]]
+    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %gx%g, Cin %gx%g" \
+        [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
+        [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
+        [expr {[dict get $point ls] * 1e9}] [expr {[dict get $point lstrap] * 1e12}] [dict get $point rgate] \
+        [expr {[dict get $point ld] * 1e9}] [dict get $point rsh_w] [dict get $point rsh_l] \
+        [dict get $point ct_w] [dict get $point ct_l] [dict get $point cc_w] [dict get $point cc_l] \
+        [dict get $point cin_w] [dict get $point cin_l]]
+    puts -nonewline "extracted wiring (F):"
+    foreach {a b capacitance} $wiring {
+        puts -nonewline [format " %s-%s %.1f f" $a $b [expr {$capacitance * 1e15}]]
     }
-    puts $line
-    puts [format "%s gain_db: script %.2f, ngspice %.2f (to rfout), %.2f and %s (to d); M1 excess %.2f, M2 excess %.2f" \
-        $view [dict get $result gain_db] [dict get $op gain_db] [dict get $result gain_d_db] \
-        [expr {[dict exists $op gain_d_db] ? [format %.2f [dict get $op gain_d_db]] : "-"}] [dict get $design excess] [dict get $design excess2]]
+    puts ""
 
-    # each new term switched off in turn
-    foreach term $design::terms {
-        set without [lsearch -all -inline -not -exact $design::terms $term]
-        lassign [model $device [dict replace $options -terms $without] $point] - other
-        lassign [dict get $other zin] other_re other_im
-        puts [format "%s without %s: nf_db %.3f (term %+.3f dB), zin_ohm %.2f %+.2fj (term %+.2f %+.2fj)" \
-            $view $term [dict get $other nf_db] [expr {$nf_script - [dict get $other nf_db]}] \
-            $other_re $other_im [expr {$re - $other_re}] [expr {$im - $other_im}]]
+    set passed 0
+    set total 0
+    dict for {view setting} $views {
+        set op [dict get $setting op]
+        set options [options_for $point $op [dict get $setting wiring]]
+        lassign [model $device $options $point] design result
+        set run [dict get $setting run]
+        puts [format "%s: %s, M1 %.4f mA, Rsh %.2f ohm, Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
+            $view $run [dict get $op m1_id_ma] [dict get $op rsh_ohm] [dict get $op cin_pf] \
+            [dict get $op ct_pf] [dict get $op cc_pf] [dict get $op rport_ohm] [dict get $op cport_ff]]
+
+        # NF
+        set nf_script [dict get $result nf_db]
+        set nf_spice [dict get $op nf_db]
+        lassign [nf_verdict $nf_script $nf_spice [dict get $limits nf_db]] difference verdict
+        incr total
+        if {$verdict eq "pass"} {incr passed}
+        puts [format "%s nf_db: script %.3f, ngspice %.3f, difference %+.3f dB, limit %.1f dB: %s" \
+            $view $nf_script $nf_spice $difference [dict get $limits nf_db] $verdict]
+
+        # Zin, as the distance between the two over ngspice's |Zin|
+        lassign [dict get $result zin] re im
+        set spice_re [dict get $op zin_re]
+        set spice_im [dict get $op zin_im]
+        lassign [zin_verdict $re $im $spice_re $spice_im [dict get $limits zin_percent]] percent verdict
+        incr total
+        if {$verdict eq "pass"} {incr passed}
+        puts [format "%s zin_ohm: script %.2f %+.2fj, ngspice %.2f %+.2fj, |difference| / |Zin| %.1f %%, limit %.0f %%: %s" \
+            $view $re $im $spice_re $spice_im $percent [dict get $limits zin_percent] $verdict]
+
+        # shares of F - 1, where ngspice prints the same group
+        set shares [dict get $result shares]
+        set line "$view shares of F - 1 (script/ngspice):"
+        foreach {name spice} {lg_loss lg_loss gate_resistance gate_resistance ls_loss ls_loss \
+                              m1 m1 m2 m2 rsh rsh ld_loss ld_loss} {
+            set value [expr {$name eq "m1" ? [dict get $shares m1_channel] + [dict get $shares m1_gate]
+                             : [dict get $shares $name]}]
+            append line [format " %s %.3f/%s" $name $value \
+                [expr {[dict exists $op $spice] ? [format %.3f [dict get $op $spice]] : "-"}]]
+        }
+        puts $line
+        puts [format "%s gain_db: script %.2f, ngspice %.2f (to rfout), %.2f and %s (to d); M1 excess %.2f, M2 excess %.2f" \
+            $view [dict get $result gain_db] [dict get $op gain_db] [dict get $result gain_d_db] \
+            [expr {[dict exists $op gain_d_db] ? [format %.2f [dict get $op gain_d_db]] : "-"}] [dict get $design excess] [dict get $design excess2]]
+
+        # each new term switched off in turn
+        foreach term $design::terms {
+            set without [lsearch -all -inline -not -exact $design::terms $term]
+            lassign [model $device [dict replace $options -terms $without] $point] - other
+            lassign [dict get $other zin] other_re other_im
+            puts [format "%s without %s: nf_db %.3f (term %+.3f dB), zin_ohm %.2f %+.2fj (term %+.2f %+.2fj)" \
+                $view $term [dict get $other nf_db] [expr {$nf_script - [dict get $other nf_db]}] \
+                $other_re $other_im [expr {$re - $other_re}] [expr {$im - $other_im}]]
+        }
+    }
+    puts "budget: $passed of $total figures within 0.3 dB and 10 %"
+    if {$passed < $total} {
+        error "[expr {$total - $passed}] of $total figures missed"
     }
 }
-puts "budget: $passed of $total figures within 0.3 dB and 10 %"
+
+# run as a script; tests source the procedures above
+if {[file tail $::argv0] eq "budget.tcl"} {
+    if {[catch main message]} {
+        fail $message
+    }
+}

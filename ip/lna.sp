@@ -7,8 +7,8 @@
 xcin rfin in sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * estimate: Cin bottom plate and wire
 cin_est in vss 60f
-* Lg 10.25 nH: centred on the extracted core at M1's 2.3 mA, with the core's drawn
-* wiring at g on M1's gate (the synthesis's answer is in doc/error_budget.md)
+* Lg 10.25 nH: synthesis at tt and 2.3 mA gives 11.26 nH at W 258 um; centred on the
+* extracted core at the built 275 um (doc/error_budget.md)
 xlg in gate coil l=10.25n
 * estimate: Lg to core wire
 cgate_est gate vss 20f
@@ -23,7 +23,8 @@ xcore g s d vdd vss lna_core
 * the core's ground return to its vss label, about 1 pH each; Magic extracts
 * no inductance, and Ls is centred with this in series
 lstrap s s_coil 2p
-* Ls 0.53 nH: brings Re(Zin) at the port to 50 ohm on the extracted core
+* Ls 0.53 nH: synthesis gives 0.467 nH; brings Re(Zin) at the port to 50 ohm on
+* the extracted core
 xls s_coil vss coil l=0.53n
 
 * Tank and gain-setting shunt

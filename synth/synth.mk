@@ -10,8 +10,8 @@ SYNTH_EXTRACTED := build/extracted/lna_core.merged.spice
 # prints Rsh, Cin, Ct, Cc and the port from bench/budget.sp): gain to the port, wiring
 # of the extracted core
 SYNTH_CURRENT := 2.3e-3
-SYNTH_CIRCUIT := -current $(SYNTH_CURRENT) -rgate 1.74 -lstrap 2e-12 -cin 3.898e-12 \
-  -cwire_in 60e-15 -cwire_gate 20e-15 -cwire_d 60e-15 -m2_width 216e-6 \
+SYNTH_CIRCUIT := -current $(SYNTH_CURRENT) -rgate 2.05 -lstrap 2e-12 -cin 3.898e-12 \
+  -cwire_in 60e-15 -cwire_gate 20e-15 -cwire_d 60e-15 -m2_width 144e-6 \
   -rsh 171.25 -ld 3e-9 -ct 1.053e-12 -cc 1.941e-12 -rport 1107.7 -cport 56.45e-15 \
   -extracted $(SYNTH_EXTRACTED)
 

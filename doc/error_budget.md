@@ -11,72 +11,81 @@ distance between the two over ngspice's magnitude.
 
 ## Model against ngspice at the built sizes
 
-Design point read from ip/: M1 344 um (80 fingers, L 0.15 um), M2 216 um (L 0.25 um), Lg 8.8 nH,
-Ls 0.58 nH, Lstrap 2 pH, gate resistance 1.74 ohm, Ld 3 nH, Rsh w 7 l 2.4 (171.25 ohm), Ct
+Design point read from ip/: M1 275.2 um (64 fingers, L 0.15 um), M2 144 um (L 0.25 um), Lg
+10.25 nH, Ls 0.53 nH, Lstrap 2 pH, gate resistance 2.05 ohm, Ld 3 nH, Rsh w 7 l 2.4 (171.25 ohm), Ct
 1.053 pF, Cc 1.941 pF, Cin 3.898 pF, the Cin, gate and drain wire estimates, and the port at
-1107.7 ohm in parallel with 36.45 fF plus the 20 fF output wire estimate. M1 runs 2.618 mA in both
-views. All figures are from one `make budget` (ngspice 45, sky130A at tt; extracted is
-build/extracted/lna_core.merged.spice from `make extract`).
+1107.7 ohm in parallel with 36.45 fF plus the 20 fF output wire estimate. M1 runs 2.307 mA in both
+views (1/32 replica). All figures are from one `make budget` (ngspice 45, sky130A at tt; extracted
+is build/extracted/lna_core.merged.spice from `make extract`).
 
 | figure | model | ngspice | difference | limit | |
 |---|---|---|---|---|---|
-| NF, schematic (`ngspice -b bench/budget.sp`) | 2.462 dB | 2.600 dB | -0.138 dB | 0.3 dB | pass |
-| Zin, schematic | 38.32 - j25.50 ohm | 40.39 - j22.47 ohm | 7.9 % of \|Zin\| | 10 % | pass |
-| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.503 dB | 2.723 dB | -0.220 dB | 0.3 dB | pass |
-| Zin, extracted | 42.93 - j6.17 ohm | 45.45 - j2.94 ohm | 9.0 % of \|Zin\| | 10 % | pass |
-| gain to rfout, schematic | 19.28 dB | 18.94 dB | +0.34 dB | none | |
-| gain to rfout, extracted | 18.89 dB | 18.39 dB | +0.50 dB | none | |
+| NF, schematic (`ngspice -b bench/budget.sp`) | 2.619 dB | 2.722 dB | -0.103 dB | 0.3 dB | pass |
+| Zin, schematic | 37.69 - j29.58 ohm | 39.89 - j26.61 ohm | 7.7 % of \|Zin\| | 10 % | pass |
+| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.598 dB | 2.781 dB | -0.183 dB | 0.3 dB | pass |
+| Zin, extracted | 44.56 - j7.80 ohm | 47.13 - j4.75 ohm | 8.4 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | 19.14 dB | 18.87 dB | +0.27 dB | none | |
+| gain to rfout, extracted | 18.78 dB | 18.38 dB | +0.40 dB | none | |
 
-Both Zin figures pass on |Zin|, not on Re and Im apart: the model's Im(Zin) is 3.0 ohm (schematic)
-and 3.2 ohm (extracted) more capacitive than ngspice's, which is 13% and over 100% of the small
-imaginary parts. The extracted core's wiring enters the model pair by pair (g-s 28.2 fF, c-s 41.1,
-c-g 16.8, c-d 15.4, and 37.6, 11.9, 13.5 and 20.4 fF from g, c, s and d to the AC grounds), read by
-synth/netlist.tcl from the extracted netlist.
+Both Zin figures pass on |Zin|, not on Re and Im apart: the model's Im(Zin) is 3.0 ohm more
+capacitive than ngspice's in both views, which is 11% of the schematic's imaginary part and 64% of
+the extracted core's small one. The extracted core's wiring enters the model pair by pair (g-s
+22.7 fF, c-s 32.9, c-g 13.0, c-d 10.3, and 32.5, 8.5, 11.2 and 14.6 fF from g, c, s and d to the AC
+grounds), read by synth/netlist.tcl from the extracted netlist.
 
 Shares of F - 1 on the schematic:
 
 | term | model | ngspice |
 |---|---|---|
-| Lg loss | 0.308 | 0.308 |
-| gate resistance | 0.038 | 0.038 |
-| Ls loss | 0.014 | 0.015 |
-| M1 (channel with the kit's excess, induced gate noise) | 0.247 | 0.239 (drain, flicker, body resistors) |
-| M2 | 0.075 | 0.119 |
+| Lg loss | 0.359 | 0.359 |
+| gate resistance | 0.044 | 0.044 |
+| Ls loss | 0.013 | 0.013 |
+| M1 (channel with the kit's excess, induced gate noise) | 0.265 | 0.247 (drain, flicker, body resistors) |
+| M2 | 0.067 | 0.103 |
 | Rsh | 0.058 | 0.065 |
 | Ld loss | 0.022 | 0.024 |
 
-M2 is the term left between the two: the model's node c and M2 take 0.044 less of F - 1 than
-ngspice, and the model's gain to d reads 0.35 dB high, which lowers every share referred through
-it (M2, Rsh, Ld). The bias network and RB (0.011 together) are still outside the model.
+M2 is the term left between the two: the model's node c and M2 take 0.036 less of F - 1 than
+ngspice (0.044 less on the extracted core, 0.092 against 0.136), and the model's gain to d reads
+0.28 dB high, which lowers every share referred through it (M2, Rsh, Ld). The bias network and RB
+(about 0.01 together) are still outside the model. The Lg loss's share grew from 0.308 to 0.359
+with the smaller M1: its Cgs needs a larger Lg, whose loss grows with it.
 
 ### What each term moved
 
 Each line is the model with every term in against the same model with that term alone switched
-off, at the same design point (the `without` lines of `make budget`).
+off, at the same design point (the `without` lines of the same `make budget`).
 
 | term | NF, schematic | Zin, schematic | NF, extracted | Zin, extracted |
 |---|---|---|---|---|
-| M1's gate-bulk capacitance (71 fF, kit sweep at node c's bias) | -0.125 dB | +0.35 + j16.41 ohm | -0.025 dB | +0.47 + j14.83 ohm |
-| M2's channel noise (kit excess 2.17 over EKV's G_nch) | +0.189 dB | none | +0.254 dB | none |
-| Rsh and Ld's loss | +0.202 dB | none | +0.226 dB | none |
-| kit excess channel noise (M1 1.77, M2 2.17) | +0.350 dB | none | +0.373 dB | none |
+| M1's gate-bulk capacitance (kit sweep at node c's bias) | -0.173 dB | +1.96 + j17.09 ohm | -0.067 dB | +2.22 + j16.10 ohm |
+| M2's channel noise (kit excess 2.08 over EKV's G_nch) | +0.163 dB | none | +0.226 dB | none |
+| Rsh and Ld's loss | +0.193 dB | none | +0.216 dB | none |
+| kit excess channel noise (M1 1.78, M2 2.08) | +0.339 dB | none | +0.339 dB | none |
 
 Cgb lowers NF at this Lg because it brings the gate node near resonance: without it the model's
-input is 42 ohm capacitive. M2's capacitance at node c (its Css at 287 fF, M1's drain junctions
-132 fF, the extracted wiring) is always in and not switched. The excess factor is the kit's drain
-noise density (every generator of the device, with its terminals held) over 4 k T G_nch of the
+input is far more capacitive. M2's capacitance at node c (its own capacitances, M1's drain
+junctions, the extracted wiring) is always in and not switched. The excess factor is the kit's
+drain noise density (every generator of the device, with its terminals held) over 4 k T G_nch of the
 EKV form at the same current density, from the sweep's noise runs at 2.4 GHz.
+
+The same comparison at the previous design point (M1 344 um at 2.618 mA, 1/16 replica, Lg 8.8 nH,
+Ls 0.58 nH, gate resistance 1.74 ohm) gave NF -0.138 dB and Zin 7.9% on the schematic, NF
+-0.220 dB and Zin 9.0% on the extracted core, also within the limits.
 
 ### Synthesis at the new current
 
-`tclsh synth/synth.tcl -cgs kit -current 2.3e-3 -rgate 1.74 -lstrap 2e-12 -cin 3.898e-12
--cwire_in 60e-15 -cwire_gate 20e-15 -cwire_d 60e-15 -m2_width 216e-6 -rsh 171.25 -ld 3e-9 -ct
-1.053e-12 -cc 1.941e-12 -rport 1107.7 -cport 56.45e-15 -extracted
-build/extracted/lna_core.merged.spice tt`, the real load and the extracted wiring with every term
-in, gives W 254 um, Ls 0.493 nH and Lg 11.25 nH, with NF 2.60 dB and 19.42 dB to the port in the
-model (gain floor 18.5 dB, not binding). With Cgs from (4) it gives W 288 um, Ls 0.488 nH and
-Lg 11.17 nH. synth/results.txt holds both rows at the five corners (`make synth`), each corner with
-the tt load and wiring.
+`make synth-tt` (`tclsh synth/synth.tcl -cgs "ekv kit"` with the circuit of synth/synth.mk: M1 at
+2.3 mA, gate resistance 2.05 ohm, M2 144 um, the real load and the extracted wiring, every term
+in) gives, with the kit's Cgs, W 257.6 um, Ls 0.467 nH and Lg 11.26 nH, with NF 2.61 dB and
+19.17 dB to the port in the model (gain floor 18.5 dB, not binding). With Cgs from (4) it gives
+W 294 um, Ls 0.463 nH and Lg 11.09 nH. synth/results.txt holds both rows at the five corners (`make
+synth`), each corner with the tt load and wiring.
+
+M1 is built at 275.2 um: 64 fingers of 4.3 um is the nearest count to the synthesis's 257.6 um
+that keeps the replica a whole number of fingers (two) at 1/32. Lg and Ls were then centred on the
+extracted core (10.25 nH and 0.53 nH), 9% under and 13% over the synthesis's answer, where the
+synthesis before these terms had needed -34% and +127%.
 
 ## Older sections
 
