@@ -6,6 +6,8 @@ set root [file dirname $bench]
 source [file join $bench lib measure.tcl]
 source [file join $bench lib deck.tcl]
 source [file join $root model fit.tcl]
+source [file join $root model volterra.tcl]
+set volterra::bench $bench
 
 # The model between the rf bench's source, pad and port, with these parameters
 proc run_model {name directory header osdi port parameters} {
@@ -22,10 +24,41 @@ proc run_model {name directory header osdi port parameters} {
     return $figures
 }
 
+# The source path of lna (the strap and Ls, from s to vss) copied from
+# ip/lna.sp into a subcircuit core_source of its own, so that the core's block
+# run carries the values lna has today
+proc source_path {lna path} {
+    set handle [open $lna r]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt [lindex $words 0]]} {
+            set inside [expr {[lindex $words 1] eq "lna"}]
+        } elseif {$inside && [lindex $words 0] in {lstrap xls}} {
+            dict set found [lindex $words 0] $line
+        }
+    }
+    foreach name {lstrap xls} {
+        if {![dict exists $found $name]} {
+            error "$lna: no $name in lna"
+        }
+    }
+    set handle [open $path w]
+    puts $handle ".subckt core_source s vss"
+    puts $handle [dict get $found lstrap]
+    puts $handle [dict get $found xls]
+    puts $handle ".ends core_source"
+    close $handle
+}
+
 measure::main {
     set directory $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
+    set frequency 2.4e9
 
     # mixer port and the transistors' own figures, as the rf bench takes them
     set port [dict remove [deck::mixer_port $directory $header] mixer_c_ff]
@@ -38,16 +71,35 @@ measure::main {
         return
     }
 
-    # input branch, output and noise of the amplifier alone, at two source resistances
+    # input branch, output network and noise of the amplifier, at two source resistances
     set fit50 [deck::run fit50 $directory [list $header $netlist [file join $bench model_fit.sp]] \
         [dict merge $port {rs 50}]]
     deck::require fit50 $fit50 {noise_v}
     lassign [fit::rlc [measure::table [file join $directory zin.txt] 3]] rin lin cin
-    lassign [fit::parallel_rlc [measure::table [file join $directory yout.txt] 3]] rout lout cout
+    lassign [fit::output_pi [measure::table [file join $directory zout.txt] 9]] rd ld cd cc co
     set fit150 [deck::run fit150 $directory [list $header $netlist [file join $bench model_fit.sp]] \
         [dict merge $port {rs 150}]]
     deck::require fit150 $fit150 {noise_v}
     lassign [fit::noise 50 [dict get $fit50 noise_v] 150 [dict get $fit150 noise_v]] en in
+
+    # the drawn core alone: current gain with the drain at AC ground, and its
+    # block network for the third order
+    set source [file join $directory core_source.sp]
+    source_path [file join $root ip lna.sp] $source
+    set core [deck::run core $directory [list $header $netlist $source [file join $bench model_core.sp]]]
+    deck::require core $core {id_m1_ma gate_v source_v cascode_source_v cascode_gate_v drain_v
+        beta_re beta_im zgs_re zgs_im}
+    lassign [fit::transconductance [dict get $core beta_re] [dict get $core beta_im] $frequency $cin] \
+        g1 departure
+    set voltages [dict create \
+        g [dict get $core gate_v] s [dict get $core source_v] \
+        c [dict get $core cascode_source_v] vcas [dict get $core cascode_gate_v] \
+        d [dict get $core drain_v] vss 0.0]
+    set elements [volterra::swept_elements $directory $header $netlist $voltages]
+    set block [volterra::analyse [volterra::read_network [file join $directory network.txt]] $elements out]
+    set fundamental [dict get $block fundamental]
+    set product [fit::larger_product [dict get $block products {2 -1}] [dict get $block products {-1 2}]]
+    set g3 [fit::cubic $g1 $fundamental $product $frequency $cin]
 
     # compiled model
     set osdi [file join $directory lna.osdi]
@@ -58,22 +110,10 @@ measure::main {
         error "openvaf wrote no $osdi"
     }
 
-    # g1 scales the gain: one run at 1 mS, then the g1 that gives the transistors' gain
-    set parameters [dict create model_rin $rin model_lin $lin model_cin $cin model_g1 1e-3 \
-        model_g3 0 model_rout $rout model_lout $lout model_cout $cout model_en $en model_in $in]
-    set unit [run_model unit $directory $header $osdi $port $parameters]
-    set g1 [expr {1e-3 * pow(10.0, ([dict get $lna gain_db] - [dict get $unit gain_db]) / 20.0)}]
-    dict set parameters model_g1 $g1
-
-    # g3 from the gain at -24 dBm against -40 dBm with the mixer switching
-    set tran [deck::run tran $directory [list $header $netlist [file join $bench model_tran.sp]]]
-    deck::require tran $tran {gain_small_db gain_large_db}
-    set transfer [dict get $unit transfer]
-    set amplitude [expr {39.905e-3 * $transfer}]
-    set g3 [fit::cubic $g1 [dict get $tran gain_small_db] [dict get $tran gain_large_db] $amplitude]
-    dict set parameters model_g3 $g3
-
     # parameters, then the model itself
+    set parameters [dict create model_rin $rin model_lin $lin model_cin $cin model_g1 $g1 \
+        model_g3 $g3 model_rd $rd model_ld $ld model_cd $cd model_cc $cc model_co $co \
+        model_en $en model_in $in]
     set handle [open [file join $directory parameters.txt] w]
     dict for {key value} $parameters {
         puts $handle [format "%s = %.6g" [string range $key 6 end] $value]
@@ -88,7 +128,11 @@ measure::main {
     measure::figure model_nf_db [dict get $model nf_db]
     measure::figure model_s11_db [dict get $model s11_db]
     measure::figure gain_error_db [expr {abs([dict get $model gain_db] - [dict get $lna gain_db])}]
-    measure::figure iip3_model_dbm [fit::iip3_dbm $g1 $g3 $transfer]
+    measure::figure iip3_model_dbm [fit::iip3_dbm $g1 $g3 [dict get $model transfer]]
+    measure::figure core_id_m1_ma [dict get $core id_m1_ma]
+    measure::figure beta [expr {hypot([dict get $core beta_re], [dict get $core beta_im])}]
+    measure::figure beta_departure_deg $departure
+    measure::figure core_iip3_gate_ua [expr {1e6 * [volterra::intercept_amplitude $fundamental $product]}]
     dict for {key value} $parameters {
         measure::figure [string range $key 6 end] $value
     }

@@ -12,8 +12,9 @@ rsource source rfin {rs} noisy=0
 xlna rfin rfout vdd 0 lna
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
-* test current into rfout for the output impedance, off until then
-itest 0 rfout dc 0 ac 0
+* test currents into d and rfout for the output network, off until then
+idrain 0 xlna.d dc 0 ac 0
+iport 0 rfout dc 0 ac 0
 
 .control
 set num_threads=1
@@ -34,12 +35,19 @@ noise v(rfout) vsource lin 1 2.4G 2.4G
 let noise_v = inoise_spectrum
 echo "noise_v = $&noise_v"
 
-* output admittance over the fitting band with the port taken away
+* output network between d and rfout as impedances, the port taken away and
+* the source at rs: 1 A into d, then into rfout
 alter vsource ac = 0
-alter itest ac = 1
 alter rport = 1e12
 alter cport = 1e-21
+alter idrain ac = 1
 ac lin 21 2.3G 2.5G
-let yout = 1 / v(rfout)
-wrdata yout.txt real(yout) imag(yout)
+let z11 = v(xlna.d)
+let z21 = v(rfout)
+alter idrain ac = 0
+alter iport ac = 1
+ac lin 21 2.3G 2.5G
+let z12 = v(xlna.d)
+let z22 = v(rfout)
+wrdata zout.txt real(ac2.z11) imag(ac2.z11) real(ac2.z21) imag(ac2.z21) real(z12) imag(z12) real(z22) imag(z22)
 .endc

@@ -12,8 +12,8 @@ nlna in rfout 0 lna_model
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
 .model lna_model cuyvel_lna rin={model_rin} lin={model_lin} cin={model_cin}
-+ g1={model_g1} g3={model_g3} rout={model_rout} lout={model_lout} cout={model_cout}
-+ en={model_en} in={model_in}
++ g1={model_g1} g3={model_g3} rd={model_rd} ld={model_ld} cd={model_cd} cc={model_cc}
++ co={model_co} en={model_en} in={model_in}
 
 .control
 set num_threads=1

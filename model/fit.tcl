@@ -81,15 +81,147 @@ proc fit::noise {rs1 v1 rs2 v2} {
     list [expr {sqrt($en2)}] [expr {sqrt($in2)}]
 }
 
-# g3 from the fundamental gain at a small and a larger level: the gain ratio
-# is 1 + 3/4 (g3/g1) A^2, with A the amplitude at the controlling voltage at
-# the larger level. Gains in dB.
-proc fit::cubic {g1 gain_small_db gain_large_db amplitude} {
-    if {$amplitude <= 0} {
-        error "fit::cubic: no amplitude"
+# The output network between the core's drain d and rfout as a pi: the tank
+# at d (rd, ld, cd in parallel, the core's own output admittance in it), cc
+# in series to rfout and co from rfout to ground. rows: {frequency, Re and Im
+# of z11, z21, z12, z22}, 1 at d and 2 at rfout. Returns {rd ld cd cc co}.
+proc fit::output_pi {rows} {
+    variable pi
+    set tank {}
+    set sum_series 0.0
+    set sum_shunt 0.0
+    set sum_w2 0.0
+    foreach row $rows {
+        if {[llength $row] != 9} {
+            error "fit::output_pi: not frequency and four complex impedances: $row"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "fit::output_pi: not a number: $value"
+            }
+        }
+        lassign $row frequency a11 b11 a21 b21 a12 b12 a22 b22
+        if {$frequency <= 0} {
+            error "fit::output_pi: frequency $frequency"
+        }
+        # Y = Z^-1
+        set det_re [expr {$a11 * $a22 - $b11 * $b22 - ($a12 * $a21 - $b12 * $b21)}]
+        set det_im [expr {$a11 * $b22 + $b11 * $a22 - ($a12 * $b21 + $b12 * $a21)}]
+        set det2 [expr {$det_re * $det_re + $det_im * $det_im}]
+        if {$det2 == 0} {
+            error "fit::output_pi: singular impedance matrix at $frequency Hz"
+        }
+        foreach {name re im} [list y11 $a22 $b22 y22 $a11 $b11 y12 [expr {-$a12}] [expr {-$b12}] \
+                y21 [expr {-$a21}] [expr {-$b21}]] {
+            set ${name}_re [expr {($re * $det_re + $im * $det_im) / $det2}]
+            set ${name}_im [expr {($im * $det_re - $re * $det_im) / $det2}]
+        }
+        # series branch from the mean of y12 and y21, shunts from what is left
+        set series_im [expr {-($y12_im + $y21_im) / 2.0}]
+        set series_re [expr {-($y12_re + $y21_re) / 2.0}]
+        lappend tank [list $frequency [expr {$y11_re - $series_re}] [expr {$y11_im - $series_im}]]
+        set w [expr {2 * $pi * $frequency}]
+        set sum_series [expr {$sum_series + $w * $series_im}]
+        set sum_shunt [expr {$sum_shunt + $w * ($y22_im - $series_im)}]
+        set sum_w2 [expr {$sum_w2 + $w * $w}]
     }
-    set ratio [expr {pow(10.0, ($gain_large_db - $gain_small_db) / 20.0)}]
-    expr {4.0 / 3.0 * $g1 * ($ratio - 1.0) / ($amplitude * $amplitude)}
+    if {[llength $rows] < 2} {
+        error "fit::output_pi: two frequencies at least"
+    }
+    set cc [expr {$sum_series / $sum_w2}]
+    set co [expr {$sum_shunt / $sum_w2}]
+    if {$cc <= 0} {
+        error "fit::output_pi: no series capacitance from d to rfout ($cc F)"
+    }
+    if {$co < 0} {
+        error "fit::output_pi: negative capacitance at rfout ($co F)"
+    }
+    if {[catch {parallel_rlc $tank} result]} {
+        error "fit::output_pi: the tank at d: $result"
+    }
+    lassign $result rd ld cd
+    list $rd $ld $cd $cc $co
+}
+
+# The model's g1 from the core's short-circuit current gain beta = i_d / i_g
+# at frequency. The model drives its output from the voltage across cin,
+# v = i_in / (j w cin), so i_out = g1 v = beta i_in when g1 = -j beta w cin.
+# beta of a capacitive gate lies near -90 degrees, where g1 is real; g1 takes
+# |beta| w cin and the departure from -90 degrees (which turns only the phase
+# of the one-way gain) comes back beside it. Returns {g1 departure_deg}.
+proc fit::transconductance {beta_re beta_im frequency cin} {
+    variable pi
+    foreach value [list $beta_re $beta_im $frequency $cin] {
+        if {![string is double -strict $value]} {
+            error "fit::transconductance: not a number: $value"
+        }
+    }
+    if {$frequency <= 0 || $cin <= 0} {
+        error "fit::transconductance: frequency $frequency, cin $cin"
+    }
+    set magnitude [expr {hypot($beta_re, $beta_im)}]
+    if {$magnitude == 0} {
+        error "fit::transconductance: no current gain"
+    }
+    set departure [expr {atan2($beta_im, $beta_re) * 180.0 / $pi + 90.0}]
+    if {abs($departure) > 45.0} {
+        error "fit::transconductance: beta at [format %.1f [expr {$departure - 90.0}]] degrees, not a capacitive gate's -90"
+    }
+    list [expr {$magnitude * 2 * $pi * $frequency * $cin}] $departure
+}
+
+# The model's g3 from the core's own third order at unit gate-current tones:
+# fundamental and product are the one-sided complex drain currents at f1 and
+# at the larger of 2f1 - f2 and 2f2 - f1 (model/volterra.tcl). Intercept in
+# gate current A^2 = |fundamental / product|; the model's control is
+# i / (w cin), so its intercept in v is A / (w cin) and
+# g3 = 4/3 g1 (w cin / A)^2, expanding (same sign as g1) where Re(product /
+# fundamental) > 0.
+proc fit::cubic {g1 fundamental product frequency cin} {
+    variable pi
+    foreach value [concat $g1 $fundamental $product $frequency $cin] {
+        if {![string is double -strict $value]} {
+            error "fit::cubic: not a number: $value"
+        }
+    }
+    if {[llength $fundamental] != 2 || [llength $product] != 2} {
+        error "fit::cubic: fundamental and product are {re im} pairs"
+    }
+    lassign $fundamental f_re f_im
+    lassign $product p_re p_im
+    set f2 [expr {$f_re * $f_re + $f_im * $f_im}]
+    set p2 [expr {$p_re * $p_re + $p_im * $p_im}]
+    if {$f2 == 0 || $p2 == 0} {
+        error "fit::cubic: no fundamental or no product"
+    }
+    if {$frequency <= 0 || $cin <= 0} {
+        error "fit::cubic: frequency $frequency, cin $cin"
+    }
+    set intercept2 [expr {sqrt($f2 / $p2)}]
+    set w [expr {2 * $pi * $frequency}]
+    set g3 [expr {4.0 / 3.0 * abs($g1) * ($w * $cin) ** 2 / $intercept2}]
+    # sign of Re(product / fundamental)
+    if {$p_re * $f_re + $p_im * $f_im < 0} {
+        set g3 [expr {-$g3}]
+    }
+    if {$g1 < 0} {
+        set g3 [expr {-$g3}]
+    }
+    return $g3
+}
+
+# The larger of two third-order products, each {re im}
+proc fit::larger_product {lower upper} {
+    foreach product [list $lower $upper] {
+        if {[llength $product] != 2 || ![string is double -strict [lindex $product 0]]
+                || ![string is double -strict [lindex $product 1]]} {
+            error "fit::larger_product: not a {re im} pair: $product"
+        }
+    }
+    if {hypot([lindex $upper 0], [lindex $upper 1]) > hypot([lindex $lower 0], [lindex $lower 1])} {
+        return $upper
+    }
+    return $lower
 }
 
 # Input IP3 as available source power (dBm) from g1, g3 and the control

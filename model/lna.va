@@ -1,26 +1,32 @@
-// Cuyvel LNA, behavioural: input branch, cubic transconductance, output R and C, input noise
+// Cuyvel LNA, behavioural: input branch, current gain into the drain, output network, input noise
 `include "disciplines.vams"
 
 module cuyvel_lna(rfin, rfout, gnd);
     inout rfin, rfout, gnd;
     electrical rfin, rfout, gnd;
-    electrical na, nb, nc;
-    branch (rfout, gnd) tank;
+    electrical na, nb, nc, nd;
+    branch (nd, gnd) tank;
 
     // input branch: Zin = rin + j w lin + 1 / (j w cin) near 2.4 GHz
     parameter real rin = 50 from (0:inf);
     parameter real lin = 1e-9 from (0:inf);
     parameter real cin = 1e-12 from (0:inf);
 
-    // i = g1 v + g3 v^3 from the voltage across cin into the output
+    // drain current i = g1 v + g3 v^3 into nd. v is the voltage across cin,
+    // i_in / (j w cin), which stands for M1's V_GS: the core's short-circuit
+    // current gain beta = i_d / i_g (drain at AC ground, gate current-driven)
+    // maps onto it as g1 = |beta| w cin, and its third order onto g3.
     parameter real g1 = 0.04;
     parameter real g3 = 0;
 
-    // output: rout, lout and cout in parallel, the tank as the port sees it.
-    // lout holds rfout at 0 V DC: a biased load needs a coupling capacitor.
-    parameter real rout = 1000 from (0:inf);
-    parameter real lout = 1e-6 from (0:inf);
-    parameter real cout = 0 from [0:inf);
+    // output network as a pi: the tank at the drain (rd, ld, cd in parallel,
+    // the core's output admittance in it), cc in series to rfout, co at rfout.
+    // rfout has no DC path of its own, as lna's behind its coupling capacitor.
+    parameter real rd = 200 from (0:inf);
+    parameter real ld = 3e-9 from (0:inf);
+    parameter real cd = 1e-12 from (0:inf);
+    parameter real cc = 2e-12 from (0:inf);
+    parameter real co = 0 from [0:inf);
 
     // equivalent input noise: voltage en in series, current in across the input, V and A per root Hz
     parameter real en = 0 from [0:inf);
@@ -36,8 +42,10 @@ module cuyvel_lna(rfin, rfout, gnd);
         I(nc, gnd) <+ cin * ddt(V(nc, gnd));
 
         v = V(nc, gnd);
-        I(rfout, gnd) <+ g1 * v + g3 * v * v * v;
-        I(rfout, gnd) <+ V(rfout, gnd) / rout + cout * ddt(V(rfout, gnd));
-        V(tank) <+ lout * ddt(I(tank));
+        I(nd, gnd) <+ g1 * v + g3 * v * v * v;
+        I(nd, gnd) <+ V(nd, gnd) / rd + cd * ddt(V(nd, gnd));
+        V(tank) <+ ld * ddt(I(tank));
+        I(nd, rfout) <+ cc * ddt(V(nd, rfout));
+        I(rfout, gnd) <+ co * ddt(V(rfout, gnd));
     end
 endmodule

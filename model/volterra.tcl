@@ -586,6 +586,36 @@ proc volterra::find_device {netlist gate channel voltages} {
     list $drain $source $bulk $model $parameters
 }
 
+# M1 and M2, each copied from the netlist and swept about its operating
+# point (voltages: node -> V at g, s, c, vcas, d, vss), as elements of the
+# analysis: name, controls and Taylor coefficients
+proc volterra::swept_elements {directory header netlist voltages} {
+    variable bench
+    set elements {}
+    foreach name {m1 m2} gate {g vcas} channel {{c s} {c d}} controls {{vgs1 vds1} {vgs2 vds2}} {
+        lassign [find_device $netlist $gate $channel $voltages] drain source bulk model parameters
+        if {$bulk ne "vss"} {
+            error "$name: bulk on $bulk, the sweep holds it at vss"
+        }
+        set subcircuit [file join $directory swept_$name.sp]
+        set handle [open $subcircuit w]
+        puts $handle ".subckt swept d g s b"
+        puts $handle "xdevice d g s b $model $parameters"
+        puts $handle ".ends swept"
+        close $handle
+        deck::run sweep_$name $directory \
+            [list $header $subcircuit [file join $bench iip3_sweep.sp]] \
+            [dict create vg0 [dict get $voltages $gate] vd0 [dict get $voltages $drain] \
+                vs0 [dict get $voltages $source]]
+        file rename -force [file join $directory sweep.txt] [file join $directory sweep_$name.txt]
+        set vgs [expr {[dict get $voltages $gate] - [dict get $voltages $source]}]
+        set vds [expr {[dict get $voltages $drain] - [dict get $voltages $source]}]
+        set coefficients [taylor [read_sweep [file join $directory sweep_$name.txt]] $vgs $vds]
+        lappend elements [dict create name $name controls $controls coefficients $coefficients]
+    }
+    return $elements
+}
+
 # ---- The command bench ----
 
 proc volterra::main {} {
@@ -619,27 +649,10 @@ proc volterra::main {} {
         d [dict get $run drain_v] vss 0.0]
 
     # M1 and M2 swept about their operating points
-    set elements {}
-    foreach name {m1 m2} gate {g vcas} channel {{c s} {c d}} controls {{vgs1 vds1} {vgs2 vds2}} {
-        lassign [find_device $netlist $gate $channel $voltages] drain source bulk model parameters
-        if {$bulk ne "vss"} {
-            error "$name: bulk on $bulk, the sweep holds it at vss"
-        }
-        set subcircuit [file join $directory swept_$name.sp]
-        set handle [open $subcircuit w]
-        puts $handle ".subckt swept d g s b"
-        puts $handle "xdevice d g s b $model $parameters"
-        puts $handle ".ends swept"
-        close $handle
-        deck::run sweep_$name $directory \
-            [list $header $subcircuit [file join $bench iip3_sweep.sp]] \
-            [dict create vg0 [dict get $voltages $gate] vd0 [dict get $voltages $drain] \
-                vs0 [dict get $voltages $source]]
-        file rename -force [file join $directory sweep.txt] [file join $directory sweep_$name.txt]
-        set vgs [expr {[dict get $voltages $gate] - [dict get $voltages $source]}]
-        set vds [expr {[dict get $voltages $drain] - [dict get $voltages $source]}]
-        set coefficients [taylor [read_sweep [file join $directory sweep_$name.txt]] $vgs $vds]
-        lappend elements [dict create name $name controls $controls coefficients $coefficients]
+    set elements [swept_elements $directory $header $netlist $voltages]
+    foreach element $elements {
+        set name [dict get $element name]
+        set coefficients [dict get $element coefficients]
         foreach {powers label} {{1 0} g1 {2 0} g2 {3 0} g3 {0 1} gds {0 2} gds2 {0 3} gds3
                 {1 1} x11 {2 1} x21 {1 2} x12} {
             measure::figure ${label}_$name [dict get $coefficients $powers]

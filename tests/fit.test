@@ -82,23 +82,117 @@ test fit-noise-impossible {noise that falls with the source resistance has no pa
     fit::noise 50 2e-9 150 1e-9
 } -returnCodes error -match glob -result {*no uncorrelated pair*}
 
-# i = g1 v + g3 v^3 driven at amplitude A: the fundamental is g1 A + 3/4 g3 A^3
-proc cubic_gain_db {g1 g3 amplitude} {
-    expr {20 * log10(($g1 * $amplitude + 0.75 * $g3 * $amplitude ** 3) / $amplitude)}
+# a pi between d and rfout: tank 120 ohm, 3.1 nH, 1.2 pF at d, 1.9 pF in
+# series, 20 fF at rfout; rows of Z = Y^-1
+proc pi_rows {frequencies {cc 1.9e-12}} {
+    set rows {}
+    foreach frequency $frequencies {
+        set w [expr {2 * 3.14159265358979 * $frequency}]
+        set gt [expr {1 / 120.0}]
+        set bt [expr {$w * 1.2e-12 - 1 / ($w * 3.1e-9)}]
+        set bs [expr {$w * $cc}]
+        set bo [expr {$w * 20e-15}]
+        # Y: y11 = tank + series, y22 = shunt + series, y12 = y21 = -series
+        set y11 [list $gt [expr {$bt + $bs}]]
+        set y22 [list 0.0 [expr {$bo + $bs}]]
+        set y12 [list 0.0 [expr {-$bs}]]
+        lassign $y11 a b
+        lassign $y22 c d
+        lassign $y12 e f
+        set det_re [expr {$a * $c - $b * $d - ($e * $e - $f * $f)}]
+        set det_im [expr {$a * $d + $b * $c - 2 * $e * $f}]
+        set det2 [expr {$det_re ** 2 + $det_im ** 2}]
+        set z11 [list [expr {($c * $det_re + $d * $det_im) / $det2}] [expr {($d * $det_re - $c * $det_im) / $det2}]]
+        set z22 [list [expr {($a * $det_re + $b * $det_im) / $det2}] [expr {($b * $det_re - $a * $det_im) / $det2}]]
+        set z12 [list [expr {-($e * $det_re + $f * $det_im) / $det2}] [expr {-($f * $det_re - $e * $det_im) / $det2}]]
+        lappend rows [list $frequency {*}$z11 {*}$z12 {*}$z12 {*}$z22]
+    }
+    return $rows
 }
 
-test fit-cubic {a known compressing cubic gives g3 back within 1%} -body {
-    set small [cubic_gain_db 0.03 -0.5 1e-3]
-    set large [cubic_gain_db 0.03 -0.5 0.05]
-    set g3 [fit::cubic 0.03 $small $large 0.05]
-    near $g3 -0.5 0.01
+test fit-output-pi {a known pi between d and rfout comes back within 1%} -body {
+    lassign [fit::output_pi [pi_rows {2.3e9 2.4e9 2.5e9}]] rd ld cd cc co
+    list [near $rd 120 0.01] [near $ld 3.1e-9 0.01] [near $cd 1.2e-12 0.01] \
+        [near $cc 1.9e-12 0.01] [near $co 20e-15 0.01]
+} -result {1 1 1 1 1}
+
+test fit-output-pi-order {the rows' order does not matter} -body {
+    set forward [fit::output_pi [pi_rows {2.3e9 2.4e9 2.5e9}]]
+    set backward [fit::output_pi [lreverse [pi_rows {2.3e9 2.4e9 2.5e9}]]]
+    expr {abs([lindex $forward 3] - [lindex $backward 3]) < 1e-18}
 } -result 1
 
-test fit-cubic-expanding {an expanding cubic gives a positive g3} -body {
-    set small [cubic_gain_db 0.03 0.4 1e-3]
-    set large [cubic_gain_db 0.03 0.4 0.05]
-    near [fit::cubic 0.03 $small $large 0.05] 0.4 0.01
+test fit-output-pi-ports {d and rfout swapped put the tank at rfout, and fail} -body {
+    set rows [lmap row [pi_rows {2.3e9 2.4e9 2.5e9}] {
+        lassign $row f a b c d e g h k
+        list $f $h $k $c $d $e $g $a $b
+    }]
+    fit::output_pi $rows
+} -returnCodes error -match glob -result {fit::output_pi: *capacitance*}
+
+test fit-output-pi-sign {a series element of negative capacitance fails} -body {
+    fit::output_pi [pi_rows {2.3e9 2.4e9 2.5e9} -1.9e-12]
+} -returnCodes error -match glob -result {*no series capacitance*}
+
+test fit-output-pi-garbled {a garbled or short row fails} -body {
+    set rows [pi_rows {2.3e9 2.5e9}]
+    list [catch {fit::output_pi [lreplace $rows 0 0 [lreplace [lindex $rows 0] 3 3 nan]]}] \
+        [catch {fit::output_pi [lreplace $rows 0 0 [lrange [lindex $rows 0] 0 7]]}] \
+        [catch {fit::output_pi [lrange $rows 0 0]}]
+} -result {1 1 1}
+
+# the core's current gain 3.87 at -115.8 degrees, cin 0.51 pF at 2.4 GHz
+proc beta_at {magnitude degrees} {
+    set angle [expr {$degrees * 3.14159265358979 / 180}]
+    list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]
+}
+
+test fit-transconductance {g1 = |beta| w cin, with beta's departure from -90 degrees} -body {
+    lassign [fit::transconductance {*}[beta_at 3.87 -115.8] 2.4e9 0.51e-12] g1 departure
+    list [near $g1 [expr {3.87 * 2 * 3.14159265358979 * 2.4e9 * 0.51e-12}] 1e-9] [near $departure -25.8 1e-6]
+} -result {1 1}
+
+test fit-transconductance-sign {a drain current read with the wrong sign (+64 degrees) fails} -body {
+    fit::transconductance {*}[beta_at 3.87 64.2] 2.4e9 0.51e-12
+} -returnCodes error -match glob -result {*not a capacitive gate*}
+
+test fit-transconductance-bad {no current gain, or a garbled figure, fails} -body {
+    list [catch {fit::transconductance 0 0 2.4e9 0.51e-12}] [catch {fit::transconductance abc -3 2.4e9 0.51e-12}] \
+        [catch {fit::transconductance -1.7 -3.5 2.4e9 0}]
+} -result {1 1 1}
+
+# a memoryless block i = b1 x + b3 x^3 in gate current x: one-sided
+# fundamental b1 / 2 and product 3/8 b3 at tones of amplitude 1
+proc block {b1 b3} {
+    list [list [expr {0.5 * [lindex $b1 0]}] [expr {0.5 * [lindex $b1 1]}]] \
+        [list [expr {0.375 * [lindex $b3 0]}] [expr {0.375 * [lindex $b3 1]}]]
+}
+
+test fit-cubic {g3 = g1 (w cin)^2 |b3 / b1|, and the model's intercept in v is the block's over w cin} -body {
+    set w [expr {2 * 3.14159265358979 * 2.4e9}]
+    lassign [block {0 -3.87} {0 -2.0e4}] fundamental product
+    set g1 [expr {3.87 * $w * 0.51e-12}]
+    set g3 [fit::cubic $g1 $fundamental $product 2.4e9 0.51e-12]
+    set block_intercept [expr {sqrt(4.0 / 3.0 * 3.87 / 2.0e4)}]
+    list [near $g3 [expr {$g1 * ($w * 0.51e-12) ** 2 * 2.0e4 / 3.87}] 1e-9] \
+        [near [expr {sqrt(4.0 / 3.0 * $g1 / $g3)}] [expr {$block_intercept / ($w * 0.51e-12)}] 1e-9]
+} -result {1 1}
+
+test fit-cubic-compressing {a product opposite the fundamental gives a negative g3} -body {
+    lassign [block {0 -3.87} {0 2.0e4}] fundamental product
+    expr {[fit::cubic 0.03 $fundamental $product 2.4e9 0.51e-12] < 0}
 } -result 1
+
+test fit-cubic-bad {no product, a garbled pair or no cin fails} -body {
+    list [catch {fit::cubic 0.03 {0 -1.9} {0 0} 2.4e9 0.51e-12}] \
+        [catch {fit::cubic 0.03 {0 -1.9} {x 1} 2.4e9 0.51e-12}] \
+        [catch {fit::cubic 0.03 {0 -1.9} {0 -7e3} 2.4e9 0}]
+} -result {1 1 1}
+
+test fit-larger-product {the larger product is picked in either order} -body {
+    list [fit::larger_product {3 4} {0 -6}] [fit::larger_product {0 -6} {3 4}] \
+        [catch {fit::larger_product {3} {0 -6}}]
+} -result {{0 -6} {0 -6} 1}
 
 test fit-iip3 {g1 30 mS, g3 -0.4 A/V3 and a transfer of 1 give sqrt(4/3 g1/|g3|) open circuit} -body {
     set open [expr {sqrt(4.0 / 3.0 * 0.03 / 0.4)}]
@@ -109,10 +203,6 @@ test fit-iip3 {g1 30 mS, g3 -0.4 A/V3 and a transfer of 1 give sqrt(4/3 g1/|g3|)
 test fit-iip3-transfer {twice the transfer lowers IIP3 by 6 dB} -body {
     expr {abs([fit::iip3_dbm 0.03 -0.4 1.0] - [fit::iip3_dbm 0.03 -0.4 2.0] - 20 * log10(2)) < 1e-9}
 } -result 1
-
-test fit-cubic-no-amplitude {a zero amplitude fails} -body {
-    fit::cubic 0.03 18 18.2 0
-} -returnCodes error -match glob -result {*no amplitude*}
 
 test fit-garbled {a garbled Zin row fails} -body {
     fit::rlc {{2.3e9 40 abc} {2.5e9 40 10}}
