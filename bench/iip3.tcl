@@ -99,10 +99,13 @@ proc iip3::corners {config} {
 }
 
 # One signoff sim; its output goes to log. Returns the output.
-proc iip3::simulate {bench corners out arguments log} {
+proc iip3::simulate {bench corners out arguments log {configuration {}}} {
     variable config
     variable jobs
-    set command [list signoff sim $config $bench --corner [join $corners ,] --samples 0 \
+    if {$configuration eq {}} {
+        set configuration $config
+    }
+    set command [list signoff sim $configuration $bench --corner [join $corners ,] --samples 0 \
         -j $jobs --out $out {*}$arguments]
     puts "== [join $command]"
     set status [catch {exec {*}$command 2>@1} output]
@@ -164,30 +167,30 @@ proc iip3::extrapolation {table} {
         [dict get $chosen slope] [dict get $chosen from] $upper $upper $value $range
 }
 
-# The behavioural model's own figure, where its bench has run
-proc iip3::model_figure {corner} {
-    set directory build/signoff/cuyvel.sim.model/spec/model/$corner
+# The behavioural model's own figures at a corner from its bench's run
+# under out (iip3_model_dbm, and g1, g3 from parameters.txt); a missing
+# figure fails
+proc iip3::model_figure {out corner} {
+    set directory [file join $out spec model $corner]
     set log [file join $directory command.log]
     if {![file readable $log]} {
-        return {}
+        error "model at $corner: no $log"
     }
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    if {![regexp -line {^\s*iip3_model_dbm = (\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
-        return {}
-    }
-    set result [dict create iip3_dbm $value]
-    set parameters [file join $directory parameters.txt]
-    if {[file readable $parameters]} {
-        set handle [open $parameters r]
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*(g1|g3)\s*=\s*(\S+)} $line -> name number]} {
-                dict set result $name $number
-            }
+    set figures [figures $text]
+    deck::require "model $corner" $figures {iip3_model_dbm gain_error_db}
+    set result [dict create iip3_dbm [dict get $figures iip3_model_dbm] \
+        gain_error_db [dict get $figures gain_error_db]]
+    set handle [open [file join $directory parameters.txt] r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*(g1|g3)\s*=\s*(\S+)} $line -> name number]} {
+            dict set result $name $number
         }
-        close $handle
     }
+    close $handle
+    deck::require "model $corner parameters" $result {g1 g3}
     return $result
 }
 
@@ -228,20 +231,32 @@ proc iip3::main {levels {simulate 1}} {
         }
         dict set transients mixer $corner [collect $out mixer ${corner}_level_* run.log]
     }
-    set port [dict get $volterra tt]
-    set out $folder/rc-tt
-    if {$simulate} {
-        simulate rc tt $out [concat $at --at mixer_r=[dict get $port mixer_r_ohm] \
-            --at mixer_c=[expr {[dict get $port mixer_c_ff] * 1e-15}]] $folder/rc-tt.log
+    foreach corner $transient_corners {
+        set port [dict get $volterra $corner]
+        set out $folder/rc-$corner
+        if {$simulate} {
+            simulate rc [list $corner] $out [concat $at --at mixer_r=[dict get $port mixer_r_ohm] \
+                --at mixer_c=[expr {[dict get $port mixer_c_ff] * 1e-15}]] $folder/rc-$corner.log
+        }
+        dict set transients rc $corner [collect $out rc ${corner}_level_* run.log]
     }
-    dict set transients rc tt [collect $out rc tt_level_* run.log]
 
-    write_results $corners $worst $volterra $transients $levels
+    # the behavioural model's bench of the sign-off configuration at the same corners
+    set out $folder/model
+    if {$simulate} {
+        simulate model $transient_corners $out {} $folder/model.log signoff/cuyvel.toml
+    }
+    set models {}
+    foreach corner $transient_corners {
+        dict set models $corner [model_figure $out $corner]
+    }
+
+    write_results $corners $worst $volterra $transients $levels $models
     plot [dict get $volterra tt] [dict get $transients mixer tt] [dict get $transients rc tt]
 }
 
 # build/iip3/results.md
-proc iip3::write_results {corners worst volterra transients levels} {
+proc iip3::write_results {corners worst volterra transients levels models} {
     variable folder
     set out {}
     lappend out "# Two-tone IIP3 of Cuyvel (extracted core)" ""
@@ -367,16 +382,20 @@ proc iip3::write_results {corners worst volterra transients levels} {
     lappend out "Volterra against the one-level IIP3 into R and C: [join [lmap gap $gaps {format %+.2f $gap}] {, }] dB"
     lappend out "(transient minus Volterra, by rising level)."
     lappend out ""
-    set model [model_figure tt]
-    if {[llength $model] == 0} {
-        lappend out "The behavioural model's figure was not available: no iip3_model_dbm in"
-        lappend out "build/signoff/cuyvel.sim.model/spec/model/tt/command.log when this ran."
-    } else {
-        set words "The behavioural model's figure at tt: IIP3 [format %.2f [dict get $model iip3_dbm]] dBm"
-        if {[dict exists $model g1] && [dict exists $model g3]} {
-            append words " (its g1 = [dict get $model g1], g3 = [dict get $model g3])"
-        }
-        lappend out "$words, against Volterra's [format %.2f $predicted] dBm."
+    # the behavioural model beside the transients into R and C
+    lappend out "## Behavioural model against the transients into R and C" ""
+    lappend out "The model bench (\`signoff sim signoff/cuyvel.toml model\`) takes g3 from the drawn core's own third"
+    lappend out "order (its Taylor coefficients, by Volterra series with the drain at AC ground), not from a"
+    lappend out "gain of lna." ""
+    lappend out "| corner | model IIP3 (dBm) | model g1 (S), g3 (A/V3) | Volterra, lna into R and C (dBm) | one-level IIP3 into R and C, by rising level (dBm) | model minus transient (dB) |"
+    lappend out "|---|---|---|---|---|---|"
+    dict for {corner model} $models {
+        set table [dict get $reduced rc $corner]
+        set values [lmap row [dict get $table levels] {dict get $row iip3_dbm}]
+        set gaps [lmap value $values {format %+.2f [expr {[dict get $model iip3_dbm] - $value}]}]
+        lappend out [format "| %s | %.2f | %.4g, %.4g | %.2f | %s | %s |" $corner [dict get $model iip3_dbm] \
+            [dict get $model g1] [dict get $model g3] [dict get $volterra $corner iip3_dbm] \
+            [join [lmap value $values {format %.2f $value}] {, }] [join $gaps {, }]]
     }
     lappend out ""
 
