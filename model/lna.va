@@ -13,9 +13,12 @@ module cuyvel_lna(rfin, rfout, gnd);
     parameter real cin = 1e-12 from (0:inf);
 
     // drain current i = g1 v + g3 v^3 into nd. v is the voltage across cin,
-    // i_in / (j w cin), which stands for M1's V_GS: the core's short-circuit
-    // current gain beta = i_d / i_g (drain at AC ground, gate current-driven)
-    // maps onto it as g1 = |beta| w cin, and its third order onto g3.
+    // i_in / (j w cin): the branch carries the gate's current and cin holds it
+    // as M1's Cgs does, so v stands for V_GS. The drawn core's short-circuit
+    // current gain beta = i_d / i_g (drain at AC ground, gate driven by a
+    // current) maps onto it as g1 = |beta| w cin, and its third order onto g3.
+    // beta lies some 25 degrees past -90 (the bench prints beta_departure_deg),
+    // which turns only the phase of the one-way gain, so g1 takes |beta|.
     parameter real g1 = 0.04;
     parameter real g3 = 0;
 
