@@ -168,8 +168,8 @@ proc iip3::extrapolation {table} {
 }
 
 # The behavioural model's own figures at a corner from its bench's run
-# under out (iip3_model_dbm, and g1, g3 from parameters.txt); a missing
-# figure fails
+# under out (iip3_model_dbm, iip3_core_dbm, gain_error_db, and g1, g3 from
+# parameters.txt); a missing figure fails
 proc iip3::model_figure {out corner} {
     set directory [file join $out spec model $corner]
     set log [file join $directory command.log]
@@ -180,9 +180,9 @@ proc iip3::model_figure {out corner} {
     set text [read $handle]
     close $handle
     set figures [figures $text]
-    deck::require "model $corner" $figures {iip3_model_dbm gain_error_db}
+    deck::require "model $corner" $figures {iip3_model_dbm iip3_core_dbm gain_error_db}
     set result [dict create iip3_dbm [dict get $figures iip3_model_dbm] \
-        gain_error_db [dict get $figures gain_error_db]]
+        core_dbm [dict get $figures iip3_core_dbm] gain_error_db [dict get $figures gain_error_db]]
     set handle [open [file join $directory parameters.txt] r]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\s*(g1|g3)\s*=\s*(\S+)} $line -> name number]} {
@@ -384,17 +384,18 @@ proc iip3::write_results {corners worst volterra transients levels models} {
     lappend out ""
     # the behavioural model beside the transients into R and C
     lappend out "## Behavioural model against the transients into R and C" ""
-    lappend out "The model bench (\`signoff sim signoff/cuyvel.toml model\`) takes g3 from the drawn core's own third"
-    lappend out "order (its Taylor coefficients, by Volterra series with the drain at AC ground), not from a"
-    lappend out "gain of lna." ""
-    lappend out "| corner | model IIP3 (dBm) | model g1 (S), g3 (A/V3) | Volterra, lna into R and C (dBm) | one-level IIP3 into R and C, by rising level (dBm) | model minus transient (dB) |"
+    lappend out "The model bench (\`signoff sim signoff/cuyvel.toml model\`) maps onto g3 the whole amplifier's third"
+    lappend out "order into the port's R and C, by Volterra series from M1's and M2's Taylor coefficients, so its"
+    lappend out "IIP3 is Volterra's. The drawn core's own third order (gate driven by a current, drain at AC"
+    lappend out "ground) is printed beside it as the IIP3 that g3 would give from the core alone." ""
+    lappend out "| corner | model IIP3 (dBm) | model g1 (S), g3 (A/V3) | core alone (dBm) | one-level IIP3 into R and C, by rising level (dBm) | model minus transient (dB) |"
     lappend out "|---|---|---|---|---|---|"
     dict for {corner model} $models {
         set table [dict get $reduced rc $corner]
         set values [lmap row [dict get $table levels] {dict get $row iip3_dbm}]
         set gaps [lmap value $values {format %+.2f [expr {[dict get $model iip3_dbm] - $value}]}]
         lappend out [format "| %s | %.2f | %.4g, %.4g | %.2f | %s | %s |" $corner [dict get $model iip3_dbm] \
-            [dict get $model g1] [dict get $model g3] [dict get $volterra $corner iip3_dbm] \
+            [dict get $model g1] [dict get $model g3] [dict get $model core_dbm] \
             [join [lmap value $values {format %.2f $value}] {, }] [join $gaps {, }]]
     }
     lappend out ""

@@ -54,6 +54,13 @@ proc source_path {lna path} {
     close $handle
 }
 
+# Node voltages of a deck's operating point, as volterra::swept_elements takes them
+proc operating_point {figures} {
+    dict create g [dict get $figures gate_v] s [dict get $figures source_v] \
+        c [dict get $figures cascode_source_v] vcas [dict get $figures cascode_gate_v] \
+        d [dict get $figures drain_v] vss 0.0
+}
+
 measure::main {
     set directory $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
@@ -83,7 +90,7 @@ measure::main {
     lassign [fit::noise 50 [dict get $fit50 noise_v] 150 [dict get $fit150 noise_v]] en in
 
     # the drawn core alone: current gain with the drain at AC ground, and its
-    # block network for the third order
+    # own third order by Volterra series about the block's operating point
     set source [file join $directory core_source.sp]
     source_path [file join $root ip lna.sp] $source
     set core [deck::run core $directory [list $header $netlist $source [file join $bench model_core.sp]]]
@@ -91,15 +98,19 @@ measure::main {
         beta_re beta_im zgs_re zgs_im}
     lassign [fit::transconductance [dict get $core beta_re] [dict get $core beta_im] $frequency $cin] \
         g1 departure
-    set voltages [dict create \
-        g [dict get $core gate_v] s [dict get $core source_v] \
-        c [dict get $core cascode_source_v] vcas [dict get $core cascode_gate_v] \
-        d [dict get $core drain_v] vss 0.0]
-    set elements [volterra::swept_elements $directory $header $netlist $voltages]
-    set block [volterra::analyse [volterra::read_network [file join $directory network.txt]] $elements out]
-    set fundamental [dict get $block fundamental]
-    set product [fit::larger_product [dict get $block products {2 -1}] [dict get $block products {-1 2}]]
-    set g3 [fit::cubic $g1 $fundamental $product $frequency $cin]
+    set elements [volterra::swept_elements $directory $header $netlist [operating_point $core] core_]
+    set block [volterra::analyse [volterra::read_network [file join $directory core_network.txt]] $elements out]
+    set block_product [fit::larger_product [dict get $block products {2 -1}] [dict get $block products {-1 2}]]
+    set g3_core [fit::cubic $g1 [dict get $block fundamental] $block_product \
+        [expr {1.0 / (2 * $fit::pi * $frequency * $cin)}]]
+
+    # the whole amplifier's third order into the port's R and C, by the same
+    # series with M1 and M2 swept about lna's own operating point
+    set run [deck::run network $directory [list $header $netlist [file join $bench iip3_network.sp]] $port]
+    deck::require network $run {gate_v source_v cascode_source_v cascode_gate_v drain_v}
+    set elements [volterra::swept_elements $directory $header $netlist [operating_point $run] lna_]
+    set whole [volterra::analyse [volterra::read_network [file join $directory network.txt]] $elements out]
+    set whole_product [fit::larger_product [dict get $whole products {2 -1}] [dict get $whole products {-1 2}]]
 
     # compiled model
     set osdi [file join $directory lna.osdi]
@@ -110,16 +121,20 @@ measure::main {
         error "openvaf wrote no $osdi"
     }
 
-    # parameters, then the model itself
+    # the model, linear, for the control per volt of source; then g3 maps the
+    # whole amplifier's intercept onto that control
     set parameters [dict create model_rin $rin model_lin $lin model_cin $cin model_g1 $g1 \
-        model_g3 $g3 model_rd $rd model_ld $ld model_cd $cd model_cc $cc model_co $co \
+        model_g3 0 model_rd $rd model_ld $ld model_cd $cd model_cc $cc model_co $co \
         model_en $en model_in $in]
+    set model [run_model model $directory $header $osdi $port $parameters]
+    set transfer [dict get $model transfer]
+    set g3 [fit::cubic $g1 [dict get $whole fundamental] $whole_product $transfer]
+    dict set parameters model_g3 $g3
     set handle [open [file join $directory parameters.txt] w]
     dict for {key value} $parameters {
         puts $handle [format "%s = %.6g" [string range $key 6 end] $value]
     }
     close $handle
-    set model [run_model model $directory $header $osdi $port $parameters]
 
     measure::figure gain_db [dict get $lna gain_db]
     measure::figure nf_db [dict get $lna nf_db]
@@ -128,11 +143,12 @@ measure::main {
     measure::figure model_nf_db [dict get $model nf_db]
     measure::figure model_s11_db [dict get $model s11_db]
     measure::figure gain_error_db [expr {abs([dict get $model gain_db] - [dict get $lna gain_db])}]
-    measure::figure iip3_model_dbm [fit::iip3_dbm $g1 $g3 [dict get $model transfer]]
+    measure::figure iip3_model_dbm [fit::iip3_dbm $g1 $g3 $transfer]
+    measure::figure iip3_core_dbm [fit::iip3_dbm $g1 $g3_core $transfer]
     measure::figure core_id_m1_ma [dict get $core id_m1_ma]
     measure::figure beta [expr {hypot([dict get $core beta_re], [dict get $core beta_im])}]
     measure::figure beta_departure_deg $departure
-    measure::figure core_iip3_gate_ua [expr {1e6 * [volterra::intercept_amplitude $fundamental $product]}]
+    measure::figure g3_core $g3_core
     dict for {key value} $parameters {
         measure::figure [string range $key 6 end] $value
     }

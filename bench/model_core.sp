@@ -71,7 +71,7 @@ foreach drive 0 1 2
     let vgs2 = v(xcore.vcas) - v(xcore.c)
     let vds2 = v(d) - v(xcore.c)
     let out = -i(vdrain)
-    wrdata network.txt drive_index vgs1 vds1 vgs2 vds2 out v(g) v(s)
+    wrdata core_network.txt drive_index vgs1 vds1 vgs2 vds2 out v(g) v(s)
     set appendwrite
   end
 end

@@ -170,16 +170,15 @@ proc fit::transconductance {beta_re beta_im frequency cin} {
     list [expr {$magnitude * 2 * $pi * $frequency * $cin}] $departure
 }
 
-# The model's g3 from the core's own third order at unit gate-current tones:
-# fundamental and product are the one-sided complex drain currents at f1 and
-# at the larger of 2f1 - f2 and 2f2 - f1 (model/volterra.tcl). Intercept in
-# gate current A^2 = |fundamental / product|; the model's control is
-# i / (w cin), so its intercept in v is A / (w cin) and
-# g3 = 4/3 g1 (w cin / A)^2, expanding (same sign as g1) where Re(product /
-# fundamental) > 0.
-proc fit::cubic {g1 fundamental product frequency cin} {
-    variable pi
-    foreach value [concat $g1 $fundamental $product $frequency $cin] {
+# The model's g3 from a third order analysed at tones of amplitude 1 of some
+# drive: fundamental and product are the one-sided complex outputs at f1 and
+# at the larger of 2f1 - f2 and 2f2 - f1 (model/volterra.tcl), so the
+# intercept in that drive is A = sqrt(|fundamental / product|). scale is the
+# model's control v per unit of the drive, so its intercept in v is A scale
+# and g3 = 4/3 g1 / (A scale)^2, expanding (same sign as g1) where
+# Re(product / fundamental) > 0.
+proc fit::cubic {g1 fundamental product scale} {
+    foreach value [concat $g1 $fundamental $product $scale] {
         if {![string is double -strict $value]} {
             error "fit::cubic: not a number: $value"
         }
@@ -194,12 +193,11 @@ proc fit::cubic {g1 fundamental product frequency cin} {
     if {$f2 == 0 || $p2 == 0} {
         error "fit::cubic: no fundamental or no product"
     }
-    if {$frequency <= 0 || $cin <= 0} {
-        error "fit::cubic: frequency $frequency, cin $cin"
+    if {$scale <= 0} {
+        error "fit::cubic: scale $scale"
     }
     set intercept2 [expr {sqrt($f2 / $p2)}]
-    set w [expr {2 * $pi * $frequency}]
-    set g3 [expr {4.0 / 3.0 * abs($g1) * ($w * $cin) ** 2 / $intercept2}]
+    set g3 [expr {4.0 / 3.0 * abs($g1) / ($intercept2 * $scale * $scale)}]
     # sign of Re(product / fundamental)
     if {$p_re * $f_re + $p_im * $f_im < 0} {
         set g3 [expr {-$g3}]

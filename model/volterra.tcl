@@ -588,8 +588,9 @@ proc volterra::find_device {netlist gate channel voltages} {
 
 # M1 and M2, each copied from the netlist and swept about its operating
 # point (voltages: node -> V at g, s, c, vcas, d, vss), as elements of the
-# analysis: name, controls and Taylor coefficients
-proc volterra::swept_elements {directory header netlist voltages} {
+# analysis: name, controls and Taylor coefficients. tag goes into the names
+# of the sweeps' files.
+proc volterra::swept_elements {directory header netlist voltages {tag ""}} {
     variable bench
     set elements {}
     foreach name {m1 m2} gate {g vcas} channel {{c s} {c d}} controls {{vgs1 vds1} {vgs2 vds2}} {
@@ -597,20 +598,20 @@ proc volterra::swept_elements {directory header netlist voltages} {
         if {$bulk ne "vss"} {
             error "$name: bulk on $bulk, the sweep holds it at vss"
         }
-        set subcircuit [file join $directory swept_$name.sp]
+        set subcircuit [file join $directory swept_$tag$name.sp]
         set handle [open $subcircuit w]
         puts $handle ".subckt swept d g s b"
         puts $handle "xdevice d g s b $model $parameters"
         puts $handle ".ends swept"
         close $handle
-        deck::run sweep_$name $directory \
+        deck::run sweep_$tag$name $directory \
             [list $header $subcircuit [file join $bench iip3_sweep.sp]] \
             [dict create vg0 [dict get $voltages $gate] vd0 [dict get $voltages $drain] \
                 vs0 [dict get $voltages $source]]
-        file rename -force [file join $directory sweep.txt] [file join $directory sweep_$name.txt]
+        file rename -force [file join $directory sweep.txt] [file join $directory sweep_$tag$name.txt]
         set vgs [expr {[dict get $voltages $gate] - [dict get $voltages $source]}]
         set vds [expr {[dict get $voltages $drain] - [dict get $voltages $source]}]
-        set coefficients [taylor [read_sweep [file join $directory sweep_$name.txt]] $vgs $vds]
+        set coefficients [taylor [read_sweep [file join $directory sweep_$tag$name.txt]] $vgs $vds]
         lappend elements [dict create name $name controls $controls coefficients $coefficients]
     }
     return $elements

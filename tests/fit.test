@@ -172,7 +172,7 @@ test fit-cubic {g3 = g1 (w cin)^2 |b3 / b1|, and the model's intercept in v is t
     set w [expr {2 * 3.14159265358979 * 2.4e9}]
     lassign [block {0 -3.87} {0 -2.0e4}] fundamental product
     set g1 [expr {3.87 * $w * 0.51e-12}]
-    set g3 [fit::cubic $g1 $fundamental $product 2.4e9 0.51e-12]
+    set g3 [fit::cubic $g1 $fundamental $product [expr {1.0 / ($w * 0.51e-12)}]]
     set block_intercept [expr {sqrt(4.0 / 3.0 * 3.87 / 2.0e4)}]
     list [near $g3 [expr {$g1 * ($w * 0.51e-12) ** 2 * 2.0e4 / 3.87}] 1e-9] \
         [near [expr {sqrt(4.0 / 3.0 * $g1 / $g3)}] [expr {$block_intercept / ($w * 0.51e-12)}] 1e-9]
@@ -180,13 +180,19 @@ test fit-cubic {g3 = g1 (w cin)^2 |b3 / b1|, and the model's intercept in v is t
 
 test fit-cubic-compressing {a product opposite the fundamental gives a negative g3} -body {
     lassign [block {0 -3.87} {0 2.0e4}] fundamental product
-    expr {[fit::cubic 0.03 $fundamental $product 2.4e9 0.51e-12] < 0}
+    expr {[fit::cubic 0.03 $fundamental $product 130.0] < 0}
 } -result 1
 
-test fit-cubic-bad {no product, a garbled pair or no cin fails} -body {
-    list [catch {fit::cubic 0.03 {0 -1.9} {0 0} 2.4e9 0.51e-12}] \
-        [catch {fit::cubic 0.03 {0 -1.9} {x 1} 2.4e9 0.51e-12}] \
-        [catch {fit::cubic 0.03 {0 -1.9} {0 -7e3} 2.4e9 0}]
+test fit-cubic-scale {twice the control per unit drive gives a quarter of g3} -body {
+    lassign [block {0 -3.87} {0 -2.0e4}] fundamental product
+    set ratio [expr {[fit::cubic 0.03 $fundamental $product 130.0] / [fit::cubic 0.03 $fundamental $product 260.0]}]
+    expr {abs($ratio - 4.0) < 1e-9}
+} -result 1
+
+test fit-cubic-bad {no product, a garbled pair or no scale fails} -body {
+    list [catch {fit::cubic 0.03 {0 -1.9} {0 0} 130.0}] \
+        [catch {fit::cubic 0.03 {0 -1.9} {x 1} 130.0}] \
+        [catch {fit::cubic 0.03 {0 -1.9} {0 -7e3} 0}]
 } -result {1 1 1}
 
 test fit-larger-product {the larger product is picked in either order} -body {

@@ -235,10 +235,10 @@ test levels-order {levels given out of order are sorted, and a missing figure fa
     list $order [catch {iip3::reduce [list [dict remove $run out_low_uv] $other]} message] $message
 } -result {{-35 -30} 1 {level -30: no out_low_uv (the run printed no figures?)}}
 
-test model-figure {the model's IIP3, gain error, g1 and g3 are read from its run} -body {
+test model-figure {the model's IIP3, the core's, the gain error, g1 and g3 are read from its run} -body {
     set model [iip3::model_figure [file join $cases iip3_model] tt]
-    list [dict get $model iip3_dbm] [dict get $model gain_error_db] [dict get $model g1] [dict get $model g3]
-} -result {0.040129 0.1287 0.029854 0.052255}
+    list [dict get $model iip3_dbm] [dict get $model core_dbm] [dict get $model gain_error_db] [dict get $model g1] [dict get $model g3]
+} -result {0.040129 -1.5557 0.1287 0.029854 0.052255}
 
 test model-figure-bad {a run without the model's IIP3, a nan, or no run at all, fails} -body {
     list [catch {iip3::model_figure [file join $cases iip3_model] ss_cold} message] $message \

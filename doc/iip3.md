@@ -6,10 +6,10 @@ extraction with fingers merged), lumped Q = 10 coils, the pad and ESD diodes at 
 
     make -f Makefile -f model/iip3.mk iip3
 
-which runs `tclsh bench/iip3.tcl -35 -30 -25 -20` on signoff/iip3/cuyvel.toml and writes
-build/iip3/results.md (every table below, and more) and doc/plots/iip3_tt.png. It takes about
-7 minutes on two cores. It is not part of CI. `tclsh bench/iip3.tcl --report` rebuilds the
-tables from the runs already in build/iip3. The tests are `tclsh tests/volterra.test`.
+which runs `tclsh bench/iip3.tcl -35 -30 -25 -20` on signoff/iip3/cuyvel.toml and the `model`
+bench of signoff/cuyvel.toml at tt and ss_cold, and writes build/iip3/results.md (every table
+below, and more) and doc/plots/iip3_tt.png. It takes about 9 minutes on two cores. It is not part
+of CI. `tclsh bench/iip3.tcl --report` rebuilds the tables from the runs already in build/iip3. The tests are `tclsh tests/volterra.test`.
 
 Tones: 2.410 and 2.415 GHz, so the products fall at 2.405 and 2.420 GHz. Every LO-related line
 (LO 2.39 GHz, f1 + f2 - LO, 2f - LO, LO +- (f2 - f1)) lies at least 10 MHz away. Levels are the
@@ -152,14 +152,36 @@ from -35 to -25 dBm (18.43 to 18.69 dB). Into R and C it rises 0.03 dB, and Volt
 The gate bias moving through RB at the beat is in the Volterra analysis, through Z(f2 - f1). It is
 not what sets the low-level products.
 
-**Behavioural model.** The model bench (`signoff sim signoff/cuyvel.toml model --corner tt`,
-extracted) fits g3 from the fundamental gain at -24 dBm against -40 dBm with the mixer switching,
-so its cubic holds the expansion that the switches cause. At tt it gives g1 = 31.2 mS,
-g3 = +0.408 A/V3 and an IIP3 of -8.69 dBm (`tclsh bench/iip3.tcl --report` puts it in
-results.md). That is 9.1 dB under Volterra's +0.40 dBm, which leaves the switches out, and lies
-between the one-level figures with the mixer at -35 and -30 dBm (-11.33 and -8.34 dBm). At ff_cold
-the model gives -9.11 dBm against Volterra's +3.31 dBm. The model's one cubic term cannot follow
-products that grow slower than 3:1, so its IIP3 holds only near the levels it was fitted at.
+## Behavioural model
+
+The model's g3 comes from the transistors' own Taylor coefficients. The model bench runs the same
+Volterra analysis as above, on lna into the port's R and C with M1 and M2 swept about lna's own
+operating point, and maps its intercept onto g3. The mapping goes through g1 and the model's
+control per volt of source, which its own linear run gives (model/fit.tcl, fit::cubic). No gain of
+lna and nothing with the mixer switching goes into it, so the model's IIP3 is Volterra's. The
+table puts it beside the two-tone transients into the port's R and C (extracted core, `make
+iip3`, model from `signoff sim signoff/cuyvel.toml model` at the same corners):
+
+| corner | model IIP3 (dBm) | g1 (mS), g3 (A/V3) | core alone (dBm) | one-level IIP3 into R and C at -35, -30, -25, -20 dBm | 3:1 line from the transients (dBm) |
+|---|---|---|---|---|---|
+| tt | +0.40 | 29.9, +0.048 | +0.04 | -1.83, -0.62, +0.38, -0.70 | -0.70 (3.40:1, -25 to -20 dBm) |
+| ss_cold | -3.36 | 28.1, +0.114 | -0.77 | -3.98, -2.55, -1.99, -3.48 | -1.99 (2.78:1, -30 to -25 dBm) |
+
+At tt the model lies 0.0 to 2.2 dB above the one-level figures and 1.1 dB above the 3:1 line.
+At ss_cold it lies -1.4 to +0.6 dB from them and 1.4 dB under the 3:1 line.
+
+The column "core alone" is the IIP3 that g3 would give from the drawn core by itself: lna_core
+with its gate driven by a current, its source through Lstrap and Ls and its drain at AC ground,
+analysed by the same series about that block's operating point (the bench prints it as
+iip3_core_dbm). It is not used. Over the five corners it reads +0.04, -0.77, +1.47, -1.56 and
++1.13 dBm (tt, ss_cold, ss_hot, ff_cold, ff_hot) against Volterra's +0.40, -3.36, -0.82, +3.31
+and +4.40 dBm for the whole amplifier, so it is up to 4.9 dB off. The product of this amplifier
+is a partial cancellation of the cubic terms and the order-2 paths through f2 - f1 and 2f (see
+above). Those paths return through the gate's termination at 5 MHz and 4.8 GHz, which the
+block's current drive replaces, and through the drain's swing, which the block holds at zero.
+
+The figure with the mixer switching (-11.3 to +1.1 dBm one-level at tt) is a figure of the whole
+receive chain. The model leaves it out, as Volterra does.
 
 ## Bench notes
 
@@ -169,5 +191,5 @@ products that grow slower than 3:1, so its IIP3 holds only near the levels it wa
   from 100 ns can start a rounding error after it, and its first window then fails.
 - With the mixer, a 1 ps step or reltol = 1e-5 stops at 477 ns with 'timestep too small' at a
   switch. The benches keep the project's 2 ps step and the default tolerances.
-- Each transient is 500 ns and takes about 50 s at tt. The make target runs 12 of them, two at a
+- Each transient is 500 ns and takes about 50 s at tt. The make target runs 16 of them, two at a
   time, plus the Volterra bench at two corners (about 15 s each).
