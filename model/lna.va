@@ -16,7 +16,9 @@ module cuyvel_lna(rfin, rfout, gnd);
     // i_in / (j w cin): the branch carries the gate's current and cin holds it
     // as M1's Cgs does, so v stands for V_GS. The drawn core's short-circuit
     // current gain beta = i_d / i_g (drain at AC ground, gate driven by a
-    // current) maps onto it as g1 = |beta| w cin, and its third order onto g3.
+    // current) maps onto it as g1 = |beta| w cin. g3 maps onto it the whole
+    // amplifier's third order into the port's R and C (Volterra series from
+    // M1's and M2's Taylor coefficients).
     // beta lies some 25 degrees past -90 (the bench prints beta_departure_deg),
     // which turns only the phase of the one-way gain, so g1 takes |beta|.
     parameter real g1 = 0.04;
