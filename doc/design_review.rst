@@ -158,6 +158,24 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - ``make plots`` on this machine, which had no gnuplot: it installed gnuplot-nox
        (build/gnuplot-install.log) and drew doc/plots/startup_tt.png from the extracted core.
        The failing branch (no apt, no gnuplot) was not run.
+   * - R16
+     - g1 matched to any terminal gain of lna (50 or 150 ohm source, or Y21) makes gain_error_db
+       zero by construction: the cascode is one-way and the model reproduces Zin and Zout, so a
+       wrong gain path in the model goes unseen.
+     - model_gain cannot fail
+     - g1 comes from the drawn core alone: lna_core with its gate driven by a current, s through
+       Lstrap and Ls, d held at vdd, beta = i_d / i_g at 2.4 GHz (bench/model_core.sp), and
+       g1 = abs(beta) w cin, the model's control being the voltage across cin (i_in / (j w cin),
+       which stands for V_GS). The output is a pi from d to rfout fitted from lna's impedances
+       with the port taken away. No parameter comes from a gain of lna. g3 maps the whole
+       amplifier's Volterra intercept into the port's R and C, from M1's and M2's Taylor
+       coefficients, onto the same control.
+     - ``signoff run signoff/cuyvel.toml``, extracted: gain_error_db at every corner (README).
+       A scratch copy with the control taken across rin (model/lna.va: ``v = V(na, nb)``), same
+       fit, ``sim model at tt`` and ``at ff_hot`` on the extracted core at M1's 2.3 mA: model
+       gain 8.25 dB against 18.38 dB at tt, gain_error_db 10.13 at tt and 10.43 at ff_hot, row
+       model_gain missed at both. The same scratch run at the previous design point (M1 at
+       2.62 mA) missed by 9.05 to 9.46 dB at all five corners.
 
 Crossed corners
 ---------------
@@ -265,12 +283,13 @@ names at every corner.
      - the coupling capacitor Cc drawn 3.1 x 3.1 um instead of 31 x 31 um in ip/lna.sp
      - spec:gain in signoff/cuyvel.toml
 
-small_coupling moves the model with the transistors, so model_gain cannot catch it (R10). In a
-patched copy at tt (``signoff sim signoff/cuyvel.toml rf`` and ``model``, extracted) the
-transistors' gain fell from 18.39 to 5.92 dB, and the refitted model followed: its gain from 18.39
-to 5.92 dB, g1 from 31.0 to 1.06 mS, rout from 107 ohm to 90 kohm, and gain_error_db stayed 0 in
-both runs. Zin and NF hardly moved (S11 -24.92 to -24.86 dB, NF 2.72 dB in both), since the port is
-noiseless and the cascode isolates the input from the load.
+small_coupling moves the model with the transistors, so model_gain cannot catch it (R10): the
+model now predicts the faulted gain from the faulted output network, as it should. In a patched
+copy at tt (``sim rf at tt`` and ``sim model at tt``, extracted, M1 at 2.3 mA) the transistors'
+gain fell from 18.38 to 5.85 dB and the model's from 18.58 to 6.07 dB (gain_error_db 0.20 and
+0.22), with the fitted cc at 21.1 fF instead of 1.94 pF and g1 unchanged (26.2 and 26.1 mS), since
+g1 comes from the core alone. Zin and NF hardly moved (S11 -24.87 to -24.97 dB, NF 2.78 dB in
+both), since the port is noiseless and the cascode isolates the input from the load.
 
 Release run
 -----------
