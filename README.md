@@ -4,8 +4,9 @@ Cuyvel is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 short-r
 an inductively degenerated cascode (nfet_01v8 M1 under M2, gate coil Lg, source coil Ls, and a
 drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a constant-gm beta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
-RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.9 mA
-from 1.8 V. The IP has no logic: there is no SystemVerilog, digital flow or logic fault in it.
+RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.5 mA
+from 1.8 V (M1 2.3 mA through a 1/32 replica). The IP has no logic: there is no SystemVerilog,
+digital flow or logic fault in it.
 Its datasheet is doc/datasheet.md, and its behavioural model model/lna.va.
 
 ```
@@ -28,7 +29,7 @@ else in lna stays schematic with lumped coils, as the specification has it.
 
 ![lna_core as drawn](doc/plots/lna_core_layout.png)
 
-The picture is made by `make layout-plot` from build/layout/lna_core.gds (166 x 94 um, 15,583 um2).
+The picture is made by `make layout-plot` from build/layout/lna_core.gds (157 x 94 um, 14,726 um2).
 
 ## Results at tt
 
@@ -40,37 +41,42 @@ signoff/cuyvel.toml` on a clean clone, and `sim BENCH` is `signoff sim signoff/c
 
 | figure | value | specification | run |
 |---|---|---|---|
-| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.39 dB | >= 16 dB | signoff run (rf), extracted |
-| noise figure at 2.4 GHz | 2.72 dB | <= 4.5 dB (stretch 3.2 dB) | signoff run (rf), extracted |
+| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.38 dB | >= 16 dB | signoff run (rf), extracted |
+| noise figure at 2.4 GHz | 2.78 dB | <= 4.5 dB (stretch 3.2 dB) | signoff run (rf), extracted |
 | S11, worst over 2.40 to 2.48 GHz | -24.9 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
-| input 1 dB compression | > -14 dBm (lower bound) | >= -24 dBm | signoff run (p1db), extracted |
-| supply power | 5.24 mW | <= 10 mW | signoff run (power), extracted |
-| supply current | 2.91 mA | 1.5 to 5.0 mA | signoff run (rf), extracted |
-| gain of the whole chain with the mixer switching | 18.38 dB | >= 16 dB | signoff run (downconvert), extracted |
+| input 1 dB compression | -14.5 dBm | >= -24 dBm | signoff run (p1db), extracted |
+| supply power | 4.48 mW | <= 10 mW | signoff run (power), extracted |
+| supply current (M1 2.31 mA) | 2.49 mA | 2.40 to 2.60 mA (project row idd_tt); bias window 1.5 to 5.0 mA | signoff run (rf), extracted |
+| gain of the whole chain with the mixer switching | 18.36 dB | >= 16 dB | signoff run (downconvert), extracted |
 | lowest mu, 0.1 to 20 GHz | 1.0007 | >= 1 | signoff run (stability), extracted |
-| lowest mu, 0.5 to 6 GHz, and mu at 2.4 GHz | 1.020, 2.63 | (design figures) | signoff run (stability), extracted |
-| start-up after the ramp, worst of three runs | 0.78 us | <= 10 us | signoff run (startup), extracted |
+| lowest mu, 0.5 to 6 GHz, and mu at 2.4 GHz | 1.020, 2.77 | (design figures) | signoff run (stability), extracted |
+| start-up after the ramp, worst of three runs | 1.02 us | <= 10 us | signoff run (startup), extracted |
 | supply sensitivity of M1's current | 0.056 | <= 0.1 (design target) | signoff run (startup), extracted |
-| gain over 20 mismatch samples | 18.18 to 18.83 dB | >= 16 dB | signoff run (rf, 20 samples), extracted |
-| M1's current on the core alone | 2.72 mA | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
+| gain over 20 mismatch samples | 17.56 to 18.94 dB | >= 16 dB | signoff run (rf, 20 samples), extracted |
+| model's gain against the transistors' | 0.20 dB | <= 1 dB | signoff run (model), model against extracted |
+| M1's current on the core alone | 2.38 mA (1.70 mA at ss_cold, 0.20 mA over the 1.5 mA floor) | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
 
 The same benches at the other corners (extracted, from the same `signoff run`):
 
-| corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | downconvert gain (dB) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 18.39 | 2.72 | -24.9 | 2.91 | 1.0007 | 0.78 | 18.38 |
-| ss, 1.62 V, -40 C | 19.04 | 2.33 | -25.0 | 2.11 | 1.0008 | 1.32 | 19.05 |
-| ss, 1.62 V, 85 C | 18.75 | 3.36 | -24.7 | 2.76 | 1.0008 | 1.46 | 18.73 |
-| ff, 1.98 V, -40 C | 17.56 | 2.03 | -23.0 | 3.03 | 1.0005 | 0.64 | 17.54 |
-| ff, 1.98 V, 85 C | 17.41 | 2.99 | -21.6 | 4.01 | 1.0005 | 0.79 | 17.39 |
+| corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 18.38 | 2.78 | -24.9 | 2.49 | 1.0007 | 1.02 | 18.36 | -14.5 | 0.20 |
+| ss, 1.62 V, -40 C | 19.23 | 2.36 | -24.2 | 1.84 | 1.0008 | 1.35 | 19.23 | -17.0 | 0.15 |
+| ss, 1.62 V, 85 C | 18.90 | 3.38 | -23.7 | 2.40 | 1.0008 | 1.35 | 18.87 | -14.7 | 0.16 |
+| ff, 1.98 V, -40 C | 17.44 | 2.12 | -23.1 | 2.56 | 1.0005 | 0.77 | 17.41 | > -14 | 0.24 |
+| ff, 1.98 V, 85 C | 17.25 | 3.10 | -21.6 | 3.39 | 1.0005 | 0.84 | 17.22 | > -14 | 0.25 |
 
-The gain spread over the corners is 1.63 dB against 3 dB. The lowest mu sits at the ends of the
+The gain spread over the corners is 1.98 dB against 3 dB. The lowest mu sits at the ends of the
 0.1 to 20 GHz range, where the DC-blocked RF port is nearly reactive and S12 S21 is tiny, so mu
 tends to 1/|S22|. The stability bench therefore also prints the lowest mu over 0.5 to 6 GHz (1.016
-to 1.025 over the corners, at 0.5 GHz) and mu at 2.4 GHz (2.12 to 3.70).
+to 1.025 over the corners, at 0.5 GHz) and mu at 2.4 GHz (2.20 to 4.05). At the fast corners the
+gain does not fall 1 dB below its -40 dBm value by -14 dBm, the highest level the p1db bench can
+run, so -14 dBm is printed there as a lower bound.
 
-The extracted core lost 0.8 dB of gain and 23 dB of S11 margin against the schematic before Lg, Ls
-and Rsh were re-centred on it (doc/notes/extracted-match-detune.md). The crossed corners (slow and
+M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica (M1 64 fingers, M1r 2, M2 32, M2r 1),
+a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA gives W 258 um, Ls 0.47 nH and
+Lg 11.3 nH, and Lg and Ls were centred on the extracted core at 10.25 and 0.53 nH
+(doc/error_budget.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
 doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/plots/startup_tt.png
 (`make plots`). The noise, match and gain budget against the synthesis is in doc/error_budget.md,
@@ -79,23 +85,29 @@ with the extracted core's wiring and M2's share, and the design review in doc/de
 ## Behavioural model
 
 model/lna.va is a Verilog-A model of lna for OpenVAF, continuous-time only. It holds a series R, L,
-C input branch that reproduces Zin near 2.4 GHz, a transconductance g1 v + g3 v^3 driven by the
-voltage across that C, the output tank as the port sees it (R, L and C in parallel), and the
-equivalent input noise as a series voltage and a parallel current source. The `model` bench fits
-every parameter at the corner from transistor runs of the extracted core, compiles the model in its
-run folder and runs it with the rf bench's source, pad and port:
+C input branch that reproduces Zin near 2.4 GHz, a drain current g1 v + g3 v^3 driven by the voltage
+across that C (v = i_in / (j w cin), which stands for M1's V_GS) into an internal drain node, an
+output pi network (the tank rd, ld, cd at the drain, cc in series to rfout, co at rfout), and the
+equivalent input noise as a series voltage and a parallel current source. g1 comes from the drawn
+core alone: lna_core with its gate driven by a current, its source through Lstrap and Ls and its
+drain held at vdd, g1 = abs(beta) w cin from its current gain beta = i_d / i_g at 2.4 GHz. The
+output network comes from lna's impedances between d and rfout, so no parameter comes from a gain
+of lna, and gain_error_db is a prediction. g3 maps the whole amplifier's Volterra intercept into
+the port's R and C (Taylor coefficients of M1 and M2) onto the model's control. The `model` bench
+fits every parameter at the corner from transistor runs of the extracted core, compiles the model
+in its run folder and runs it with the rf bench's source, pad and port:
 
 | figure at tt | transistors (extracted) | model |
 |---|---|---|
-| gain at 2.4 GHz | 18.39 dB | 18.39 dB |
-| NF at 2.4 GHz | 2.72 dB | 2.73 dB |
-| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -25.0 dB |
+| gain at 2.4 GHz | 18.38 dB | 18.58 dB |
+| NF at 2.4 GHz | 2.78 dB | 2.77 dB |
+| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -24.9 dB |
 
-Both columns are from `sim model` at tt. g1 is fitted to the transistors' gain, so gain_error_db is
-0 at every corner and model_gain shows that the fitting chain runs, not that the model predicts; a
-circuit slip moves both (doc/design_review.rst, planted faults). g3 comes from the gain at -24 dBm
-against -40 dBm with the mixer switching. It is positive (the gain expands there), and the IIP3 it
-implies (-9.1 to -6.3 dBm over the corners) is compared with the two-tone runs in doc/iip3.md. The
+Both columns are from `signoff run` (model bench) at tt. Over the five corners the model's gain
+lies 0.15 to 0.25 dB above the transistors'. A copy of the model with its control taken across the
+wrong element misses the row by 10 dB (doc/design_review.rst, R16). The model's IIP3 is Volterra's
+(-3.3 dBm at tt, -6.0 dBm at ss_cold), 2 to 4 dB above the two-tone transients into the port's R
+and C (doc/iip3.md). The figure with the mixer switching is a system figure and is left out. The
 fitted parameters at each corner are in doc/datasheet.md.
 
 ## Commands
@@ -106,7 +118,8 @@ fitted parameters at each corner are in doc/datasheet.md.
 `make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
 `make layout` draws the core into build/layout/lna_core.gds, `make extract` extracts it with
 `signoff extract` and merges its fingers (build/extracted/), `make synth` runs the synthesis at all
-five corners (writes synth/results.txt), `make budget` the error budget's runs, `make crossings` the
+five corners (writes synth/results.txt; it reads the extracted core's wiring, so it needs `make
+extract`), `make budget` the synthesis model against ngspice at the built sizes, `make crossings` the
 crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Volterra series against
 transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet` refreshes the
 datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
@@ -123,7 +136,7 @@ on the extracted core at the five corners of the specification and the mismatch 
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. signoff/pending lists what is still open, which CI prints after the runs: today
 only the p1db bench's top level, a limit of ngspice's diode model, with the compression point
-printed as a lower bound that meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
+printed as a lower bound at the fast corners, where it meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
 where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
 compiles model/lna.va with OpenVAF.
 

@@ -5,7 +5,7 @@ radio. It is an inductively degenerated cascode on sky130A (nfet_01v8 M1 under M
 Lg, a source coil Ls and a drain tank of Ld, a MIM capacitor and a poly shunt resistor. A
 constant-gm beta multiplier with a start-up branch biases it through a replica mirror, so its
 transconductance stays nearly flat over process and temperature. It drives the RF port of a 25%
-passive quadrature mixer through a 2 pF MIM coupling capacitor, and draws about 2.9 mA from 1.8 V.
+passive quadrature mixer through a 2 pF MIM coupling capacitor, and draws about 2.5 mA from 1.8 V.
 
 The gain is a voltage gain, from the available source voltage (half the open-circuit value of the
 50 ohm source) to the mixer's RF port. Every figure on this page comes from ngspice 45 with the
@@ -38,7 +38,7 @@ diodes, the mixer and its LO belong to the testbench.
 |---|---|---|---|
 | rfin | input | 0 V, set outside; the 4 pF Cin keeps M1's gate bias off the pin | the 50 ohm port through the bond pad (150 fF) and two junction ESD diodes (pw2nd to vss, pd2nw to vdd, 10 x 10 um each) |
 | rfout | output | 0.9 V, set by the mixer's channels; Cc blocks the tank's DC | the RF port of the 25% passive mixer (four nfet_01v8 switches of 10 / 0.15 um) |
-| vdd | supply | 1.8 V nominal, 1.62 to 1.98 V; 2.9 mA at tt | the drain tank (Ld and Rsh), the bias core and 10 pF of on-IP decoupling |
+| vdd | supply | 1.8 V nominal, 1.62 to 1.98 V; 2.49 mA at tt | the drain tank (Ld and Rsh), the bias core and 10 pF of on-IP decoupling |
 | vss | ground | 0 V | Ls's return, the core's one substrate net, the decoupling |
 
 The input match is set with the pad and ESD diodes in place, and the output tank is centred with
@@ -79,23 +79,23 @@ mismatch rows take 20 fixed-seed samples at tt, and the table gives their lowest
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | >= 16 dB | 18.39 | 19.043 | 18.748 | 17.561 | 17.412 |  | 17.412 (ff_hot) | 1.41 dB |
-| gain_highest (stretch) | <= 60 dB | 18.39 | 19.043 | 18.748 | 17.561 | 17.412 |  | 19.043 (ss_cold) | 41 dB |
-| nf | <= 4.5 dB | 2.7229 | 2.3347 | 3.3586 | 2.0296 | 2.9924 |  | 3.3586 (ss_hot) | 1.14 dB |
-| s11 | <= -8 dB | -24.919 | -24.952 | -24.679 | -22.957 | -21.594 |  | -21.594 (ff_hot) | 13.6 dB |
-| icp1db | >= -24 dBm | -14 | -14 | -14 | -14 | -14 |  | -14 (tt) | 10 dB |
-| power | <= 10 mW | 5.243 |  |  |  |  |  | 5.243 (tt) | 4.76 mW |
-| model_gain | <= 1 dB | 0 | 0 | 0 | 0 | 0 |  | 0 (tt) | 1 dB |
-| nf_stretch (stretch) | <= 3.2 dB | 2.7229 |  |  |  |  |  | 2.7229 (tt) | 0.477 dB |
-| s11_stretch (stretch) | <= -12 dB | -24.919 | -24.952 | -24.679 | -22.957 | -21.594 |  | -21.594 (ff_hot) | 9.59 dB |
-| function_tt | >= 16 dB | 18.377 |  |  |  |  |  | 18.377 (tt) | 2.38 dB |
-| function | >= 16 dB | 18.377 | 19.052 | 18.728 | 17.54 | 17.386 |  | 17.386 (ff_hot) | 1.39 dB |
+| gain | >= 16 dB | 18.382 | 19.229 | 18.899 | 17.436 | 17.25 |  | 17.25 (ff_hot) | 1.25 dB |
+| gain_highest (stretch) | <= 60 dB | 18.382 | 19.229 | 18.899 | 17.436 | 17.25 |  | 19.229 (ss_cold) | 40.8 dB |
+| nf | <= 4.5 dB | 2.7809 | 2.3568 | 3.3807 | 2.1203 | 3.1013 |  | 3.3807 (ss_hot) | 1.12 dB |
+| s11 | <= -8 dB | -24.873 | -24.157 | -23.695 | -23.07 | -21.638 |  | -21.638 (ff_hot) | 13.6 dB |
+| icp1db | >= -24 dBm | -14.471 | -16.955 | -14.662 | -14 | -14 |  | -16.955 (ss_cold) | 7.05 dB |
+| power | <= 10 mW | 4.4832 |  |  |  |  |  | 4.4832 (tt) | 5.52 mW |
+| model_gain | <= 1 dB | 0.1992 | 0.1513 | 0.1639 | 0.243 | 0.2477 |  | 0.2477 (ff_hot) | 0.752 dB |
+| nf_stretch (stretch) | <= 3.2 dB | 2.7809 |  |  |  |  |  | 2.7809 (tt) | 0.419 dB |
+| s11_stretch (stretch) | <= -12 dB | -24.873 | -24.157 | -23.695 | -23.07 | -21.638 |  | -21.638 (ff_hot) | 9.64 dB |
+| function_tt | >= 16 dB | 18.364 |  |  |  |  |  | 18.364 (tt) | 2.36 dB |
+| function | >= 16 dB | 18.364 | 19.232 | 18.873 | 17.41 | 17.22 |  | 17.22 (ff_hot) | 1.22 dB |
 | stability | >= 1 | 1.0007 | 1.0008 | 1.0008 | 1.0005 | 1.0005 |  | 1.0005 (ff_cold) | 0.00051 |
-| startup | <= 10 us | 0.7769 | 1.3212 | 1.4567 | 0.64452 | 0.79473 |  | 1.4567 (ss_hot) | 8.54 us |
-| gain_mismatch | >= 16 dB |  |  |  |  |  | 18.18 / 18.827 (20) | 18.18 (tt sample 4) | 2.18 dB |
-| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.6332 / 2.7683 (20) | 2.7683 (tt sample 1) | 1.73 dB |
-| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.81 / -24.284 (20) | -24.284 (tt sample 1) | 16.3 dB |
-| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.6305 (gain_highest - gain) | 1.37 dB |
+| startup | <= 10 us | 1.0176 | 1.3519 | 1.3495 | 0.77166 | 0.84169 |  | 1.3519 (ss_cold) | 8.65 us |
+| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.56 / 18.937 (20) | 17.56 (tt sample 12) | 1.56 dB |
+| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.6806 / 2.9303 (20) | 2.9303 (tt sample 12) | 1.57 dB |
+| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.358 / -23.381 (20) | -23.381 (tt sample 12) | 15.4 dB |
+| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.979 (gain_highest - gain) | 1.02 dB |
 
 Every value was simulated on the extracted core (values.csv: netlist configured).
 <!-- results: end -->
@@ -133,22 +133,22 @@ printed digit). The band of the specification is shaded.
 
 ![Gain against frequency, five corners, extracted core](plots/gain_frequency.png)
 
-The gain peaks at 2.45 GHz at tt (18.4 dB), and is within 3 dB of that peak from 2.01 to
-2.87 GHz. The slow corners, with the kit's capacitors high, peak near 2.37 GHz and the fast ones
-near 2.51 GHz. Across the band the gain stays within 0.31 dB of each corner's peak. The slow
-corners have the higher gain although they draw less current: the mixer port that loads the tank
-is 2.6 kohm at ss_cold and 1.3 kohm at ss_hot, against 1.1 kohm at tt and 0.8 kohm at both fast
-corners.
+The gain peaks at 2.475 GHz at tt (18.5 dB), and is within 3 dB of that peak from 2.05 GHz to
+the top of the sweep at 2.9 GHz. The slow corners, with the kit's capacitors high, peak near
+2.41 GHz and the fast ones near 2.52 GHz. Across the band the gain stays within 0.24 dB of each
+corner's peak. The slow corners have the higher gain although they draw less current: the mixer
+port that loads the tank is 2.6 kohm at ss_cold and 1.3 kohm at ss_hot, against 1.1 kohm at tt and
+0.8 kohm at both fast corners.
 
 ![Noise figure against frequency, five corners, extracted core](plots/nf_frequency.png)
 
-The noise figure is lowest at 2.28 to 2.30 GHz at every corner and rises slowly above the band.
+The noise figure is lowest at 2.34 to 2.37 GHz at every corner and rises slowly above the band.
 ss_hot is the noisiest corner, with 3.41 dB at the top of the band against 4.5 dB.
 
 ![S11 against frequency, five corners, extracted core](plots/s11_frequency.png)
 
-S11 stays below -8 dB from 2.13 to 2.85 GHz at every corner, and below -12 dB from 2.26 to
-2.67 GHz. Its null lies between 2.435 and 2.465 GHz at all five corners.
+S11 stays below -8 dB from 2.17 to 2.79 GHz at every corner, and below -12 dB from 2.28 to
+2.64 GHz. Its null lies between 2.435 and 2.46 GHz at all five corners.
 
 ### Gain against input level
 
@@ -157,10 +157,11 @@ S11 stays below -8 dB from 2.13 to 2.85 GHz at every corner, and below -12 dB fr
 The gains are the p1db bench's, at its five levels: `make curves` runs `signoff sim
 signoff/curves/cuyvel.toml p1db --corner C` on the extracted core, the same deck as the sign-off
 run's p1db bench, with the mixer switching, and its gains equal the sign-off run's. At every
-corner the gain first rises, by 0.15 to 0.28 dB at -24 dBm and by at most 0.39 dB up to -17 dBm.
-At -14 dBm it is still within 0.3 dB of the -40 dBm gain (0.24 dB below at ss_cold, 0.22 to
-0.27 dB above at the others), far from the 1 dB fall, so the compression point lies above
--14 dBm at every corner.
+corner the gain first rises, by 0.02 to 0.23 dB at -24 dBm, then falls. At -14 dBm it lies 1.19,
+2.14 and 1.27 dB under the -40 dBm gain at tt, ss_cold and ss_hot, so the compression point is
+interpolated there (-14.5, -17.0 and -14.7 dBm), and 0.76 and 0.46 dB under it at ff_cold and
+ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB above the row's
+-24 dBm.
 
 ### Start-up
 
@@ -182,16 +183,16 @@ the results table.
 
 | row | samples | lowest | mean | highest | standard deviation | limit |
 |---|---|---|---|---|---|---|
-| gain_mismatch | 20 | 18.18 | 18.434 | 18.827 | 0.184 dB | >= 16 dB |
-| nf_mismatch | 20 | 2.6332 | 2.7143 | 2.7683 | 0.0381 dB | <= 4.5 dB |
-| s11_mismatch | 20 | -25.81 | -25.02 | -24.284 | 0.443 dB | <= -8 dB |
+| gain_mismatch | 20 | 17.56 | 18.383 | 18.937 | 0.331 dB | >= 16 dB |
+| nf_mismatch | 20 | 2.6806 | 2.7822 | 2.9303 | 0.0624 dB | <= 4.5 dB |
+| s11_mismatch | 20 | -25.358 | -24.781 | -23.381 | 0.506 dB | <= -8 dB |
 <!-- mismatch: end -->
 
 ## Layout
 
 ![lna_core as drawn](plots/lna_core_layout.png)
 
-The core measures 166 x 94 um (15,583 um2). The RF half (M1, M2 and the replica inside their
+The core measures 157 x 94 um (14,726 um2). The RF half (M1, M2 and the replica inside their
 arrays) is on the west side and the bias half on the east. It is drawn by layout/lna_core.tcl
 from the kit's device generators in Magic, is clean in DRC (KLayout's deck and Magic's full
 rules) and matches its schematic in LVS with netgen. The bias half's PMOS mirror rows are
@@ -202,14 +203,17 @@ layout-plot` from build/layout/lna_core.gds. The coils and the capacitors of lna
 
 The behavioural model is model/lna.va, a continuous-time Verilog-A description of lna for OpenVAF
 (module cuyvel_lna, terminals rfin, rfout and gnd). It holds an input branch that reproduces the
-input impedance near 2.4 GHz (series rin, lin, cin), a transconductance with a cubic term
-(g1 v + g3 v^3, v the voltage across cin) into the output tank as the port sees it (rout, lout and
-cout in parallel), and equivalent input noise as a white series voltage en and a white parallel
-current in. The `model` command bench takes every parameter from simulations of the extracted core
-at the same corner: Zin over 2.3 to 2.5 GHz, the output admittance over the same band with the
-port taken away, the amplifier's own noise with a 50 and a 150 ohm source, g1 from the gain into
-the mixer port, and g3 from the gain at -24 dBm against -40 dBm with the mixer switching. The table
-below is written by `make datasheet` from that bench's parameter files
+input impedance near 2.4 GHz (series rin, lin, cin), a drain current g1 v + g3 v^3 driven by the
+voltage across cin (v = i_in / (j w cin), which stands for M1's V_GS) into an internal drain node,
+an output pi network (the tank rd, ld, cd at the drain, cc in series to rfout and co at rfout), and
+equivalent input noise as a white series voltage en and a white parallel current in. The `model`
+command bench takes every parameter from simulations of the extracted core at the same corner:
+Zin over 2.3 to 2.5 GHz, the impedance matrix between d and rfout with the port taken away, the
+amplifier's own noise with a 50 and a 150 ohm source, g1 = abs(beta) w cin from the current gain
+beta = i_d / i_g of lna_core alone (gate driven by a current, source through Lstrap and Ls, drain
+held at vdd, 2.4 GHz), and g3 from the whole amplifier's Volterra series into the port's R and C
+(Taylor coefficients of M1 and M2, no mixer switching). No parameter comes from a gain of lna. The
+table below is written by `make datasheet` from that bench's parameter files
 (build/signoff/cuyvel/spec/model/CORNER/parameters.txt) in the last sign-off run. Units are SI:
 ohm, H, F, S, A/V3, V and A per root Hz.
 
@@ -218,35 +222,37 @@ bench, extracted core, the rf bench's source, pad, ESD diodes and port):
 
 | corner | gain, transistors / model (dB) | NF, transistors / model (dB) | S11, transistors / model (dB) | model's IIP3 (dBm) |
 |---|---|---|---|---|
-| tt | 18.39 / 18.39 | 2.72 / 2.73 | -24.9 / -25.0 | -8.7 |
-| ss_cold | 19.04 / 19.04 | 2.33 / 2.35 | -25.0 / -24.1 | -7.3 |
-| ss_hot | 18.75 / 18.75 | 3.36 / 3.37 | -24.7 / -24.7 | -8.7 |
-| ff_cold | 17.56 / 17.56 | 2.03 / 2.04 | -23.0 / -23.0 | -9.1 |
-| ff_hot | 17.41 / 17.41 | 2.99 / 3.00 | -21.6 / -21.6 | -6.3 |
+| tt | 18.38 / 18.58 | 2.78 / 2.77 | -24.9 / -24.9 | -3.3 |
+| ss_cold | 19.23 / 19.38 | 2.36 / 2.36 | -24.2 / -24.1 | -6.0 |
+| ss_hot | 18.90 / 19.06 | 3.38 / 3.37 | -23.7 / -23.7 | -4.3 |
+| ff_cold | 17.44 / 17.68 | 2.12 / 2.12 | -23.1 / -23.1 | +0.4 |
+| ff_hot | 17.25 / 17.50 | 3.10 / 3.09 | -21.6 / -21.7 | +0.1 |
 
-The gain agrees by construction, since g1 is fitted to it; NF and S11 are the model's own
-predictions. To use the model, compile it (`openvaf model/lna.va`), load it in ngspice with
-`pre_osdi lna.osdi` in a control block, and instance it as `N1 rfin rfout 0 lna_model` with a
-`.model lna_model cuyvel_lna` card that takes the parameters of the corner from the table. lout
-holds rfout at 0 V DC, so a biased load such as the mixer's RF port needs a coupling capacitor in
-front of it. The cubic term holds near the levels it was fitted at only: the two-tone products
-grow slower than 3:1 at low levels (doc/iip3.md).
+The gain, NF and S11 are the model's predictions; the gain lies 0.15 to 0.25 dB above the
+transistors' (row model_gain, at most 1 dB). The model's IIP3 is Volterra's, which lies 2 to 4 dB
+above the two-tone transients into the port's R and C at tt and ss_cold (doc/iip3.md), so it is
+optimistic by that much. To use the model, compile it (`openvaf model/lna.va`), load it in
+ngspice with `pre_osdi lna.osdi` in a control block, and instance it as `N1 rfin rfout 0
+lna_model` with a `.model lna_model cuyvel_lna` card that takes the parameters of the corner from
+the table. rfout has no DC path of its own, as lna's behind Cc.
 
 <!-- model: begin -->
 <!-- generated by doc/datasheet/table.tcl from build/signoff/cuyvel/spec/model, signoff run signoff/cuyvel.toml (SIGNOFF PASS); do not edit -->
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rin | 44.414 | 43.907 | 44.45 | 44.508 | 43.818 |
-| lin | 9.0879e-9 | 8.9212e-9 | 8.8714e-9 | 9.1191e-9 | 9.1401e-9 |
-| cin | 5.1154e-13 | 5.2898e-13 | 5.2703e-13 | 5.0054e-13 | 4.9749e-13 |
-| g1 | 0.031228 | 0.027871 | 0.027548 | 0.035787 | 0.034082 |
-| g3 | 0.4081 | 0.28226 | 0.37962 | 0.49556 | 0.24011 |
-| rout | 106.36 | 129.39 | 133.14 | 82.915 | 84.874 |
-| lout | 4.2511e-9 | 4.0706e-9 | 3.9978e-9 | 5.8587e-9 | 5.4069e-9 |
-| cout | 1.042e-12 | 1.1697e-12 | 1.1837e-12 | 7.4095e-13 | 7.8357e-13 |
-| en | 6.9863e-10 | 6.2553e-10 | 7.9582e-10 | 5.8905e-10 | 7.5106e-10 |
-| in | 8.562e-12 | 7.9374e-12 | 1.0168e-11 | 6.782e-12 | 8.9812e-12 |
+| rin | 46.703 | 46.126 | 46.847 | 46.301 | 45.82 |
+| lin | 1.0615e-8 | 1.0511e-8 | 1.045e-8 | 1.0631e-8 | 1.0639e-8 |
+| cin | 4.321e-13 | 4.4154e-13 | 4.399e-13 | 4.2527e-13 | 4.2314e-13 |
+| g1 | 0.026215 | 0.024598 | 0.024259 | 0.028211 | 0.026747 |
+| g3 | -0.074018 | -0.13294 | -0.090608 | -0.032968 | -0.032838 |
+| rd | 120.84 | 130.48 | 134.57 | 105.92 | 109.63 |
+| ld | 3.095e-9 | 3.0925e-9 | 3.0921e-9 | 3.0934e-9 | 3.0931e-9 |
+| cd | 1.1875e-12 | 1.3234e-12 | 1.3246e-12 | 1.0596e-12 | 1.0601e-12 |
+| cc | 1.9406e-12 | 2.177e-12 | 2.177e-12 | 1.7167e-12 | 1.7167e-12 |
+| co | 2e-14 | 2e-14 | 2e-14 | 2e-14 | 2e-14 |
+| en | 7.2513e-10 | 6.4534e-10 | 8.193e-10 | 6.1727e-10 | 7.8531e-10 |
+| in | 7.9132e-12 | 7.2549e-12 | 9.2927e-12 | 6.4082e-12 | 8.4821e-12 |
 <!-- model: end -->
 
 ## Two-tone IIP3

@@ -30,10 +30,10 @@ The reduction (bench/lib/fundamental.ctl) used to take the step across the windo
 whole half step. That added x(from) (h - 2 (t1 - from)) / T to every bin, where h is that step
 and t1 the first point inside. With the port's DC and LO on v(rfout) that was about 7.3 uV in
 the run above: the bins at 2.370, 2.375 and 2.385 GHz, now under 0.1 uV, read 7.2 to 7.3 uV.
-The products then read 174.6 and 201.4 uV instead of 181.6 and 195.3 uV, which puts the
-one-level IIP3 with the mixer at -35 dBm at -11.33 instead of -11.19 dBm. The reduction now cuts
-both end steps at the window. The tables below were made before that change and have not been
-rerun; the same few uV weigh less at the higher levels. The cause and the runs are in
+The products then read 174.6 and 201.4 uV instead of 181.6 and 195.3 uV, which put the
+one-level IIP3 with the mixer at -35 dBm at -11.33 instead of -11.19 dBm (that run at the
+previous design point, M1 at 2.62 mA). The reduction now cuts both end steps at the window, and
+every table below was made with it. The cause and the runs are in
 doc/notes/fundamental-leakage.md.
 
 ![IIP3 at tt](plots/iip3_tt.png)
@@ -76,97 +76,56 @@ diodes' nonlinearity.
 
 ## Results
 
-Volterra, extracted core (the worst corner was picked from all five corners of the
-specification, run once with the same bench: tt +0.40, ss_cold -3.36, ss_hot -0.82, ff_cold
-+3.31, ff_hot +4.40 dBm):
+All tables are from one `make iip3` at the design point of M1 at 2.3 mA (1/32 replica, M1
+275 um, Lg 10.25 nH, Ls 0.53 nH), extracted core. Volterra, with the mixer port as its R and C:
 
 | corner | IIP3 (dBm) | M1 alone | M1's V_GS terms alone | gain (dB) | M1 g1, g2, g3 | port R, C |
 |---|---|---|---|---|---|---|
-| tt | **+0.40** | +0.23 | +5.79 | 18.41 | 39.1 mS, 0.219 A/V2, 0.325 A/V3 | 1108 ohm, 36.5 fF |
-| ss_cold (worst) | **-3.36** | -1.33 | +2.02 | 19.03 | 34.9 mS, 0.241 A/V2, 0.447 A/V3 | 2636 ohm, 34.1 fF |
+| tt | **-3.28** | -4.63 | +6.16 | 18.41 | 33.5 mS, 0.176 A/V2, 0.175 A/V3 | 1108 ohm, 36.5 fF |
+| ss_cold (worst) | **-5.98** | -6.98 | +9.89 | 19.23 | 30.3 mS, 0.193 A/V2, 0.238 A/V3 | 2636 ohm, 34.1 fF |
 
-ss_cold is the worst corner. Slow devices at 1.62 V and -40 C put M1 at its lowest current (1.90
-mA against 2.62 mA at tt), so its g3/g1 is highest, and the gain is highest too. The Volterra
-gain matches the rf bench (18.41 against 18.39 dB at tt). g3 is positive, which means expansion,
-as it should be for M1 in moderate inversion.
+ss_cold is the worst corner: slow devices at 1.62 V and -40 C put M1 at its lowest current
+(1.71 mA against 2.31 mA at tt), and the gain is highest there. The Volterra gain matches the rf
+bench (18.41 against 18.38 dB at tt). The other three corners' figures are the model bench's
+iip3_model_dbm in the sign-off run (the datasheet), since the model's g3 maps the same analysis.
 
-At tt the lower product is made of three paths: the cubic terms (0.97 of the whole product, at
-31 deg), the order-2 interaction through f2 - f1 (1.28, at 140 deg) and through 2f (1.05, at
--132 deg). They cancel in part. M1's V_DS and cross terms cost 5.6 dB against its V_GS terms
-alone. M1 sits at V_DS = 0.33 V, near the edge of saturation (gds = 2.9 mS). M2 moves the figure
-by less than 0.2 dB at tt (2.0 dB at ss_cold).
+At tt the lower product is made of three paths that cancel in part: the cubic terms (0.36 of the
+whole product, at -77 deg), the order-2 interaction through f2 - f1 (0.70, at 151 deg) and through
+2f (0.57, at -130 deg). M1's V_DS and cross terms cost 10.8 dB against its V_GS terms alone, more
+than the 5.6 dB at the previous design point (M1 at 2.62 mA): the smaller M1 at the lower current
+sits with less V_DS over its saturation voltage.
 
-The interaction at the beat goes through Z(f2 - f1) = -1.21 ohm, which is mostly Ls's series
-loss. The gate moves a quarter as much as the source there (0.047 against 0.180 V per V^2 of
-tone amplitude). So the gate bias moving through RB at the beat is a small part of it.
-
-Two-tone transients at tt (one-level IIP3 = level + (tone - larger product) / 2):
+Two-tone transients into the port's R and C and with the mixer switching, tt (one-level IIP3 =
+level + (tone - larger product) / 2):
 
 | level (dBm) | into R and C: products (dBc), one-level IIP3 | mixer switching: products (dBc), one-level IIP3 | mixer over R and C |
 |---|---|---|---|
-| -35 | -66.3, -1.83 dBm | -47.3, -11.33 dBm | +19.0 dB |
-| -30 | -58.8, -0.62 dBm | -43.3, -8.34 dBm | +15.5 dB |
-| -25 | -50.8, +0.38 dBm | -46.2, -1.90 dBm | +4.8 dB |
-| -20 | -38.6, -0.70 dBm | -42.1, +1.06 dBm | -3.2 dB |
+| -35 | -62.4, -59.4; -5.28 dBm | -50.3, -49.5; -10.24 dBm | +9.9 dB |
+| -30 | -50.3, -48.9; -5.53 dBm | -48.9, -47.9; -6.03 dBm | +1.1 dB |
+| -25 | -37.3, -37.4; -6.34 dBm | -43.0, -43.8; -3.51 dBm | -5.4 dB |
+| -20 | -25.4, -25.3; -7.35 dBm | -26.1, -26.2; -6.96 dBm | -0.4 dB |
 
-How the products grow, pair by pair:
+Into R and C the products grow 3.10, 3.27 and 3.23:1 pair by pair, and the 3:1 line through
+-20 dBm gives -7.35 dBm. At ss_cold into R and C the one-level figures are -8.26, -8.21, -8.87
+and -8.83 dBm (3:1 line -8.83 dBm), and with the mixer switching -8.28, -6.15, -8.41 and
+-8.70 dBm.
 
-| levels (dBm) | into R and C | mixer, tt | mixer, ss_cold |
-|---|---|---|---|
-| -35 to -30 | 2.52:1 | 1.83:1 | 1.00:1 |
-| -30 to -25 | 2.60:1 | 0.45:1 | 1.67:1 |
-| -25 to -20 | 3.40:1 | 1.80:1 | 3.51:1 |
+**Volterra against the transients into R and C** is a miss at this design point. Volterra lies
+2.0 to 4.1 dB above the one-level figures at tt (3.9 dB above the 3:1 line) and 2.2 to 2.9 dB
+above them at ss_cold (2.9 dB above the 3:1 line). At the previous design point the two agreed
+within 0.0 to 2.2 dB at tt. The second order agrees at the source (the 5 MHz beat there is 23,
+72, 228 and 721 uV by Volterra against 24, 72, 197 and 448 uV), and M1's DC rise agrees within
+a factor of 1.8 (29, 91, 289 and 913 uA against 51, 143, 293 and 696 uA). What Volterra leaves
+out is the likely remainder: the nonlinear capacitances of M1 and M2 (M1 now closer to the edge
+of saturation), the body effect's nonlinearity and the ESD diodes. No run separates them yet.
+The -35 dBm run had not settled at the gate (201 uV read at 5 MHz on the gate, against 7 uV by
+Volterra, and the two products 3 dB apart), so that figure carries about 1 dB.
 
-At ss_cold with the mixer the one-level IIP3 is -10.02, -5.00, -1.66 and -3.06 dBm at -35, -30,
--25 and -20 dBm.
-
-**Into the port's R and C**, the transient agrees with Volterra. The one-level figures are
--1.83, -0.62, +0.38 and -0.70 dBm against +0.40 dBm, 0.0 to 2.2 dB apart. The products grow
-2.5 to 3.4:1. The 3:1 line through -20 dBm (the pair from -25 to -20 dBm grows 3.40:1) gives
--0.70 dBm, 1.1 dB under Volterra.
-
-The second order agrees too. At -35, -30, -25 and -20 dBm, Volterra gives M1's DC rise as 26,
-83, 264 and 834 uA, and the transient gives 43, 125, 320 and 800 uA. Volterra gives the 5 MHz
-beat on the source as 23, 72, 227 and 719 uV, and the transient gives 24, 74, 217 and 598 uV.
-
-The misses:
-
-- The runs at -35 and -30 dBm had not settled. The product differs by 20% and 11% between the
-  early and late windows, so those two figures carry about 1 dB. M1's gate settles through RB
-  (RB (Cin + Cgs) about 0.15 us) after the tones start at t = 0.
-- The 5 MHz line read on the gate (128 to 376 uV) is not quadratic and is far above Volterra's
-  6 to 187 uV. It is most likely that slow settling read in the 5 MHz bin, and not a beat. Not
-  shown.
-- Nonlinear capacitances and the ESD diodes are left out of Volterra. They may account for the
-  remaining 1 to 2 dB. Not separated.
-
-**With the mixer switching**, no pair of levels grows 3:1 at tt, so no intercept is extrapolated.
-The one-level figure reads from -11.3 dBm at -35 dBm up to +1.1 dBm at -20 dBm. The products do
-not follow a power law: they even fall from -30 to -25 dBm. At ss_cold the only pair near 3:1 is
--25 to -20 dBm (3.51:1, just outside the 2.5 to 3.5 band), where the one-level figure is -3.06
-dBm, against Volterra's -3.36 dBm.
-
-**Mechanism.** The mixer switches set the low-level products. At -35 dBm the products with the
-mixer switching stand 19 dB above those of the same amplifier into the port's R and C. At -30
-dBm they stand 15.5 dB above. They are real lines, not a floor:
-
-- The product barely moves with reltol = 1e-4 (176.5 against 174.6 uV at -35 dBm) or with Gear
-  integration (163 uV). These scratch runs are not part of the make target.
-- The fifth-order lines at 2.400 and 2.425 GHz are also there, at about -83 dBc.
-
-The Volterra analysis holds the port as a linear R and C and leaves this mechanism out.
-
-The products grow slower than 3:1 and have a strong fifth order at 47 mV per tone on the port.
-That points to a nonlinearity whose voltage scale is tens of mV, such as the switches passing
-through weak inversion on each 20 ps LO edge. That is an explanation, not a result: no run
-separates it.
-
-The gain expansion seen in p1db belongs to the same port. With the mixer the gain rises 0.26 dB
-from -35 to -25 dBm (18.43 to 18.69 dB). Into R and C it rises 0.03 dB, and Volterra predicts
-+0.013 dB (+4.6 dB per mW of each tone at tt).
-
-The gate bias moving through RB at the beat is in the Volterra analysis, through Z(f2 - f1). It is
-not what sets the low-level products.
+**With the mixer switching** the products at -35 dBm stand 9.9 dB above those into R and C, and
+no pair of levels grows 3:1 at tt (1.34, 1.98 and 4.22:1), so no intercept is extrapolated there.
+The switches set the low-level products: the Volterra analysis holds the port as a linear R and C
+and leaves that mechanism out. This is a figure of the whole receive chain, kept apart from the
+amplifier's.
 
 ## Behavioural model
 
@@ -174,30 +133,21 @@ The model's g3 comes from the transistors' own Taylor coefficients. The model be
 Volterra analysis as above, on lna into the port's R and C with M1 and M2 swept about lna's own
 operating point, and maps its intercept onto g3. The mapping goes through g1 and the model's
 control per volt of source, which its own linear run gives (model/fit.tcl, fit::cubic). No gain of
-lna and nothing with the mixer switching goes into it, so the model's IIP3 is Volterra's. The
-table puts it beside the two-tone transients into the port's R and C (extracted core, `make
-iip3`, model from `signoff sim signoff/cuyvel.toml model` at the same corners):
+lna and nothing with the mixer switching goes into it, so the model's IIP3 is Volterra's. Beside
+the two-tone transients into the port's R and C (extracted core, `make iip3`, which runs the model
+bench at the same corners):
 
-| corner | model IIP3 (dBm) | g1 (mS), g3 (A/V3) | core alone (dBm) | one-level IIP3 into R and C at -35, -30, -25, -20 dBm | 3:1 line from the transients (dBm) |
+| corner | model IIP3 (dBm) | model g1 (S), g3 (A/V3) | core alone (dBm) | one-level IIP3 into R and C at -35, -30, -25, -20 dBm | model minus transient (dB) |
 |---|---|---|---|---|---|
-| tt | +0.40 | 29.9, +0.048 | +0.04 | -1.83, -0.62, +0.38, -0.70 | -0.70 (3.40:1, -25 to -20 dBm) |
-| ss_cold | -3.36 | 28.1, +0.114 | -0.77 | -3.98, -2.55, -1.99, -3.48 | -1.99 (2.78:1, -30 to -25 dBm) |
+| tt | -3.28 | 0.02622, -0.07402 | -2.94 | -5.28, -5.53, -6.34, -7.35 | +2.00, +2.24, +3.05, +4.07 |
+| ss_cold | -5.98 | 0.0246, -0.1329 | -5.01 | -8.26, -8.21, -8.87, -8.83 | +2.29, +2.23, +2.90, +2.86 |
 
-At tt the model lies 0.0 to 2.2 dB above the one-level figures and 1.1 dB above the 3:1 line.
-At ss_cold it lies -1.4 to +0.6 dB from them and 1.4 dB under the 3:1 line.
-
-The column "core alone" is the IIP3 that g3 would give from the drawn core by itself: lna_core
-with its gate driven by a current, its source through Lstrap and Ls and its drain at AC ground,
-analysed by the same series about that block's operating point (the bench prints it as
-iip3_core_dbm). It is not used. Over the five corners it reads +0.04, -0.77, +1.47, -1.56 and
-+1.13 dBm (tt, ss_cold, ss_hot, ff_cold, ff_hot) against Volterra's +0.40, -3.36, -0.82, +3.31
-and +4.40 dBm for the whole amplifier, so it is up to 4.9 dB off. The product of this amplifier
-is a partial cancellation of the cubic terms and the order-2 paths through f2 - f1 and 2f (see
-above). Those paths return through the gate's termination at 5 MHz and 4.8 GHz, which the
-block's current drive replaces, and through the drain's swing, which the block holds at zero.
-
-The figure with the mixer switching (-11.3 to +1.1 dBm one-level at tt) is a figure of the whole
-receive chain. The model leaves it out, as Volterra does.
+The model is therefore 2 to 4 dB optimistic in IIP3 against the transistors' transients, as
+Volterra is. The column "core alone" is the IIP3 that g3 would give from the drawn core by itself
+(gate driven by a current, source through Lstrap and Ls, drain at AC ground, the bench's
+iip3_core_dbm). It is not used: the product is a partial cancellation of the cubic terms and the
+order-2 paths, which return through the gate's termination at 5 MHz and 4.8 GHz and through the
+drain's swing, both of which the block replaces (design note on the core's third order).
 
 ## Bench notes
 
