@@ -4,6 +4,18 @@ namespace eval fit {
     variable pi 3.14159265358979
 }
 
+# One table row: count numbers, or an error naming the fit
+proc fit::check_row {fit count what row} {
+    if {[llength $row] != $count} {
+        error "fit::$fit: not $what: $row"
+    }
+    foreach value $row {
+        if {![string is double -strict $value]} {
+            error "fit::$fit: not a number: $value"
+        }
+    }
+}
+
 # Series R, L, C from Zin at two or more frequencies: R is the mean of Re Z,
 # and X = w L - 1 / (w C) is fitted by least squares in L and 1/C.
 # rows: {frequency re im}
@@ -20,14 +32,7 @@ proc fit::rlc {rows} {
     set sax 0.0
     set sbx 0.0
     foreach row $rows {
-        if {[llength $row] != 3} {
-            error "fit::rlc: not frequency, Re and Im: $row"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                error "fit::rlc: not a number: $value"
-            }
-        }
+        fit::check_row rlc 3 "frequency, Re and Im" $row
         lassign $row frequency re im
         set w [expr {2 * $pi * $frequency}]
         set a $w
@@ -92,14 +97,7 @@ proc fit::output_pi {rows} {
     set sum_shunt 0.0
     set sum_w2 0.0
     foreach row $rows {
-        if {[llength $row] != 9} {
-            error "fit::output_pi: not frequency and four complex impedances: $row"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                error "fit::output_pi: not a number: $value"
-            }
-        }
+        fit::check_row output_pi 9 "frequency and four complex impedances" $row
         lassign $row frequency a11 b11 a21 b21 a12 b12 a22 b22
         if {$frequency <= 0} {
             error "fit::output_pi: frequency $frequency"
