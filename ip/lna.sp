@@ -7,7 +7,7 @@
 xcin rfin in sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * estimate: Cin bottom plate and wire
 cin_est in vss 60f
-* Lg 10.25 nH: synthesis at tt and 2.3 mA gives 11.26 nH at W 258 um; centred on the
+* Lg 10.25 nH: synthesis at tt and 2.3 mA gives 11.36 nH at W 255 um; centred on the
 * extracted core at the built 275 um (doc/error_budget.md)
 xlg in gate coil l=10.25n
 * estimate: Lg to core wire
@@ -23,7 +23,7 @@ xcore g s d vdd vss lna_core
 * the core's ground return to its vss label, about 1 pH each; Magic extracts
 * no inductance, and Ls is centred with this in series
 lstrap s s_coil 2p
-* Ls 0.53 nH: synthesis gives 0.467 nH; brings Re(Zin) at the port to 50 ohm on
+* Ls 0.53 nH: synthesis gives 0.464 nH; brings Re(Zin) at the port to 50 ohm on
 * the extracted core
 xls s_coil vss coil l=0.53n
 

@@ -74,8 +74,8 @@ gain does not fall 1 dB below its -40 dBm value by -14 dBm, the highest level th
 run, so -14 dBm is printed there as a lower bound.
 
 M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica (M1 64 fingers, M1r 2, M2 32, M2r 1),
-a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA gives W 258 um, Ls 0.47 nH and
-Lg 11.3 nH, and Lg and Ls were centred on the extracted core at 10.25 and 0.53 nH
+a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA gives W 255 um, Ls 0.46 nH and
+Lg 11.4 nH, and Lg and Ls were centred on the extracted core at 10.25 and 0.53 nH
 (doc/error_budget.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
 doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/plots/startup_tt.png

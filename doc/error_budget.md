@@ -15,20 +15,21 @@ Design point read from ip/: M1 275.2 um (64 fingers, L 0.15 um), M2 144 um (L 0.
 10.25 nH, Ls 0.53 nH, Lstrap 2 pH, gate resistance 2.05 ohm, Ld 3 nH, Rsh w 7 l 2.4 (171.25 ohm), Ct
 1.053 pF, Cc 1.941 pF, Cin 3.898 pF, the Cin, gate and drain wire estimates, and the port at
 1107.7 ohm in parallel with 36.45 fF plus the 20 fF output wire estimate. M1 runs 2.307 mA in both
-views (1/32 replica). All figures are from one `make budget` (ngspice 45, sky130A at tt; extracted
-is build/extracted/lna_core.merged.spice from `make extract`).
+views (1/32 replica), and the kit sweep holds M1's drain at node c's 0.25 V. All figures are
+from one `make budget` (ngspice 45, sky130A at tt; extracted is
+build/extracted/lna_core.merged.spice from `make extract`).
 
 | figure | model | ngspice | difference | limit | |
 |---|---|---|---|---|---|
-| NF, schematic (`ngspice -b bench/budget.sp`) | 2.619 dB | 2.722 dB | -0.103 dB | 0.3 dB | pass |
-| Zin, schematic | 37.69 - j29.58 ohm | 39.89 - j26.61 ohm | 7.7 % of \|Zin\| | 10 % | pass |
-| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.598 dB | 2.781 dB | -0.183 dB | 0.3 dB | pass |
-| Zin, extracted | 44.56 - j7.80 ohm | 47.13 - j4.75 ohm | 8.4 % of \|Zin\| | 10 % | pass |
-| gain to rfout, schematic | 19.14 dB | 18.87 dB | +0.27 dB | none | |
-| gain to rfout, extracted | 18.78 dB | 18.38 dB | +0.40 dB | none | |
+| NF, schematic (`ngspice -b bench/budget.sp`) | 2.635 dB | 2.722 dB | -0.087 dB | 0.3 dB | pass |
+| Zin, schematic | 37.52 - j29.66 ohm | 39.89 - j26.61 ohm | 8.1 % of \|Zin\| | 10 % | pass |
+| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.613 dB | 2.781 dB | -0.168 dB | 0.3 dB | pass |
+| Zin, extracted | 44.36 - j7.89 ohm | 47.13 - j4.75 ohm | 8.9 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | 19.08 dB | 18.87 dB | +0.27 dB | none | |
+| gain to rfout, extracted | 18.73 dB | 18.38 dB | +0.40 dB | none | |
 
-Both Zin figures pass on |Zin|, not on Re and Im apart: the model's Im(Zin) is 3.0 ohm more
-capacitive than ngspice's in both views, which is 11% of the schematic's imaginary part and 64% of
+Both Zin figures pass on |Zin|, not on Re and Im apart: the model's Im(Zin) is 3.1 ohm more
+capacitive than ngspice's in both views, which is 11% of the schematic's imaginary part and 66% of
 the extracted core's small one. The extracted core's wiring enters the model pair by pair (g-s
 22.7 fF, c-s 32.9, c-g 13.0, c-d 10.3, and 32.5, 8.5, 11.2 and 14.6 fF from g, c, s and d to the AC
 grounds), read by synth/netlist.tcl from the extracted netlist.
@@ -40,14 +41,14 @@ Shares of F - 1 on the schematic:
 | Lg loss | 0.359 | 0.359 |
 | gate resistance | 0.044 | 0.044 |
 | Ls loss | 0.013 | 0.013 |
-| M1 (channel with the kit's excess, induced gate noise) | 0.265 | 0.247 (drain, flicker, body resistors) |
-| M2 | 0.067 | 0.103 |
-| Rsh | 0.058 | 0.065 |
+| M1 (channel with the kit's excess, induced gate noise) | 0.270 | 0.247 (drain, flicker, body resistors) |
+| M2 | 0.068 | 0.103 |
+| Rsh | 0.059 | 0.065 |
 | Ld loss | 0.022 | 0.024 |
 
-M2 is the term left between the two: the model's node c and M2 take 0.036 less of F - 1 than
-ngspice (0.044 less on the extracted core, 0.092 against 0.136), and the model's gain to d reads
-0.28 dB high, which lowers every share referred through it (M2, Rsh, Ld). The bias network and RB
+M2 is the term left between the two: the model's node c and M2 take 0.035 less of F - 1 than
+ngspice (0.043 less on the extracted core, 0.093 against 0.136), and the model's gain to d reads
+0.21 dB high, which lowers every share referred through it (M2, Rsh, Ld). The bias network and RB
 (about 0.01 together) are still outside the model. The Lg loss's share grew from 0.308 to 0.359
 with the smaller M1: its Cgs needs a larger Lg, whose loss grows with it.
 
@@ -58,10 +59,10 @@ off, at the same design point (the `without` lines of the same `make budget`).
 
 | term | NF, schematic | Zin, schematic | NF, extracted | Zin, extracted |
 |---|---|---|---|---|
-| M1's gate-bulk capacitance (kit sweep at node c's bias) | -0.173 dB | +1.96 + j17.09 ohm | -0.067 dB | +2.22 + j16.10 ohm |
-| M2's channel noise (kit excess 2.08 over EKV's G_nch) | +0.163 dB | none | +0.226 dB | none |
-| Rsh and Ld's loss | +0.193 dB | none | +0.216 dB | none |
-| kit excess channel noise (M1 1.78, M2 2.08) | +0.339 dB | none | +0.339 dB | none |
+| M1's gate-bulk capacitance (kit sweep at node c's bias, 0.25 V) | -0.172 dB | +1.95 + j16.93 ohm | -0.066 dB | +2.21 + j15.95 ohm |
+| M2's channel noise (kit excess 2.09 over EKV's G_nch) | +0.164 dB | none | +0.228 dB | none |
+| Rsh and Ld's loss | +0.195 dB | none | +0.218 dB | none |
+| kit excess channel noise (M1 1.82, M2 2.09) | +0.352 dB | none | +0.351 dB | none |
 
 Cgb lowers NF at this Lg because it brings the gate node near resonance: without it the model's
 input is far more capacitive. M2's capacitance at node c (its own capacitances, M1's drain
@@ -77,14 +78,14 @@ Ls 0.58 nH, gate resistance 1.74 ohm) gave NF -0.138 dB and Zin 7.9% on the sche
 
 `make synth-tt` (`tclsh synth/synth.tcl -cgs "ekv kit"` with the circuit of synth/synth.mk: M1 at
 2.3 mA, gate resistance 2.05 ohm, M2 144 um, the real load and the extracted wiring, every term
-in) gives, with the kit's Cgs, W 257.6 um, Ls 0.467 nH and Lg 11.26 nH, with NF 2.61 dB and
-19.17 dB to the port in the model (gain floor 18.5 dB, not binding). With Cgs from (4) it gives
-W 294 um, Ls 0.463 nH and Lg 11.09 nH. synth/results.txt holds both rows at the five corners (`make
+in) gives, with the kit's Cgs, W 254.6 um, Ls 0.464 nH and Lg 11.36 nH, with NF 2.62 dB and
+19.16 dB to the port in the model (gain floor 18.5 dB, not binding). With Cgs from (4) it gives
+W 286 um, Ls 0.453 nH and Lg 11.30 nH. synth/results.txt holds both rows at the five corners (`make
 synth`), each corner with the tt load and wiring.
 
-M1 is built at 275.2 um: 64 fingers of 4.3 um is the nearest count to the synthesis's 257.6 um
+M1 is built at 275.2 um: 64 fingers of 4.3 um is the nearest count to the synthesis's 254.6 um
 that keeps the replica a whole number of fingers (two) at 1/32. Lg and Ls were then centred on the
-extracted core (10.25 nH and 0.53 nH), 9% under and 13% over the synthesis's answer, where the
+extracted core (10.25 nH and 0.53 nH), 10% under and 14% over the synthesis's answer, where the
 synthesis before these terms had needed -34% and +127%.
 
 ## Older sections
