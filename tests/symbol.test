@@ -32,6 +32,7 @@ proc netlist_schematic {schematic} {
     }
     set folder [file join [tcltest::temporaryDirectory] xschem[pid][incr ::runs]]
     file delete -force $folder
+    lappend ::folders $folder
     file mkdir [file join $folder home .xschem] [file join $folder out]
     set rc [open [file join $folder home .xschem xschemrc] w]
     puts $rc [list append XSCHEM_LIBRARY_PATH :[file join $root ip]]
@@ -43,7 +44,6 @@ proc netlist_schematic {schematic} {
     if {![file readable $netlist]} {
         error "xschem wrote no netlist for $schematic: $log"
     }
-    lappend ::folders $folder
     return $netlist
 }
 
