@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert model
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot s2p
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -99,3 +99,12 @@ plots: check-pdk gnuplot
 # extracted core, at the design point in ip/ (doc/error_budget.md)
 budget: synth-tt extract
 	$(TCLSH) bench/budget.tcl
+
+# Touchstone files of lna at the five corners, from the extracted core, into
+# build/s2p/ (not part of CI)
+S2P_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+s2p: check-pdk extract
+	@set -e; for corner in $(S2P_CORNERS); do \
+	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0; \
+	  test -s build/s2p/lna_$$corner.s2p || { echo "s2p: no build/s2p/lna_$$corner.s2p"; exit 1; }; \
+	done

@@ -1,0 +1,26 @@
+Cuyvel S-parameters: pad, ESD and lna from the input port to the RF port
+
+.include ../ip/lna.sp
+.include ../ip/coil.sp
+.include parts/pad_esd.sp
+
+vdd vdd 0 {vdd}
+vport1 in 0 dc 0 ac 1 portnum 1 z0 50
+xpad in vdd 0 pad_esd
+xlna in rfout vdd 0 lna
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+
+op
+let id_m1_ma = 1000 * i(l.xlna.xls.lcoil)
+echo "id_m1_ma = $&id_m1_ma"
+
+* 0.1 to 20 GHz, 50 points a decade
+sp dec 50 0.1G 20G
+wrdata s2p.txt real(s_1_1) imag(s_1_1) real(s_2_1) imag(s_2_1) real(s_1_2) imag(s_1_2) real(s_2_2) imag(s_2_2)
+.endc
+
+.end
