@@ -124,7 +124,10 @@ crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Vol
 transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet` refreshes the
 datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
 plot, `make layout-plot` the layout picture and `make lock` copies the locked rows from the shared
-lock folder. The crossings, IIP3, curves and datasheet targets are not part of CI.
+lock folder. `make s2p` writes
+Touchstone files of lna at the five corners from the extracted core into build/s2p/ (port 1 the
+50 ohm input port with the pad and ESD inside, port 2 the mixer RF port, 50 ohm, 0.1 to 20 GHz).
+The crossings, IIP3, curves, datasheet and s2p targets are not part of CI.
 
 ## Tools
 
@@ -138,13 +141,13 @@ PASS is signed off. signoff/pending lists what is still open, which CI prints af
 only the p1db bench's top level, a limit of ngspice's diode model, with the compression point
 printed as a lower bound at the fast corners, where it meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
 where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
-compiles model/lna.va with OpenVAF.
+compiles model/lna.va with OpenVAF, and the symbol test netlists ip/lna.sym with xschem (3.4).
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| ip/ | the IP: lna (top), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil) |
+| ip/ | the IP: lna (top), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil), and lna.sym, lna's xschem symbol (checked against the .subckt line by tests/symbol.test) |
 | model/ | the Verilog-A model and its fitting procedures |
 | layout/ | Magic script of lna_core (top, RF half, bias half), the finger merge, the layout picture |
 | synth/ | moderate-inversion synthesis in Tcl, its kit sweeps and results |
