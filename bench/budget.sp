@@ -17,7 +17,9 @@ vsource source 0 dc 0 ac 2
 * noiseless; the source's share is computed for 290 K below
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 * mixer RF port: the rf bench's figures at tt (1107.7 ohm, 36.453 fF)
 rport rfout 0 1107.7 noisy=0
 cport rfout 0 36.45f

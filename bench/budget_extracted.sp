@@ -13,7 +13,9 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0 ac 2
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 rport rfout 0 1107.7 noisy=0
 cport rfout 0 36.45f
 

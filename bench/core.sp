@@ -7,7 +7,9 @@ Cuyvel core: M1's bias current on the core alone, from the supply ramp
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdrain d 0 pwl(0 0 1u {vdd})
 vsource s 0 0
-xcore g s d vdd 0 lna_core
+xcore g s d vdd 0 en lna_core
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 
 .control
 set num_threads=1

@@ -13,7 +13,9 @@ vtone1 source between dc 0 sin(0 {tone} 2.410G)
 vtone2 between 0 dc 0 sin(0 {tone} 2.415G)
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 rport rfout 0 {mixer_r}
 cport rfout 0 {mixer_c}
 

@@ -9,7 +9,9 @@ vdd vdd 0 {vdd}
 vdrain d 0 {vdd}
 * gate current in; the replica still biases g through RB
 igate 0 g dc 0 ac 1
-xcore g s d vdd 0 lna_core
+xcore g s d vdd 0 en lna_core
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 xsource s 0 core_source
 * test currents flow as each drain current does: M1 c to s, M2 d to c
 itest1 xcore.c s dc 0 ac 0

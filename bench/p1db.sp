@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 1m 2.4G)
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 xmixer rfout lo0 lo1 lo2 lo3 bbip bbqp bbin bbqn vcm 0 mixer25
 vcm vcm 0 {0.9 + 0}
 xlo lo0 lo1 lo2 lo3 0 lo4

@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0 ac 2
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 * noisy=0: the switching mixer's noise is not this R's thermal noise
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}

@@ -11,7 +11,9 @@ Cuyvel startup: bias start-up after supply ramps and from zero current
 vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 rsource in 0 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 * the mixer's port at 2.4 GHz; rfout is AC coupled, so its DC does not matter
 rport rfout 0 1k
 cport rfout 0 40f

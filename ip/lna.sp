@@ -1,6 +1,6 @@
 * Cuyvel LNA
 
-.subckt lna rfin rfout vdd vss
+.subckt lna rfin rfout vdd vss en
 
 * Input match, centred at 2.44 GHz with the pad and ESD diodes at rfin
 * DC block, 4 pF
@@ -18,7 +18,7 @@ cgate_est gate vss 20f
 * end) that feeds the fingers along M1; Magic extracts no resistance here
 rgate gate g 2.05
 
-xcore g s d vdd vss lna_core
+xcore g s d vdd vss en lna_core
 * estimate: M1's drawn source strap (met2 to met4, 35 um wide, 2.6 um long) and
 * the core's ground return to its vss label, about 1 pH each; Magic extracts
 * no inductance, and Ls is centred with this in series

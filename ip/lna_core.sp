@@ -1,6 +1,6 @@
 * Cuyvel LNA core: cascode, replica bias and constant-gm reference
 
-.subckt lna_core g s d vdd vss
+.subckt lna_core g s d vdd vss en
 
 * Input pair of the cascode
 * M1 275 um: 64 fingers of 4.3 um, the finger count nearest the synthesis's width at
@@ -74,8 +74,8 @@ xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * Start-up
-* weak pull-up, well under 1 uA
-xmsu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
+* weak pull-up, well under 1 uA; gate on en_b, so it is off in power-down
+xmsu kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 * running bias pulls kick to vss
 xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
@@ -83,6 +83,33 @@ xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 * Injects from vdd into bias_n only at zero current. Not from bias_p: with
 * bias_p near bias_n (ss_cold) that path shorted the two lines into a dead state.
 xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Power-down (en low)
+* en_b: drives only small gates, so minimum length; the PMOS 2x for an even edge
+xminvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* en_d: rail-to-rail copy of en for the PMOS clamp's gate, isolated from the 1 kohm feed
+xmbufp en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbufn en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* bias_p to vdd: 2/0.15 um pulls the mirror gates (about 5 pF) up in well under 1 us
+xmcp bias_p en_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias_n to vss: 1/0.15 um, bias_n carries only the constant-gm pair's gates
+xmcn bias_n en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vcas to vss: 1/0.15 um discharges Ccas (1.8 pF) in tens of ns; off leakage sub-nA
+xmcv vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gr to vss: 1/0.15 um; g then falls through RB (30 kohm, about 0.15 us)
+xmcg gr en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* kick held at vss so that the injector stays off
+xmck kick en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lna_core
