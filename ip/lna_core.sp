@@ -87,15 +87,15 @@ xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 
 * Power-down (en low)
 * en_b: drives only small gates, so minimum length; the PMOS 2x for an even edge
-xminvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xminvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xminvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * en_d: rail-to-rail copy of en for the PMOS clamp's gate, isolated from the 1 kohm feed
-xmbufp en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+xmbufp en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbufn en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbufn en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bias_p to vdd: 2/0.15 um pulls the mirror gates (about 5 pF) up in well under 1 us
 xmcp bias_p en_d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

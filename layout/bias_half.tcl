@@ -219,6 +219,102 @@ proc bias::nrow {y} {
     bias::tag nb metal2 [expr {$xs + $pitch}] [expr {$y + 6.4}] [expr {$xs + $pitch + 1.0}] [expr {$y + 7.3}]
 }
 
+# Power-down devices: NMOS clamps and inverter pull-downs east of the start-up,
+# PMOS under the feed cascode row; en, en_b and en_d on met3 columns east of the
+# p-tap ring. Unit geometry of the generator (nf=1, l = 0.15):
+#   NMOS w 1: stripes x 0.03..0.26 (source), 0.47..0.70 (drain), y 0.44..1.44;
+#     gate pad x 0.22..0.51, y 0.05..0.28
+#   PMOS w 2, top contact only: stripes x 0.21..0.44, 0.65..0.88, y 0.31..2.31;
+#     gate pad x 0.40..0.69, y 2.515..2.745
+# Tracks are 0.5 um tall: a narrower via1 box writes no cut.
+proc bias::power_down {} {
+    variable trunk
+    array set column {en 92.0 en_b 93.5 en_d 95.0}
+
+    # NMOS row: drain net, gate net
+    set y 22.0
+    set nmos {gr en_b vcas en_b bias_n en_b kick en_b en_d en_b en_b en}
+    # tracks over the row, and under it for the gates
+    array set upper {vss {24.0 24.5} kick {24.9 25.4} gr {25.8 26.3} vcas {26.7 27.2}
+                     bias_n {27.6 28.1} en_d {28.5 29.0} en_b {29.4 29.9}}
+    array set lower {en {20.3 20.8} en_b {21.1 21.6}}
+    set x0 71.0
+    set i 0
+    foreach {dnet gnet} $nmos {
+        set x [expr {$x0 + 2.0 * $i}]
+        bias::device sky130_fd_pr__nfet_01v8 $x $y {w 1 l 0.15 nf 1 guard 0 topc 0 botc 1}
+        # source up to the vss track
+        lassign $upper(vss) tl th
+        bias::rect metal1 [expr {$x + 0.03}] [expr {$y + 1.3}] [expr {$x + 0.26}] $th
+        bias::via1 [expr {$x + 0.145}] $tl $th
+        # drain up to its net's track
+        lassign $upper($dnet) tl th
+        bias::rect metal1 [expr {$x + 0.47}] [expr {$y + 1.3}] [expr {$x + 0.70}] $th
+        bias::via1 [expr {$x + 0.585}] $tl $th
+        if {[info exists trunk($dnet)]} {
+            bias::track $dnet $tl $th [expr {$x + 0.8}]
+        }
+        # gate down to its track
+        lassign $lower($gnet) tl th
+        bias::rect metal1 [expr {$x + 0.22}] $tl [expr {$x + 0.51}] [expr {$y + 0.28}]
+        bias::via1 [expr {$x + 0.365}] $tl $th
+        incr i
+    }
+    set xl [expr {$x0 - 0.1}]
+    # vss track onto the ring's east side
+    lassign $upper(vss) tl th
+    bias::rect metal2 $xl $tl 89.6 $th
+    bias::via1 89.3 $tl $th
+    # local tracks east to their columns
+    foreach {net tracks from} [list en_d upper [expr {$x0 + 8.3}] en_b upper [expr {$x0 + 10.3}] \
+                                   en_b lower $xl en lower [expr {$x0 + 10.0}]] {
+        lassign [set ${tracks}($net)] tl th
+        set xc $column($net)
+        bias::rect metal2 $from $tl [expr {$xc + 0.4}] $th
+        bias::rect via2 [expr {$xc - 0.2}] [expr {($tl + $th) / 2.0 - 0.2}] [expr {$xc + 0.2}] [expr {($tl + $th) / 2.0 + 0.2}]
+    }
+
+    # PMOS row on the n-tap ring's south side: drain net, gate net
+    set y 40.9
+    set pmos {bias_p en_d en_d en_b en_b en}
+    # tracks under the row (met2), between the ring and the stripes
+    array set ptrack {bias_p {39.7 40.2} en_b {39.7 40.2} en_d {40.45 40.95} en {41.2 41.7}}
+    set i 0
+    foreach {dnet gnet} $pmos {
+        set x [expr {72.0 + 4.0 * $i}]
+        bias::device sky130_fd_pr__pfet_01v8 $x $y {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
+        # source down to the ring (vdd)
+        bias::rect metal1 [expr {$x + 0.21}] 39.3 [expr {$x + 0.44}] [expr {$y + 0.6}]
+        # drain down to its track
+        lassign $ptrack($dnet) tl th
+        bias::rect metal1 [expr {$x + 0.65}] [expr {$tl + 0.07}] [expr {$x + 0.88}] [expr {$y + 0.6}]
+        bias::via1 [expr {$x + 0.765}] $tl $th
+        # gate: east along the pad, then down to its track
+        lassign $ptrack($gnet) tl th
+        bias::rect metal1 [expr {$x + 0.40}] [expr {$y + 2.515}] [expr {$x + 1.6}] [expr {$y + 2.745}]
+        bias::rect metal1 [expr {$x + 1.3}] [expr {$tl + 0.07}] [expr {$x + 1.6}] [expr {$y + 2.745}]
+        bias::via1 [expr {$x + 1.45}] $tl $th
+        incr i
+    }
+    # bias_p from its trunk to the clamp's drain
+    lassign $ptrack(bias_p) tl th
+    bias::track bias_p $tl $th 72.9
+    # en_d: clamp gate and buffer drain; en_b: buffer gate and inverter drain; en: inverter gate
+    foreach {net from} {en_d 73.25 en_b 77.2 en 81.2} {
+        lassign $ptrack($net) tl th
+        set xc $column($net)
+        bias::rect metal2 $from $tl [expr {$xc + 0.4}] $th
+        bias::rect via2 [expr {$xc - 0.2}] [expr {($tl + $th) / 2.0 - 0.2}] [expr {$xc + 0.2}] [expr {($tl + $th) / 2.0 + 0.2}]
+    }
+
+    # Columns; en runs down to its pin on the south edge
+    bias::rect metal3 91.6 0.0 92.4 41.7
+    bias::rect metal3 93.1 21.1 93.9 42.5
+    bias::rect metal3 94.6 28.5 95.4 40.95
+    bias::tag en_b metal2 88.0 29.4 89.0 29.9
+    bias::tag en_d metal2 88.0 28.5 89.0 29.0
+}
+
 # Draw the bias half with its lower-left corner at (X0, Y0); returns bbox and pins
 proc bias_half {X0 Y0} {
     set bias::x0 $X0
@@ -301,7 +397,7 @@ proc bias_half {X0 Y0} {
     # Start-up injector drain to vdd (the n-tap ring)
     bias::rect metal1 [expr {$x + 1.32}] 21.4 [expr {$x + 1.55}] 39.6
 
-    # Start-up pull-up MSU: kick from vdd, gate vss
+    # Start-up pull-up MSU: kick from vdd, gate en_b
     set x 56.0
     set y 40.5
     bias::device sky130_fd_pr__pfet_01v8 $x $y {w 0.42 l 8 nf 1 guard 0 topc 1 botc 0}
@@ -311,7 +407,9 @@ proc bias_half {X0 Y0} {
     bias::track kick [expr {$y + 0.25}] [expr {$y + 0.8}] [expr {$x + 8.8}]
     bias::rect metal1 [expr {$x + 4.0}] [expr {$y + 0.935}] [expr {$x + 4.4}] [expr {$y + 2.0}]
     bias::via1 [expr {$x + 4.2}] [expr {$y + 1.45}] [expr {$y + 2.0}]
-    bias::track vss [expr {$y + 1.45}] [expr {$y + 2.0}] [expr {$x + 4.4}]
+    # gate on en_b: a met2 track east to the en_b column
+    bias::rect metal2 [expr {$x + 3.9}] [expr {$y + 1.45}] 93.9 [expr {$y + 2.0}]
+    bias::rect via2 93.3 [expr {$y + 1.525}] 93.7 [expr {$y + 1.925}]
     bias::tag kick metal2 [expr {$x + 7.0}] [expr {$y + 0.25}] [expr {$x + 8.0}] [expr {$y + 0.8}]
 
     # PMOS mirror and cascode rows: mirror rows cross-coupled, each ratio's centroid at the centre
@@ -354,9 +452,11 @@ proc bias_half {X0 Y0} {
     bias::rect via2 18.6 [expr {$y + 31.6}] 19.0 [expr {$y + 32.0}]
     bias::rect metal3 0.0 [expr {$y + 31.4}] 19.1 [expr {$y + 32.2}]
 
+    bias::power_down
+
     # Trunks
     bias::trunk vss 1.0 92.0
-    bias::trunk gr 36.8 89.7
+    bias::trunk gr 25.6 89.7
     bias::trunk vcas 17.8 75.7
     bias::trunk kick 15.8 41.4
     bias::trunk bias_n 8.0 86.4
@@ -379,7 +479,8 @@ proc bias_half {X0 Y0} {
         gr   [list metal3 0.0 37.0 2.0 37.8] \
         vcas [list metal4 0.0 14.0 2.4 16.0] \
         vss  [list metal3 0.0 4.0 2.0 6.0] \
-        vdd  [list metal3 79.0 93.0 81.0 94.0]]
+        vdd  [list metal3 79.0 93.0 81.0 94.0] \
+        en   [list metal3 91.6 0.0 92.4 2.0]]
     bias::rect metal4 0.0 14.0 2.4 16.0
     bias::rect metal3 0.0 4.0 2.0 6.0
     set abs {}
