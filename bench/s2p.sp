@@ -7,7 +7,9 @@ Cuyvel S-parameters: pad, ESD and lna from the input port to the RF port
 vdd vdd 0 {vdd}
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 lna
+xlna in rfout vdd 0 en lna
+* enabled: en at the core's logic supply
+ven en 0 {vdd}
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
