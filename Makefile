@@ -40,8 +40,8 @@ unit: check-pdk
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# the drawn core, from the Magic script (never committed)
-layout: build/layout/lna_core.gds
+# the drawn core and lna_top around it, from the Magic scripts (never committed)
+layout: build/layout/lna_core.gds build/layout/lna_top.gds
 
 build/layout/lna_core.gds: $(LAYOUT_SOURCES) | check-pdk
 	@mkdir -p build/layout; rm -f $@; echo "== layout: magic layout/lna_core.tcl"
@@ -49,14 +49,26 @@ build/layout/lna_core.gds: $(LAYOUT_SOURCES) | check-pdk
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic.log; exit 1; }
 
-# Magic's netlist of the drawn core, and the same with each device's fingers
-# merged, which the benches simulate
-extract: build/extracted/lna_core.merged.spice
+build/layout/lna_top.gds: layout/lna_top.tcl layout/common.tcl build/layout/lna_core.gds | check-pdk
+	@mkdir -p build/layout; rm -f $@; echo "== layout: magic layout/lna_top.tcl"
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_top.tcl > build/layout/magic-top.log 2>&1 \
+	  || { tail -n 20 build/layout/magic-top.log; exit 1; }
+	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic-top.log; exit 1; }
+	@grep '^lna_top: ' build/layout/magic-top.log
+
+# Magic's netlists of the drawn core and of lna_top, and the same with each
+# device's fingers merged; the benches simulate lna_top's
+extract: build/extracted/lna_core.merged.spice build/extracted/lna_top.merged.spice
 
 build/extracted/lna_core.merged.spice: build/layout/lna_core.gds layout/merge.tcl
 	@rm -f $@ build/extracted/lna_core.spice
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	$(TCLSH) layout/merge.tcl build/extracted/lna_core.spice $@
+
+build/extracted/lna_top.merged.spice: build/layout/lna_top.gds layout/merge.tcl
+	@rm -f $@ build/extracted/lna_top.spice
+	$(SIGNOFF) extract signoff/lna_top.toml lna_top
+	$(TCLSH) layout/merge.tcl build/extracted/lna_top.spice $@
 
 test: unit extract
 	@mkdir -p build; set -e; for config in $(CONFIGS); do \
@@ -73,9 +85,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# picture of the drawn core for the docs
+# pictures of the drawn core and of lna_top for the docs
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/plots/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_top.gds doc/plots/lna_top_layout.png
 
 # crossed corners, outside CI: figures into build/crossings/table.md
 CROSSINGS_VIEW ?= extracted

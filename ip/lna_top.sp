@@ -1,0 +1,41 @@
+* Cuyvel lna_top: lna as drawn, all but its three coils (layout/lna_top.tcl)
+* The coils and the two estimates that stay off the block (M1's gate strip
+* resistance, the source strap's inductance) are in ip/lna.sp.
+* The kit's MIM generator draws at most 30 x 30 um, so each capacitor is an
+* array of units, written here unit by unit as drawn.
+
+.subckt lna_top rfin lg_in gate s d vdd vss rfout en
+
+* Input match
+* DC block, 4 pF: 4 units of 22 x 22 um, 44 x 44 um together; bottom plates on
+* lg_in, so the plates' substrate capacitance sits on the coil side
+xcin1 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcin2 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcin3 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcin4 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+xcore gate s d vdd vss en lna_core
+
+* Tank and gain-setting shunt
+* about 1.05 pF, bottom plate on vdd; peak at 2.44 GHz with M2, Cc, Rsh's own
+* capacitance and the mixer port as the rf bench measures it (1.1 kohm, 36 fF at tt)
+xct d vdd sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
+* 171 ohm at tt, about 18.4 dB into the mixer port at M1's 2.3 mA. Same poly as
+* RS, so the load tracks 1/gm. Wide and short: its body capacitance sits on the
+* tank. The kit's widest drawn high-po width, 5.73 um, at the 7 x 2.4 um value.
+xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.74
+
+* Coupling to the mixer RF port, 2 pF: 2 units of 22 x 22 um (31 x 31 um together)
+xcc1 d rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 d rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* Supply decoupling, 10 pF: two capacitors of 3 units of 29 x 29 um each
+* (50 x 50 um each before)
+xcdec1a vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcdec1b vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcdec1c vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcdec2a vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcdec2b vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcdec2c vdd vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+
+.ends lna_top
