@@ -199,6 +199,48 @@ proc measure::settle {rows ramp_end {share 0.02}} {
     expr {max(0.0, $crossing - $ramp_end)}
 }
 
+# Time average of column $column (trapezoids) between $from and $to; samples
+# must cover both ends
+proc measure::average {rows column from to} {
+    set area 0.0
+    set previous {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous ne {}} {
+            lassign $previous time0 value0
+            set low [expr {max($time0, $from)}]
+            set high [expr {min($time, $to)}]
+            if {$high > $low && $time > $time0} {
+                set at_low [expr {$value0 + ($value - $value0) * ($low - $time0) / ($time - $time0)}]
+                set at_high [expr {$value0 + ($value - $value0) * ($high - $time0) / ($time - $time0)}]
+                set area [expr {$area + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    if {[lindex $rows 0 0] > $from || [lindex $rows end 0] < $to} {
+        error "samples cover [lindex $rows 0 0] to [lindex $rows end 0] s, not $from to $to s"
+    }
+    expr {$area / ($to - $from)}
+}
+
+# Largest |value| of columns 2 to 5 at the samples between $from and $to
+proc measure::farthest {rows from to} {
+    set values {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $from && [lindex $row 0] <= $to} {
+            foreach value [lrange $row 2 5] {
+                lappend values [expr {abs($value)}]
+            }
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no sample between $from and $to s"
+    }
+    highest $values
+}
+
 proc measure::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
