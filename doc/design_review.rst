@@ -158,6 +158,30 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - ``make plots`` on this machine, which had no gnuplot: it installed gnuplot-nox
        (build/gnuplot-install.log) and drew doc/plots/startup_tt.png from the extracted core.
        The failing branch (no apt, no gnuplot) was not run.
+   * - R14
+     - The start-up's always-on pull-up (xmsu, pfet 0.42/8 um, gate on vss) drains into the
+       power-down clamp that holds kick at vss, against 1 uA of power-down current.
+     - idd_pd fails at the fast corners
+     - xmsu's gate is on en_b: at vss while enabled, so normal operation is unchanged, and off
+       in power-down; kick is still held at vss by its own clamp.
+     - ``sim mode`` at the five corners, extracted: idd_pd_ua 0.00045 to 0.096 uA, the highest
+       at ff_hot (ESD pad and M1's leakage). A scratch copy of the schematic with xmsu's gate
+       back on vss: idd_pd_ua 1.40 at tt, 2.40 at ff_cold and 2.27 at ff_hot, row missed.
+   * - R15
+     - A clamp left out moves the power-down current by nanoamps, so a planted fault checked
+       only by the current row catches nothing.
+     - fault check cannot fail
+     - The mode bench also prints pd_float_mv, the largest distance of g, vcas and bias_n from
+       vss and of bias_p from vdd over the last 5 us before en rises, with a project row of at
+       most 50 mV at every corner. The planted fault clamp_left_out leaves gr's clamp out of the
+       schematic and the layout script.
+     - Scratch copies of the schematic, ``sim mode`` at the five corners, one clamp left out
+       each: gr's, pd_float_mv 1003 to 1553 mV (g pulled up by the feed's leakage) with
+       idd_pd_ua 0.00024 to 0.097 uA, no more than the clean design's; bias_p's, 378 to 506 mV;
+       vcas's, 45 to 234 mV (met at ss_hot, so that clamp was not chosen). The clean design:
+       pd_float_mv at most 0.0024 mV. The fault as planted on the extracted core (patched copy,
+       ``make extract``, lna_core LVS still matching): 1272 mV at tt and 1593 mV at ss_hot; the
+       whole run is under Planted faults.
    * - R16
      - g1 matched to any terminal gain of lna (50 or 150 ohm source, or Y21) makes gain_error_db
        zero by construction: the cascode is one-way and the model reproduces Zin and Zout, so a
@@ -176,6 +200,21 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        gain 8.25 dB against 18.38 dB at tt, gain_error_db 10.13 at tt and 10.43 at ff_hot, row
        model_gain missed at both. The same scratch run at the previous design point (M1 at
        2.62 mA) missed by 9.05 to 9.46 dB at all five corners.
+   * - R17
+     - A switch in series with the replica's feed has no headroom: at ss_cold and 0.9 vdd the
+       feed PMOS has about 0.2 V across it, and a series PMOS drops 40 to 90 mV more.
+     - headroom and supply sensitivity fail at ss_cold
+     - No device in series with the feed: in power-down bias_p is clamped to vdd (xmcp), which
+       turns the feed and every mirror device off, and gr is clamped to vss.
+     - ``sim startup at ss_cold``, extracted, before the power-down devices (the commit
+       before them, scratch worktree) and with them: supply_sensitivity 0.0695 and 0.0695,
+       feed_vds_v 0.340 and 0.340, feed_vds_low_v 0.208 and 0.208, M1 1.708 mA in both, settle
+       1.35 and 1.32 us. The deck's idd_ma, read at the first point of its DC sweep after the
+       transients (where ngspice's gmin stepping fails), printed 1.870 and 1.907 mA. An .op of
+       the same extracted netlist with the power-down devices, and a DC sweep started from it,
+       give 1.841 mA, the sum of the transistors' currents; the sweep after the transients
+       lands on another solution, which was not traced further. idd_ma of this deck gates no
+       row.
 
 Crossed corners
 ---------------
@@ -282,6 +321,9 @@ names at every corner.
    * - small_coupling
      - the coupling capacitor Cc drawn 3.1 x 3.1 um instead of 31 x 31 um in ip/lna.sp
      - spec:gain in signoff/cuyvel.toml
+   * - clamp_left_out
+     - gr's power-down clamp left out, in ip/lna_core.sp and in the layout script (R15)
+     - spec:pd_float in signoff/cuyvel.toml (g floats up by a volt with en low)
 
 small_coupling moves the model with the transistors, so model_gain cannot catch it (R10): the
 model now predicts the faulted gain from the faulted output network, as it should. In a patched
