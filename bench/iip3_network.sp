@@ -1,6 +1,7 @@
 * Cuyvel iip3 network: operating point and .ac into the mixer port's R and C
 * (deck body; model/volterra.tcl puts the header, the core's netlist and
-* mixer_r, mixer_c in front of it)
+* mixer_r, mixer_c in front of it); the core's inner nets by lna_top's
+* extracted names (xcore_NET)
 
 .include ../ip/lna.sp
 .include ../ip/coil.sp
@@ -16,8 +17,8 @@ ven en 0 {vdd}
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
 * test currents flow as each drain current does: M1 c to s, M2 d to c
-itest1 xlna.xcore.c xlna.s dc 0 ac 0
-itest2 xlna.d xlna.xcore.c dc 0 ac 0
+itest1 xlna.xtop.xcore_c xlna.s dc 0 ac 0
+itest2 xlna.d xlna.xtop.xcore_c dc 0 ac 0
 
 .control
 set num_threads=1
@@ -30,8 +31,8 @@ let idd_ma = -1000 * i(vdd)
 let id_m1_ma = 1000 * i(l.xlna.xls.lcoil)
 let gate_v = v(xlna.g)
 let source_v = v(xlna.s)
-let cascode_source_v = v(xlna.xcore.c)
-let cascode_gate_v = v(xlna.xcore.vcas)
+let cascode_source_v = v(xlna.xtop.xcore_c)
+let cascode_gate_v = v(xlna.xtop.xcore_vcas)
 let drain_v = v(xlna.d)
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
@@ -62,9 +63,9 @@ foreach drive 0 1 2
     ac lin 1 $point $point
     let drive_index = real(frequency) * 0 + $drive
     let vgs1 = v(xlna.g) - v(xlna.s)
-    let vds1 = v(xlna.xcore.c) - v(xlna.s)
-    let vgs2 = v(xlna.xcore.vcas) - v(xlna.xcore.c)
-    let vds2 = v(xlna.d) - v(xlna.xcore.c)
+    let vds1 = v(xlna.xtop.xcore_c) - v(xlna.s)
+    let vgs2 = v(xlna.xtop.xcore_vcas) - v(xlna.xtop.xcore_c)
+    let vds2 = v(xlna.d) - v(xlna.xtop.xcore_c)
     wrdata network.txt drive_index vgs1 vds1 vgs2 vds2 v(rfout) v(xlna.g) v(xlna.s)
     set appendwrite
   end

@@ -1,5 +1,5 @@
 # Cuyvel model: fits model/lna.va to the transistors at the corner, runs it
-# with the rf bench's source and load, and compares (command bench, cell lna_core)
+# with the rf bench's source and load, and compares (command bench, cell lna_top)
 
 set bench [file dirname [file normalize [info script]]]
 set root [file dirname $bench]
@@ -54,6 +54,41 @@ proc source_path {lna path} {
     close $handle
 }
 
+# M1 and M2 as volterra::find_device looks for them (gates g and vcas, channels
+# c to s and c to d): lna_top's extracted netlist is flat, with M1's gate on the
+# port gate and the core's inner nets as xcore_c and xcore_vcas, so a copy with
+# those nets renamed is written for the search. A netlist with neither naming fails.
+proc device_view {netlist path} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set names {gate g xcore_c c xcore_vcas vcas}
+    set lines {}
+    set renamed 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase {[xm]*} [lindex $words 0]] && [llength $words] >= 6} {
+            set nets [lmap net [lrange $words 1 4] {
+                if {[dict exists $names $net]} {
+                    incr renamed
+                    dict get $names $net
+                } else {
+                    set net
+                }
+            }]
+            set line [join [list [lindex $words 0] {*}$nets {*}[lrange $words 5 end]]]
+        }
+        lappend lines $line
+    }
+    if {!$renamed && ![regexp -line {^\s*\.subckt\s+lna_core\s} $text]} {
+        error "$netlist: neither lna_top's extracted nets (xcore_c) nor lna_core"
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 # Node voltages of a deck's operating point, as volterra::swept_elements takes them
 proc operating_point {figures} {
     dict create g [dict get $figures gate_v] s [dict get $figures source_v] \
@@ -65,6 +100,7 @@ measure::main {
     set directory $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
+    set devices [device_view $netlist [file join $directory devices.spice]]
     set frequency 2.4e9
 
     # mixer port and the transistors' own figures, as the rf bench takes them
@@ -98,7 +134,7 @@ measure::main {
         beta_re beta_im zgs_re zgs_im}
     lassign [fit::transconductance [dict get $core beta_re] [dict get $core beta_im] $frequency $cin] \
         g1 departure
-    set elements [volterra::swept_elements $directory $header $netlist [operating_point $core] core_]
+    set elements [volterra::swept_elements $directory $header $devices [operating_point $core] core_]
     set block [volterra::analyse [volterra::read_network [file join $directory core_network.txt]] $elements out]
     set block_product [fit::larger_product [dict get $block products {2 -1}] [dict get $block products {-1 2}]]
     set g3_core [fit::cubic $g1 [dict get $block fundamental] $block_product \
@@ -108,7 +144,7 @@ measure::main {
     # series with M1 and M2 swept about lna's own operating point
     set run [deck::run network $directory [list $header $netlist [file join $bench iip3_network.sp]] $port]
     deck::require network $run {gate_v source_v cascode_source_v cascode_gate_v drain_v}
-    set elements [volterra::swept_elements $directory $header $netlist [operating_point $run] lna_]
+    set elements [volterra::swept_elements $directory $header $devices [operating_point $run] lna_]
     set whole [volterra::analyse [volterra::read_network [file join $directory network.txt]] $elements out]
     set whole_product [fit::larger_product [dict get $whole products {2 -1}] [dict get $whole products {-1 2}]]
 

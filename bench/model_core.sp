@@ -1,6 +1,9 @@
 * Cuyvel model fit: the drawn core alone, gate driven by a current, drain at AC ground
-* (deck body; bench/model.tcl puts the header, the core's netlist and the source
-* path it copies from ip/lna.sp (core_source: lstrap and Ls) in front of it)
+* (deck body; bench/model.tcl puts the header, lna_top's netlist and the source
+* path it copies from ip/lna.sp (core_source: lstrap and Ls) in front of it).
+* The core is reached through lna_top: Cin's plates, Ct, Rsh and Cc's far plate
+* are held at AC ground with d, so only the core's own current reaches vdrain.
+* Inner nets by lna_top's extracted names (xcore_NET).
 
 .include ../ip/coil.sp
 
@@ -9,13 +12,16 @@ vdd vdd 0 {vdd}
 vdrain d 0 {vdd}
 * gate current in; the replica still biases g through RB
 igate 0 g dc 0 ac 1
-xcore g s d vdd 0 en lna_core
+xtop rfin lg_in g s d vdd 0 rfout en lna_top
+vrfin rfin 0 0
+vlg lg_in 0 0
+vrfout rfout 0 0
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 xsource s 0 core_source
 * test currents flow as each drain current does: M1 c to s, M2 d to c
-itest1 xcore.c s dc 0 ac 0
-itest2 d xcore.c dc 0 ac 0
+itest1 xtop.xcore_c s dc 0 ac 0
+itest2 d xtop.xcore_c dc 0 ac 0
 
 .control
 set num_threads=1
@@ -26,8 +32,8 @@ op
 let id_m1_ma = 1000 * i(l.xsource.xls.lcoil)
 let gate_v = v(g)
 let source_v = v(s)
-let cascode_source_v = v(xcore.c)
-let cascode_gate_v = v(xcore.vcas)
+let cascode_source_v = v(xtop.xcore_c)
+let cascode_gate_v = v(xtop.xcore_vcas)
 let drain_v = v(d)
 echo "id_m1_ma = $&id_m1_ma"
 echo "gate_v = $&gate_v"
@@ -69,9 +75,9 @@ foreach drive 0 1 2
     ac lin 1 $point $point
     let drive_index = real(frequency) * 0 + $drive
     let vgs1 = v(g) - v(s)
-    let vds1 = v(xcore.c) - v(s)
-    let vgs2 = v(xcore.vcas) - v(xcore.c)
-    let vds2 = v(d) - v(xcore.c)
+    let vds1 = v(xtop.xcore_c) - v(s)
+    let vgs2 = v(xtop.xcore_vcas) - v(xtop.xcore_c)
+    let vds2 = v(d) - v(xtop.xcore_c)
     let out = -i(vdrain)
     wrdata core_network.txt drive_index vgs1 vds1 vgs2 vds2 out v(g) v(s)
     set appendwrite

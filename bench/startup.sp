@@ -18,8 +18,9 @@ ven en 0 {vdd}
 rport rfout 0 1k
 cport rfout 0 40f
 
-* zero-current state of the bias loop; run 3 releases it at full supply
-.ic v(xlna.xcore.bias_p)={bias_p_start} v(xlna.xcore.bias_n)=0
+* zero-current state of the bias loop; run 3 releases it at full supply (the
+* core's inner nets by lna_top's extracted names, xcore_NET)
+.ic v(xlna.xtop.xcore_bias_p)={bias_p_start} v(xlna.xtop.xcore_bias_n)=0
 
 .control
 set num_threads=1
@@ -61,7 +62,7 @@ let ramp_end[2] = 0
 wrdata ramps.txt ramp_end
 
 * M1's supply sensitivity and the feed PMOS's headroom, from vdd down to 0.9 vdd
-save i(vdd) v(vdd) v(xlna.xcore.pf) l.xlna.xls.lcoil#branch
+save i(vdd) v(vdd) v(xlna.xtop.xcore_pf) l.xlna.xls.lcoil#branch
 let supply_low = 0.9 * $supply
 let supply_step = 0.01 * $supply
 dc vdd $supply $&supply_low -$&supply_step
@@ -71,8 +72,8 @@ let idd_ma = -1000 * i(vdd)[0]
 let id_m1_ma = 1000 * id_m1[0]
 let supply_sensitivity = ((id_m1[0] - id_m1[last]) / id_m1[0]) / ((v(vdd)[0] - v(vdd)[last]) / v(vdd)[0])
 * source to drain, positive when the PMOS conducts
-let feed_vds_v = v(vdd)[0] - v(xlna.xcore.pf)[0]
-let feed_vds_low_v = v(vdd)[last] - v(xlna.xcore.pf)[last]
+let feed_vds_v = v(vdd)[0] - v(xlna.xtop.xcore_pf)[0]
+let feed_vds_low_v = v(vdd)[last] - v(xlna.xtop.xcore_pf)[last]
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
 if (idd_ma ge 1.5) and (idd_ma le 5.0)
