@@ -23,14 +23,14 @@ cport rfout 0 40f
 .control
 set num_threads=1
 set wr_singlescale
-save i(vdd) v(vdd) v(xlna.g) v(xlna.xcore.vcas) v(xlna.xcore.bias_n) v(xlna.xcore.bias_p)
+save i(vdd) v(vdd) v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) v(xlna.xtop.xcore_bias_p)
 
 * en rises at full supply, after 10 us in power-down
 tran 10n 20u 0 10n
 * time, supply current (A), then each node's distance from its rail in power-down (V)
 let idd = -i(vdd)
-let far_p = v(vdd) - v(xlna.xcore.bias_p)
-wrdata mode_1.txt idd v(xlna.g) v(xlna.xcore.vcas) v(xlna.xcore.bias_n) far_p
+let far_p = v(vdd) - v(xlna.xtop.xcore_bias_p)
+wrdata mode_1.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p
 
 * 1 us supply ramp with en low, en released 19 us after it ends
 alterparam supply_start = 0
@@ -39,8 +39,8 @@ alterparam t_en = 20u
 reset
 tran 10n 30u 0 10n
 let idd = -i(vdd)
-let far_p = v(vdd) - v(xlna.xcore.bias_p)
-wrdata mode_2.txt idd v(xlna.g) v(xlna.xcore.vcas) v(xlna.xcore.bias_n) far_p
+let far_p = v(vdd) - v(xlna.xtop.xcore_bias_p)
+wrdata mode_2.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p
 
 * when en rises in each run, s
 setplot new
