@@ -67,6 +67,20 @@ proc top::tab {xc y0 y1 {half 3.0}} {
     top::rect metal4 [expr {$xc - $half}] [expr {min($y0, $y1)}] [expr {$xc + $half}] [expr {max($y0, $y1)}]
 }
 
+# Met4 tab joining the top plates of two MIM units, one over the other: at most
+# 6 um wide, over both plates' common width, clear of the bottom plates' strips
+proc top::join_plates {lower upper} {
+    lassign [dict get $lower top] l0 - l1 ly1
+    lassign [dict get $upper top] u0 uy0 u1
+    set x0 [expr {max($l0, $u0) + 0.3}]
+    set x1 [expr {min($l1, $u1) - 0.3}]
+    if {$x1 - $x0 < 0.5} {
+        error "lna_top: MIM top plates too narrow to join"
+    }
+    set half [expr {min(3.0, ($x1 - $x0) / 2.0)}]
+    top::tab [expr {($x0 + $x1) / 2.0}] [expr {$ly1 - 1.0}] [expr {$uy0 + 1.0}] $half
+}
+
 # Via of type over a rectangle, with both its metals 0.1 um beyond it
 proc top::via {type below above xl yl xh yh} {
     top::rect $below [expr {$xl - 0.1}] [expr {$yl - 0.1}] [expr {$xh + 0.1}] [expr {$yh + 0.1}]
@@ -142,8 +156,10 @@ if {[catch {
     set rsh [top::device sky130_fd_pr__res_high_po_5p73 xrsh [expr {$ctxh + 2.0}] $y \
         {w 5.73 l 1.74 guard 0}]
     lassign $rsh rxl ryl rxh ryh
-    set cc1 [top::mim xcc1 22 1.0 [expr {$ctyh + 1.5}]]
-    set cc2 [top::mim xcc2 22 1.0 [expr {[lindex [dict get $cc1 box] 3] + 1.5}]]
+    # Cc: two units of 22 x 22 um
+    set cc_unit 22
+    set cc1 [top::mim xcc1 $cc_unit 1.0 [expr {$ctyh + 1.5}]]
+    set cc2 [top::mim xcc2 $cc_unit 1.0 [expr {[lindex [dict get $cc1 box] 3] + 1.5}]]
     lassign [dict get $cc2 box] c2xl c2yl c2xh c2yh
     if {$rxh > $notch_x1 || $c2yh > $core_y1 - 1.0} {
         error "lna_top: the tank does not fit the notch over the RF half (x to $rxh, y to $c2yh)"
@@ -155,9 +171,8 @@ if {[catch {
     top::rect via3 [expr {$tx - 2.8}] [expr {$dyl + 0.15}] [expr {$tx + 2.8}] [expr {$dyh - 0.15}]
     set d_tab [list [expr {$tx - 3.0}] [expr {$dyl + 0.05}] [expr {$tx + 3.0}] [expr {$ctyl + 0.4}]]
     # top plates of Ct, Cc1 and Cc2 joined on met4 across the gaps
-    foreach {lower upper} [list $ct $cc1 $cc1 $cc2] {
-        top::tab $tx [expr {[lindex [dict get $lower top] 3] - 1.0}] [expr {[lindex [dict get $upper top] 1] + 1.0}]
-    }
+    top::join_plates $ct $cc1
+    top::join_plates $cc1 $cc2
 
     # Rsh: south contact onto the d bar on met2, north contact to Ct's bottom plate (vdd)
     set south0 [expr {$ryl + 0.06}]
@@ -193,9 +208,8 @@ if {[catch {
         lappend cin $unit
         set y [expr {[lindex [dict get $unit box] 3] + 1.5}]
     }
-    set cx [expr {$cin_x + 10.0}]
     foreach lower [lrange $cin 0 end-1] upper [lrange $cin 1 end] {
-        top::tab $cx [expr {[lindex [dict get $lower top] 3] - 1.0}] [expr {[lindex [dict get $upper top] 1] + 1.0}]
+        top::join_plates $lower $upper
         top::rect metal3 [expr {$cin_x + 0.5}] [lindex [dict get $lower box] 3] \
             [expr {$cin_x + 4.0}] [lindex [dict get $upper box] 1]
     }
@@ -236,7 +250,7 @@ if {[catch {
         }
         set xc [expr {$x + 12.0}]
         foreach lower [lrange $units 0 end-1] upper [lrange $units 1 end] {
-            top::tab $xc [expr {[lindex [dict get $lower top] 3] - 1.0}] [expr {[lindex [dict get $upper top] 1] + 1.0}]
+            top::join_plates $lower $upper
             top::rect metal3 [expr {$x + 0.5}] [lindex [dict get $lower box] 3] \
                 [expr {$x + 4.0}] [lindex [dict get $upper box] 1]
         }
