@@ -54,7 +54,7 @@ set table [open $folder/table.md w]
 puts $table "| bench | corner | figures ($view) |"
 puts $table "|---|---|---|"
 # signoff sim names the netlist it simulated; a run on the other view fails
-set netlist [dict get {schematic "Schematic of lna_core" extracted "Configured netlists"} $view]
+set netlist [dict get {schematic "Schematic of lna_top" extracted "Configured netlists"} $view]
 set failed 0
 foreach bench $benches {
     foreach corner $corners {
