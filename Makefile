@@ -91,9 +91,12 @@ gnuplot:
 	  || { echo "plots: gnuplot is not installed and could not be installed (build/gnuplot-install.log); install it and run make plots again" >&2; exit 1; }; }
 
 STARTUP_RUN := build/signoff/cuyvel.sim.startup/spec/startup/tt
+MODE_RUN    := build/signoff/cuyvel.sim.mode/spec/mode/tt
 plots: check-pdk gnuplot
 	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0
 	gnuplot -e "data='$(STARTUP_RUN)/settle_2.txt'" doc/plots/startup.gp
+	$(SIGNOFF) sim signoff/cuyvel.toml mode --corner tt --samples 0
+	gnuplot -e "data='$(MODE_RUN)/mode_1.txt'" doc/plots/wakeup.gp
 
 # error budget at tt: the synthesis model against ngspice on the schematic and the
 # extracted core, at the design point in ip/ (doc/error_budget.md)

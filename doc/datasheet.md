@@ -40,6 +40,7 @@ diodes, the mixer and its LO belong to the testbench.
 | rfout | output | 0.9 V, set by the mixer's channels; Cc blocks the tank's DC | the RF port of the 25% passive mixer (four nfet_01v8 switches of 10 / 0.15 um) |
 | vdd | supply | 1.8 V nominal, 1.62 to 1.98 V; 2.49 mA at tt | the drain tank (Ld and Rsh), the bias core and 10 pF of on-IP decoupling |
 | vss | ground | 0 V | Ls's return, the core's one substrate net, the decoupling |
+| en | input, 1.8 V CMOS | high (at least 0.7 vdd) enables, low (at most 0.3 vdd) powers down; must be driven, there is no pull resistor | one inverter's gates (2/0.15 um PMOS, 1/0.15 um NMOS) inside lna_core |
 
 The input match is set with the pad and ESD diodes in place, and the output tank is centred with
 the mixer port as its load. At 2.4 GHz that port is 1108 ohm in parallel with 36 fF at tt, taken
@@ -171,6 +172,44 @@ The supply current while vdd ramps from 0 to 1.8 V in 100 us, from `make plots` 
 signoff/cuyvel.toml startup --corner tt`, extracted core, second of the start-up bench's three
 runs). The current settles within 2% of its final value less than 1 us after the ramp ends.
 
+## Power-down
+
+en low turns the amplifier off without a switch in its signal or bias path. An inverter makes
+en_b, and a second one a clean copy of en for the PMOS clamp. In power-down:
+
+- bias_p is clamped to vdd, which turns off every PMOS of the mirror and the replica's feed;
+- bias_n, vcas and gr are clamped to vss, so M1's gate falls through RB and M2 is cut off;
+- the start-up's pull-up is off (its gate is on en_b) and kick is held at vss, so the injector
+  stays off and draws nothing from the clamps.
+
+When en rises, the clamps let go and the start-up branch releases the bias loop from the same
+zero-current state that the start-up row covers. Nothing sits in series with the feed, so the
+headroom and supply sensitivity with en high are those of the design without the power-down.
+
+The mode bench (bench/mode.sp, reduced by bench/lib/mode.tcl) drives en through 1 kohm with a 1 ns
+edge in two runs: en rising at full supply after 10 us in power-down, and a 1 us supply ramp with
+en low, then en released 19 us later. Each figure is the worst of the two runs.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| idd_pd (uA), supply current with en low, last 5 us before en rises | <= 1 | 0.00093 | 0.00045 | 0.0018 | 0.00053 | 0.096 |
+| wake (us), en rising until the supply current stays within 2% of its final value | <= 2 | 0.96 | 1.33 | 1.20 | 0.70 | 0.69 |
+| pd_float (mV), farthest of g, vcas, bias_n from vss and bias_p from vdd with en low | <= 50 | 0.00030 | 0.00035 | 0.00049 | 0.00020 | 0.0024 |
+
+`signoff sim signoff/cuyvel.toml mode` at each corner, extracted core with the schematic around it.
+
+These are the project's own rows (signoff/cuyvel.toml); the specification names no power-down
+figure. The highest power-down current, at ff_hot, is the leakage of the pad's ESD diodes and of
+M1. en's switching point (the inverter alone, schematic, DC sweep, kit corners with typical
+passives) lies between 0.70 V (ss, 1.62 V, -40 C) and 1.10 V (ff, 1.98 V, 85 C) for en_b at 90%
+and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
+
+![Wake-up at tt](plots/wakeup_tt.png)
+
+The supply current and the bias nets after en rises at 1.8 V, from the mode bench's first run at
+tt (`make plots`). The clamps release bias_p first; vcas and g follow once the loop conducts, and
+the current settles within 2% 0.96 us after the edge.
+
 ## Mismatch
 
 Device mismatch is the kit's, drawn with fixed seeds at tt, 20 samples, on the extracted core.
@@ -272,11 +311,13 @@ S-parameters are written by `make s2p` into build/s2p/lna_CORNER.s2p (Touchstone
 0.1 to 20 GHz. At 2.40 GHz and tt (`signoff sim signoff/s2p/cuyvel.toml s2p --corner tt`) S21 is
 9.4 dB into 50 ohm, S11 -22.9 dB, S12 -47.9 dB and S22 -9.2 dB. S21 into 50 ohm is well under the
 18.4 dB voltage gain into the mixer port. The xschem symbol is ip/lna.sym (pins rfin, rfout, vdd,
-vss).
+vss, en).
 
 ## Refreshing this page
 
 The results, mismatch, model and IIP3 sections are written between their marker comments by
 doc/datasheet/table.tcl. Run `signoff run signoff/cuyvel.toml` (several minutes), then `make
 datasheet`. `make curves` runs the curve benches at the five corners, two at a time, and redraws
-the curve plots from build/datasheet/. The prose around the tables quotes the runs named in it.
+the curve plots from build/datasheet/. `make plots` redraws the start-up and wake-up plots. The
+power-down table is copied from the runs named under it. The prose around the tables quotes the
+runs named in it.
