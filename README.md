@@ -5,7 +5,8 @@ an inductively degenerated cascode (nfet_01v8 M1 under M2, gate coil Lg, source 
 drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a constant-gm beta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
 RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.5 mA
-from 1.8 V (M1 2.3 mA through a 1/32 replica). The IP has no logic: there is no SystemVerilog,
+from 1.8 V (M1 2.3 mA through a 1/32 replica), and under 0.1 uA with its enable pin en low
+(1.8 V CMOS, high = on). Beyond en's two inverters the IP has no logic: there is no SystemVerilog,
 digital flow or logic fault in it.
 Its datasheet is doc/datasheet.md, and its behavioural model model/lna.va.
 
@@ -54,6 +55,9 @@ signoff/cuyvel.toml` on a clean clone, and `sim BENCH` is `signoff sim signoff/c
 | supply sensitivity of M1's current | 0.056 | <= 0.1 (design target) | signoff run (startup), extracted |
 | gain over 20 mismatch samples | 17.56 to 18.94 dB | >= 16 dB | signoff run (rf, 20 samples), extracted |
 | model's gain against the transistors' | 0.20 dB | <= 1 dB | signoff run (model), model against extracted |
+| supply current with en low, worst corner (ff_hot) | 0.096 uA | <= 1 uA (project row idd_pd) | sim mode at each corner, extracted |
+| wake-up after en rises, worst corner (ss_cold) | 1.33 us | <= 2 us (project row wake) | sim mode at each corner, extracted |
+| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | <= 50 mV (project row pd_float) | sim mode at each corner, extracted |
 | M1's current on the core alone | 2.38 mA (1.70 mA at ss_cold, 0.20 mA over the 1.5 mA floor) | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
 
 The same benches at the other corners (extracted, from the same `signoff run`):
@@ -79,7 +83,9 @@ Lg 11.4 nH, and Lg and Ls were centred on the extracted core at 10.25 and 0.53 n
 (doc/error_budget.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
 doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/plots/startup_tt.png
-(`make plots`). The noise, match and gain budget against the synthesis is in doc/error_budget.md,
+(`make plots`). With en low every bias net is clamped to its rail, and a wake-up from en rising
+settles like a start-up (doc/datasheet.md, section Power-down, with the wake-up at tt). The noise,
+match and gain budget against the synthesis is in doc/error_budget.md,
 with the extracted core's wiring and M2's share, and the design review in doc/design_review.rst.
 
 ## Behavioural model
@@ -123,7 +129,7 @@ extract`), `make budget` the synthesis model against ngspice at the built sizes,
 crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Volterra series against
 transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet` refreshes the
 datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
-plot, `make layout-plot` the layout picture and `make lock` copies the locked rows from the shared
+and wake-up plots, `make layout-plot` the layout picture and `make lock` copies the locked rows from the shared
 lock folder. `make s2p` writes
 Touchstone files of lna at the five corners from the extracted core into build/s2p/ (port 1 the
 50 ohm input port with the pad and ESD inside, port 2 the mixer RF port, 50 ohm, 0.1 to 20 GHz).
