@@ -164,8 +164,8 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - idd_pd fails at the fast corners
      - xmsu's gate is on en_b: at vss while enabled, so normal operation is unchanged, and off
        in power-down; kick is still held at vss by its own clamp.
-     - ``sim mode`` at the five corners, extracted: idd_pd_ua 0.00045 to 0.096 uA, the highest
-       at ff_hot (ESD pad and M1's leakage). A scratch copy of the schematic with xmsu's gate
+     - ``sim mode`` at the five corners and ``signoff run``, extracted: idd_pd_ua 0.00045 to
+       0.096 uA, the highest at ff_hot (ESD pad and M1's leakage). A scratch copy of the schematic with xmsu's gate
        back on vss: idd_pd_ua 1.40 at tt, 2.40 at ff_cold and 2.27 at ff_hot, row missed.
    * - R15
      - A clamp left out moves the power-down current by nanoamps, so a planted fault checked
@@ -180,8 +180,10 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        idd_pd_ua 0.00024 to 0.097 uA, no more than the clean design's; bias_p's, 378 to 506 mV;
        vcas's, 45 to 234 mV (met at ss_hot, so that clamp was not chosen). The clean design:
        pd_float_mv at most 0.0024 mV. The fault as planted on the extracted core (patched copy,
-       ``make extract``, lna_core LVS still matching): 1272 mV at tt and 1593 mV at ss_hot; the
-       whole run is under Planted faults.
+       ``make extract``, lna_core LVS still matching): 1272 mV at tt and 1593 mV at ss_hot.
+       ``signoff run signoff/cuyvel.toml`` (extracted, lna_core drawn, the rest schematic):
+       clamp_left_out caught by spec:pd_float at all five corners, 1215 to 1813 mV; the clean
+       design 0.00020 to 0.0024 mV.
    * - R16
      - g1 matched to any terminal gain of lna (50 or 150 ohm source, or Y21) makes gain_error_db
        zero by construction: the cascode is one-way and the model reproduces Zin and Zout, so a
