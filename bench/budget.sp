@@ -3,6 +3,7 @@ Cuyvel error budget: gain, match, noise and each device's share of F - 1 at tt
 * run from the project root after make synth-tt: ngspice -b bench/budget.sp
 .include build/synth/tt/header.spice
 .include ip/lna.sp
+.include ip/lna_top.sp
 .include ip/lna_core.sp
 .include ip/coil.sp
 .include bench/parts/pad_esd.sp
@@ -31,12 +32,12 @@ set num_threads=1
 op
 let idd_ma = -1000 * i(vdd)
 let m1_id_ma = 1000 * i(l.xlna.xls.lcoil)
-let m1_gm_ms = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
-let m1_gds_ms = 1000 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
-let m1_n = 1 + @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gmbs] / @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
-let m1_cgb_ff = -1e15 * @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[cgb]
+let m1_gm_ms = 1000 * @m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let m1_gds_ms = 1000 * @m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8[gds]
+let m1_n = 1 + @m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8[gmbs] / @m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let m1_cgb_ff = -1e15 * @m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8[cgb]
 let m1_vgs = v(xlna.g) - v(xlna.s)
-let m1_vds = v(xlna.xcore.c) - v(xlna.s)
+let m1_vds = v(xlna.xtop.xcore.c) - v(xlna.s)
 echo "idd_ma = $&idd_ma"
 echo "m1_id_ma = $&m1_id_ma"
 echo "m1_gm_ms = $&m1_gm_ms"
@@ -45,10 +46,11 @@ echo "m1_n = $&m1_n"
 echo "m1_cgb_ff = $&m1_cgb_ff"
 echo "m1_vgs = $&m1_vgs"
 echo "m1_vds = $&m1_vds"
-let rsh_ohm = @r.xlna.xrsh.rbody[r] + @r.xlna.xrsh.rhead[r]
-let cin_pf = 1e12 * @c.xlna.xcin.c1[capacitance]
-let cc_pf = 1e12 * @c.xlna.xcc.c1[capacitance]
-let ct_pf = 1e12 * @c.xlna.xct.c1[capacitance]
+let rsh_ohm = @r.xlna.xtop.xrsh.rbody[r] + @r.xlna.xtop.xrsh.rhead[r]
+* Cin and Cc are arrays of units
+let cin_pf = 1e12 * (@c.xlna.xtop.xcin1.c1[capacitance] + @c.xlna.xtop.xcin2.c1[capacitance] + @c.xlna.xtop.xcin3.c1[capacitance] + @c.xlna.xtop.xcin4.c1[capacitance])
+let cc_pf = 1e12 * (@c.xlna.xtop.xcc1.c1[capacitance] + @c.xlna.xtop.xcc2.c1[capacitance])
+let ct_pf = 1e12 * @c.xlna.xtop.xct.c1[capacitance]
 let rport_ohm = @rport[resistance]
 let cport_ff = 1e15 * @cport[capacitance]
 echo "rsh_ohm = $&rsh_ohm"
@@ -91,43 +93,43 @@ let ld_loss = onoise_r.xlna.xld.rloss^2 / source
 let gate_resistance = onoise_r.xlna.rgate^2 / source
 
 * M1 and its parts
-let m1 = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8^2 / source
-let m1_channel = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.id^2 / source
-let m1_flicker = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf^2 / source
-let m1_body = onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpb^2
-let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbps^2
-let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpd^2
-let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbsb^2
-let m1_body = m1_body + onoise.m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8.rbdb^2
+let m1 = onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8^2 / source
+let m1_channel = onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.id^2 / source
+let m1_flicker = onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf^2 / source
+let m1_body = onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpb^2
+let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbps^2
+let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbpd^2
+let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbsb^2
+let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbdb^2
 let m1_body = m1_body / source
-let m2 = onoise.m.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8^2 / source
+let m2 = onoise.m.xlna.xtop.xcore.xm2.msky130_fd_pr__nfet_01v8^2 / source
 
 * tank shunt and bias feed
-let rsh = (onoise_r.xlna.xrsh.rbody^2 + onoise_r.xlna.xrsh.rhead^2) / source
-let rb = (onoise_r.xlna.xcore.xrb.rbody^2 + onoise_r.xlna.xcore.xrb.rhead^2) / source
+let rsh = (onoise_r.xlna.xtop.xrsh.rbody^2 + onoise_r.xlna.xtop.xrsh.rhead^2) / source
+let rb = (onoise_r.xlna.xtop.xcore.xrb.rbody^2 + onoise_r.xlna.xtop.xcore.xrb.rhead^2) / source
 
 * bias: replica, cascode line, mirror, constant-gm pair, start-up
-let bias = onoise.m.xlna.xcore.xm1r.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xm2r.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xm2c.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise_r.xlna.xcore.xrc.rbody^2 + onoise_r.xlna.xcore.xrc.rhead^2
-let bias = bias + onoise.m.xlna.xcore.xmp1.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmpc1.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmp2.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmpc2.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmpfeed.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmpcf.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmpcas.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmb1.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmb2a.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmb2b.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmb2c.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmb2d.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise_r.xlna.xcore.xrs.rbody^2 + onoise_r.xlna.xcore.xrs.rhead^2
-let bias = bias + onoise.m.xlna.xcore.xmbc.msky130_fd_pr__nfet_01v8_lvt^2
-let bias = bias + onoise.m.xlna.xcore.xmsu.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmss.msky130_fd_pr__nfet_01v8^2
-let bias = bias + onoise.m.xlna.xcore.xmsi.msky130_fd_pr__nfet_01v8^2
+let bias = onoise.m.xlna.xtop.xcore.xm1r.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xm2r.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xm2c.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise_r.xlna.xtop.xcore.xrc.rbody^2 + onoise_r.xlna.xtop.xcore.xrc.rhead^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmp1.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpc1.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmp2.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpc2.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpfeed.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpcf.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpcas.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmb1.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmb2a.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmb2b.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmb2c.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmb2d.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise_r.xlna.xtop.xcore.xrs.rbody^2 + onoise_r.xlna.xtop.xcore.xrs.rhead^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmbc.msky130_fd_pr__nfet_01v8_lvt^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmsu.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmss.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmsi.msky130_fd_pr__nfet_01v8^2
 let bias = bias / source
 
 * pad and ESD junctions; Cpad is ideal

@@ -1,14 +1,14 @@
 # Error budget at tt (make budget): the synthesis model against ngspice at the built sizes,
-# on the schematic (bench/budget.sp) and on the extracted core (bench/budget_extracted.tcl).
-# The design point comes from ip/lna.sp and ip/lna_core.sp, M1's current, Rsh, Cin, Cc and
-# the port from the operating point of the same ngspice run.
+# on the schematic (bench/budget.sp) and on the extracted lna_top (bench/budget_extracted.tcl).
+# The design point comes from ip/lna.sp, ip/lna_top.sp and ip/lna_core.sp, M1's current, Rsh,
+# Cin, Cc and the port from the operating point of the same ngspice run.
 # usage, from the project root after make synth-tt extract: tclsh bench/budget.tcl
 
 source synth/design.tcl
 source synth/netlist.tcl
 
 set limits {nf_db 0.3 zin_percent 10.0}
-set extracted build/extracted/lna_core.merged.spice
+set extracted build/extracted/lna_top.merged.spice
 set sweep build/synth/tt/sweep.dat
 
 proc fail {message} {
@@ -61,6 +61,38 @@ proc zin_verdict {script_re script_im spice_re spice_im limit} {
     list $percent [expr {$percent <= $limit ? "pass" : "miss"}]
 }
 
+# lna and lna_top in one file for the netlist reader, which takes Cin and Cc as
+# one capacitor each: the units' arrays become one square of their summed area
+proc point_netlist {path} {
+    set text ""
+    set areas {xcin 0.0 xcc 0.0}
+    set plates {}
+    foreach source {ip/lna.sp ip/lna_top.sp} {
+        set handle [open $source r]
+        set body [read $handle]
+        close $handle
+        append text $body \n
+        foreach line [split $body \n] {
+            if {[regexp {^(xcin|xcc)\d+\s+(\S+)\s+(\S+)\s+\S+\s+w=(\S+)\s+l=(\S+)} $line -> name a b w l]} {
+                dict set areas $name [expr {[dict get $areas $name] + $w * $l}]
+                dict set plates $name "$a $b"
+            }
+        }
+    }
+    dict for {name area} $areas {
+        if {$area <= 0.0} {
+            fail "no units of $name in ip/lna_top.sp"
+        }
+        set side [format %.4g [expr {sqrt($area)}]]
+        append text "$name [dict get $plates $name] sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n"
+    }
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # script options for one view
 proc options_for {point op wiring} {
     dict merge $design::options [dict create \
@@ -89,9 +121,14 @@ proc main {} {
             fail "missing $path (make synth-tt extract)"
         }
     }
-    set point [netlist::design_point ip/lna.sp ip/lna_core.sp]
+    set point [netlist::design_point [point_netlist build/budget/lna_point.sp] ip/lna_core.sp]
     set device [design::device $sweep]
-    set wiring [netlist::wiring $extracted {g c s d}]
+    # wiring of the drawn nets, by the roles g, c, s, d (lna_top names M1's gate
+    # gate and the core's c xcore_c)
+    set wiring {}
+    foreach {a b capacitance} [netlist::wiring $extracted {gate xcore_c s d}] {
+        lappend wiring [string map {gate g xcore_c c} $a] [string map {gate g xcore_c c} $b] $capacitance
+    }
 
     set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
     set views [dict create \

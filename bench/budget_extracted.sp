@@ -1,7 +1,8 @@
-Cuyvel error budget on the extracted core: M1's bias, match, and the shares of Lg, M1 and M2
+Cuyvel error budget on the extracted lna_top: M1's bias, match, and the shares of Lg, M1 and M2
 
 * written out by bench/budget_extracted.tcl, which puts the merged extracted
-* netlist's names for M1 and M2 in place of M1_NAME and M2_NAME
+* netlist's names for M1, M2 and Rsh in place of M1_NAME, M2_NAME and RSH_NAME,
+* and the sums over the units of Cin, Cc and Ct in place of CIN_SUM, CC_SUM, CT_SUM
 .include build/synth/tt/header.spice
 .include ip/lna.sp
 .include EXTRACTED
@@ -23,15 +24,15 @@ cport rfout 0 36.45f
 set num_threads=1
 op
 let idd_ma = -1000 * i(vdd)
-let m1_cgg_ff = 1e15 * @m.xlna.xcore.M1_NAME.msky130_fd_pr__nfet_01v8[cgg]
-let m2_css_ff = 1e15 * @m.xlna.xcore.M2_NAME.msky130_fd_pr__nfet_01v8[css]
+let m1_cgg_ff = 1e15 * @m.xlna.xtop.M1_NAME.msky130_fd_pr__nfet_01v8[cgg]
+let m2_css_ff = 1e15 * @m.xlna.xtop.M2_NAME.msky130_fd_pr__nfet_01v8[css]
 let m1_id_ma = 1000 * i(l.xlna.xls.lcoil)
 echo "idd_ma = $&idd_ma"
 echo "m1_id_ma = $&m1_id_ma"
-let rsh_ohm = @r.xlna.xrsh.rbody[r] + @r.xlna.xrsh.rhead[r]
-let cin_pf = 1e12 * @c.xlna.xcin.c1[capacitance]
-let cc_pf = 1e12 * @c.xlna.xcc.c1[capacitance]
-let ct_pf = 1e12 * @c.xlna.xct.c1[capacitance]
+let rsh_ohm = @r.xlna.xtop.RSH_NAME.x0.rbody[r] + @r.xlna.xtop.RSH_NAME.x0.rhead[r]
+let cin_pf = 1e12 * (CIN_SUM)
+let cc_pf = 1e12 * (CC_SUM)
+let ct_pf = 1e12 * (CT_SUM)
 let rport_ohm = @rport[resistance]
 let cport_ff = 1e15 * @cport[capacitance]
 echo "rsh_ohm = $&rsh_ohm"
@@ -61,8 +62,8 @@ setplot noise1
 let source = 4 * 1.380649e-23 * 290 * 50 * $hgain^2
 let f_minus_1 = onoise_spectrum^2 / source
 let lg_loss = onoise_r.xlna.xlg.rloss^2 / source
-let m1 = onoise.m.xlna.xcore.M1_NAME.msky130_fd_pr__nfet_01v8^2 / source
-let m2 = onoise.m.xlna.xcore.M2_NAME.msky130_fd_pr__nfet_01v8^2 / source
+let m1 = onoise.m.xlna.xtop.M1_NAME.msky130_fd_pr__nfet_01v8^2 / source
+let m2 = onoise.m.xlna.xtop.M2_NAME.msky130_fd_pr__nfet_01v8^2 / source
 let nf_db = 10 * log10(1 + f_minus_1)
 echo "nf_db = $&nf_db"
 echo "f_minus_1 = $&f_minus_1"

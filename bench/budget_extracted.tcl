@@ -1,9 +1,9 @@
-# Error budget on the extracted core (make budget): the wiring capacitance that
-# the drawn core puts on g, c, s and d, then bench/budget_extracted.sp with
-# the merged netlist's names for M1 and M2
+# Error budget on the extracted lna_top (make budget): the wiring capacitance that
+# the drawing puts on M1's gate, c, s and d, then bench/budget_extracted.sp with
+# the merged netlist's names for M1, M2, Rsh and the MIM units of Cin, Cc and Ct
 # usage, from the project root: tclsh bench/budget_extracted.tcl
 
-set extracted build/extracted/lna_core.merged.spice
+set extracted build/extracted/lna_top.merged.spice
 foreach path [list $extracted build/synth/tt/header.spice bench/budget_extracted.sp] {
     if {![file readable $path]} {
         puts stderr "budget: missing $path (make extract synth-tt)"
@@ -14,26 +14,52 @@ set handle [open $extracted r]
 set netlist [read $handle]
 close $handle
 
+# lna_top's extracted nets by the roles the budget names them: M1's gate is the
+# port gate, the core's inner nets are xcore_NET
+set roles {gate g xcore_c c s s d d}
+
 # wiring capacitance on each net, to every other net
 set wiring {g 0 c 0 s 0 d 0}
 set names {}
+set sums {CIN_SUM {rfin lg_in} CC_SUM {d rfout} CT_SUM {d vdd}}
+set terms {}
 foreach line [split $netlist \n] {
     set words [regexp -all -inline {\S+} $line]
+    set name [string tolower [lindex $words 0]]
     if {[string match {C*} [lindex $words 0]]} {
-        lassign $words name a b value
+        lassign $words - a b value
         foreach net [list $a $b] {
-            if {[dict exists $wiring $net]} {
-                dict set wiring $net [expr {[dict get $wiring $net] + $value}]
+            if {[dict exists $roles $net]} {
+                set role [dict get $roles $net]
+                dict set wiring $role [expr {[dict get $wiring $role] + $value}]
             }
         }
     }
     if {[string match {X*} [lindex $words 0]] && [lindex $words 5] eq "sky130_fd_pr__nfet_01v8"} {
         set nets [lsort [lrange $words 1 4]]
-        if {$nets eq [lsort {c g s vss}]} {dict set names M1_NAME [string tolower [lindex $words 0]]}
-        if {$nets eq [lsort {d vcas c vss}]} {dict set names M2_NAME [string tolower [lindex $words 0]]}
+        if {$nets eq [lsort {xcore_c gate s vss}]} {dict set names M1_NAME $name}
+        if {$nets eq [lsort {d xcore_vcas xcore_c vss}]} {dict set names M2_NAME $name}
+    }
+    if {[string match {X*} [lindex $words 0]] && [lindex $words 4] eq "sky130_fd_pr__res_high_po_5p73"
+            && [lsort [lrange $words 1 2]] eq [lsort {d vdd}]} {
+        dict set names RSH_NAME $name
+    }
+    if {[string match {X*} [lindex $words 0]] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+        dict for {key plates} $sums {
+            if {[lrange $words 1 2] eq $plates} {
+                dict lappend terms $key "@c.xlna.xtop.$name.c1\[capacitance\]"
+            }
+        }
     }
 }
-foreach key {M1_NAME M2_NAME} {
+dict for {key plates} $sums {
+    if {![dict exists $terms $key]} {
+        puts stderr "budget: no MIM unit from [lindex $plates 0] to [lindex $plates 1] in $extracted"
+        exit 1
+    }
+    dict set names $key [join [dict get $terms $key] " + "]
+}
+foreach key {M1_NAME M2_NAME RSH_NAME} {
     if {![dict exists $names $key]} {
         puts stderr "budget: no $key device in $extracted"
         exit 1
