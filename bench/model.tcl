@@ -7,6 +7,7 @@ source [file join $bench lib measure.tcl]
 source [file join $bench lib deck.tcl]
 source [file join $root model fit.tcl]
 source [file join $root model volterra.tcl]
+source [file join $bench devices.tcl]
 set volterra::bench $bench
 
 # The model between the rf bench's source, pad and port, with these parameters
@@ -54,41 +55,6 @@ proc source_path {lna path} {
     close $handle
 }
 
-# M1 and M2 as volterra::find_device looks for them (gates g and vcas, channels
-# c to s and c to d): lna_top's extracted netlist is flat, with M1's gate on the
-# port gate and the core's inner nets as xcore_c and xcore_vcas, so a copy with
-# those nets renamed is written for the search. A netlist with neither naming fails.
-proc device_view {netlist path} {
-    set handle [open $netlist r]
-    set text [read $handle]
-    close $handle
-    set names {gate g xcore_c c xcore_vcas vcas}
-    set lines {}
-    set renamed 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase {[xm]*} [lindex $words 0]] && [llength $words] >= 6} {
-            set nets [lmap net [lrange $words 1 4] {
-                if {[dict exists $names $net]} {
-                    incr renamed
-                    dict get $names $net
-                } else {
-                    set net
-                }
-            }]
-            set line [join [list [lindex $words 0] {*}$nets {*}[lrange $words 5 end]]]
-        }
-        lappend lines $line
-    }
-    if {!$renamed && ![regexp -line {^\s*\.subckt\s+lna_core\s} $text]} {
-        error "$netlist: neither lna_top's extracted nets (xcore_c) nor lna_core"
-    }
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
-}
-
 # Node voltages of a deck's operating point, as volterra::swept_elements takes them
 proc operating_point {figures} {
     dict create g [dict get $figures gate_v] s [dict get $figures source_v] \
@@ -100,7 +66,7 @@ measure::main {
     set directory $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
-    set devices [device_view $netlist [file join $directory devices.spice]]
+    set devices [devices::view $netlist [file join $directory devices.spice]]
     set frequency 2.4e9
 
     # mixer port and the transistors' own figures, as the rf bench takes them
