@@ -9,7 +9,33 @@ operating point of the same run, and prints the model beside ngspice with a pass
 0.3 dB of NF and 10% of Zin. The Zin figure is |Zin,script - Zin,ngspice| / |Zin,ngspice|, the
 distance between the two over ngspice's magnitude.
 
-## Model against ngspice at the built sizes
+## With lna drawn but for its coils
+
+lna_top is now drawn around the core (Cin, Ct, Rsh, Cc and the decoupling as MIM and poly
+units, ip/lna_top.sp), its wire-load estimates are gone, and Lg and Ls were re-centred on the
+extracted lna_top at 10.5 nH and 0.51 nH (doc/notes/lna-top-match-detune.md). `make budget`
+reads the design point from ip/lna.sp, ip/lna_top.sp (Cin and Cc as one square of their units'
+area: 44 x 44 um and 31.1 x 31.1 um) and ip/lna_core.sp, and the extracted view is
+build/extracted/lna_top.merged.spice, with the drawn wiring on M1's gate, c, s and d entering the
+model pair by pair (g-s 22.8 fF, c-s 32.9, c-g 13.0, c-d 10.4, and 33.5, 8.5, 12.1 and 156.7 fF
+from g, c, s and d to the AC grounds, where d's includes its 48 fF to vdd beside Ct and 88 fF to
+rfout beside Cc). The model carries no wire estimate now. One `make budget` (ngspice 45, sky130A
+at tt), M1 2.309 mA in both views, Rsh 171.49 ohm, Cin 3.925 pF, Ct 1.053 pF, Cc 1.962 pF:
+
+| figure | model | ngspice | difference | limit | |
+|---|---|---|---|---|---|
+| NF, schematic (`ngspice -b bench/budget.sp`) | 2.594 dB | 2.677 dB | -0.082 dB | 0.3 dB | pass |
+| Zin, schematic | 39.34 - j31.62 ohm | 41.47 - j28.14 ohm | 8.1 % of \|Zin\| | 10 % | pass |
+| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.565 dB | 2.770 dB | -0.204 dB | 0.3 dB | pass |
+| Zin, extracted | 44.97 - j7.43 ohm | 47.95 - j5.03 ohm | 7.9 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | 19.24 dB | 18.74 dB | +0.50 dB | none | |
+| gain to rfout, extracted | 19.49 dB | 18.50 dB | +0.99 dB | none | |
+
+The extracted gain is the model's largest miss: it reads 0.99 dB high against 0.40 dB with the
+core alone drawn. Its cause is not investigated yet; the amplifier's gain is the rf bench's.
+The section below is the same comparison with only the core drawn, before lna_top.
+
+## Model against ngspice at the built sizes (core drawn, lna around it a schematic)
 
 Design point read from ip/: M1 275.2 um (64 fingers, L 0.15 um), M2 144 um (L 0.25 um), Lg
 10.25 nH, Ls 0.53 nH, Lstrap 2 pH, gate resistance 2.05 ohm, Ld 3 nH, Rsh w 7 l 2.4 (171.25 ohm), Ct
