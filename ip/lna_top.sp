@@ -17,13 +17,14 @@ xcin4 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcore gate s d vdd vss en lna_core
 
 * Tank and gain-setting shunt
-* about 1.05 pF, bottom plate on vdd; peak at 2.44 GHz with M2, Cc, Rsh's own
-* capacitance and the mixer port as the rf bench measures it (1.1 kohm, 36 fF at tt)
-xct d vdd sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
-* 171 ohm at tt, about 18.4 dB into the mixer port at M1's 2.3 mA. Same poly as
+* about 1.11 pF, bottom plate on vdd; peak at 2.44 GHz with M2, Cc, Rsh's own
+* capacitance, the drawn wiring at d and the mixer port as the rf bench measures
+* it (1.1 kohm, 36 fF at tt)
+xct d vdd sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
+* 162 ohm at tt, about 18.4 dB into the mixer port at M1's 2.3 mA. Same poly as
 * RS, so the load tracks 1/gm. Wide and short: its body capacitance sits on the
-* tank. The kit's widest drawn high-po width, 5.73 um, at the 7 x 2.4 um value.
-xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.74
+* tank. 5.73 um is the kit's widest drawn high-po width.
+xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.58
 
 * Coupling to the mixer RF port, 2 pF: 2 units of 22 x 22 um (31 x 31 um together)
 xcc1 d rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -151,10 +151,10 @@ if {[catch {
     set notch_x1 [expr {$qxl - 1.0}]
     # 1.5 um: the MIM's plates keep 1.34 um from the d bar (capm.11)
     set y [expr {$dyh + 1.5}]
-    set ct [top::mim xct 22.8 1.0 $y]
+    set ct [top::mim xct 23.45 1.0 $y]
     lassign [dict get $ct box] ctxl ctyl ctxh ctyh
     set rsh [top::device sky130_fd_pr__res_high_po_5p73 xrsh [expr {$ctxh + 2.0}] $y \
-        {w 5.73 l 1.74 guard 0}]
+        {w 5.73 l 1.58 guard 0}]
     lassign $rsh rxl ryl rxh ryh
     # Cc: two units of 22 x 22 um
     set cc_unit 22

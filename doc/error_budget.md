@@ -12,26 +12,27 @@ distance between the two over ngspice's magnitude.
 ## With lna drawn but for its coils
 
 lna_top is now drawn around the core (Cin, Ct, Rsh, Cc and the decoupling as MIM and poly
-units, ip/lna_top.sp), its wire-load estimates are gone, and Lg and Ls were re-centred on the
-extracted lna_top at 10.5 nH and 0.51 nH (doc/notes/lna-top-match-detune.md). `make budget`
-reads the design point from ip/lna.sp, ip/lna_top.sp (Cin and Cc as one square of their units'
-area: 44 x 44 um and 31.1 x 31.1 um) and ip/lna_core.sp, and the extracted view is
-build/extracted/lna_top.merged.spice, with the drawn wiring on M1's gate, c, s and d entering the
-model pair by pair (g-s 22.8 fF, c-s 32.9, c-g 13.0, c-d 10.4, and 33.5, 8.5, 12.1 and 156.7 fF
-from g, c, s and d to the AC grounds, where d's includes its 48 fF to vdd beside Ct and 88 fF to
-rfout beside Cc). The model carries no wire estimate now. One `make budget` (ngspice 45, sky130A
-at tt), M1 2.309 mA in both views, Rsh 171.49 ohm, Cin 3.925 pF, Ct 1.053 pF, Cc 1.962 pF:
+units, ip/lna_top.sp), its wire-load estimates are gone, Lg and Ls were re-centred on the
+extracted lna_top at 10.5 nH and 0.51 nH, and the tank at Ct 23.45 um and Rsh l = 1.58 um
+(doc/notes/lna-top-match-detune.md). `make budget` reads the design point from ip/lna.sp,
+ip/lna_top.sp (Cin and Cc as one square of their units' area: 44 x 44 um and 31.1 x 31.1 um)
+and ip/lna_core.sp, and the extracted view is build/extracted/lna_top.merged.spice, with the drawn
+wiring on M1's gate, c, s and d entering the model pair by pair (g-s 22.8 fF, c-s 32.9, c-g 13.0,
+c-d 10.4, and 33.5, 8.5, 12.1 and 159.5 fF from g, c, s and d to the AC grounds, where d's
+includes 51 fF to vdd beside Ct and 88 fF to rfout beside Cc). The model carries no wire
+estimate now. One `make budget` (ngspice 45, sky130A at tt), M1 2.309 mA in both views, Rsh
+162.41 ohm, Cin 3.925 pF, Ct 1.114 pF, Cc 1.962 pF:
 
 | figure | model | ngspice | difference | limit | |
 |---|---|---|---|---|---|
-| NF, schematic (`ngspice -b bench/budget.sp`) | 2.594 dB | 2.677 dB | -0.082 dB | 0.3 dB | pass |
-| Zin, schematic | 39.34 - j31.62 ohm | 41.47 - j28.14 ohm | 8.1 % of \|Zin\| | 10 % | pass |
-| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.565 dB | 2.770 dB | -0.204 dB | 0.3 dB | pass |
-| Zin, extracted | 44.97 - j7.43 ohm | 47.95 - j5.03 ohm | 7.9 % of \|Zin\| | 10 % | pass |
-| gain to rfout, schematic | 19.24 dB | 18.74 dB | +0.50 dB | none | |
-| gain to rfout, extracted | 19.49 dB | 18.50 dB | +0.99 dB | none | |
+| NF, schematic (`ngspice -b bench/budget.sp`) | 2.602 dB | 2.685 dB | -0.083 dB | 0.3 dB | pass |
+| Zin, schematic | 39.42 - j31.63 ohm | 41.63 - j28.17 ohm | 8.2 % of \|Zin\| | 10 % | pass |
+| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.574 dB | 2.779 dB | -0.205 dB | 0.3 dB | pass |
+| Zin, extracted | 45.09 - j7.47 ohm | 48.19 - j5.07 ohm | 8.1 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | 19.29 dB | 18.77 dB | +0.52 dB | none | |
+| gain to rfout, extracted | 19.32 dB | 18.42 dB | +0.90 dB | none | |
 
-The extracted gain is the model's largest miss: it reads 0.99 dB high against 0.40 dB with the
+The extracted gain is the model's largest miss: it reads 0.90 dB high against 0.40 dB with the
 core alone drawn. Its cause is not investigated yet; the amplifier's gain is the rf bench's.
 The section below is the same comparison with only the core drawn, before lna_top.
 

@@ -13,8 +13,8 @@ The kit's Magic library has generators for the high-resistance poly only at its 
 
 ## Fix
 
-Rsh is drawn with the 5.73 um generator, and its length set for the same resistance: l = 1.74 um
-gives 171.4 ohm at tt in ngspice against 171.1 ohm for 7 x 2.4 um (operating points of both,
-scratch deck). The schematic names the generic model at w = 5.73 um, which netgen takes as the
-drawn res_high_po_5p73, and Magic extracts l = 1.74. The body is shorter and narrower, so its
-capacitance on the tank falls a little.
+Rsh is drawn with the 5.73 um generator, and its length set for the resistance: at first
+l = 1.74 um, 171.4 ohm at tt in ngspice against 171.1 ohm for 7 x 2.4 um (operating points of
+both, scratch deck); after the tank was re-centred on the extracted lna_top, l = 1.58 um,
+162.3 ohm (lna-top-match-detune.md). The schematic names the generic model at w = 5.73 um, which
+netgen takes as the drawn res_high_po_5p73, and Magic extracts the length as drawn.
