@@ -10,9 +10,9 @@ ven en 0 {vdd}
 rsource rfin 0 50
 * ideal coils at lna's values; M1's current is read in Ls's branch, since
 * extracted devices are renumbered
-lg lg_in gate 10.25n
+lg lg_in gate 10.5n
 vsource s s_coil 0
-ls s_coil 0 0.53n
+ls s_coil 0 0.51n
 ld vdd d 3n
 * the mixer port's resistance at tt
 rport rfout 0 1.1k
