@@ -13,80 +13,91 @@ Its datasheet is doc/datasheet.md, and its behavioural model model/lna.va.
 ```
  bench                 | lna (ip/lna.sp)                                             | bench
                        |                                                             |
- 50 ohm port --+-- rfin --Cin--Lg--Rg--+ g                vdd ---+----+---- Rsh      |
- (290 K)       |       |               |  +===============+      Ld   Ct    |        |
+ 50 ohm port --+-- rfin --Cin*-Lg--Rg--+ g                vdd ---+----+---- Rsh*     |
+ (290 K)       |       |               |  +===============+      Ld   Ct*   |        |
               pad      |               +--# lna_core      #      |    |     |        |
-            150 fF     |                  # M1, M2        #-- d -+----+-----+--Cc--rfout --> mixer25
+            150 fF     |                  # M1, M2        #-- d -+----+-----+--Cc*-rfout --> mixer25
            + ESD diodes|                  # replica, RB   #                          |    (4 x nfet 10/0.15,
                        |                  # const-gm bias #                          |     LO 2.39 GHz, 25%)
                        |                  +====== s ======+                          |
                        |                          Lstrap, Ls                         |
 ```
 
-lna_core (double border) is drawn: layout/lna_core.tcl places the kit's device generators in Magic,
-with the RF half (M1, M2 and the replica inside their arrays) west and the bias half east. It is
-clean in DRC (KLayout's deck and Magic's full rules) and matches its schematic in LVS. Everything
-else in lna stays schematic with lumped coils, as the specification has it.
+lna_top (ip/lna_top.sp) is lna drawn but for its three coils: lna_core (double border) and the
+parts marked * (Cin, Ct, Rsh, Cc) with 10 pF of supply decoupling. layout/lna_top.tcl places
+lna_core as a subcell, Cin west of it, Ct, Rsh and Cc over its RF half and the decoupling MIMs east,
+with rfin on the west edge, rfout on the north edge and s, gate, lg_in and en on the south edge.
+The kit's MIM generator draws at most 30 x 30 um, so Cin, Cc and the decoupling are arrays of
+units, written unit by unit in the schematic. ip/lna.sp is lna_top with Lg, Ls and Ld and the two
+estimates that Magic cannot extract (Rg, 2.05 ohm of gate-strip resistance, and Lstrap, 2 pH of
+source strap). layout/lna_core.tcl draws the core from the kit's device generators in Magic, with
+the RF half (M1, M2 and the replica inside their arrays) west and the bias half east. Both cells
+are clean in DRC (KLayout's deck and Magic's full rules) and match their schematics in LVS
+(`signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml`). The coils stay lumped,
+as the specification has it.
 
-![lna_core as drawn](doc/plots/lna_core_layout.png)
+![lna_top as drawn](doc/plots/lna_top_layout.png)
 
-The picture is made by `make layout-plot` from build/layout/lna_core.gds (157 x 94 um, 14,726 um2).
+lna_top measures 256.24 x 99.00 um (25,368 um2), lna_core inside it 157 x 94 um (14,726 um2), from
+`signoff run` of each. The picture is made by `make layout-plot` from build/layout/lna_top.gds;
+doc/plots/lna_core_layout.png shows the core alone.
 
 ## Results at tt
 
-All figures are from the extracted core (ngspice 45, sky130A, Magic's capacitance extraction with
-each device's fingers merged, `make extract`), with lumped Q = 10 coils and estimated wire loads on
-lna's own nets. Each was made by the run named beside it. `signoff run` is `signoff run
-signoff/cuyvel.toml` on a clean clone, and `sim BENCH` is `signoff sim signoff/cuyvel.toml BENCH
---corner tt`.
+All figures are from the extracted lna_top (ngspice 45, sky130A, Magic's capacitance extraction
+with each device's fingers merged, `make extract`), with lumped Q = 10 coils and the two estimates
+of ip/lna.sp. Each was made by the run named beside it. `signoff run` is `signoff run
+signoff/cuyvel.toml`, and `sim BENCH` is `signoff sim signoff/cuyvel.toml BENCH --corner tt`.
 
 | figure | value | specification | run |
 |---|---|---|---|
-| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.38 dB | >= 16 dB | signoff run (rf), extracted |
+| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.42 dB | >= 16 dB | signoff run (rf), extracted |
 | noise figure at 2.4 GHz | 2.78 dB | <= 4.5 dB (stretch 3.2 dB) | signoff run (rf), extracted |
-| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
+| S11, worst over 2.40 to 2.48 GHz | -25.1 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
 | input 1 dB compression | -14.5 dBm | >= -24 dBm | signoff run (p1db), extracted |
-| supply power | 4.48 mW | <= 10 mW | signoff run (power), extracted |
+| supply power | 4.49 mW | <= 10 mW | signoff run (power), extracted |
 | supply current (M1 2.31 mA) | 2.49 mA | 2.40 to 2.60 mA (project row idd_tt); bias window 1.5 to 5.0 mA | signoff run (rf), extracted |
-| gain of the whole chain with the mixer switching | 18.36 dB | >= 16 dB | signoff run (downconvert), extracted |
-| lowest mu, 0.1 to 20 GHz | 1.0007 | >= 1 | signoff run (stability), extracted |
-| lowest mu, 0.5 to 6 GHz, and mu at 2.4 GHz | 1.020, 2.77 | (design figures) | signoff run (stability), extracted |
-| start-up after the ramp, worst of three runs | 1.02 us | <= 10 us | signoff run (startup), extracted |
+| gain of the whole chain with the mixer switching | 18.40 dB | >= 16 dB | signoff run (downconvert), extracted |
+| lowest mu, 0.1 to 20 GHz | 1.0005 | >= 1 | signoff run (stability), extracted |
+| lowest mu, 0.5 to 6 GHz, and mu at 2.4 GHz | 1.021, 2.70 | (design figures) | signoff run (stability), extracted |
+| start-up after the ramp, worst of three runs | 0.97 us | <= 10 us | signoff run (startup), extracted |
 | supply sensitivity of M1's current | 0.056 | <= 0.1 (design target) | signoff run (startup), extracted |
-| gain over 20 mismatch samples | 17.56 to 18.94 dB | >= 16 dB | signoff run (rf, 20 samples), extracted |
-| model's gain against the transistors' | 0.20 dB | <= 1 dB | signoff run (model), model against extracted |
-| supply current with en low, worst corner (ff_hot) | 0.096 uA | <= 1 uA (project row idd_pd) | sim mode at each corner, extracted |
-| wake-up after en rises, worst corner (ss_cold) | 1.33 us | <= 2 us (project row wake) | sim mode at each corner, extracted |
-| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | <= 50 mV (project row pd_float) | sim mode at each corner, extracted |
+| gain over 20 mismatch samples | 17.59 to 18.91 dB | >= 16 dB | signoff run (rf, 20 samples), extracted |
+| model's gain against the transistors' | 0.06 dB | <= 1 dB | signoff run (model), model against extracted |
+| supply current with en low, worst corner (ff_hot) | 0.096 uA | <= 1 uA (project row idd_pd) | signoff run (mode), extracted |
+| wake-up after en rises, worst corner (ss_cold) | 1.38 us | <= 2 us (project row wake) | signoff run (mode), extracted |
+| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | <= 50 mV (project row pd_float) | signoff run (mode), extracted |
+| area of lna_top (all but the coils), and of lna_core inside it | 25,368 um2 (256.24 x 99.00 um); 14,726 um2 | (design figure) | `signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml` |
+| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.70 to 3.30 mA over the corners) | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
 | M1's current on the core alone | 2.38 mA (1.70 mA at ss_cold, 0.20 mA over the 1.5 mA floor) | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
 
 The same benches at the other corners (extracted, from the same `signoff run`):
 
-| corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 18.38 | 2.78 | -24.9 | 2.49 | 1.0007 | 1.02 | 18.36 | -14.5 | 0.20 |
-| ss, 1.62 V, -40 C | 19.23 | 2.36 | -24.2 | 1.84 | 1.0008 | 1.35 | 19.23 | -17.0 | 0.15 |
-| ss, 1.62 V, 85 C | 18.90 | 3.38 | -23.7 | 2.40 | 1.0008 | 1.35 | 18.87 | -14.7 | 0.16 |
-| ff, 1.98 V, -40 C | 17.44 | 2.12 | -23.1 | 2.56 | 1.0005 | 0.77 | 17.41 | > -14 | 0.24 |
-| ff, 1.98 V, 85 C | 17.25 | 3.10 | -21.6 | 3.39 | 1.0005 | 0.84 | 17.22 | > -14 | 0.25 |
+| corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 18.42 | 2.78 | -25.1 | 2.49 | 1.0005 | 0.97 | 18.40 | -14.5 | 0.06 | 0.0009 | 0.96 |
+| ss, 1.62 V, -40 C | 19.08 | 2.35 | -23.7 | 1.84 | 1.0006 | 1.33 | 19.09 | -17.0 | 0.12 | 0.0005 | 1.38 |
+| ss, 1.62 V, 85 C | 18.73 | 3.38 | -23.5 | 2.40 | 1.0006 | 1.39 | 18.71 | -14.8 | 0.11 | 0.0018 | 1.24 |
+| ff, 1.98 V, -40 C | 17.55 | 2.12 | -23.8 | 2.56 | 1.0004 | 0.76 | 17.53 | > -14 | 0.02 | 0.0005 | 0.74 |
+| ff, 1.98 V, 85 C | 17.35 | 3.10 | -22.2 | 3.39 | 1.0004 | 0.74 | 17.32 | > -14 | 0.02 | 0.096 | 0.72 |
 
-The gain spread over the corners is 1.98 dB against 3 dB. The lowest mu sits at the ends of the
+The gain spread over the corners is 1.73 dB against 3 dB. The lowest mu sits at the ends of the
 0.1 to 20 GHz range, where the DC-blocked RF port is nearly reactive and S12 S21 is tiny, so mu
-tends to 1/|S22|. The stability bench therefore also prints the lowest mu over 0.5 to 6 GHz (1.016
-to 1.025 over the corners, at 0.5 GHz) and mu at 2.4 GHz (2.20 to 4.05). At the fast corners the
+tends to 1/|S22|. The stability bench therefore also prints the lowest mu over 0.5 to 6 GHz (1.017
+to 1.027 over the corners, at 0.5 GHz) and mu at 2.4 GHz (2.16 to 3.82). At the fast corners the
 gain does not fall 1 dB below its -40 dBm value by -14 dBm, the highest level the p1db bench can
 run, so -14 dBm is printed there as a lower bound.
 
 M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica (M1 64 fingers, M1r 2, M2 32, M2r 1),
 a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA gives W 255 um, Ls 0.46 nH and
-Lg 11.4 nH, and Lg and Ls were centred on the extracted core at 10.25 and 0.53 nH
-(doc/error_budget.md). The crossed corners (slow and
+Lg 11.4 nH, and Lg and Ls were centred on the extracted lna_top at 10.5 and 0.51 nH, the tank on
+it with Ct 23.45 um square and Rsh 162 ohm (doc/error_budget.md, doc/notes/lna-top-match-detune.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
 doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/plots/startup_tt.png
 (`make plots`). With en low every bias net is clamped to its rail, and a wake-up from en rising
 settles like a start-up (doc/datasheet.md, section Power-down, with the wake-up at tt). The noise,
 match and gain budget against the synthesis is in doc/error_budget.md,
-with the extracted core's wiring and M2's share, and the design review in doc/design_review.rst.
+with the extracted block's wiring and M2's share, and the design review in doc/design_review.rst.
 
 ## Behavioural model
 
@@ -95,22 +106,23 @@ C input branch that reproduces Zin near 2.4 GHz, a drain current g1 v + g3 v^3 d
 across that C (v = i_in / (j w cin), which stands for M1's V_GS) into an internal drain node, an
 output pi network (the tank rd, ld, cd at the drain, cc in series to rfout, co at rfout), and the
 equivalent input noise as a series voltage and a parallel current source. g1 comes from the drawn
-core alone: lna_core with its gate driven by a current, its source through Lstrap and Ls and its
+core alone: lna_core (reached through the extracted lna_top, whose other parts are held at AC
+ground) with its gate driven by a current, its source through Lstrap and Ls and its
 drain held at vdd, g1 = abs(beta) w cin from its current gain beta = i_d / i_g at 2.4 GHz. The
 output network comes from lna's impedances between d and rfout, so no parameter comes from a gain
 of lna, and gain_error_db is a prediction. g3 maps the whole amplifier's Volterra intercept into
 the port's R and C (Taylor coefficients of M1 and M2) onto the model's control. The `model` bench
-fits every parameter at the corner from transistor runs of the extracted core, compiles the model
+fits every parameter at the corner from transistor runs of the extracted lna_top, compiles the model
 in its run folder and runs it with the rf bench's source, pad and port:
 
 | figure at tt | transistors (extracted) | model |
 |---|---|---|
-| gain at 2.4 GHz | 18.38 dB | 18.58 dB |
+| gain at 2.4 GHz | 18.42 dB | 18.36 dB |
 | NF at 2.4 GHz | 2.78 dB | 2.77 dB |
-| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -24.9 dB |
+| S11, worst over 2.40 to 2.48 GHz | -25.1 dB | -25.3 dB |
 
 Both columns are from `signoff run` (model bench) at tt. Over the five corners the model's gain
-lies 0.15 to 0.25 dB above the transistors'. A copy of the model with its control taken across the
+lies 0.02 to 0.12 dB below the transistors'. A copy of the model with its control taken across the
 wrong element misses the row by 10 dB (doc/design_review.rst, R16). The model's IIP3 is Volterra's
 (-3.3 dBm at tt, -6.0 dBm at ss_cold), 2 to 4 dB above the two-tone transients into the port's R
 and C (doc/iip3.md). The figure with the mixer switching is a system figure and is left out. The
@@ -122,8 +134,8 @@ fitted parameters at each corner are in doc/datasheet.md.
     make test     # the project's tests: make unit, the drawn core, then signoff run on each configuration, then signoff/pending
 
 `make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
-`make layout` draws the core into build/layout/lna_core.gds, `make extract` extracts it with
-`signoff extract` and merges its fingers (build/extracted/), `make synth` runs the synthesis at all
+`make layout` draws the core and lna_top into build/layout/, `make extract` extracts both with
+`signoff extract` and merges their fingers (build/extracted/), `make synth` runs the synthesis at all
 five corners (writes synth/results.txt; it reads the extracted core's wiring, so it needs `make
 extract`), `make budget` the synthesis model against ngspice at the built sizes, `make crossings` the
 crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Volterra series against
@@ -131,7 +143,7 @@ transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet`
 datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
 and wake-up plots, `make layout-plot` the layout picture and `make lock` copies the locked rows from the shared
 lock folder. `make s2p` writes
-Touchstone files of lna at the five corners from the extracted core into build/s2p/ (port 1 the
+Touchstone files of lna at the five corners from the extracted lna_top into build/s2p/ (port 1 the
 50 ohm input port with the pad and ESD inside, port 2 the mixer RF port, 50 ohm, 0.1 to 20 GHz).
 The crossings, IIP3, curves, datasheet and s2p targets are not part of CI.
 
@@ -140,8 +152,9 @@ The crossings, IIP3, curves, datasheet and s2p targets are not part of CI.
 The project needs ngspice (45), tclsh 8.6 with tcllib, GNU make, Magic (8.3), netgen, KLayout, OpenVAF,
 the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`).
 `make test` runs `signoff run signoff/lna_core.toml` (the drawn core: DRC, LVS, extraction, its own
-bias row and the layout fault) and `signoff run signoff/cuyvel.toml`, which simulates every bench
-on the extracted core at the five corners of the specification and the mismatch samples and judges
+bias row and the layout fault), `signoff run signoff/lna_top.toml` (the drawn block: DRC, LVS,
+extraction and its bias row) and `signoff run signoff/cuyvel.toml`, which simulates every bench
+on the extracted lna_top at the five corners of the specification and the mismatch samples and judges
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. signoff/pending lists what is still open, which CI prints after the runs: today
 only the p1db bench's top level, a limit of ngspice's diode model, with the compression point
@@ -153,11 +166,11 @@ compiles model/lna.va with OpenVAF, and the symbol test netlists ip/lna.sym with
 
 | folder | contents |
 |---|---|
-| ip/ | the IP: lna (top), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil), and lna.sym, lna's xschem symbol (checked against the .subckt line by tests/symbol.test) |
+| ip/ | the IP: lna (top: lna_top and the coils), lna_top (the drawn block's schematic), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil), and lna.sym, lna's xschem symbol (checked against the .subckt line by tests/symbol.test) |
 | model/ | the Verilog-A model and its fitting procedures |
-| layout/ | Magic script of lna_core (top, RF half, bias half), the finger merge, the layout picture |
+| layout/ | Magic scripts of lna_top and lna_core (top, RF half, bias half), the finger merge, the layout picture |
 | synth/ | moderate-inversion synthesis in Tcl, its kit sweeps and results |
 | bench/ | ngspice benches and the rf command bench, bench/parts (pad and ESD, mixer, LO), bench/lib (reductions, deck runner) |
-| signoff/ | sign-off configurations (cuyvel, lna_core), locked rows, pending list; crossings, curves and iip3 hold the configurations of runs outside CI |
+| signoff/ | sign-off configurations (cuyvel, lna_top, lna_core), locked rows, pending list; crossings, curves and iip3 hold the configurations of runs outside CI |
 | tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted faults) |
 | doc/ | datasheet, design review, error budget, IIP3, design notes, plots |
