@@ -405,9 +405,9 @@ proc table::results {limits values reasons run {name cuyvel}} {
 
     lappend lines ""
     if {$schematic} {
-        lappend lines "Some values of this run were simulated on the schematic, not on the extracted core."
+        lappend lines "Some values of this run were simulated on the schematic, not on the extracted layout."
     } else {
-        lappend lines "Every value was simulated on the extracted core (values.csv: netlist configured)."
+        lappend lines "Every value was simulated on the extracted layout (values.csv: netlist configured)."
     }
     return $lines
 }

@@ -8,9 +8,10 @@ transconductance stays nearly flat over process and temperature. It drives the R
 passive quadrature mixer through a 2 pF MIM coupling capacitor, and draws about 2.5 mA from 1.8 V.
 
 The gain is a voltage gain, from the available source voltage (half the open-circuit value of the
-50 ohm source) to the mixer's RF port. Every figure on this page comes from ngspice 45 with the
-core (lna_core) extracted from its drawn layout by Magic, capacitance only, with the lumped Q = 10
-coils and the estimated wire loads of ip/lna.sp around it. No figure here comes from the
+50 ohm source) to the mixer's RF port. Every figure on this page comes from ngspice 45 with
+lna_top (the whole amplifier but its coils: lna_core, Cin, Ct, Rsh, Cc and the decoupling) extracted
+from its drawn layout by Magic, capacitance only, with the lumped Q = 10 coils and the two estimates
+of ip/lna.sp (gate-strip resistance and source-strap inductance) around it. No figure here comes from the
 schematic or from the behavioural model, except in the model's own section.
 
 ## Block diagram
@@ -18,18 +19,19 @@ schematic or from the behavioural model, except in the model's own section.
 ```
  bench                 | lna (ip/lna.sp)                                             | bench
                        |                                                             |
- 50 ohm port --+-- rfin --Cin--Lg--Rg--+ g                vdd ---+----+---- Rsh      |
- (290 K)       |       |               |  +===============+      Ld   Ct    |        |
+ 50 ohm port --+-- rfin --Cin*-Lg--Rg--+ g                vdd ---+----+---- Rsh*     |
+ (290 K)       |       |               |  +===============+      Ld   Ct*   |        |
               pad      |               +--# lna_core      #      |    |     |        |
-            150 fF     |                  # M1, M2        #-- d -+----+-----+--Cc--rfout --> mixer25
+            150 fF     |                  # M1, M2        #-- d -+----+-----+--Cc*-rfout --> mixer25
            + ESD diodes|                  # replica, RB   #                          |    (4 x nfet 10/0.15,
                        |                  # const-gm bias #                          |     LO 2.39 GHz, 25%)
                        |                  +====== s ======+                          |
                        |                          Lstrap, Ls                         |
 ```
 
-The core (double border) is drawn and extracted. The coils, Cin, Ct, Rsh, Cc and the supply
-decoupling are part of lna and stay schematic, as the specification has it. The pad, the ESD
+lna_top is drawn and extracted: the core (double border), the parts marked *, and 10 pF of supply
+decoupling. The coils Lg, Ls and Ld stay lumped, as the specification has it, with the two
+estimates Rg and Lstrap that Magic does not extract. The pad, the ESD
 diodes, the mixer and its LO belong to the testbench.
 
 ## Pins
@@ -60,7 +62,7 @@ five corners below. Slow devices go with high resistance and capacitance, fast o
 | ff_hot | ff | 1.98 | 85 | low | highest bias current and leakage |
 
 The last column says what each corner was chosen for. Where a row's worst value actually falls
-is in the results table: on the extracted core the lowest gain is at ff_hot and the highest at
+is in the results table: on the extracted lna_top the lowest gain is at ff_hot and the highest at
 ss_cold.
 
 The crossed corners that the ranges also allow (slow and cold at high supply, fast and hot at low
@@ -98,7 +100,7 @@ mismatch rows take 20 fixed-seed samples at tt, and the table gives their lowest
 | s11_mismatch | <= -8 dB |  |  |  |  |  | -25.23 / -23.502 (20) | -23.502 (tt sample 2) | 15.5 dB |
 | gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.7302 (gain_highest - gain) | 1.27 dB |
 
-Every value was simulated on the extracted core (values.csv: netlist configured).
+Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- results: end -->
 
 | row | what is measured |
@@ -118,8 +120,8 @@ No corner compresses by 1 dB at the top level of -14 dBm, so icp1db is printed a
 lower bound. Levels above -14 dBm cannot be run yet, because ngspice 45 stops with 'timestep too
 small' once the pw2nd ESD diode passes 0.1 V forward (signoff/pending, item p1db-upper-levels).
 The lowest mu lies at the ends of the 0.1 to 20 GHz range, where the DC-blocked RF port is nearly
-reactive and mu tends to 1/|S22|. Over 0.5 to 6 GHz the lowest mu is 1.016 to 1.025, and at
-2.4 GHz it is 2.1 to 3.7 (stability bench, same run).
+reactive and mu tends to 1/|S22|. Over 0.5 to 6 GHz the lowest mu is 1.017 to 1.027, and at
+2.4 GHz it is 2.2 to 3.8 (stability bench, same run).
 
 ## Curves
 
@@ -193,10 +195,10 @@ en low, then en released 19 us later. Each figure is the worst of the two runs.
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | idd_pd (uA), supply current with en low, last 5 us before en rises | <= 1 | 0.00093 | 0.00045 | 0.0018 | 0.00053 | 0.096 |
-| wake (us), en rising until the supply current stays within 2% of its final value | <= 2 | 0.96 | 1.33 | 1.20 | 0.70 | 0.69 |
-| pd_float (mV), farthest of g, vcas, bias_n from vss and bias_p from vdd with en low | <= 50 | 0.00030 | 0.00035 | 0.00049 | 0.00020 | 0.0024 |
+| wake (us), en rising until the supply current stays within 2% of its final value | <= 2 | 0.96 | 1.38 | 1.24 | 0.74 | 0.72 |
+| pd_float (mV), farthest of g, vcas, bias_n from vss and bias_p from vdd with en low | <= 50 | 0.00030 | 0.00035 | 0.00049 | 0.00021 | 0.0024 |
 
-`signoff sim signoff/cuyvel.toml mode` at each corner, extracted core with the schematic around it.
+`signoff run signoff/cuyvel.toml` (mode bench), extracted lna_top.
 
 These are the project's own rows (signoff/cuyvel.toml); the specification names no power-down
 figure. The highest power-down current, at ff_hot, is the leakage of the pad's ESD diodes and of
@@ -212,7 +214,7 @@ the current settles within 2% 0.96 us after the edge.
 
 ## Mismatch
 
-Device mismatch is the kit's, drawn with fixed seeds at tt, 20 samples, on the extracted core.
+Device mismatch is the kit's, drawn with fixed seeds at tt, 20 samples, on the extracted lna_top.
 The replica mirror and the constant-gm pairs set M1's current, so their mismatch reaches the gain
 and the noise figure through that current. The spread below comes from the same `signoff run` as
 the results table.
@@ -229,14 +231,22 @@ the results table.
 
 ## Layout
 
-![lna_core as drawn](plots/lna_core_layout.png)
+![lna_top as drawn](plots/lna_top_layout.png)
 
-The core measures 157 x 94 um (14,726 um2). The RF half (M1, M2 and the replica inside their
-arrays) is on the west side and the bias half on the east. It is drawn by layout/lna_core.tcl
-from the kit's device generators in Magic, is clean in DRC (KLayout's deck and Magic's full
-rules) and matches its schematic in LVS with netgen. The bias half's PMOS mirror rows are
-cross-coupled, so each ratio's centroid sits at the centre. The picture is made by `make
-layout-plot` from build/layout/lna_core.gds. The coils and the capacitors of lna are not drawn.
+lna_top, the amplifier but its coils, measures 256.24 x 99.00 um (25,368 um2, `signoff run
+signoff/lna_top.toml`). layout/lna_top.tcl places lna_core as a subcell and draws around it Cin
+(four MIM units, west), Ct, Rsh and Cc (over the core's RF half) and the decoupling (six units,
+east); rfin is on the west edge, rfout on the north edge, and s, gate, lg_in and en on the south
+edge, where the coils and the source strap connect. The kit's MIM generator draws at most 30 x
+30 um, so the larger capacitors are arrays of units, written unit by unit in ip/lna_top.sp.
+
+The core measures 157 x 94 um (14,726 um2). Its RF half (M1, M2 and the replica inside their
+arrays) is on the west side and the bias half, with the power-down devices, on the east. It is
+drawn by layout/lna_core.tcl from the kit's device generators in Magic. The bias half's PMOS
+mirror rows are cross-coupled, so each ratio's centroid sits at the centre. Both cells are clean
+in DRC (KLayout's deck and Magic's full rules) and match their schematics in LVS with netgen. The
+pictures are made by `make layout-plot` from build/layout/; doc/plots/lna_core_layout.png shows
+the core alone.
 
 ## Behavioural model
 
@@ -246,7 +256,7 @@ input impedance near 2.4 GHz (series rin, lin, cin), a drain current g1 v + g3 v
 voltage across cin (v = i_in / (j w cin), which stands for M1's V_GS) into an internal drain node,
 an output pi network (the tank rd, ld, cd at the drain, cc in series to rfout and co at rfout), and
 equivalent input noise as a white series voltage en and a white parallel current in. The `model`
-command bench takes every parameter from simulations of the extracted core at the same corner:
+command bench takes every parameter from simulations of the extracted lna_top at the same corner:
 Zin over 2.3 to 2.5 GHz, the impedance matrix between d and rfout with the port taken away, the
 amplifier's own noise with a 50 and a 150 ohm source, g1 = abs(beta) w cin from the current gain
 beta = i_d / i_g of lna_core alone (gate driven by a current, source through Lstrap and Ls, drain
@@ -257,17 +267,17 @@ table below is written by `make datasheet` from that bench's parameter files
 ohm, H, F, S, A/V3, V and A per root Hz.
 
 The model against the transistors, from the same run (`signoff run signoff/cuyvel.toml`, model
-bench, extracted core, the rf bench's source, pad, ESD diodes and port):
+bench, extracted lna_top, the rf bench's source, pad, ESD diodes and port):
 
 | corner | gain, transistors / model (dB) | NF, transistors / model (dB) | S11, transistors / model (dB) | model's IIP3 (dBm) |
 |---|---|---|---|---|
-| tt | 18.38 / 18.58 | 2.78 / 2.77 | -24.9 / -24.9 | -3.3 |
-| ss_cold | 19.23 / 19.38 | 2.36 / 2.36 | -24.2 / -24.1 | -6.0 |
-| ss_hot | 18.90 / 19.06 | 3.38 / 3.37 | -23.7 / -23.7 | -4.3 |
-| ff_cold | 17.44 / 17.68 | 2.12 / 2.12 | -23.1 / -23.1 | +0.4 |
-| ff_hot | 17.25 / 17.50 | 3.10 / 3.09 | -21.6 / -21.7 | +0.1 |
+| tt | 18.42 / 18.36 | 2.78 / 2.77 | -25.1 / -25.3 | -3.5 |
+| ss_cold | 19.08 / 18.97 | 2.35 / 2.36 | -23.7 / -23.9 | -6.2 |
+| ss_hot | 18.73 / 18.62 | 3.38 / 3.37 | -23.5 / -23.5 | -4.5 |
+| ff_cold | 17.55 / 17.54 | 2.12 / 2.12 | -23.8 / -23.8 | -0.1 |
+| ff_hot | 17.35 / 17.34 | 3.10 / 3.09 | -22.2 / -22.2 | -0.1 |
 
-The gain, NF and S11 are the model's predictions; the gain lies 0.15 to 0.25 dB above the
+The gain, NF and S11 are the model's predictions; the gain lies 0.02 to 0.12 dB below the
 transistors' (row model_gain, at most 1 dB). The model's IIP3 is Volterra's, which lies 2 to 4 dB
 above the two-tone transients into the port's R and C at tt and ss_cold (doc/iip3.md), so it is
 optimistic by that much. To use the model, compile it (`openvaf model/lna.va`), load it in
@@ -307,7 +317,7 @@ The two-tone IIP3, by Volterra series and checked against two-tone transients of
 ## Views
 
 S-parameters are written by `make s2p` into build/s2p/lna_CORNER.s2p (Touchstone, `# GHz S RI R
-50`), from the extracted core, with the pad and ESD diodes inside port 1 and 50 ohm at both ports,
+50`), from the extracted lna_top, with the pad and ESD diodes inside port 1 and 50 ohm at both ports,
 0.1 to 20 GHz. At 2.40 GHz and tt (`signoff sim signoff/s2p/cuyvel.toml s2p --corner tt`) S21 is
 9.4 dB into 50 ohm, S11 -22.9 dB, S12 -47.9 dB and S22 -9.2 dB. S21 into 50 ohm is well under the
 18.4 dB voltage gain into the mixer port. The xschem symbol is ip/lna.sym (pins rfin, rfout, vdd,
