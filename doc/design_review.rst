@@ -218,6 +218,27 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        lands on another solution, which was not traced further. idd_ma of this deck gates no
        row.
 
+Drawn lna_top
+-------------
+
+lna but for its coils is drawn as lna_top (layout/lna_top.tcl, lna_core as a subcell), clean in
+DRC and matching in LVS, 25,368 um2, with top_bias (M1's current on the block alone, ideal coils
+outside) 1.70 to 3.30 mA over the corners (``signoff run signoff/lna_top.toml``, SIGNOFF PASS).
+Drawing it removed the wire-load estimates (60 fF at Cin's plate, 20 fF at the gate, 60 fF at d,
+20 fF at rfout) in favour of the drawn wiring and the units' perimeter: at the old Lg and Ls,
+S11 went from -24.9 to -20.2 dB and the tank's peak rose to 2.48 GHz. Lg 10.5 nH and Ls 0.51 nH
+were re-centred on the extracted lna_top (S11 -25.1 dB at tt), and Ct 23.45 um square with Rsh
+162 ohm put the peak back at 2.44 GHz at 18.4 dB (doc/notes/lna-top-match-detune.md). The
+signoff run on the extracted lna_top (``signoff run signoff/cuyvel.toml``, SIGNOFF PASS) gives a
+gain spread of 1.73 dB and holds every row at every corner, the three power-down rows included.
+small_coupling now patches Cc in ip/lna_top.sp and in the layout script (two units of 2.2 um), and
+is caught by spec:gain (3.8 to 11.2 dB over the corners in that run).
+
+The benches that probe the core's inner nets (startup, mode, the model's core deck and the IIP3
+network deck) name them as the flat extraction of lna_top does, xtop.xcore_NET
+(doc/notes/lna-top-inner-net-names.md). They run on the extracted view, which is the one signed
+off; with ``--schematic`` those names are xtop.xcore.NET and the decks stop on them.
+
 Crossed corners
 ---------------
 
@@ -321,7 +342,8 @@ names at every corner.
        line to the replica's gate
      - lvs in signoff/lna_core.toml (DRC stays clean)
    * - small_coupling
-     - the coupling capacitor Cc drawn 3.1 x 3.1 um instead of 31 x 31 um in ip/lna.sp
+     - the coupling capacitor Cc drawn as two units of 2.2 x 2.2 um instead of 22 x 22 um, in
+       ip/lna_top.sp and in the layout script
      - spec:gain in signoff/cuyvel.toml
    * - clamp_left_out
      - gr's power-down clamp left out, in ip/lna_core.sp and in the layout script (R15)
@@ -329,7 +351,8 @@ names at every corner.
 
 small_coupling moves the model with the transistors, so model_gain cannot catch it (R10): the
 model now predicts the faulted gain from the faulted output network, as it should. In a patched
-copy at tt (``sim rf at tt`` and ``sim model at tt``, extracted, M1 at 2.3 mA) the transistors'
+copy at tt before lna_top was drawn (Cc 3.1 x 3.1 um in the schematic around the extracted core;
+``sim rf at tt`` and ``sim model at tt``, M1 at 2.3 mA) the transistors'
 gain fell from 18.38 to 5.85 dB and the model's from 18.58 to 6.07 dB (gain_error_db 0.20 and
 0.22), with the fitted cc at 21.1 fF instead of 1.94 pF and g1 unchanged (26.2 and 26.1 mS), since
 g1 comes from the core alone. Zin and NF hardly moved (S11 -24.87 to -24.97 dB, NF 2.78 dB in
