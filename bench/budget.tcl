@@ -61,50 +61,17 @@ proc zin_verdict {script_re script_im spice_re spice_im limit} {
     list $percent [expr {$percent <= $limit ? "pass" : "miss"}]
 }
 
-# lna and lna_top in one file for the netlist reader, which takes Cin and Cc as
-# one capacitor each: the units' arrays become one square of their summed area
-proc point_netlist {path} {
-    set text ""
-    set areas {xcin 0.0 xcc 0.0}
-    set plates {}
-    foreach source {ip/lna.sp ip/lna_top.sp} {
-        set handle [open $source r]
-        set body [read $handle]
-        close $handle
-        append text $body \n
-        foreach line [split $body \n] {
-            if {[regexp {^(xcin|xcc)\d+\s+(\S+)\s+(\S+)\s+\S+\s+w=(\S+)\s+l=(\S+)} $line -> name a b w l]} {
-                dict set areas $name [expr {[dict get $areas $name] + $w * $l}]
-                dict set plates $name "$a $b"
-            }
-        }
-    }
-    dict for {name area} $areas {
-        if {$area <= 0.0} {
-            fail "no units of $name in ip/lna_top.sp"
-        }
-        set side [format %.4g [expr {sqrt($area)}]]
-        append text "$name [dict get $plates $name] sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n"
-    }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # script options for one view
 proc options_for {point op wiring} {
-    dict merge $design::options [dict create \
+    set options [dict merge $design::options [dict create \
         -current [expr {[dict get $op m1_id_ma] * 1e-3}] -length [expr {[dict get $point m1_l] * 1e-6}] \
         -cgs kit -rgate [dict get $point rgate] -lstrap [dict get $point lstrap] \
         -cin [expr {[dict get $op cin_pf] * 1e-12}] \
-        -cwire_in [dict get $point cwire_in] -cwire_gate [dict get $point cwire_gate] \
-        -cwire_d [dict get $point cwire_d] -wiring $wiring \
         -m2_width [expr {[dict get $point m2_w] * 1e-6}] \
         -rsh [dict get $op rsh_ohm] -ld [dict get $point ld] -cc [expr {[dict get $op cc_pf] * 1e-12}] \
         -rport [dict get $op rport_ohm] -ct [expr {[dict get $op ct_pf] * 1e-12}] \
-        -cport [expr {[dict get $op cport_ff] * 1e-15 + [dict get $point cwire_rfout]}]]
+        -cport [expr {[dict get $op cport_ff] * 1e-15}]]]
+    design::with_wiring $options $wiring
 }
 
 proc model {device options point} {
@@ -121,14 +88,10 @@ proc main {} {
             fail "missing $path (make synth-tt extract)"
         }
     }
-    set point [netlist::design_point [point_netlist build/budget/lna_point.sp] ip/lna_core.sp]
+    set point [netlist::design_point ip/lna.sp ip/lna_top.sp ip/lna_core.sp]
     set device [design::device $sweep]
-    # wiring of the drawn nets, by the roles g, c, s, d (lna_top names M1's gate
-    # gate and the core's c xcore_c)
-    set wiring {}
-    foreach {a b capacitance} [netlist::wiring $extracted {gate xcore_c s d}] {
-        lappend wiring [string map {gate g xcore_c c} $a] [string map {gate g xcore_c c} $b] $capacitance
-    }
+    # wiring of the drawn nets by the model's roles (netlist::wiring's lna_top names)
+    set wiring [netlist::wiring $extracted]
 
     set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
     set views [dict create \
@@ -138,13 +101,13 @@ proc main {} {
             op [figures [run {tclsh bench/budget_extracted.tcl}] $required "tclsh bench/budget_extracted.tcl"] \
             wiring $wiring]]
 
-    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %gx%g, Cin %gx%g" \
+    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %d units %g um2, Cin %d units %g um2" \
         [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
         [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
         [expr {[dict get $point ls] * 1e9}] [expr {[dict get $point lstrap] * 1e12}] [dict get $point rgate] \
         [expr {[dict get $point ld] * 1e9}] [dict get $point rsh_w] [dict get $point rsh_l] \
-        [dict get $point ct_w] [dict get $point ct_l] [dict get $point cc_w] [dict get $point cc_l] \
-        [dict get $point cin_w] [dict get $point cin_l]]
+        [dict get $point ct_w] [dict get $point ct_l] [expr {int([dict get $point cc_units])}] \
+        [dict get $point cc_area] [expr {int([dict get $point cin_units])}] [dict get $point cin_area]]
     puts -nonewline "extracted wiring (F):"
     foreach {a b capacitance} $wiring {
         puts -nonewline [format " %s-%s %.1f f" $a $b [expr {$capacitance * 1e15}]]

@@ -46,12 +46,14 @@ echo "m2_css_ff = $&m2_css_ff"
 
 ac lin 81 2.40G 2.48G
 let gain_db = db(v(rfout)[0])
+let gain_d_db = db(v(xlna.d)[0])
 let zin = 50 * v(in) / (2 - v(in))
 let zin_re = real(zin[0])
 let zin_im = imag(zin[0])
 let s11_worst_db = vecmax(db(v(in) - 1))
 let hgain = mag(v(rfout)[0]) / 2
 echo "gain_db = $&gain_db"
+echo "gain_d_db = $&gain_d_db"
 echo "zin_re = $&zin_re"
 echo "zin_im = $&zin_im"
 echo "s11_worst_db = $&s11_worst_db"

@@ -3,6 +3,7 @@
 set here [file dirname [info script]]
 source [file join $here extract.tcl]
 source [file join $here noise.tcl]
+source [file join $here netlist.tcl]
 
 namespace eval design {
     variable options {
@@ -36,6 +37,39 @@ proc design::check {options} {
             error "garbled -wiring entry '$a $b $capacitance'"
         }
     }
+}
+
+# options with the wiring pairs of an extracted lna_top (netlist::wiring) in
+# place: pairs among the model's nodes go to -wiring; the mixer port's node
+# rfout is not one of them, so d to rfout goes beside Cc (-cc), rfout to the
+# AC grounds beside the port's C (-cport), and rfout to any other node (under
+# 1 fF on lna_top) to ground at both ends
+proc design::with_wiring {options pairs} {
+    set nodes [concat $noise::nodes 0]
+    set wiring [dict get $options -wiring]
+    foreach {a b capacitance} $pairs {
+        if {![string is double -strict $capacitance]} {
+            error "garbled wiring entry '$a $b $capacitance'"
+        }
+        if {$a eq "rfout" || $b eq "rfout"} {
+            set other [expr {$a eq "rfout" ? $b : $a}]
+            if {$other eq "d"} {
+                dict set options -cc [expr {[dict get $options -cc] + $capacitance}]
+                continue
+            }
+            dict set options -cport [expr {[dict get $options -cport] + $capacitance}]
+            if {$other ne "0"} {
+                lappend wiring $other 0 $capacitance
+            }
+            continue
+        }
+        if {$a ni $nodes || $b ni $nodes} {
+            error "wiring between $a and $b: no such node in the model ($noise::nodes)"
+        }
+        lappend wiring $a $b $capacitance
+    }
+    dict set options -wiring $wiring
+    return $options
 }
 
 # M1 takes gm and n from EKV at the current, as the synthesis does, and Cgs from (4)

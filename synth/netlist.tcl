@@ -1,20 +1,24 @@
-# Design point of the input stage from the SPICE netlists of lna and lna_core
+# Design point of the input stage from the SPICE netlists of lna, lna_top and lna_core
 
 namespace eval netlist {
     variable suffixes {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
-    # role {file instance parameter}; the estimates are optional wire loads
+    # role {file instance parameter}: lna holds the coils and the two estimates
+    # that stay off the drawn block, lna_top the block's capacitors and Rsh
     variable roles {
         m1_w {core xm1 w}  m1_l {core xm1 l}  m1_nf {core xm1 nf}
         m2_w {core xm2 w}  m2_l {core xm2 l}  m2_nf {core xm2 nf}
         lg {lna xlg l}  ls {lna xls l}  rgate {lna rgate value}  ld {lna xld l}
-        rsh_w {lna xrsh w}  rsh_l {lna xrsh l}  ct_w {lna xct w}  ct_l {lna xct l}
-        cc_w {lna xcc w}  cc_l {lna xcc l}  cin_w {lna xcin w}  cin_l {lna xcin l}
+        lstrap {lna lstrap value}
+        rsh_w {top xrsh w}  rsh_l {top xrsh l}  ct_w {top xct w}  ct_l {top xct l}
     }
-    variable optional {
-        lstrap {lna lstrap value}  cwire_in {lna cin_est value}  cwire_gate {lna cgate_est value}
-        cwire_d {lna cd_est value}  cwire_rfout {lna crfout_est value}
-    }
+    # MIM capacitors drawn as arrays of units: role {file unit-name prefix}, the
+    # units named prefix1, prefix2, ...
+    variable arrays {cin {top xcin}  cc {top xcc}}
+
+    # the kit's MIM card at typical (sky130_fd_pr__cap_mim_m3_1): C = ca (w + dw) (l + dw),
+    # w and l in um
+    variable mim {ca 2e-15 dw 0.15}
 }
 
 # SPICE number with its scale suffix (8.8n, 171, 2p, 1meg) and an optional unit (h, ohm, v, a, s)
@@ -78,37 +82,80 @@ proc netlist::read {path} {
     return $instances
 }
 
-# Numbers of the roles above from the top netlist (lna) and the core's
-proc netlist::design_point {lna_path core_path} {
+# A MIM unit's capacitance at the kit's typical card, w and l in um
+proc netlist::mim_capacitance {w l} {
+    variable mim
+    set dw [dict get $mim dw]
+    expr {[dict get $mim ca] * ($w + $dw) * ($l + $dw)}
+}
+
+# Numbers of the roles above from lna, lna_top and lna_core; each array of MIM
+# units gives its count (NAME_units), summed area (NAME_area, um2) and summed
+# capacitance at typical (NAME, F). Units must be numbered 1 to N without a gap.
+proc netlist::design_point {lna_path top_path core_path} {
     variable roles
-    variable optional
-    set files [dict create lna [read $lna_path] core [read $core_path]]
-    set paths [dict create lna $lna_path core $core_path]
+    variable arrays
+    set files [dict create lna [read $lna_path] top [read $top_path] core [read $core_path]]
+    set paths [dict create lna $lna_path top $top_path core $core_path]
     set point [dict create]
-    foreach {table required} [list $roles 1 $optional 0] {
-        dict for {role where} $table {
-            lassign $where file instance parameter
-            set instances [dict get $files $file]
-            if {![dict exists $instances $instance]} {
-                if {$required} {
-                    error "no instance $instance in [dict get $paths $file]"
-                }
-                dict set point $role 0.0
-                continue
-            }
-            set parameters [dict get $instances $instance parameters]
-            if {![dict exists $parameters $parameter]} {
-                error "$instance in [dict get $paths $file] has no $parameter"
-            }
-            dict set point $role [value [dict get $parameters $parameter]]
+    dict for {role where} $roles {
+        lassign $where file instance parameter
+        set instances [dict get $files $file]
+        if {![dict exists $instances $instance]} {
+            error "no instance $instance in [dict get $paths $file]"
         }
+        set parameters [dict get $instances $instance parameters]
+        if {![dict exists $parameters $parameter]} {
+            error "$instance in [dict get $paths $file] has no $parameter"
+        }
+        dict set point $role [value [dict get $parameters $parameter]]
+    }
+    dict for {role where} $arrays {
+        lassign $where file prefix
+        set instances [dict get $files $file]
+        set path [dict get $paths $file]
+        set numbers {}
+        dict for {name instance} $instances {
+            if {[regexp "^${prefix}(\\d+)\$" $name -> number]} {
+                lappend numbers [scan $number %d]
+            }
+        }
+        if {[llength $numbers] == 0} {
+            error "no units ${prefix}1.. in $path"
+        }
+        set numbers [lsort -integer $numbers]
+        if {[lindex $numbers 0] != 1 || [lindex $numbers end] != [llength $numbers]} {
+            error "units of $prefix in $path are [join $numbers {, }], not 1 to [llength $numbers]"
+        }
+        set area 0.0
+        set capacitance 0.0
+        foreach number $numbers {
+            set instance [dict get $instances $prefix$number]
+            set sizes {}
+            foreach parameter {w l} {
+                set parameters [dict get $instance parameters]
+                if {![dict exists $parameters $parameter]} {
+                    error "$prefix$number in $path has no $parameter"
+                }
+                lappend sizes [value [dict get $parameters $parameter]]
+            }
+            lassign $sizes w l
+            set area [expr {$area + $w * $l}]
+            set capacitance [expr {$capacitance + [mim_capacitance $w $l]}]
+        }
+        dict set point ${role}_units [llength $numbers]
+        dict set point ${role}_area $area
+        dict set point $role $capacitance
     }
     return $point
 }
 
-# Capacitance between each pair of the nets (sorted, as "a b C"), from the C
-# elements of an extracted netlist; a net not in nets counts as ground (0).
-proc netlist::wiring {path nets} {
+# Capacitance between each pair of roles (sorted, as "a b C"), from the C
+# elements of an extracted netlist; names maps a net to its role, and a net
+# not in names counts as ground (0). By default the nets of the extracted
+# lna_top: the pad and the coil side of Cin, M1's gate (port gate), the core's
+# node c (xcore_c), s, d and the mixer port.
+proc netlist::wiring {path {names {rfin pad lg_in in gate g xcore_c c s s d d rfout rfout}}} {
     set pairs [dict create]
     dict for {name instance} [read $path] {
         if {[string index $name 0] ne "c"} continue
@@ -117,7 +164,7 @@ proc netlist::wiring {path nets} {
         set capacitance [value [dict get $instance parameters value]]
         set ends {}
         foreach net [list $a $b] {
-            lappend ends [expr {$net in $nets ? $net : 0}]
+            lappend ends [expr {[dict exists $names $net] ? [dict get $names $net] : 0}]
         }
         if {[lindex $ends 0] eq [lindex $ends 1]} continue
         set ends [lsort $ends]

@@ -4,16 +4,16 @@ SYNTH_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SYNTH_SWEEPS := $(foreach corner,$(SYNTH_CORNERS),build/synth/$(corner)/sweep.dat)
 SYNTH_SOURCES := synth/ekv.tcl synth/noise.tcl synth/dfp.tcl synth/extract.tcl synth/design.tcl \
   synth/netlist.tcl synth/synth.tcl
-SYNTH_EXTRACTED := build/extracted/lna_core.merged.spice
+SYNTH_EXTRACTED := build/extracted/lna_top.merged.spice
 
-# M1's current after the cut, and the circuit around the input stage at tt (make budget
-# prints Rsh, Cin, Ct, Cc and the port from bench/budget.sp): gain to the port, wiring
-# of the extracted core
+# M1's current after the cut, and the drawn block around the input stage at tt (make
+# budget prints Rsh, Cin, Ct, Cc and the port from bench/budget.sp): gain to the port,
+# with the wiring of the extracted lna_top at the pad, Cin's coil side, g, c, s, d and
+# rfout (d to rfout beside Cc, rfout to ground beside the port's C)
 SYNTH_CURRENT := 2.3e-3
-SYNTH_CIRCUIT := -current $(SYNTH_CURRENT) -rgate 2.05 -lstrap 2e-12 -cin 3.898e-12 \
-  -cwire_in 60e-15 -cwire_gate 20e-15 -cwire_d 60e-15 -m2_width 144e-6 \
-  -rsh 171.25 -ld 3e-9 -ct 1.053e-12 -cc 1.941e-12 -rport 1107.7 -cport 56.45e-15 \
-  -extracted $(SYNTH_EXTRACTED)
+SYNTH_CIRCUIT := -current $(SYNTH_CURRENT) -rgate 2.05 -lstrap 2e-12 -cin 3.925e-12 \
+  -m2_width 144e-6 -rsh 162.41 -ld 3e-9 -ct 1.114e-12 -cc 1.962e-12 \
+  -rport 1107.7 -cport 36.45e-15 -extracted $(SYNTH_EXTRACTED)
 
 .PHONY: synth synth-tt synth-pdk
 

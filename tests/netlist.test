@@ -20,31 +20,68 @@ test netlist-garbled-value {a parameter that is no number fails} -body {
 } -returnCodes error -result {not a number: '8.8x'}
 
 test netlist-point {the test netlists give their sizes, continuation lines and estimates too} -body {
-    set point [netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_core.sp]]
+    set point [netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
+        [file join $cases netlist_core.sp]]
     set expected {m1_w 300 m1_l 0.15 m1_nf 70 m2_w 200 m2_l 0.25 m2_nf 44 lg 9.1e-9 ls 0.61e-9
-                  rgate 1.5 ld 2.9e-9 rsh_w 6.5 rsh_l 2.2 ct_w 21 ct_l 22 cc_w 30 cc_l 32 cin_w 40
-                  cin_l 41 lstrap 3e-12 cwire_in 55e-15 cwire_gate 0.0 cwire_d 0.0 cwire_rfout 20e-15}
+                  rgate 1.5 ld 2.9e-9 lstrap 3e-12 rsh_w 6.5 rsh_l 2.2 ct_w 21 ct_l 22}
     set wrong {}
     dict for {role value} $expected {
-        if {![dict exists $point $role] || ($value == 0.0 ? [dict get $point $role] != 0.0
-                : ![close_to [dict get $point $role] $value 1e-9])} {
+        if {![dict exists $point $role] || ![close_to [dict get $point $role] $value 1e-9]} {
             lappend wrong $role
         }
     }
     set wrong
 } -result {}
 
+# C = 2 fF/um2 (w + 0.15 um) (l + 0.15 um) a unit, the kit's typical card
+test netlist-units {Cin's three and Cc's two units of unequal sizes read back summed} -body {
+    set point [netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
+        [file join $cases netlist_core.sp]]
+    list [dict get $point cin_units] [format %.6g [dict get $point cin_area]] \
+        [close_to [dict get $point cin] 2.405335e-12 1e-9] \
+        [dict get $point cc_units] [format %.6g [dict get $point cc_area]] \
+        [close_to [dict get $point cc] 1.99169e-12 1e-9]
+} -result {3 1184 1 2 985 1}
+
+test netlist-unit-capacitance {one 22 x 22 um unit is 0.9812 pF, not its bare 0.968 pF} -body {
+    format %.4f [expr {[netlist::mim_capacitance 22 22] * 1e12}]
+} -result 0.9812
+
+test netlist-unit-missing {a gap in the units' numbers fails and names them} -body {
+    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top_gap.sp] \
+        [file join $cases netlist_core.sp]
+} -returnCodes error -match glob -result {units of xcin in *netlist_top_gap.sp are 1, 3, 4, not 1 to 3}
+
+test netlist-unit-garbled {a unit whose size is no number fails} -body {
+    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top_garbled.sp] \
+        [file join $cases netlist_core.sp]
+} -returnCodes error -result {not a number: '5x'}
+
+test netlist-no-units {a lna_top without Cc's units fails} -body {
+    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_lna.sp] \
+        [file join $cases netlist_core.sp]
+} -returnCodes error -match glob -result {no instance xrsh in *netlist_lna.sp}
+
 test netlist-missing-instance {a netlist without M2 fails and names it} -body {
-    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_core_no_m2.sp]
+    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
+        [file join $cases netlist_core_no_m2.sp]
 } -returnCodes error -match glob -result {no instance xm2 in *netlist_core_no_m2.sp}
 
 test netlist-missing-file {a missing netlist fails} -body {
-    netlist::design_point [file join $cases nothing.sp] [file join $cases netlist_core.sp]
+    netlist::design_point [file join $cases nothing.sp] [file join $cases netlist_top.sp] \
+        [file join $cases netlist_core.sp]
 } -returnCodes error -match glob -result {missing netlist *nothing.sp}
 
-test netlist-wiring {capacitances summed by pair, other nets as ground} -body {
-    set pairs [netlist::wiring [file join $cases netlist_extracted.spice] {g c s d}]
+proc femto {pairs} {
     lmap value $pairs {expr {[string is double -strict $value] ? [format %.3g [expr {$value * 1e15}]] : $value}}
+}
+
+test netlist-wiring {extracted lna_top's nets by role, summed by pair, other nets as ground} -body {
+    femto [netlist::wiring [file join $cases netlist_top_extracted.spice]]
+} -result {0 d 50 0 g 7 0 in 30 0 rfout 17 c d 10 d rfout 80 g s 25 in pad 100}
+
+test netlist-wiring-names {names passed in: lna_core's own nets} -body {
+    femto [netlist::wiring [file join $cases netlist_extracted.spice] {g g c c s s d d}]
 } -result {0 c 5 0 d 4 c g 15 g s 7}
 
 cleanupTests

@@ -225,6 +225,28 @@ test synth-kit-point {excess factors, Cgb and body transconductance come back fr
         [close_to [expr {[dict get $design gmb] / [dict get $design gm]}] 0.4 1e-6]
 } -result {1 1 1 1}
 
+test synth-wiring-port {d to rfout goes beside Cc, rfout to ground beside the port's C} -body {
+    set options [design::with_wiring [dict merge $design::options {-cc 2e-12 -cport 36e-15}] \
+        {0 d 50e-15 d rfout 80e-15 0 rfout 17e-15 in rfout 1e-15 in pad 100e-15 g s 25e-15}]
+    list [format %.4g [dict get $options -cc]] [format %.4g [dict get $options -cport]] \
+        [dict get $options -wiring]
+} -result {2.08e-12 5.4e-14 {0 d 50e-15 in 0 1e-15 in pad 100e-15 g s 25e-15}}
+
+test synth-wiring-port-gain {the same 80 fF beside Cc and from d to ground give unequal gains} -body {
+    set plain [dict merge $built {wiring {} rsh 162.41 ct 1.114e-12 cc 1.962e-12 cport 36.45e-15}]
+    set beside [noise::analyse [dict replace $plain cc [expr {1.962e-12 + 80e-15}]]]
+    set grounded [noise::analyse [dict replace $plain wiring {0 d 80e-15}]]
+    expr {abs([dict get $beside gain_db] - [dict get $grounded gain_db]) > 0.05}
+} -result 1
+
+test synth-wiring-unknown {a wiring pair on a node the model lacks fails} -body {
+    design::with_wiring $design::options {vcas d 1e-15}
+} -returnCodes error -match glob -result {wiring between vcas and d: no such node*}
+
+test synth-wiring-garbled {a wiring pair whose capacitance is no number fails} -body {
+    design::with_wiring $design::options {d rfout 8x}
+} -returnCodes error -result {garbled wiring entry 'd rfout 8x'}
+
 test synth-missing-sweep {a missing sweep file fails and names the file} -body {
     lassign [run_synth -sweep [file join $work nothing.dat] tt] status output
     list $status [string match "*missing sweep file*nothing.dat*" $output]
