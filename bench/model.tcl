@@ -7,7 +7,6 @@ source [file join $bench lib measure.tcl]
 source [file join $bench lib deck.tcl]
 source [file join $root model fit.tcl]
 source [file join $root model volterra.tcl]
-source [file join $bench devices.tcl]
 set volterra::bench $bench
 
 # The model between the rf bench's source, pad and port, with these parameters
@@ -66,7 +65,6 @@ measure::main {
     set directory $env(SIGNOFF_DIR)
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
-    set devices [devices::view $netlist [file join $directory devices.spice]]
     set frequency 2.4e9
 
     # mixer port and the transistors' own figures, as the rf bench takes them
@@ -100,7 +98,7 @@ measure::main {
         beta_re beta_im zgs_re zgs_im}
     lassign [fit::transconductance [dict get $core beta_re] [dict get $core beta_im] $frequency $cin] \
         g1 departure
-    set elements [volterra::swept_elements $directory $header $devices [operating_point $core] core_]
+    set elements [volterra::swept_elements $directory $header $netlist [operating_point $core] core_]
     set block [volterra::analyse [volterra::read_network [file join $directory core_network.txt]] $elements out]
     set block_product [fit::larger_product [dict get $block products {2 -1}] [dict get $block products {-1 2}]]
     set g3_core [fit::cubic $g1 [dict get $block fundamental] $block_product \
@@ -110,7 +108,7 @@ measure::main {
     # series with M1 and M2 swept about lna's own operating point
     set run [deck::run network $directory [list $header $netlist [file join $bench iip3_network.sp]] $port]
     deck::require network $run {gate_v source_v cascode_source_v cascode_gate_v drain_v}
-    set elements [volterra::swept_elements $directory $header $devices [operating_point $run] lna_]
+    set elements [volterra::swept_elements $directory $header $netlist [operating_point $run] lna_]
     set whole [volterra::analyse [volterra::read_network [file join $directory network.txt]] $elements out]
     set whole_product [fit::larger_product [dict get $whole products {2 -1}] [dict get $whole products {-1 2}]]
 

@@ -1,4 +1,4 @@
-# Two-tone IIP3 by Volterra series (command bench volterra, cell lna_core)
+# Two-tone IIP3 by Volterra series (command bench volterra, cell lna_top)
 
 source [file join [file dirname [file normalize [info script]]] .. bench lib measure.tcl]
 source [file join [file dirname [file normalize [info script]]] .. bench lib deck.tcl]
@@ -8,6 +8,13 @@ namespace eval volterra {
     variable source_ohm 50.0
     # products asked of the third order: lower, upper, and the tone f1 itself
     variable targets {{2 -1} {-1 2} {1 0}}
+    # M1's and M2's nets by role: lna_top as extracted (flat: M1's gate on the port
+    # gate, the core's inner nets as xcore_NET), then lna_core's own (its schematic
+    # inside lna_top, or the core extracted alone)
+    variable namings {
+        {g gate c xcore_c vcas xcore_vcas s s d d vss vss}
+        {g g c c vcas vcas s s d d vss vss}
+    }
 }
 
 # Complex numbers as {re im}
@@ -548,10 +555,12 @@ proc volterra::read_network {path} {
     return $network
 }
 
-# The instance of the core's netlist whose gate is gate and whose channel
-# joins the nets of channel: {drain source parameters} with the drain at the
-# higher voltage, junction areas following their terminals
+# The instance of the netlist whose gate is on role gate and whose channel joins
+# the roles of channel, under one of volterra::namings: {drain source bulk model
+# parameters}, terminals by role, with the drain at the higher voltage (voltages
+# by role) and junction areas following their terminals
 proc volterra::find_device {netlist gate channel voltages} {
+    variable namings
     set handle [open $netlist r]
     set text [read $handle]
     close $handle
@@ -563,8 +572,23 @@ proc volterra::find_device {netlist gate channel voltages} {
         if {[llength $words] < 6 || ![string match -nocase {[xm]*} [lindex $words 0]]} continue
         lassign $words name drain device_gate source bulk model
         if {![string match -nocase *nfet_01v8 $model]} continue
-        if {$device_gate ne $gate || [lsort [list $drain $source]] ne [lsort $channel]} continue
-        lappend found [list $drain $source $bulk $model [lrange $words 6 end]]
+        foreach naming $namings {
+            set nets [lmap role [concat $gate $channel] {dict get $naming $role}]
+            if {$device_gate ne [lindex $nets 0]
+                    || [lsort [list $drain $source]] ne [lsort [lrange $nets 1 end]]} continue
+            # nets back to roles
+            set roles {}
+            foreach net [list $drain $source $bulk] {
+                set role $net
+                dict for {key value} $naming {
+                    if {$value eq $net} {
+                        set role $key
+                    }
+                }
+                lappend roles $role
+            }
+            lappend found [list {*}$roles $model [lrange $words 6 end]]
+        }
     }
     if {[llength $found] != 1} {
         error "$netlist: [llength $found] devices with gate $gate between $channel, expected one"

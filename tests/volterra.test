@@ -193,6 +193,35 @@ test worst-garbled {a corner without a number fails} -body {
     volterra::worst {tt 0.4 ss_cold nan}
 } -returnCodes error -match glob -result {*not a number*}
 
+# ---- M1 and M2 by role in a netlist ----
+
+set voltages {g 0.8 s 0.05 c 0.35 vcas 1.2 d 1.8 vss 0.0}
+
+test devices-top {M1 and M2 are found on lna_top's extracted nets, returned by role} -body {
+    set netlist [file join $cases devices_top.spice]
+    list [lrange [volterra::find_device $netlist g {c s} $voltages] 0 3] \
+        [lrange [volterra::find_device $netlist vcas {c d} $voltages] 0 2]
+} -result {{c s vss sky130_fd_pr__nfet_01v8} {d c vss}}
+
+test devices-core {lna_core's own nets still give M1 and M2, continuation joined} -body {
+    set netlist [file join $cases devices_core.spice]
+    list [volterra::find_device $netlist g {c s} $voltages] \
+        [lrange [volterra::find_device $netlist vcas {c d} $voltages] 0 2]
+} -result {{c s vss sky130_fd_pr__nfet_01v8 {w=275.2 l=0.15 nf=64 ad=45 as=48 pd=296 ps=315}} {d c vss}}
+
+test devices-swapped {M1's drain and source in the other order are still M1, junctions swapped} -body {
+    set path [makeFile "X3 s gate xcore_c vss sky130_fd_pr__nfet_01v8 w=1 ad=1 as=2 pd=3 ps=4 l=0.15" swapped.spice]
+    volterra::find_device $path g {c s} $voltages
+} -result {c s vss sky130_fd_pr__nfet_01v8 {w=1 as=1 ad=2 ps=3 pd=4 l=0.15}}
+
+test devices-foreign {a netlist with neither naming fails} -body {
+    volterra::find_device [file join $cases devices_other.spice] g {c s} $voltages
+} -returnCodes error -match glob -result {*0 devices with gate g between c s, expected one}
+
+test devices-missing {a missing netlist fails} -body {
+    volterra::find_device [file join $cases no_such.spice] g {c s} $voltages
+} -returnCodes error -match glob -result {*no_such.spice*}
+
 # ---- two-tone reductions ----
 
 test tones-known {the reduction over whole periods gives known tones back beside a 2.39 GHz LO} -body {
