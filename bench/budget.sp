@@ -14,7 +14,10 @@ Cuyvel error budget: gain, match, noise and each device's share of F - 1 at tt
 
 vdd vdd 0 {vdd}
 * 2 V open circuit: 1 V available
-vsource source 0 dc 0 ac 2
+* the source drives every run but the last, which puts 1 A into d instead
+.param ac_source=2 ac_inject=0
+vsource source 0 dc 0 ac {ac_source}
+iinject 0 xlna.d dc 0 ac {ac_inject}
 * noiseless; the source's share is computed for 290 K below
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
@@ -71,6 +74,13 @@ let s11 = db(v(in) - 1)
 let s11_db = s11[0]
 let s11_worst_db = vecmax(s11)
 let hgain = mag(v(rfout)[0]) / 2
+* the gain to d in its three factors: V_GS, the current into the tank per V_GS, Z_dd
+let vgs_v = mag(v(xlna.g)[0] - v(xlna.s)[0])
+let vc_v = mag(v(xlna.xtop.xcore.c)[0])
+let vd_v = mag(v(xlna.d)[0])
+echo "vgs_v = $&vgs_v"
+echo "vc_v = $&vc_v"
+echo "vd_v = $&vd_v"
 echo "gain_db = $&gain_db"
 echo "gain_d_db = $&gain_d_db"
 echo "zin_re = $&zin_re"
@@ -158,6 +168,14 @@ echo "rb = $&rb"
 echo "bias = $&bias"
 echo "pad_esd = $&pad_esd"
 echo "rest = $&rest"
+
+* the tank as M2's drain sees it: 1 A into d, the source at rest
+alterparam ac_source=0
+alterparam ac_inject=1
+reset
+ac lin 81 2.40G 2.48G
+let zdd_ohm = mag(v(xlna.d)[0])
+echo "zdd_ohm = $&zdd_ohm"
 .endc
 
 .end

@@ -81,6 +81,29 @@ proc model {device options point} {
     list $design [noise::analyse $design]
 }
 
+# The model's gain to d in three factors, as the decks print them with 2 V open
+# behind the 50 ohm source: |V_GS| (V), the current into the tank |V_d| / |Z_dd| (A)
+# and |Z_dd| (ohm), the tank as M2's drain sees it with the source at rest
+proc gain_path {design} {
+    set design [noise::complete $design]
+    set nodes $noise::nodes
+    set matrix [noise::ymatrix $design 1]
+    set drive [lrepeat [llength $nodes] {0.0 0.0}]
+    lset drive [lsearch -exact $nodes pad] [list [expr {2.0 / [dict get $design rs]}] 0.0]
+    foreach node $nodes value [cx::solve $matrix $drive] {
+        set v($node) $value
+    }
+    set d [lsearch -exact $nodes d]
+    set zdd [cx::abs [lindex [noise::transfer $matrix $d] $d]]
+    set vd [cx::abs $v(d)]
+    dict create vgs [cx::abs [cx::sub $v(g) $v(s)]] current [expr {$vd / $zdd}] zdd $zdd vd $vd
+}
+
+# dB of a script figure over ngspice's
+proc db_over {script spice} {
+    expr {20.0 * log10($script / $spice)}
+}
+
 proc main {} {
     global limits extracted sweep
     foreach path [list $sweep build/synth/tt/header.spice $extracted bench/budget.sp] {
@@ -93,7 +116,8 @@ proc main {} {
     # wiring of the drawn nets by the model's roles (netlist::wiring's lna_top names)
     set wiring [netlist::wiring $extracted]
 
-    set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
+    set required {m1_id_ma m1_gm_ms rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im
+                  gain_d_db vgs_v vd_v zdd_ohm}
     set views [dict create \
         schematic [dict create run "ngspice -b bench/budget.sp" \
             op [figures [run {ngspice -b bench/budget.sp}] $required "ngspice -b bench/budget.sp"] wiring {}] \
@@ -158,6 +182,20 @@ proc main {} {
         puts [format "%s gain_db: script %.2f, ngspice %.2f (to rfout), %.2f and %s (to d); M1 excess %.2f, M2 excess %.2f" \
             $view [dict get $result gain_db] [dict get $op gain_db] [dict get $result gain_d_db] \
             [expr {[dict exists $op gain_d_db] ? [format %.2f [dict get $op gain_d_db]] : "-"}] [dict get $design excess] [dict get $design excess2]]
+
+        # the gain to d in its factors: input, M1 with node c, tank
+        set path [gain_path $design]
+        set current_spice [expr {[dict get $op vd_v] / [dict get $op zdd_ohm]}]
+        set input_db [db_over [dict get $path vgs] [dict get $op vgs_v]]
+        set gm_db [db_over [dict get $design gm] [expr {[dict get $op m1_gm_ms] * 1e-3}]]
+        set current_db [expr {[db_over [dict get $path current] $current_spice] - $input_db}]
+        set tank_db [db_over [dict get $path zdd] [dict get $op zdd_ohm]]
+        puts [format "%s gain to d in factors (script/ngspice): |V_GS| %.3f/%.3f V %+.2f dB, |I_d|/|V_GS| %.2f/%.2f mS %+.2f dB (M1's gm %.2f/%.2f mS %+.2f dB, node c and M2 %+.2f dB), |Z_dd| %.1f/%.1f ohm %+.2f dB; in all %+.2f dB" \
+            $view [dict get $path vgs] [dict get $op vgs_v] $input_db \
+            [expr {1e3 * [dict get $path current] / [dict get $path vgs]}] \
+            [expr {1e3 * $current_spice / [dict get $op vgs_v]}] $current_db \
+            [expr {[dict get $design gm] * 1e3}] [dict get $op m1_gm_ms] $gm_db [expr {$current_db - $gm_db}] \
+            [dict get $path zdd] [dict get $op zdd_ohm] $tank_db [expr {$input_db + $current_db + $tank_db}]]
 
         # each new term switched off in turn
         foreach term $design::terms {

@@ -11,7 +11,10 @@ Cuyvel error budget on the extracted lna_top: M1's bias, match, and the shares o
 .option wnflag=1
 
 vdd vdd 0 {vdd}
-vsource source 0 dc 0 ac 2
+* the source drives every run but the last, which puts 1 A into d instead
+.param ac_source=2 ac_inject=0
+vsource source 0 dc 0 ac {ac_source}
+iinject 0 xlna.d dc 0 ac {ac_inject}
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
 xlna in rfout vdd 0 en lna
@@ -27,6 +30,8 @@ let idd_ma = -1000 * i(vdd)
 let m1_cgg_ff = 1e15 * @m.xlna.xtop.M1_NAME.msky130_fd_pr__nfet_01v8[cgg]
 let m2_css_ff = 1e15 * @m.xlna.xtop.M2_NAME.msky130_fd_pr__nfet_01v8[css]
 let m1_id_ma = 1000 * i(l.xlna.xls.lcoil)
+let m1_gm_ms = 1000 * @m.xlna.xtop.M1_NAME.msky130_fd_pr__nfet_01v8[gm]
+echo "m1_gm_ms = $&m1_gm_ms"
 echo "idd_ma = $&idd_ma"
 echo "m1_id_ma = $&m1_id_ma"
 let rsh_ohm = @r.xlna.xtop.RSH_NAME.x0.rbody[r] + @r.xlna.xtop.RSH_NAME.x0.rhead[r]
@@ -52,6 +57,13 @@ let zin_re = real(zin[0])
 let zin_im = imag(zin[0])
 let s11_worst_db = vecmax(db(v(in) - 1))
 let hgain = mag(v(rfout)[0]) / 2
+* the gain to d in its three factors: V_GS, the current into the tank per V_GS, Z_dd
+let vgs_v = mag(v(xlna.g)[0] - v(xlna.s)[0])
+let vc_v = mag(v(xlna.xtop.xcore_c)[0])
+let vd_v = mag(v(xlna.d)[0])
+echo "vgs_v = $&vgs_v"
+echo "vc_v = $&vc_v"
+echo "vd_v = $&vd_v"
 echo "gain_db = $&gain_db"
 echo "gain_d_db = $&gain_d_db"
 echo "zin_re = $&zin_re"
@@ -72,6 +84,14 @@ echo "f_minus_1 = $&f_minus_1"
 echo "lg_loss = $&lg_loss"
 echo "m1 = $&m1"
 echo "m2 = $&m2"
+
+* the tank as M2's drain sees it: 1 A into d, the source at rest
+alterparam ac_source=0
+alterparam ac_inject=1
+reset
+ac lin 81 2.40G 2.48G
+let zdd_ohm = mag(v(xlna.d)[0])
+echo "zdd_ohm = $&zdd_ohm"
 .endc
 
 .end

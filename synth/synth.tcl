@@ -109,7 +109,6 @@ if {[dict get $given -rsh] ne ""} {
 }
 lappend lines "# I_D [dict get $given -current] A, L [dict get $given -length] m, Cin [dict get $given -cin] F,\
  Cpad [dict get $given -cpad] F, Rgate [dict get $given -rgate] ohm, Lstrap [dict get $given -lstrap] H,\
- Cwire [dict get $given -cwire] F, Cwire_c [dict get $given -cwire_c] F,\
  wiring [expr {[dict get $given -extracted] ne "" ? "of [dict get $given -extracted] (d-rfout beside Cc, rfout beside the port's C)" : "none"}], M2 [dict get $given -m2_width] m, $load,\
  terms [join [dict get $options -terms] {, }],\
  c = [format %+.3f [dict get $options -correlation]]j, reflection weight [dict get $options -weight],\
