@@ -2,39 +2,96 @@
 
 The synthesis model now carries M1's gate-bulk capacitance, M2 with the capacitance at node c,
 the noise of Rsh and of Ld's loss, and the kit's excess channel noise. This section compares it with
-ngspice at the built sizes, on the schematic and on the extracted core. `make budget` runs
-`tclsh bench/budget.tcl`, which reads the design point from ip/lna.sp and ip/lna_core.sp, runs both
-decks, takes M1's current (the coil current through Ls), Rsh, Cin, Ct, Cc and the port from the
-operating point of the same run, and prints the model beside ngspice with a pass or a miss against
-0.3 dB of NF and 10% of Zin. The Zin figure is |Zin,script - Zin,ngspice| / |Zin,ngspice|, the
-distance between the two over ngspice's magnitude.
+ngspice at the built sizes, on the schematic and on the extracted lna_top. `make budget` runs
+`tclsh bench/budget.tcl`, which reads the design point from ip/lna.sp, ip/lna_top.sp and
+ip/lna_core.sp, runs both decks, takes M1's current (the coil current through Ls), Rsh, Cin, Ct,
+Cc and the port from the operating point of the same run, and prints the model beside ngspice
+with a pass or a miss against 0.3 dB of NF and 10% of Zin. The Zin figure is |Zin,script -
+Zin,ngspice| / |Zin,ngspice|, the distance between the two over ngspice's magnitude.
 
 ## With lna drawn but for its coils
 
-lna_top is now drawn around the core (Cin, Ct, Rsh, Cc and the decoupling as MIM and poly
-units, ip/lna_top.sp), its wire-load estimates are gone, Lg and Ls were re-centred on the
-extracted lna_top at 10.5 nH and 0.51 nH, and the tank at Ct 23.45 um and Rsh l = 1.58 um
-(doc/notes/lna-top-match-detune.md). `make budget` reads the design point from ip/lna.sp,
-ip/lna_top.sp (Cin and Cc as one square of their units' area: 44 x 44 um and 31.1 x 31.1 um)
-and ip/lna_core.sp, and the extracted view is build/extracted/lna_top.merged.spice, with the drawn
-wiring on M1's gate, c, s and d entering the model pair by pair (g-s 22.8 fF, c-s 32.9, c-g 13.0,
-c-d 10.4, and 33.5, 8.5, 12.1 and 159.5 fF from g, c, s and d to the AC grounds, where d's
-includes 51 fF to vdd beside Ct and 88 fF to rfout beside Cc). The model carries no wire
-estimate now. One `make budget` (ngspice 45, sky130A at tt), M1 2.309 mA in both views, Rsh
-162.41 ohm, Cin 3.925 pF, Ct 1.114 pF, Cc 1.962 pF:
+lna_top is drawn around the core (Cin, Ct, Rsh, Cc and the decoupling as MIM and poly units,
+ip/lna_top.sp), its wire-load estimates are gone, Lg and Ls were re-centred on the extracted
+lna_top at 10.5 nH and 0.51 nH, and the tank at Ct 23.45 um and Rsh l = 1.58 um
+(doc/notes/lna-top-match-detune.md).
+
+`make budget` reads the design point from ip/lna.sp (the coils, the gate-strip resistance and the
+source strap), ip/lna_top.sp and ip/lna_core.sp with synth/netlist.tcl, which sums each MIM array
+unit by unit (Cin 4 units, 1936 um2; Cc 2 units, 968 um2). The extracted view is
+build/extracted/lna_top.merged.spice. Its wiring enters the model pair by pair by role: the pad
+(rfin), Cin's coil side (lg_in), M1's gate (the port gate), c (xcore_c), s and d. The mixer port's
+node rfout is not a node of the model, so d to rfout goes beside Cc and rfout to ground beside
+the port's C (synth/design.tcl, design::with_wiring). One `make budget` (ngspice 45, sky130A at
+tt) printed the wiring in fF: in-pad 175.5 beside Cin; g-s 22.8, c-s 32.9, c-g 13.0, c-d 10.4;
+to the AC grounds 5.8 at the pad, 38.9 at in, 33.3 at g, 8.5 at c, 12.0 at s and 70.9 at d; and
+d-rfout 87.8 beside Cc, rfout 21.5 beside the port's C. The model carries no wire estimate now.
+M1 runs 2.309 mA in both views, with Rsh 162.41 ohm, Cin 3.925 pF, Ct 1.114 pF and Cc 1.962 pF, and
+the port at 1107.7 ohm in parallel with 36.45 fF.
 
 | figure | model | ngspice | difference | limit | |
 |---|---|---|---|---|---|
 | NF, schematic (`ngspice -b bench/budget.sp`) | 2.602 dB | 2.685 dB | -0.083 dB | 0.3 dB | pass |
 | Zin, schematic | 39.42 - j31.63 ohm | 41.63 - j28.17 ohm | 8.2 % of \|Zin\| | 10 % | pass |
-| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.574 dB | 2.779 dB | -0.205 dB | 0.3 dB | pass |
-| Zin, extracted | 45.09 - j7.47 ohm | 48.19 - j5.07 ohm | 8.1 % of \|Zin\| | 10 % | pass |
+| NF, extracted (`tclsh bench/budget_extracted.tcl`) | 2.617 dB | 2.779 dB | -0.162 dB | 0.3 dB | pass |
+| Zin, extracted | 45.48 - j8.38 ohm | 48.19 - j5.07 ohm | 8.8 % of \|Zin\| | 10 % | pass |
 | gain to rfout, schematic | 19.29 dB | 18.77 dB | +0.52 dB | none | |
-| gain to rfout, extracted | 19.32 dB | 18.42 dB | +0.90 dB | none | |
+| gain to rfout, extracted | 19.08 dB | 18.42 dB | +0.66 dB | none | |
 
-The extracted gain is the model's largest miss: it reads 0.90 dB high against 0.40 dB with the
-core alone drawn. Its cause is not investigated yet; the amplifier's gain is the rf bench's.
-The section below is the same comparison with only the core drawn, before lna_top.
+`make budget` ends "budget: 4 of 4 figures within 0.3 dB and 10 %".
+
+### The extracted gain
+
+The budget before this one (its design point read from a combined copy of lna and lna_top,
+the wiring read at g, c, s and d only) printed 19.32 dB in the model against ngspice's 18.42 dB
+on the extracted lna_top, 0.90 dB high. Two things in the model's input caused 0.24 dB of it:
+
+- The 87.8 fF from d to rfout beside Cc counted as d to ground, where the drawn block has it in
+  parallel with Cc (rfout moves with d through Cc's 34 ohm). That put 88 fF too much on the tank
+  and moved the model's resonance down toward 2.40 GHz, where the gain is read.
+- rfout's own 21.5 fF to ground was missing from the port's C, and the pad and Cin's coil side
+  (in-pad 175.5 fF, in to ground 38.9 fF) were missing from the input.
+
+With the wiring read by role and the rfout pairs folded in, the model reads 19.08 dB (19.33 dB to
+d against ngspice's 18.67 dB), and the step from d to rfout agrees (-0.25 dB in both). The NF and
+Zin figures moved little with it (NF -0.205 to -0.162 dB, Zin 8.1 to 8.8 %).
+
+The 0.66 dB left is split by the same `make budget`, which prints the gain to d in three factors
+beside ngspice's: |V_GS| per volt at the source, the current into the tank per |V_GS|, and the
+tank's impedance |Z_dd| as M2's drain sees it (a 1 A run into d with the source at rest):
+
+| factor | schematic, model/ngspice | | extracted, model/ngspice | |
+|---|---|---|---|---|
+| \|V_GS\| (2 V open behind 50 ohm) | 2.979/2.916 V | +0.18 dB | 2.807/2.705 V | +0.32 dB |
+| M1's gm (EKV at the current against the kit at its bias) | 34.21/33.90 mS | +0.08 dB | 34.21/33.90 mS | +0.08 dB |
+| node c and M2 (current into d over gm V_GS) | | +0.21 dB | | +0.14 dB |
+| \|Z_dd\| | 101.2/100.7 ohm | +0.04 dB | 105.4/104.0 ohm | +0.12 dB |
+| gain to d | 19.45/18.94 dB | +0.51 dB | 19.33/18.67 dB | +0.66 dB |
+
+The tank is not the cause: with the drawn wiring the model's |Z_dd| is within 0.12 dB of the
+extracted block's. The largest part is the input: the model's V_GS reads 0.32 dB high on the
+extracted block, the same input network whose Zin it reads 8.8 % off (its Re(Zin) 2.7 ohm low and
+its Im(Zin) 3.3 ohm more capacitive). The rest is M1's EKV gm, 1 % over the kit's, and the
+share of M1's current lost at node c to M1's output conductance and the capacitance there, which
+the model reads 0.14 to 0.21 dB smaller than ngspice. None of these is an input the script is
+given wrong, so they stay: the gain is not one of the budget's gated figures, and the
+amplifier's gain is the rf bench's (18.42 dB at tt on the extracted lna_top in the rf run of
+`signoff sim signoff/cuyvel.toml model --corner tt --samples 0`, as in
+`tclsh bench/budget_extracted.tcl`).
+
+### Synthesis on the drawn block
+
+`make synth` (`tclsh synth/synth.tcl -cgs "ekv kit"` with the circuit of synth/synth.mk: M1 at
+2.3 mA, gate resistance 2.05 ohm, strap 2 pH, M2 144 um, Rsh 162.41 ohm, Ct 1.114 pF, Cc 1.962 pF,
+Cin 3.925 pF, the port at 1107.7 ohm in parallel with 36.45 fF, and the wiring of the extracted
+lna_top as above, every term in) gives at tt, with the kit's Cgs, W 265.5 um, Ls 0.441 nH and Lg
+11.32 nH, with NF 2.62 dB and 19.42 dB to the port in the model (gain floor 18.5 dB, not binding).
+With Cgs from (4) it gives W 300.2 um, Ls 0.430 nH and Lg 11.24 nH. synth/results.txt holds both
+rows at the five corners, each corner with the tt circuit and wiring. Against the run on the
+core's wiring and the estimates (W 254.6 um, Ls 0.464 nH, Lg 11.36 nH), the drawn block asks for
+a 4 % wider M1. The built 64 fingers (275.2 um) are still the nearest count that keeps the 1/32
+replica whole, and the built Lg and Ls (10.5 nH and 0.51 nH, centred on the extracted lna_top)
+sit 7 % under and 16 % over the synthesis's answer.
 
 ## Model against ngspice at the built sizes (core drawn, lna around it a schematic)
 
