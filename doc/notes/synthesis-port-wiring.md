@@ -31,6 +31,7 @@ Zin it reads 8.8 % off), M1's EKV gm 0.08 dB, node c and M2 0.14 dB, and the tan
 
 ## A second slip on the way
 
-The factors' run into d first swept one frequency (`ac lin 1`) after `reset`, and ngspice refused
-to index the one-point vector (`Error: indexing a scalar (xlna.d)`), failing the budget. The run
+The factors' run into d first swept one frequency after `reset` (`ac lin 1`, then `ac lin 2`),
+and ngspice kept one data row, which it refused to index (`Error: indexing a scalar (xlna.d)`),
+failing the budget. The run
 repeats the 81-point sweep of the first and reads its first point, 2.40 GHz.
