@@ -61,50 +61,17 @@ proc zin_verdict {script_re script_im spice_re spice_im limit} {
     list $percent [expr {$percent <= $limit ? "pass" : "miss"}]
 }
 
-# lna and lna_top in one file for the netlist reader, which takes Cin and Cc as
-# one capacitor each: the units' arrays become one square of their summed area
-proc point_netlist {path} {
-    set text ""
-    set areas {xcin 0.0 xcc 0.0}
-    set plates {}
-    foreach source {ip/lna.sp ip/lna_top.sp} {
-        set handle [open $source r]
-        set body [read $handle]
-        close $handle
-        append text $body \n
-        foreach line [split $body \n] {
-            if {[regexp {^(xcin|xcc)\d+\s+(\S+)\s+(\S+)\s+\S+\s+w=(\S+)\s+l=(\S+)} $line -> name a b w l]} {
-                dict set areas $name [expr {[dict get $areas $name] + $w * $l}]
-                dict set plates $name "$a $b"
-            }
-        }
-    }
-    dict for {name area} $areas {
-        if {$area <= 0.0} {
-            fail "no units of $name in ip/lna_top.sp"
-        }
-        set side [format %.4g [expr {sqrt($area)}]]
-        append text "$name [dict get $plates $name] sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n"
-    }
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 # script options for one view
 proc options_for {point op wiring} {
-    dict merge $design::options [dict create \
+    set options [dict merge $design::options [dict create \
         -current [expr {[dict get $op m1_id_ma] * 1e-3}] -length [expr {[dict get $point m1_l] * 1e-6}] \
         -cgs kit -rgate [dict get $point rgate] -lstrap [dict get $point lstrap] \
         -cin [expr {[dict get $op cin_pf] * 1e-12}] \
-        -cwire_in [dict get $point cwire_in] -cwire_gate [dict get $point cwire_gate] \
-        -cwire_d [dict get $point cwire_d] -wiring $wiring \
         -m2_width [expr {[dict get $point m2_w] * 1e-6}] \
         -rsh [dict get $op rsh_ohm] -ld [dict get $point ld] -cc [expr {[dict get $op cc_pf] * 1e-12}] \
         -rport [dict get $op rport_ohm] -ct [expr {[dict get $op ct_pf] * 1e-12}] \
-        -cport [expr {[dict get $op cport_ff] * 1e-15 + [dict get $point cwire_rfout]}]]
+        -cport [expr {[dict get $op cport_ff] * 1e-15}]]]
+    design::with_wiring $options $wiring
 }
 
 proc model {device options point} {
@@ -114,6 +81,29 @@ proc model {device options point} {
     list $design [noise::analyse $design]
 }
 
+# The model's gain to d in three factors, as the decks print them with 2 V open
+# behind the 50 ohm source: |V_GS| (V), the current into the tank |V_d| / |Z_dd| (A)
+# and |Z_dd| (ohm), the tank as M2's drain sees it with the source at rest
+proc gain_path {design} {
+    set design [noise::complete $design]
+    set nodes $noise::nodes
+    set matrix [noise::ymatrix $design 1]
+    set drive [lrepeat [llength $nodes] {0.0 0.0}]
+    lset drive [lsearch -exact $nodes pad] [list [expr {2.0 / [dict get $design rs]}] 0.0]
+    foreach node $nodes value [cx::solve $matrix $drive] {
+        set v($node) $value
+    }
+    set d [lsearch -exact $nodes d]
+    set zdd [cx::abs [lindex [noise::transfer $matrix $d] $d]]
+    set vd [cx::abs $v(d)]
+    dict create vgs [cx::abs [cx::sub $v(g) $v(s)]] current [expr {$vd / $zdd}] zdd $zdd vd $vd
+}
+
+# dB of a script figure over ngspice's
+proc db_over {script spice} {
+    expr {20.0 * log10($script / $spice)}
+}
+
 proc main {} {
     global limits extracted sweep
     foreach path [list $sweep build/synth/tt/header.spice $extracted bench/budget.sp] {
@@ -121,16 +111,13 @@ proc main {} {
             fail "missing $path (make synth-tt extract)"
         }
     }
-    set point [netlist::design_point [point_netlist build/budget/lna_point.sp] ip/lna_core.sp]
+    set point [netlist::design_point ip/lna.sp ip/lna_top.sp ip/lna_core.sp]
     set device [design::device $sweep]
-    # wiring of the drawn nets, by the roles g, c, s, d (lna_top names M1's gate
-    # gate and the core's c xcore_c)
-    set wiring {}
-    foreach {a b capacitance} [netlist::wiring $extracted {gate xcore_c s d}] {
-        lappend wiring [string map {gate g xcore_c c} $a] [string map {gate g xcore_c c} $b] $capacitance
-    }
+    # wiring of the drawn nets by the model's roles (netlist::wiring's lna_top names)
+    set wiring [netlist::wiring $extracted]
 
-    set required {m1_id_ma rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im}
+    set required {m1_id_ma m1_gm_ms rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im
+                  gain_d_db vgs_v vd_v zdd_ohm}
     set views [dict create \
         schematic [dict create run "ngspice -b bench/budget.sp" \
             op [figures [run {ngspice -b bench/budget.sp}] $required "ngspice -b bench/budget.sp"] wiring {}] \
@@ -138,13 +125,13 @@ proc main {} {
             op [figures [run {tclsh bench/budget_extracted.tcl}] $required "tclsh bench/budget_extracted.tcl"] \
             wiring $wiring]]
 
-    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %gx%g, Cin %gx%g" \
+    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %d units %g um2, Cin %d units %g um2" \
         [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
         [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
         [expr {[dict get $point ls] * 1e9}] [expr {[dict get $point lstrap] * 1e12}] [dict get $point rgate] \
         [expr {[dict get $point ld] * 1e9}] [dict get $point rsh_w] [dict get $point rsh_l] \
-        [dict get $point ct_w] [dict get $point ct_l] [dict get $point cc_w] [dict get $point cc_l] \
-        [dict get $point cin_w] [dict get $point cin_l]]
+        [dict get $point ct_w] [dict get $point ct_l] [expr {int([dict get $point cc_units])}] \
+        [dict get $point cc_area] [expr {int([dict get $point cin_units])}] [dict get $point cin_area]]
     puts -nonewline "extracted wiring (F):"
     foreach {a b capacitance} $wiring {
         puts -nonewline [format " %s-%s %.1f f" $a $b [expr {$capacitance * 1e15}]]
@@ -195,6 +182,20 @@ proc main {} {
         puts [format "%s gain_db: script %.2f, ngspice %.2f (to rfout), %.2f and %s (to d); M1 excess %.2f, M2 excess %.2f" \
             $view [dict get $result gain_db] [dict get $op gain_db] [dict get $result gain_d_db] \
             [expr {[dict exists $op gain_d_db] ? [format %.2f [dict get $op gain_d_db]] : "-"}] [dict get $design excess] [dict get $design excess2]]
+
+        # the gain to d in its factors: input, M1 with node c, tank
+        set path [gain_path $design]
+        set current_spice [expr {[dict get $op vd_v] / [dict get $op zdd_ohm]}]
+        set input_db [db_over [dict get $path vgs] [dict get $op vgs_v]]
+        set gm_db [db_over [dict get $design gm] [expr {[dict get $op m1_gm_ms] * 1e-3}]]
+        set current_db [expr {[db_over [dict get $path current] $current_spice] - $input_db}]
+        set tank_db [db_over [dict get $path zdd] [dict get $op zdd_ohm]]
+        puts [format "%s gain to d in factors (script/ngspice): |V_GS| %.3f/%.3f V %+.2f dB, |I_d|/|V_GS| %.2f/%.2f mS %+.2f dB (M1's gm %.2f/%.2f mS %+.2f dB, node c and M2 %+.2f dB), |Z_dd| %.1f/%.1f ohm %+.2f dB; in all %+.2f dB" \
+            $view [dict get $path vgs] [dict get $op vgs_v] $input_db \
+            [expr {1e3 * [dict get $path current] / [dict get $path vgs]}] \
+            [expr {1e3 * $current_spice / [dict get $op vgs_v]}] $current_db \
+            [expr {[dict get $design gm] * 1e3}] [dict get $op m1_gm_ms] $gm_db [expr {$current_db - $gm_db}] \
+            [dict get $path zdd] [dict get $op zdd_ohm] $tank_db [expr {$input_db + $current_db + $tank_db}]]
 
         # each new term switched off in turn
         foreach term $design::terms {
