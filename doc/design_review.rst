@@ -115,9 +115,12 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        (Cin's bottom plate and wire), 20 fF at the coil end of the gate line, 60 fF at d (Cc's
        bottom plate and drain wire), 20 fF at rfout. The core's own estimates (g 20 fF, c 30 fF,
        s 20 fF, d 30 fF) went when it was drawn. Drawn, it carries 82.8, 85.4, 82.7 and 36.0 fF
-       of wiring on those nets (make budget), and Lg and Ls were re-centred on it.
+       of wiring on those nets (make budget), and Lg and Ls were re-centred on it. With lna_top
+       drawn, lna's estimates went too: its wiring enters the synthesis and the budget by role,
+       d to rfout beside Cc (doc/notes/synthesis-port-wiring.md), and Lg, Ls, Ct and Rsh were
+       re-centred on the extracted lna_top (Drawn lna_top, below).
      - sim rf at the five corners, schematic: worst S11 -23.3 to -25.5 dB; extracted (R7):
-       -21.6 to -25.0 dB.
+       -21.6 to -25.0 dB. ``signoff run`` on the extracted lna_top: -22.2 to -25.1 dB.
    * - R10
      - Once the core is drawn, every bench simulates the netlist extracted from the unchanged
        GDS, so a fault that edits only ip/lna_core.sp no longer reaches the simulation;

@@ -6,8 +6,8 @@
 xtop rfin in g s d vdd vss rfout en lna_top
 
 * Input match, centred at 2.44 GHz with the pad and ESD diodes at rfin
-* Lg 10.5 nH: synthesis at tt and 2.3 mA gives 11.36 nH at W 255 um; centred on the
-* extracted lna_top at the built 275 um (10.25 nH on the core alone with wire estimates)
+* Lg 10.5 nH: synthesis at tt and 2.3 mA on the drawn lna_top gives 11.32 nH at W 265.5 um;
+* centred on the extracted lna_top at the built 275 um (10.25 nH on the core alone with wire estimates)
 xlg in gate coil l=10.5n
 * estimate: M1 gate resistance, poly contacted at both ends of each finger,
 * R_sh W_f / (12 L nf) = 48.2 x 4.3 / (12 x 0.15 x 64) = 1.80 ohm, R_sh the kit's rp1,
@@ -19,7 +19,7 @@ rgate gate g 2.05
 * the core's ground return to its vss label, about 1 pH each; Magic extracts
 * no inductance, and Ls is centred with this in series
 lstrap s s_coil 2p
-* Ls 0.51 nH: synthesis gives 0.464 nH; brings Re(Zin) at the port to 50 ohm on
+* Ls 0.51 nH: synthesis gives 0.441 nH; brings Re(Zin) at the port to 50 ohm on
 * the extracted lna_top (0.53 nH on the core alone with wire estimates)
 xls s_coil vss coil l=0.51n
 

@@ -40,7 +40,7 @@ measure::main {
     set rows [measure::table [file join $directory s2p.txt] 9]
     set comments [list \
         "Cuyvel lna, corner $corner, vdd $env(SIGNOFF_VDD) V, temperature $env(SIGNOFF_TEMP) C" \
-        "netlist: ip/lna.sp with the extracted lna_core (build/extracted/lna_core.merged.spice), lumped Q = 10 coils" \
+        "netlist: ip/lna.sp with the extracted lna_top (build/extracted/lna_top.merged.spice), lumped Q = 10 coils" \
         "port 1: the input port, with the pad and ESD diodes (bench/parts/pad_esd.sp) inside the two-port" \
         "port 2: rfout, the mixer RF port; reference impedance 50 ohm at both ports" \
         "written by bench/lib/touchstone.tcl from bench/s2p.sp (signoff sim signoff/s2p/cuyvel.toml s2p)"]

@@ -89,8 +89,8 @@ gain does not fall 1 dB below its -40 dBm value by -14 dBm, the highest level th
 run, so -14 dBm is printed there as a lower bound.
 
 M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica (M1 64 fingers, M1r 2, M2 32, M2r 1),
-a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA gives W 255 um, Ls 0.46 nH and
-Lg 11.4 nH, and Lg and Ls were centred on the extracted lna_top at 10.5 and 0.51 nH, the tank on
+a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA on the drawn lna_top gives W 265.5 um, Ls 0.44 nH
+and Lg 11.3 nH, and Lg and Ls were centred on the extracted lna_top at 10.5 and 0.51 nH, the tank on
 it with Ct 23.45 um square and Rsh 162 ohm (doc/error_budget.md, doc/notes/lna-top-match-detune.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
 doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/plots/startup_tt.png
@@ -136,7 +136,7 @@ fitted parameters at each corner are in doc/datasheet.md.
 `make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
 `make layout` draws the core and lna_top into build/layout/, `make extract` extracts both with
 `signoff extract` and merges their fingers (build/extracted/), `make synth` runs the synthesis at all
-five corners (writes synth/results.txt; it reads the extracted core's wiring, so it needs `make
+five corners (writes synth/results.txt; it reads the extracted lna_top's wiring, so it needs `make
 extract`), `make budget` the synthesis model against ngspice at the built sizes, `make crossings` the
 crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Volterra series against
 transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet` refreshes the
