@@ -1,8 +1,8 @@
 # Gain against frequency at the five corners, from make curves
-# (signoff sim signoff/curves/cuyvel.toml curves, extracted core)
+# (signoff sim signoff/curves/cuyvel.toml curves, extracted lna_top)
 set terminal pngcairo size 640,440 font ",10" noenhanced
 set output "doc/plots/gain_frequency.png"
-set title "Gain, available source voltage to the mixer RF port (extracted core, curves bench)"
+set title "Gain, available source voltage to the mixer RF port (extracted lna_top, curves bench)"
 set xlabel "frequency (GHz)"
 set ylabel "gain (dB)"
 set grid

@@ -1,8 +1,8 @@
 # Gain against input level at the five corners, from make curves
-# (signoff sim signoff/curves/cuyvel.toml p1db, extracted core, mixer switching)
+# (signoff sim signoff/curves/cuyvel.toml p1db, extracted lna_top, mixer switching)
 set terminal pngcairo size 640,440 font ",10" noenhanced
 set output "doc/plots/gain_level.png"
-set title "Gain at 2.4 GHz against available input power (extracted core, p1db bench)"
+set title "Gain at 2.4 GHz against available input power (extracted lna_top, p1db bench)"
 set xlabel "input power (dBm)"
 set ylabel "gain (dB)"
 set grid

@@ -1,8 +1,8 @@
 # Noise figure against frequency at the five corners, from make curves
-# (signoff sim signoff/curves/cuyvel.toml curves, extracted core)
+# (signoff sim signoff/curves/cuyvel.toml curves, extracted lna_top)
 set terminal pngcairo size 640,440 font ",10" noenhanced
 set output "doc/plots/nf_frequency.png"
-set title "Noise figure, 50 ohm source at 290 K (extracted core, curves bench)"
+set title "Noise figure, 50 ohm source at 290 K (extracted lna_top, curves bench)"
 set xlabel "frequency (GHz)"
 set ylabel "NF (dB)"
 set grid

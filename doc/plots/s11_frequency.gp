@@ -1,8 +1,8 @@
 # Input reflection against frequency at the five corners, from make curves
-# (signoff sim signoff/curves/cuyvel.toml curves, extracted core)
+# (signoff sim signoff/curves/cuyvel.toml curves, extracted lna_top)
 set terminal pngcairo size 640,440 font ",10" noenhanced
 set output "doc/plots/s11_frequency.png"
-set title "S11 at the 50 ohm port, pad and ESD in place (extracted core, curves bench)"
+set title "S11 at the 50 ohm port, pad and ESD in place (extracted lna_top, curves bench)"
 set xlabel "frequency (GHz)"
 set ylabel "S11 (dB)"
 set grid

@@ -2,7 +2,7 @@
 # usage: gnuplot -e "data='build/signoff/cuyvel.sim.startup/spec/startup/tt/settle_2.txt'" doc/plots/startup.gp
 set terminal pngcairo size 640,400 font ",10"
 set output "doc/plots/startup_tt.png"
-set title "Supply current, vdd ramped 0 to 1.8 V in 100 us (tt, extracted core)"
+set title "Supply current, vdd ramped 0 to 1.8 V in 100 us (tt, extracted lna_top)"
 set xlabel "time (us)"
 set ylabel "I(vdd) (mA)"
 set grid

@@ -3,7 +3,7 @@
 # usage: gnuplot -e "data='build/signoff/cuyvel.sim.mode/spec/mode/tt/mode_1.txt'" doc/plots/wakeup.gp
 set terminal pngcairo size 640,400 font ",10" noenhanced
 set output "doc/plots/wakeup_tt.png"
-set title "Wake-up after en rises at 1.8 V (tt, extracted core)"
+set title "Wake-up after en rises at 1.8 V (tt, extracted lna_top)"
 set xlabel "time after en rises (us)"
 set ylabel "I(vdd) (mA)"
 set y2label "node voltage (V)"

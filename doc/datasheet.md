@@ -128,50 +128,50 @@ reactive and mu tends to 1/|S22|. Over 0.5 to 6 GHz the lowest mu is 1.017 to 1.
 ### Gain, noise figure and match against frequency
 
 The three plots come from `make curves`, which runs `signoff sim signoff/curves/cuyvel.toml curves
---corner C` at each of the five corners on the extracted core. The curves bench (bench/curves.tcl)
+--corner C` at each of the five corners on the extracted lna_top. The curves bench (bench/curves.tcl)
 measures the mixer port's R and C from its own transient at that corner, exactly as the rf bench
 does, then sweeps .ac and .noise from 2.0 to 2.9 GHz in 5 MHz steps. At 2.4 GHz it reproduces the
 rf bench's gain, NF and S11 at every corner (the same figures as the results table, to the
 printed digit). The band of the specification is shaded.
 
-![Gain against frequency, five corners, extracted core](plots/gain_frequency.png)
+![Gain against frequency, five corners, extracted lna_top](plots/gain_frequency.png)
 
-The gain peaks at 2.475 GHz at tt (18.5 dB), and is within 3 dB of that peak from 2.05 GHz to
-the top of the sweep at 2.9 GHz. The slow corners, with the kit's capacitors high, peak near
-2.41 GHz and the fast ones near 2.52 GHz. Across the band the gain stays within 0.24 dB of each
-corner's peak. The slow corners have the higher gain although they draw less current: the mixer
+The gain peaks at 2.435 GHz at tt (18.45 dB), and is within 3 dB of that peak from 2.02 to
+2.85 GHz. The slow corners, with the kit's capacitors high, peak at 2.365 GHz and the fast ones at
+2.485 to 2.495 GHz. Across the band the gain stays within 0.36 dB of each corner's peak (0.04 dB
+at tt). The slow corners have the higher gain although they draw less current: the mixer
 port that loads the tank is 2.6 kohm at ss_cold and 1.3 kohm at ss_hot, against 1.1 kohm at tt and
 0.8 kohm at both fast corners.
 
-![Noise figure against frequency, five corners, extracted core](plots/nf_frequency.png)
+![Noise figure against frequency, five corners, extracted lna_top](plots/nf_frequency.png)
 
-The noise figure is lowest at 2.34 to 2.37 GHz at every corner and rises slowly above the band.
+The noise figure is lowest at 2.33 to 2.37 GHz at every corner and rises slowly above the band.
 ss_hot is the noisiest corner, with 3.41 dB at the top of the band against 4.5 dB.
 
-![S11 against frequency, five corners, extracted core](plots/s11_frequency.png)
+![S11 against frequency, five corners, extracted lna_top](plots/s11_frequency.png)
 
-S11 stays below -8 dB from 2.17 to 2.79 GHz at every corner, and below -12 dB from 2.28 to
-2.64 GHz. Its null lies between 2.435 and 2.46 GHz at all five corners.
+S11 stays below -8 dB from 2.16 to 2.78 GHz at every corner, and below -12 dB from 2.275 to
+2.635 GHz. Its null lies between 2.430 and 2.455 GHz at all five corners.
 
 ### Gain against input level
 
-![Gain against input level, five corners, extracted core](plots/gain_level.png)
+![Gain against input level, five corners, extracted lna_top](plots/gain_level.png)
 
 The gains are the p1db bench's, at its five levels: `make curves` runs `signoff sim
-signoff/curves/cuyvel.toml p1db --corner C` on the extracted core, the same deck as the sign-off
+signoff/curves/cuyvel.toml p1db --corner C` on the extracted lna_top, the same deck as the sign-off
 run's p1db bench, with the mixer switching, and its gains equal the sign-off run's. At every
-corner the gain first rises, by 0.02 to 0.23 dB at -24 dBm, then falls. At -14 dBm it lies 1.19,
-2.14 and 1.27 dB under the -40 dBm gain at tt, ss_cold and ss_hot, so the compression point is
-interpolated there (-14.5, -17.0 and -14.7 dBm), and 0.76 and 0.46 dB under it at ff_cold and
+corner the gain first rises, by 0.01 to 0.24 dB at -24 dBm, then falls. At -14 dBm it lies 1.20,
+2.17 and 1.31 dB under the -40 dBm gain at tt, ss_cold and ss_hot, so the compression point is
+interpolated there (-14.5, -17.0 and -14.8 dBm), and 0.78 and 0.47 dB under it at ff_cold and
 ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB above the row's
 -24 dBm.
 
 ### Start-up
 
-![Supply current during a 100 us ramp at tt, extracted core](plots/startup_tt.png)
+![Supply current during a 100 us ramp at tt, extracted lna_top](plots/startup_tt.png)
 
 The supply current while vdd ramps from 0 to 1.8 V in 100 us, from `make plots` (`signoff sim
-signoff/cuyvel.toml startup --corner tt`, extracted core, second of the start-up bench's three
+signoff/cuyvel.toml startup --corner tt`, extracted lna_top, second of the start-up bench's three
 runs). The current settles within 2% of its final value less than 1 us after the ramp ends.
 
 ## Power-down
@@ -209,7 +209,7 @@ and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
 ![Wake-up at tt](plots/wakeup_tt.png)
 
 The supply current and the bias nets after en rises at 1.8 V, from the mode bench's first run at
-tt (`make plots`). The clamps release bias_p first; vcas and g follow once the loop conducts, and
+tt (`make plots`, extracted lna_top). The clamps release bias_p first; vcas and g follow once the loop conducts, and
 the current settles within 2% 0.96 us after the edge.
 
 ## Mismatch
