@@ -260,7 +260,7 @@ proc iip3::write_results {corners worst volterra transients levels models} {
     variable folder
     set out {}
     lappend out "# Two-tone IIP3 of Cuyvel (extracted lna_top)" ""
-    lappend out "Made by \`make -f Makefile -f model/iip3.mk iip3\` (tclsh bench/iip3.tcl), configuration"
+    lappend out "Made by \`make iip3\` (tclsh bench/iip3.tcl), configuration"
     lappend out "signoff/iip3/cuyvel.toml, on the extracted lna_top (build/extracted/lna_top.merged.spice)."
     lappend out "Tones 2.410 and 2.415 GHz, products at 2.405 and 2.420 GHz, LO 2.39 GHz. Levels are the"
     lappend out "available power of each tone." ""

@@ -124,7 +124,7 @@ in its run folder and runs it with the rf bench's source, pad and port:
 Both columns are from `signoff run` (model bench) at tt. Over the five corners the model's gain
 lies 0.02 to 0.12 dB below the transistors'. A copy of the model with its control taken across the
 wrong element misses the row by 10 dB (doc/design_review.rst, R16). The model's IIP3 is Volterra's
-(-3.3 dBm at tt, -6.0 dBm at ss_cold), 2 to 4 dB above the two-tone transients into the port's R
+(-3.5 dBm at tt, -6.2 dBm at ss_cold), 1.4 to 3.9 dB above the two-tone transients into the port's R
 and C (doc/iip3.md). The figure with the mixer switching is a system figure and is left out. The
 fitted parameters at each corner are in doc/datasheet.md.
 

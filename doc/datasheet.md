@@ -278,7 +278,7 @@ bench, extracted lna_top, the rf bench's source, pad, ESD diodes and port):
 | ff_hot | 17.35 / 17.34 | 3.10 / 3.09 | -22.2 / -22.2 | -0.1 |
 
 The gain, NF and S11 are the model's predictions; the gain lies 0.02 to 0.12 dB below the
-transistors' (row model_gain, at most 1 dB). The model's IIP3 is Volterra's, which lies 2 to 4 dB
+transistors' (row model_gain, at most 1 dB). The model's IIP3 is Volterra's, which lies 1.4 to 3.9 dB
 above the two-tone transients into the port's R and C at tt and ss_cold (doc/iip3.md), so it is
 optimistic by that much. To use the model, compile it (`openvaf model/lna.va`), load it in
 ngspice with `pre_osdi lna.osdi` in a control block, and instance it as `N1 rfin rfout 0

@@ -1,10 +1,10 @@
 # Two-tone IIP3
 
-All figures are on the extracted core (build/extracted/lna_core.merged.spice, Magic's capacitance
-extraction with fingers merged), lumped Q = 10 coils, the pad and ESD diodes at the input, ngspice
+All figures are on the extracted lna_top (build/extracted/lna_top.merged.spice, Magic's
+capacitance extraction with fingers merged), lumped Q = 10 coils, the pad and ESD diodes at the input, ngspice
 45 on one thread. They were made by
 
-    make -f Makefile -f model/iip3.mk iip3
+    make iip3
 
 which runs `tclsh bench/iip3.tcl -35 -30 -25 -20` on signoff/iip3/cuyvel.toml and the `model`
 bench of signoff/cuyvel.toml at tt and ss_cold, and writes build/iip3/results.md (every table
@@ -39,18 +39,17 @@ doc/notes/fundamental-leakage.md.
 ![IIP3 at tt](plots/iip3_tt.png)
 
 The plot shows the tones and the larger product at tt, referred to the input through the gain
-at -35 dBm, with the mixer switching and with the port as its R and C (extracted core, `make
+at -35 dBm, with the mixer switching and with the port as its R and C (extracted lna_top, `make
 iip3`). It also draws the 1:1 line, Volterra's 3:1 line and a 3:1 line through the mixer run at
 -20 dBm.
 
 ## Method
 
-model/volterra.tcl is the command bench `volterra`, cell lna_core. At each corner it runs:
+model/volterra.tcl is the command bench `volterra`, cell lna_top. At each corner it runs:
 
 - bench/rf_port.sp, which gives the mixer's RF port as a parallel R and C, as bench/rf.tcl uses it.
 - bench/iip3_network.sp: the operating point and an .ac of the whole amplifier (source,
-  pad and ESD, Cin, Lg, Rg, the extracted core, Lstrap, Ls, tank, Rsh, Cc, and the port as R and
-  C). It is driven by the source and by a test current beside M1 (c to s) and beside M2 (d to c),
+  pad and ESD, Lg, Rg, the extracted lna_top, Lstrap, Ls, Ld, and the port as R and C). It is driven by the source and by a test current beside M1 (c to s) and beside M2 (d to c),
   at f1, f2, 2f1 - f2, 2f2 - f1, f2 - f1, 2f1, 2f2, f1 + f2 and 1 kHz for DC.
 - bench/iip3_sweep.sp: for M1 and for M2, the drain current over a 21 x 21 grid of +-50 mV in
   V_GS and V_DS about the device's own operating point in that circuit. The device is copied from
@@ -77,52 +76,51 @@ diodes' nonlinearity.
 ## Results
 
 All tables are from one `make iip3` at the design point of M1 at 2.3 mA (1/32 replica, M1
-275 um, Lg 10.25 nH, Ls 0.53 nH), extracted core. Volterra, with the mixer port as its R and C:
+275 um, Lg 10.5 nH, Ls 0.51 nH), extracted lna_top. Volterra, with the mixer port as its R and C:
 
 | corner | IIP3 (dBm) | M1 alone | M1's V_GS terms alone | gain (dB) | M1 g1, g2, g3 | port R, C |
 |---|---|---|---|---|---|---|
-| tt | **-3.28** | -4.63 | +6.16 | 18.41 | 33.5 mS, 0.176 A/V2, 0.175 A/V3 | 1108 ohm, 36.5 fF |
-| ss_cold (worst) | **-5.98** | -6.98 | +9.89 | 19.23 | 30.3 mS, 0.193 A/V2, 0.238 A/V3 | 2636 ohm, 34.1 fF |
+| tt | **-3.53** | -4.72 | +5.69 | 18.43 | 33.5 mS, 0.176 A/V2, 0.175 A/V3 | 1108 ohm, 36.5 fF |
+| ss_cold (worst) | **-6.22** | -7.06 | +6.17 | 19.06 | 30.3 mS, 0.193 A/V2, 0.237 A/V3 | 2636 ohm, 34.1 fF |
 
 ss_cold is the worst corner: slow devices at 1.62 V and -40 C put M1 at its lowest current
 (1.71 mA against 2.31 mA at tt), and the gain is highest there. The Volterra gain matches the rf
-bench (18.41 against 18.38 dB at tt). The other three corners' figures are the model bench's
+bench (18.43 against 18.42 dB at tt). The other three corners' figures are the model bench's
 iip3_model_dbm in the sign-off run (the datasheet), since the model's g3 maps the same analysis.
 
-At tt the lower product is made of three paths that cancel in part: the cubic terms (0.36 of the
-whole product, at -77 deg), the order-2 interaction through f2 - f1 (0.70, at 151 deg) and through
-2f (0.57, at -130 deg). M1's V_DS and cross terms cost 10.8 dB against its V_GS terms alone, more
-than the 5.6 dB at the previous design point (M1 at 2.62 mA): the smaller M1 at the lower current
-sits with less V_DS over its saturation voltage.
+At tt the lower product is made of three paths that cancel in part: the cubic terms (0.35 of the
+whole product, at -82 deg), the order-2 interaction through f2 - f1 (0.70, at 145 deg) and through
+2f (0.56, at -139 deg). M1's V_DS and cross terms cost 10.4 dB against its V_GS terms alone.
 
 Two-tone transients into the port's R and C and with the mixer switching, tt (one-level IIP3 =
 level + (tone - larger product) / 2):
 
 | level (dBm) | into R and C: products (dBc), one-level IIP3 | mixer switching: products (dBc), one-level IIP3 | mixer over R and C |
 |---|---|---|---|
-| -35 | -62.4, -59.4; -5.28 dBm | -50.3, -49.5; -10.24 dBm | +9.9 dB |
-| -30 | -50.3, -48.9; -5.53 dBm | -48.9, -47.9; -6.03 dBm | +1.1 dB |
-| -25 | -37.3, -37.4; -6.34 dBm | -43.0, -43.8; -3.51 dBm | -5.4 dB |
-| -20 | -25.4, -25.3; -7.35 dBm | -26.1, -26.2; -6.96 dBm | -0.4 dB |
+| -35 | -62.3, -60.2; -4.90 dBm | -50.2, -49.4; -10.29 dBm | +10.8 dB |
+| -30 | -49.5, -49.1; -5.43 dBm | -48.9, -47.7; -6.17 dBm | +1.6 dB |
+| -25 | -37.3, -37.4; -6.33 dBm | -43.0, -43.4; -3.49 dBm | -5.4 dB |
+| -20 | -25.3, -25.2; -7.39 dBm | -25.9, -26.0; -7.04 dBm | -0.3 dB |
 
-Into R and C the products grow 3.10, 3.27 and 3.23:1 pair by pair, and the 3:1 line through
--20 dBm gives -7.35 dBm. At ss_cold into R and C the one-level figures are -8.26, -8.21, -8.87
-and -8.83 dBm (3:1 line -8.83 dBm), and with the mixer switching -8.28, -6.15, -8.41 and
--8.70 dBm.
+Into R and C the products grow 3.20, 3.31 and 3.25:1 pair by pair, and the 3:1 line through
+-20 dBm gives -7.39 dBm. At ss_cold into R and C the one-level figures are -7.91, -8.15, -8.85
+and -8.86 dBm (3:1 line -8.86 dBm), and with the mixer switching -8.52, -6.58, -8.49 and
+-8.76 dBm.
 
-**Volterra against the transients into R and C** is a miss at this design point. Volterra lies
-2.0 to 4.1 dB above the one-level figures at tt (3.9 dB above the 3:1 line) and 2.2 to 2.9 dB
-above them at ss_cold (2.9 dB above the 3:1 line). At the previous design point the two agreed
-within 0.0 to 2.2 dB at tt. The second order agrees at the source (the 5 MHz beat there is 23,
-72, 228 and 721 uV by Volterra against 24, 72, 197 and 448 uV), and M1's DC rise agrees within
-a factor of 1.8 (29, 91, 289 and 913 uA against 51, 143, 293 and 696 uA). What Volterra leaves
-out is the likely remainder: the nonlinear capacitances of M1 and M2 (M1 now closer to the edge
-of saturation), the body effect's nonlinearity and the ESD diodes. No run separates them yet.
-The -35 dBm run had not settled at the gate (201 uV read at 5 MHz on the gate, against 7 uV by
-Volterra, and the two products 3 dB apart), so that figure carries about 1 dB.
+**Volterra against the transients into R and C** is still a miss. Volterra lies 1.4 to 3.9 dB
+above the one-level figures at tt (3.9 dB above the 3:1 line) and 1.7 to 2.6 dB above them at
+ss_cold (2.6 dB above the 3:1 line). With only the core drawn (same currents, the rest of lna a
+schematic) it lay 2.0 to 4.1 dB above at tt, and at the design point before that (M1 at 2.62 mA)
+within 0.0 to 2.2 dB. The second order agrees at the source (the 5 MHz beat there is 22, 71, 225
+and 711 uV by Volterra against 24, 69, 195 and 442 uV), and M1's DC rise agrees within a factor
+of 1.7 (30, 94, 296 and 936 uA against 49, 119, 282 and 697 uA). What Volterra leaves out is the
+likely remainder: the nonlinear capacitances of M1 and M2, the body effect's nonlinearity and the
+ESD diodes. No run separates them yet. The -35 dBm run had not settled at the gate (165 uV read
+at 5 MHz on the gate, against 7 uV by Volterra, and the two products 2.1 dB apart), so that
+figure carries about 1 dB.
 
-**With the mixer switching** the products at -35 dBm stand 9.9 dB above those into R and C, and
-no pair of levels grows 3:1 at tt (1.34, 1.98 and 4.22:1), so no intercept is extrapolated there.
+**With the mixer switching** the products at -35 dBm stand 10.8 dB above those into R and C, and
+no pair of levels grows 3:1 at tt (1.37, 1.91 and 4.26:1), so no intercept is extrapolated there.
 The switches set the low-level products: the Volterra analysis holds the port as a linear R and C
 and leaves that mechanism out. This is a figure of the whole receive chain, kept apart from the
 amplifier's.
@@ -134,15 +132,15 @@ Volterra analysis as above, on lna into the port's R and C with M1 and M2 swept 
 operating point, and maps its intercept onto g3. The mapping goes through g1 and the model's
 control per volt of source, which its own linear run gives (model/fit.tcl, fit::cubic). No gain of
 lna and nothing with the mixer switching goes into it, so the model's IIP3 is Volterra's. Beside
-the two-tone transients into the port's R and C (extracted core, `make iip3`, which runs the model
-bench at the same corners):
+the two-tone transients into the port's R and C (extracted lna_top, `make iip3`, which runs the
+model bench at the same corners):
 
 | corner | model IIP3 (dBm) | model g1 (S), g3 (A/V3) | core alone (dBm) | one-level IIP3 into R and C at -35, -30, -25, -20 dBm | model minus transient (dB) |
 |---|---|---|---|---|---|
-| tt | -3.28 | 0.02622, -0.07402 | -2.94 | -5.28, -5.53, -6.34, -7.35 | +2.00, +2.24, +3.05, +4.07 |
-| ss_cold | -5.98 | 0.0246, -0.1329 | -5.01 | -8.26, -8.21, -8.87, -8.83 | +2.29, +2.23, +2.90, +2.86 |
+| tt | -3.53 | 0.02591, -0.07751 | -2.72 | -4.90, -5.43, -6.33, -7.39 | +1.37, +1.90, +2.80, +3.86 |
+| ss_cold | -6.22 | 0.0243, -0.1391 | -4.82 | -7.91, -8.15, -8.85, -8.86 | +1.70, +1.94, +2.64, +2.64 |
 
-The model is therefore 2 to 4 dB optimistic in IIP3 against the transistors' transients, as
+The model is therefore 1.4 to 3.9 dB optimistic in IIP3 against the transistors' transients, as
 Volterra is. The column "core alone" is the IIP3 that g3 would give from the drawn core by itself
 (gate driven by a current, source through Lstrap and Ls, drain at AC ground, the bench's
 iip3_core_dbm). It is not used: the product is a partial cancellation of the cubic terms and the
