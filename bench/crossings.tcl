@@ -3,7 +3,7 @@
 # usage: tclsh bench/crossings.tcl [view]   (view: schematic or extracted)
 
 set config signoff/crossings/cuyvel.toml
-set benches {core rf startup}
+set benches {top rf startup mode}
 set corners {ss_cold_high_vdd ff_hot_low_vdd ff_cold_low_vdd ss_hot_high_vdd ss_low_passives ff_high_passives}
 set view [expr {$argc > 0 ? [lindex $argv 0] : "schematic"}]
 if {$view ni {schematic extracted}} {
