@@ -249,79 +249,97 @@ Each block's shortest bench ran once at the corners that the specification's ran
 five signed-off corners do not hold: slow devices cold at the high supply, fast devices hot and
 cold at the low supply, slow devices hot at the high supply, and the passives against the
 transistors (slow devices with low resistance and capacitance, fast devices with high). They are
-not in CI. ``make crossings`` runs the core bench (lna_core alone), rf and startup (lna) side by
-side through signoff/crossings/cuyvel.toml and writes build/crossings/table.md.
+not in CI. ``make crossings`` runs lna_top's bias bench (bench/top.sp, M1's current on the block
+alone), rf, startup and mode (lna) side by side through signoff/crossings/cuyvel.toml and writes
+build/crossings/table.md.
 
-The last run was on the extracted core at M1's 2.3 mA (1/32 replica, Lg 10.25 nH, Ls 0.53 nH),
+The last run was on the extracted lna_top (Lg 10.5 nH, Ls 0.51 nH, Ct 23.45 um, Rsh 162 ohm),
 ``make crossings``:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - core id (mA)
+     - top id (mA)
      - gain (dB)
      - NF (dB)
      - S11 (dB)
      - idd (mA)
      - settle (us)
      - S
+     - idd en low (uA)
+     - wake (us)
    * - ss, 1.98 V, -40 C
      - 1.78
-     - 19.31
+     - 19.17
      - 2.34
-     - -24.3
+     - -23.9
      - 1.86
-     - 1.22
+     - 1.19
      - 0.055
+     - 0.0005
+     - 1.11
    * - ff, 1.62 V, 85 C
      - 3.20
-     - 17.16
+     - 17.26
      - 3.12
-     - -21.9
+     - -22.4
      - 3.35
-     - 0.89
+     - 0.78
      - 0.073
+     - 0.048
+     - 0.82
    * - ff, 1.62 V, -40 C
      - 2.42
-     - 17.35
+     - 17.47
      - 2.13
-     - -23.2
-     - 2.52
-     - 0.89
-     - 0.085
+     - -24.0
+     - 2.53
+     - 0.88
+     - 0.084
+     - 0.0005
+     - 0.88
    * - ss, 1.98 V, 85 C
      - 2.31
-     - 19.00
+     - 18.84
      - 3.36
-     - -23.5
-     - 2.42
-     - 1.33
+     - -23.3
+     - 2.43
+     - 1.38
      - 0.056
+     - 0.0025
+     - 1.11
    * - ss, low res and cap, 1.8 V, 27 C
      - 2.99
-     - 18.09
+     - 18.19
      - 2.70
-     - -20.3
+     - -20.4
      - 3.11
-     - 0.79
+     - 0.77
      - 0.063
+     - 0.0005
+     - 0.79
    * - ff, high res and cap, 1.8 V, 27 C
      - 1.99
-     - 17.91
+     - 17.79
      - 2.91
-     - -22.4
+     - -23.1
      - 2.09
-     - 1.23
+     - 1.16
      - 0.065
+     - 0.0057
+     - 1.17
 
-Every row holds at every crossing: gain 17.16 to 19.31 dB, NF at most 3.36 dB, S11 at most
--20.3 dB, the core's own current 1.78 to 3.20 mA, start-up within 1.33 us. The feed PMOS keeps
-0.21 V at 0.9 vdd at the fast, cold, low-supply crossing, the least of all (0.344 V at vdd). No
-block stopped or missed a row, so no case was added as a row. The same run on the schematic at
-the same design point (``make crossings CROSSINGS_VIEW=schematic``, no wiring inside the core)
-gave gain 17.59 to 19.85 dB, NF 2.08 to 3.30 dB and S11 -9.7 to -10.6 dB: Lg and Ls are centred
-on the extracted core, whose gate node carries the drawn wiring that the schematic lacks.
+Every row holds at every crossing: gain 17.26 to 19.17 dB, NF at most 3.36 dB, S11 at most
+-20.4 dB, M1's current on the block 1.78 to 3.20 mA, start-up within 1.38 us, and in power-down
+at most 0.048 uA with pd_float_mv at most 0.0017 mV and a wake-up within 1.17 us. The feed PMOS
+keeps 0.21 V at 0.9 vdd at the fast, cold, low-supply crossing, the least of all (0.344 V at vdd).
+No block stopped or missed a row, so no case was added as a row. The schematic view of this run
+(``make crossings CROSSINGS_VIEW=schematic``) was not repeated with lna_top drawn: startup and
+mode probe the core's inner nets by their extracted names, so on the schematic they stop. The
+last schematic run, with only the core drawn and the same currents, gave gain 17.59 to 19.85 dB,
+NF 2.08 to 3.30 dB and S11 -9.7 to -10.6 dB: Lg and Ls are centred on the extracted block, whose
+gate node carries the drawn wiring that the schematic lacks.
 
 Planted faults
 --------------
