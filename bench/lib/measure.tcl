@@ -39,6 +39,15 @@ proc measure::table {path columns} {
     return $rows
 }
 
+# A deck's list of runs: exactly $count rows of run number and one time (s)
+proc measure::runs {path count} {
+    set rows [table $path 2]
+    if {[llength $rows] != $count} {
+        error "[file tail $path]: [llength $rows] runs, expected $count"
+    }
+    return $rows
+}
+
 # idd_ma and id_m1_ma as the deck wrote them: one row, scale first
 proc measure::bias {path} {
     set rows [table $path 3]

@@ -19,10 +19,7 @@ namespace eval mode {
 
 measure::main {
     set directory [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-    set edges [measure::table [file join $directory edges.txt] 2]
-    if {[llength $edges] != 2} {
-        error "edges.txt: [llength $edges] runs, expected 2"
-    }
+    set edges [measure::runs [file join $directory edges.txt] 2]
     set currents {}
     set distances {}
     set wakes {}

@@ -5,10 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
     set directory [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-    set ramps [measure::table [file join $directory ramps.txt] 2]
-    if {[llength $ramps] != 3} {
-        error "ramps.txt: [llength $ramps] runs, expected 3"
-    }
+    set ramps [measure::runs [file join $directory ramps.txt] 3]
     set times {}
     set settled 1
     foreach row $ramps {
