@@ -382,9 +382,11 @@ both), since the port is noiseless and the cascode isolates the input from the l
 Release run
 -----------
 
-``signoff run signoff/cuyvel.toml --release`` ended SIGNOFF PASS (lock, spec 13 of 13, goals,
-faults 2 of 2; 2 min 47 s on 8 cores), and ``signoff run signoff/lna_core.toml --release`` ended
-SIGNOFF PASS (lock, drc, lvs, pex, spec, faults). The one row left in signoff/pending is the
+``signoff run signoff/cuyvel.toml --release`` ended SIGNOFF PASS on the extracted lna_top (lock,
+spec 17 of 17 with the three power-down rows, goals, faults 3 of 3; about 3 min on 8 cores).
+``signoff run signoff/lna_top.toml --release`` (lock, drc, lvs, pex, spec) and ``signoff run
+signoff/lna_core.toml --release`` (lock, drc, lvs, pex, spec, faults) ended SIGNOFF PASS. The one
+row left in signoff/pending is the
 project's own 'tool:' row on the p1db bench's top level: icp1db is printed as the lower bound
 -14 dBm at every corner, which meets the row's -24 dBm, and the levels above it stop in ngspice's
 diode model at the pad, not in the circuit.
