@@ -387,6 +387,7 @@ spec 17 of 17 with the three power-down rows, goals, faults 3 of 3; about 3 min 
 ``signoff run signoff/lna_top.toml --release`` (lock, drc, lvs, pex, spec) and ``signoff run
 signoff/lna_core.toml --release`` (lock, drc, lvs, pex, spec, faults) ended SIGNOFF PASS. The one
 row left in signoff/pending is the
-project's own 'tool:' row on the p1db bench's top level: icp1db is printed as the lower bound
--14 dBm at every corner, which meets the row's -24 dBm, and the levels above it stop in ngspice's
-diode model at the pad, not in the circuit.
+project's own 'tool:' row on the p1db bench's top level: icp1db is interpolated at tt and the
+ss corners (-14.5 to -17.0 dBm) and printed as the lower bound -14 dBm at the ff corners, all
+above the row's -24 dBm, and the levels above -14 dBm stop in ngspice's diode model at the pad,
+not in the circuit.
