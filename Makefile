@@ -4,7 +4,7 @@ SIGNOFF   ?= signoff
 PYTHON_EXE ?= python3
 TCLSH     ?= tclsh
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := rf stability p1db startup power downconvert model
+TT_BENCHES := rf stability p1db startup power downconvert model mode
 
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
@@ -30,7 +30,7 @@ tt-benches: check-pdk extract
 	done
 
 table:
-	@echo "== figures at tt (extracted core)"
+	@echo "== figures at tt (extracted lna_top)"
 	@cat build/signoff/cuyvel.sim.*/spec/table.md | grep -E '^[|]' | awk '!seen[$$0]++'
 
 unit: check-pdk
