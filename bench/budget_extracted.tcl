@@ -1,6 +1,6 @@
-# Error budget on the extracted lna_top (make budget): the wiring capacitance that
-# the drawing puts on M1's gate, c, s and d, then bench/budget_extracted.sp with
+# Error budget on the extracted lna_top (make budget): bench/budget_extracted.sp with
 # the merged netlist's names for M1, M2, Rsh and the MIM units of Cin, Cc and Ct
+# (bench/budget.tcl reads the wiring itself, by netlist::wiring)
 # usage, from the project root: tclsh bench/budget_extracted.tcl
 
 set extracted build/extracted/lna_top.merged.spice
@@ -14,27 +14,13 @@ set handle [open $extracted r]
 set netlist [read $handle]
 close $handle
 
-# lna_top's extracted nets by the roles the budget names them: M1's gate is the
-# port gate, the core's inner nets are xcore_NET
-set roles {gate g xcore_c c s s d d}
-
-# wiring capacitance on each net, to every other net
-set wiring {g 0 c 0 s 0 d 0}
+# M1's gate is the port gate, the core's inner nets are xcore_NET
 set names {}
 set sums {CIN_SUM {rfin lg_in} CC_SUM {d rfout} CT_SUM {d vdd}}
 set terms {}
 foreach line [split $netlist \n] {
     set words [regexp -all -inline {\S+} $line]
     set name [string tolower [lindex $words 0]]
-    if {[string match {C*} [lindex $words 0]]} {
-        lassign $words - a b value
-        foreach net [list $a $b] {
-            if {[dict exists $roles $net]} {
-                set role [dict get $roles $net]
-                dict set wiring $role [expr {[dict get $wiring $role] + $value}]
-            }
-        }
-    }
     if {[string match {X*} [lindex $words 0]] && [lindex $words 5] eq "sky130_fd_pr__nfet_01v8"} {
         set nets [lsort [lrange $words 1 4]]
         if {$nets eq [lsort {xcore_c gate s vss}]} {dict set names M1_NAME $name}
@@ -65,10 +51,6 @@ foreach key {M1_NAME M2_NAME RSH_NAME} {
         exit 1
     }
 }
-dict for {net value} $wiring {
-    puts [format "wiring_%s_ff = %.1f" $net [expr {$value * 1e15}]]
-}
-
 # deck with the names in place
 set handle [open bench/budget_extracted.sp r]
 set deck [string map [dict merge $names [dict create EXTRACTED $extracted]] [read $handle]]
