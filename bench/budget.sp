@@ -8,6 +8,9 @@ Cuyvel error budget: gain, match, noise and each device's share of F - 1 at tt
 .include ip/coil.sp
 .include bench/parts/pad_esd.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+
 * bin on W per finger, as the sign-off's runs do (ngspice's default bins
 * M1 on its total 344 um)
 .option wnflag=1
@@ -21,9 +24,11 @@ iinject 0 xlna.d dc 0 ac {ac_inject}
 * noiseless; the source's share is computed for 290 K below
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 * mixer RF port: the rf bench's figures at tt (1107.7 ohm, 36.453 fF)
 rport rfout 0 1107.7 noisy=0
 cport rfout 0 36.45f

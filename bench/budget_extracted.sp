@@ -17,9 +17,11 @@ vsource source 0 dc 0 ac {ac_source}
 iinject 0 xlna.d dc 0 ac {ac_inject}
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 rport rfout 0 1107.7 noisy=0
 cport rfout 0 36.45f
 

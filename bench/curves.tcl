@@ -60,7 +60,7 @@ measure::main {
     set idd [dict get $lna idd_ma]
     measure::figure idd_ma $idd
     measure::figure id_m1_ma [dict get $lna id_m1_ma]
-    if {![measure::in_window $idd]} {
+    if {![measure::in_window $idd [deck::setting]]} {
         error "supply current $idd mA is outside the bias window"
     }
 

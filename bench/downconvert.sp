@@ -11,9 +11,11 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 6.3246m 2.4G)
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 xmixer rfout lo0 lo1 lo2 lo3 bbip bbqp bbin bbqn vcm 0 mixer25
 vcm vcm 0 {0.9 + 0}
 xlo lo0 lo1 lo2 lo3 0 lo4
@@ -36,7 +38,10 @@ let fundamental_in = i(l.xlna.xls.lcoil)
 let id_m1_ma = 1000 * fundamental_re / 2
 echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
-let in_window = fundamental_ok and (idd_ma ge 1.5) and (idd_ma le 5.0)
+* bias window of the setting: 1.5 to 5.0 mA, or 0.6 to 2.5 mA in low power
+let idd_low = 1.5 - 0.9 * setting
+let idd_high = 5.0 - 2.5 * setting
+let in_window = fundamental_ok and (idd_ma ge idd_low) and (idd_ma le idd_high)
 
 * RF port against the available source voltage
 let fundamental_in = v(rfout)
@@ -54,6 +59,10 @@ let if_i_mv = 1000 * fundamental_mag
 let phase_i = cph(fundamental_re + j(fundamental_im))
 let fundamental_in = v(bbqp) - v(bbqn)
 .include lib/fundamental.ctl
+
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+.csparam setting = {lp}
 let if_ok = if_ok * fundamental_ok
 let if_q_mv = 1000 * fundamental_mag
 let if_phase_deg = 180 / pi * (cph(fundamental_re + j(fundamental_im)) - phase_i)

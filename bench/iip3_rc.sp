@@ -13,9 +13,11 @@ vtone1 source between dc 0 sin(0 {tone} 2.410G)
 vtone2 between 0 dc 0 sin(0 {tone} 2.415G)
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 rport rfout 0 {mixer_r}
 cport rfout 0 {mixer_c}
 
@@ -27,6 +29,9 @@ save v(rfout) v(xlna.g) v(xlna.s) i(vdd) l.xlna.xls.lcoil#branch
 * earlier, so that the first window lies inside the saved run
 tran 2p 500n 90n 2p
 .include iip3_tones.ctl
+
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
 .endc
 
 .end

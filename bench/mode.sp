@@ -4,6 +4,10 @@ Cuyvel mode: power-down current and state, wake-up after en rises
 .include ../ip/coil.sp
 .include parts/pad_esd.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+.csparam setting = {lp}
+
 * run 1 raises en at full supply; run 2 ramps the supply with en low, then releases en
 .param supply_start = {vdd}
 .param ramp_time = 1n
@@ -13,9 +17,11 @@ vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 * en through 1 kohm with a 1 ns edge, from a logic gate on the core's supply
 vensrc ensrc 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 ren ensrc en 1k
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 rsource in 0 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * the mixer's port at 2.4 GHz; rfout is AC coupled, so its DC does not matter
 rport rfout 0 1k
 cport rfout 0 40f

@@ -74,7 +74,7 @@ measure::main {
     set s11 [measure::s11_highest_db [measure::table [file join $directory s11.txt] 3] 2.40e9 2.48e9]
     set idd [dict get $lna idd_ma]
     measure::figure idd_ma $idd
-    if {![measure::in_window $idd]} {
+    if {![measure::in_window $idd [deck::setting]]} {
         return
     }
 

@@ -12,12 +12,14 @@ vdd vdd 0 {vdd}
 vdrain d 0 {vdd}
 * gate current in; the replica still biases g through RB
 igate 0 g dc 0 ac 1
-xtop rfin lg_in g s d vdd 0 rfout en lna_top
+xtop rfin lg_in g s d vdd 0 rfout en lp lna_top
 vrfin rfin 0 0
 vlg lg_in 0 0
 vrfout rfout 0 0
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 xsource s 0 core_source
 * test currents flow as each drain current does: M1 c to s, M2 d to c
 itest1 xtop.xcore_c s dc 0 ac 0

@@ -6,13 +6,19 @@ Cuyvel p1db: input compression with the mixer switching
 .include parts/mixer25.sp
 .include parts/lo4.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+.csparam setting = {lp}
+
 vdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 1m 2.4G)
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 xmixer rfout lo0 lo1 lo2 lo3 bbip bbqp bbin bbqn vcm 0 mixer25
 vcm vcm 0 {0.9 + 0}
 xlo lo0 lo1 lo2 lo3 0 lo4
@@ -70,7 +76,7 @@ setplot new
 let index = 0
 let idd_ma = $idd_ma
 let id_m1_ma = $id_m1_ma
-wrdata bias.txt idd_ma id_m1_ma
+wrdata bias.txt idd_ma id_m1_ma setting
 .endc
 
 .end

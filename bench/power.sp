@@ -10,9 +10,11 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 xmixer rfout lo0 lo1 lo2 lo3 bbip bbqp bbin bbqn vcm 0 mixer25
 vcm vcm 0 {0.9 + 0}
 xlo lo0 lo1 lo2 lo3 0 lo4
@@ -33,6 +35,9 @@ let idd_ma = -1000 * fundamental_re / 2
 let vdd_value = v(vdd)[0]
 let fundamental_in = i(l.xlna.xls.lcoil)
 .include lib/fundamental.ctl
+
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
 let id_m1_ma = 1000 * fundamental_re / 2
 let power_mw = vdd_value * idd_ma
 echo "idd_ma = $&idd_ma"

@@ -24,7 +24,7 @@ measure::main {
     measure::figure id_m1_ma [dict get $lna id_m1_ma]
     set s11 [measure::s11_highest_db [measure::table [file join $directory s11.txt] 3] 2.40e9 2.48e9]
 
-    if {[measure::in_window $idd]} {
+    if {[measure::in_window $idd [deck::setting]]} {
         measure::figure gain_db [dict get $lna gain_db]
         measure::figure gain_top_db [dict get $lna gain_top_db]
         measure::figure nf_db [dict get $lna nf_db]

@@ -4,12 +4,18 @@ Cuyvel stability: two-port mu factor from the input port to the RF port
 .include ../ip/coil.sp
 .include parts/pad_esd.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+.csparam setting = {lp}
+
 vdd vdd 0 {vdd}
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
@@ -28,7 +34,7 @@ setplot new
 let index = 0
 let idd_ma = $idd_ma
 let id_m1_ma = $id_m1_ma
-wrdata bias.txt idd_ma id_m1_ma
+wrdata bias.txt idd_ma id_m1_ma setting
 
 * 0.1 to 20 GHz, 100 points a decade
 sp dec 100 0.1G 20G

@@ -4,6 +4,10 @@ Cuyvel startup: bias start-up after supply ramps and from zero current
 .include ../ip/coil.sp
 .include parts/pad_esd.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+.csparam setting = {lp}
+
 .param supply_start = 0
 .param ramp_time = 1u
 .param bias_p_start = 0
@@ -11,9 +15,11 @@ Cuyvel startup: bias start-up after supply ramps and from zero current
 vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 rsource in 0 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lna
+xlna in rfout vdd 0 en lp lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
+* low-power setting: lp at the core's logic supply while the parameter lp is 1
+vlp lp 0 {lp * vdd}
 * the mixer's port at 2.4 GHz; rfout is AC coupled, so its DC does not matter
 rport rfout 0 1k
 cport rfout 0 40f

@@ -1,6 +1,6 @@
 * Cuyvel LNA core: cascode, replica bias and constant-gm reference
 
-.subckt lna_core g s d vdd vss en
+.subckt lna_core g s d vdd vss en lp
 
 * Input pair of the cascode
 * M1 275 um: 64 fingers of 4.3 um, the finger count nearest the synthesis's width at
@@ -28,7 +28,14 @@ xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=29
 * sets M1's drain near I_b Rc = 0.3 V
 xm2c vcas vcas rcas vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2
 + ad=1.31 as=2.61 pd=9.58 ps=19.16
-xrc rcas vss vss sky130_fd_pr__res_high_po w=0.35 l=8
+* 8.73 kohm, with its switch's 0.19 kohm the 8.92 kohm that node c was set with
+xrc rcas rclp vss sky130_fd_pr__res_high_po w=0.35 l=7.81
+* low power: a second Rc in series, shorted while lp is low, so that node c keeps
+* its voltage at half I_b
+xrclp rclp vss vss sky130_fd_pr__res_high_po w=0.35 l=8
+* shorts xrclp: 4/0.15 um, 0.19 kohm at tt
+xmrc rclp lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 1.8 pF
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -68,7 +75,15 @@ xmb2d nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 * RS 1.64 kohm at tt: I_b about 36 uA, which sets M1 at 2.3 mA through the 1/32 replica;
 * same poly as Rsh, so gm and the load move together
-xrs nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5.9
+* 1.60 kohm; its switch's 38 ohm in series makes the 1.64 kohm of one setting
+xrs nrs rslp vss sky130_fd_pr__res_high_po w=1.41 l=5.73
+* low power: a second RS segment in series, shorted while lp is low; the pair
+* is in moderate inversion, so about 0.8 RS halves I_b
+xrslp rslp vss vss sky130_fd_pr__res_high_po w=1.41 l=4.48
+* shorts xrslp: 20/0.15 um, 38 ohm at tt; source on vss, so its gate sees the
+* whole supply and the spread over the corners stays under 1% of RS
+xmrs rslp lp_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
++ ad=2.9 as=3.6 pd=24.6 ps=30.8
 * Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
 xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
@@ -83,6 +98,13 @@ xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 * Injects from vdd into bias_n only at zero current. Not from bias_p: with
 * bias_p near bias_n (ss_cold) that path shorted the two lines into a dead state.
 xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Low-power setting (lp high)
+* lp_b: drives the two shorting switches only
+xmlpp lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlpn lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Power-down (en low)

@@ -4,7 +4,7 @@
 * The kit's MIM generator draws at most 30 x 30 um, so each capacitor is an
 * array of units, written here unit by unit as drawn.
 
-.subckt lna_top rfin lg_in gate s d vdd vss rfout en
+.subckt lna_top rfin lg_in gate s d vdd vss rfout en lp
 
 * Input match
 * DC block, 4 pF: 4 units of 22 x 22 um, 44 x 44 um together; bottom plates on
@@ -14,7 +14,7 @@ xcin2 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcin3 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcin4 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-xcore gate s d vdd vss en lna_core
+xcore gate s d vdd vss en lp lna_core
 
 * Tank and gain-setting shunt
 * about 1.11 pF, bottom plate on vdd; peak at 2.44 GHz with M2, Cc, Rsh's own
@@ -24,7 +24,15 @@ xct d vdd sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
 * 162 ohm at tt, about 18.4 dB into the mixer port at M1's 2.3 mA. Same poly as
 * RS, so the load tracks 1/gm. Wide and short: its body capacitance sits on the
 * tank. 5.73 um is the kit's widest drawn high-po width.
-xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.58
+* In two segments: 299 ohm always, and 299 ohm with its switch's 54 ohm opened
+* in low power, 162 ohm together
+xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=4.0
+xrshlp d rshlp vss sky130_fd_pr__res_high_po w=5.73 l=4.0
+* Opens the second segment while lp is high: gate on lp itself. 60/0.15 um,
+* 54 ohm at tt, small enough that the opened segment's R in series with its
+* 70 fF or so of off capacitance hardly loads the tank
+xmsh rshlp lp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
++ ad=8.7 as=9.6 pd=71.4 ps=80.0
 
 * Coupling to the mixer RF port, 2 pF: 2 units of 22 x 22 um (31 x 31 um together)
 xcc1 d rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -665,7 +665,7 @@ proc volterra::main {} {
     set idd [dict get $run idd_ma]
     measure::figure idd_ma $idd
     measure::figure id_m1_ma [dict get $run id_m1_ma]
-    if {![measure::in_window $idd]} {
+    if {![measure::in_window $idd [deck::setting]]} {
         return
     }
     set voltages [dict create \

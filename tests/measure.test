@@ -88,7 +88,7 @@ test p1db-missing {a missing level gives no figure} -body {
 } -result {}
 
 test p1db-post-missing {the post script prints no compression point for a missing level} -body {
-    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt " -40 18\n -24 16\n -20 15\n -14 14\n"]] code output
+    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 18\n -24 16\n -20 15\n -14 14\n"]] code output
     list $code [string match "*icp1db_dbm*" $output]
 } -result {0 0}
 
@@ -98,13 +98,13 @@ test p1db-post {the post script prints the five gains and the point} -body {
     foreach level $levels {
         append text "$level [cubic_gain_db $level $a3]\n"
     }
-    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt $text]] code output
+    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt $text]] code output
     list $code [regexp {gain_m40_db = } $output] [regexp {gain_m14_db = } $output] \
         [regexp {icp1db_dbm = (\S+)} $output -> value] [near $value -24.5 0.1]
 } -result {0 1 1 1 1}
 
 test p1db-window {no figure outside the bias window} -body {
-    lassign [run_post p1db.tcl [list bias.txt " 0 0.01 0.0\n" gains.txt " -40 18\n -24 18\n -20 18\n -17 18\n -14 18\n"]] code output
+    lassign [run_post p1db.tcl [list bias.txt " 0 0.01 0.0 0\n" gains.txt " -40 18\n -24 18\n -20 18\n -17 18\n -14 18\n"]] code output
     list $code [string match "*icp1db_dbm*" $output]
 } -result {0 0}
 
@@ -133,7 +133,7 @@ test mu-lowest {the lowest mu is picked in either order} -body {
 test mu-post {the post script prints mu over the sweep, the band and at 2.4 GHz} -body {
     set text "1e8 [concat {*}$negative]\n1e9 [concat {*}$attenuator]\n"
     set band "2.4e9 [concat {*}$attenuator]\n"
-    lassign [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n" sparameters.txt $text \
+    lassign [run_post stability.tcl [list bias.txt " 0 2.5 2.3 0\n" sparameters.txt $text \
         sparameters_2g4.txt $band]] code output
     list $code [regexp {mu_min = (\S+)} $output -> low] [near $low 0.333333 1e-4] \
         [regexp {mu_min_band = (\S+)} $output -> band_low] [near $band_low 4 1e-4] \
@@ -149,7 +149,7 @@ test mu-band {only rows inside the band count, in either order} -body {
 
 test mu-post-no-band-point {a missing 2.4 GHz point fails} -body {
     set text "1e9 [concat {*}$attenuator]\n"
-    lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n" sparameters.txt $text \
+    lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3 0\n" sparameters.txt $text \
         sparameters_2g4.txt ""]] 0
 } -result 1
 
@@ -219,7 +219,7 @@ test settle-window {no figure when a run ends outside the bias window} -body {
 } -result {0 0}
 
 test input-missing {a missing input file fails} -body {
-    lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3\n"]] 0
+    lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3 0\n"]] 0
 } -result 1
 
 test input-garbled {a garbled input file fails} -body {
@@ -234,7 +234,7 @@ test input-garbled {a garbled input file fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 test input-empty {an empty input file fails} -body {
-    lindex [run_post p1db.tcl [list bias.txt " 0 2.5 2.3\n" gains.txt ""]] 0
+    lindex [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt ""]] 0
 } -result 1
 
 test port-rc {a 300 ohm, 300 fF load comes back within 2%} -body {
@@ -253,5 +253,39 @@ test source-noise {the source resistor is at 290 K and the load is noiseless} -b
     list [near [dict get $figures source_kelvin] 290 0.5] [near [dict get $figures quiet_share] 0.5 0.005]
 } -result {1 1}
 
+
+# Bias windows by setting: 1.5 to 5.0 mA at full power, 0.6 to 2.5 mA in low power
+test window-setting {each setting has its own window, 1.0 and 3.0 mA both ways} -body {
+    list [measure::in_window 1.0 0] [measure::in_window 1.0 1] \
+        [measure::in_window 3.0 0] [measure::in_window 3.0 1] \
+        [measure::in_window 0.5 1] [measure::in_window 1.0 1.0]
+} -result {0 1 1 0 0 1}
+
+test window-setting-garbled {a setting other than 0 or 1 fails} -body {
+    measure::in_window 1.0 0.5
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test bias-setting {the bias file gives the setting the run was made in} -body {
+    set path [file join [makeDirectory bias] bias.txt]
+    set handle [open $path w]
+    puts $handle " 0 1.25 1.15 1.0"
+    close $handle
+    measure::bias $path
+} -result {1.25 1.15 1}
+
+test bias-no-setting {a bias file without its setting column fails} -body {
+    set path [file join [makeDirectory bias_short] bias.txt]
+    set handle [open $path w]
+    puts $handle " 0 1.25 1.15"
+    close $handle
+    measure::bias $path
+} -returnCodes error -match glob -result {*}
+
+test p1db-window-low-power {1.2 mA is a figure in low power and none at full power} -body {
+    set gains " -40 18\n -24 18\n -20 18\n -17 18\n -14 16\n"
+    lassign [run_post p1db.tcl [list bias.txt " 0 1.2 1.1 1\n" gains.txt $gains]] code_low low
+    lassign [run_post p1db.tcl [list bias.txt " 0 1.2 1.1 0\n" gains.txt $gains]] code_full full
+    list $code_low [string match "*icp1db_dbm*" $low] $code_full [string match "*icp1db_dbm*" $full]
+} -result {0 1 0 0}
 
 cleanupTests

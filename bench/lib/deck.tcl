@@ -9,6 +9,9 @@ namespace eval deck {
 # body last), then runs ngspice there. Returns its name = number lines as a
 # dict. Any error line, a non-zero exit or a missing input fails.
 proc deck::run {name directory includes {parameters {}}} {
+    if {![dict exists $parameters lp]} {
+        dict set parameters lp [setting]
+    }
     foreach path $includes {
         if {![file readable $path]} {
             error "$name: missing input $path"
@@ -55,6 +58,18 @@ proc deck::figures {name output} {
         }
     }
     return $figures
+}
+
+# The setting of the run: signoff gives a bench's lp as SIGNOFF_LP (0 when unset)
+proc deck::setting {} {
+    if {![info exists ::env(SIGNOFF_LP)] || $::env(SIGNOFF_LP) eq ""} {
+        return 0
+    }
+    set value $::env(SIGNOFF_LP)
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "SIGNOFF_LP is '$value', neither 0 nor 1"
+    }
+    expr {$value == 0 ? 0 : 1}
 }
 
 # The figures that must be there

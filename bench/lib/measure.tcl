@@ -1,9 +1,8 @@
 # Bench reductions for the Cuyvel decks
 
 namespace eval measure {
-    # bias window of the supply current, mA
-    variable idd_low 1.5
-    variable idd_high 5.0
+    # bias window of the supply current by setting (lp), mA
+    variable windows {0 {1.5 5.0} 1 {0.6 2.5}}
 }
 
 # Rows of numbers from a wrdata file; every row must have exactly $columns
@@ -49,19 +48,31 @@ proc measure::runs {path count} {
 }
 
 # idd_ma and id_m1_ma as the deck wrote them: one row, scale first
+# One row: the deck's scale column, supply current and M1's current in mA, and
+# the setting lp the run was made in
 proc measure::bias {path} {
-    set rows [table $path 3]
+    set rows [table $path 4]
     if {[llength $rows] != 1} {
         error "$path: [llength $rows] rows, expected 1"
     }
-    lassign [lindex $rows 0] scale idd id_m1
-    return [list $idd $id_m1]
+    lassign [lindex $rows 0] scale idd id_m1 lp
+    return [list $idd $id_m1 [setting $lp]]
 }
 
-proc measure::in_window {idd} {
-    variable idd_low
-    variable idd_high
-    expr {$idd >= $idd_low && $idd <= $idd_high}
+# A setting as the decks write it (0 or 1, possibly as 1.0 or 1e+00)
+proc measure::setting {value} {
+    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+        error "setting '$value' is neither 0 nor 1"
+    }
+    expr {$value == 0 ? 0 : 1}
+}
+
+# Whether a supply current (mA) lies in the bias window of the setting it was
+# drawn in
+proc measure::in_window {idd {lp 0}} {
+    variable windows
+    lassign [dict get $windows [setting $lp]] low high
+    expr {$idd >= $low && $idd <= $high}
 }
 
 proc measure::highest {values} {

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
     set directory [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-    lassign [measure::bias [file join $directory bias.txt]] idd id_m1
+    lassign [measure::bias [file join $directory bias.txt]] idd id_m1 lp
     set levels {}
     set gains {}
     foreach row [measure::table [file join $directory gains.txt] 2] {
@@ -12,7 +12,7 @@ measure::main {
         lappend levels $level
         lappend gains $gain
     }
-    if {![measure::in_window $idd]} {
+    if {![measure::in_window $idd $lp]} {
         return
     }
     foreach level $levels gain $gains {

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
     set directory [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-    lassign [measure::bias [file join $directory bias.txt]] idd id_m1
+    lassign [measure::bias [file join $directory bias.txt]] idd id_m1 lp
     set rows [measure::table [file join $directory sparameters.txt] 9]
     set mu [measure::mu_lowest $rows]
 
@@ -16,7 +16,7 @@ measure::main {
         error "sparameters_2g4.txt: [llength $band] rows, expected 1"
     }
     set mu_2g4 [measure::mu_lowest $band]
-    if {[measure::in_window $idd]} {
+    if {[measure::in_window $idd $lp]} {
         measure::figure mu_min $mu
         measure::figure mu_min_band $mu_band
         measure::figure mu_2g4 $mu_2g4
