@@ -18,7 +18,7 @@ measure::main {
     set lna [deck::run lna $directory \
         [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
         [dict create mixer_r $resistance mixer_c $capacitance]]
-    deck::require lna $lna {idd_ma id_m1_ma gain_db gain_top_db nf_db}
+    deck::require lna $lna {idd_ma id_m1_ma gain_db gain_top_db nf_db load_re_ohm}
     set idd [dict get $lna idd_ma]
     measure::figure idd_ma $idd
     measure::figure id_m1_ma [dict get $lna id_m1_ma]
@@ -31,5 +31,19 @@ measure::main {
         measure::figure s11_db $s11
         measure::figure mixer_r_ohm $resistance
         measure::figure mixer_c_ff [dict get $port mixer_c_ff]
+        measure::figure load_re_ohm [dict get $lna load_re_ohm]
+    }
+
+    # low power: how far the load at d rose from the full-power setting's
+    if {[deck::setting] == 1} {
+        set full [deck::run lna_full $directory \
+            [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
+            [dict create mixer_r $resistance mixer_c $capacitance lp 0]]
+        deck::require lna_full $full {idd_ma load_re_ohm}
+        if {[measure::in_window $idd 1] && [measure::in_window [dict get $full idd_ma] 0]} {
+            measure::figure load_full_re_ohm [dict get $full load_re_ohm]
+            measure::figure load_rise_db [measure::ratio_db \
+                [dict get $lna load_re_ohm] [dict get $full load_re_ohm]]
+        }
     }
 }

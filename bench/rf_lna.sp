@@ -18,6 +18,8 @@ vlp lp 0 {lp * vdd}
 * noisy=0: the switching mixer's noise is not this R's thermal noise
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
+* test current into the tank node d, off but for the load's own run
+iload 0 xlna.d dc 0 ac 0
 
 .control
 set num_threads=1
@@ -47,4 +49,11 @@ alter rsource dtemp = $&source_dtemp
 noise v(rfout) vsource lin 1 2.4G 2.4G
 let nf_db = 10 * log10(inoise_spectrum^2 / (4 * boltz * 290 * 50))
 echo "nf_db = $&nf_db"
+
+* the load at d at 2.4 GHz, the source at rest: tank, Rsh's segments, M2 and the port
+alter @vsource[acmag] = 0
+alter @iload[acmag] = 1
+ac lin 1 2.4G 2.4G
+let load_re_ohm = real(v(xlna.d))
+echo "load_re_ohm = $&load_re_ohm"
 .endc

@@ -26,8 +26,8 @@ xct d vdd sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
 * tank. 5.73 um is the kit's widest drawn high-po width.
 * In two segments: 299 ohm always, and 299 ohm with its switch's 54 ohm opened
 * in low power, 162 ohm together
-xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=4.0
-xrshlp d rshlp vss sky130_fd_pr__res_high_po w=5.73 l=4.0
+xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=4.72
+xrshlp d rshlp vss sky130_fd_pr__res_high_po w=5.73 l=3.22
 * Opens the second segment while lp is high: gate on lp itself. 60/0.15 um,
 * 54 ohm at tt, small enough that the opened segment's R in series with its
 * 70 fF or so of off capacitance hardly loads the tank

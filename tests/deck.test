@@ -41,4 +41,26 @@ test deck-require {a figure that was not printed fails} -body {
     deck::require run [dict create idd_ma 2.9] {idd_ma gain_db}
 } -returnCodes error -match glob -result {*no gain_db*}
 
+test deck-parameter-after-header {a parameter given to the run wins over the header's} -body {
+    set directory [makeDirectory header]
+    set figures [deck::run header $directory [list [file join $cases deck_header_lp.sp] \
+        [file join $cases deck_divider.sp]] [dict create top 2 upper 3k lower 1k]]
+    near [dict get $figures out_v] 0.5 1e-6
+} -result 1
+
+test deck-setting {SIGNOFF_LP gives the setting, 0 when unset, and a garbled one fails} -body {
+    set saved [array get ::env SIGNOFF_LP]
+    unset -nocomplain ::env(SIGNOFF_LP)
+    set unset [deck::setting]
+    set ::env(SIGNOFF_LP) 1.0
+    set high [deck::setting]
+    set ::env(SIGNOFF_LP) 0
+    set low [deck::setting]
+    set ::env(SIGNOFF_LP) 0.5
+    set garbled [catch {deck::setting}]
+    unset ::env(SIGNOFF_LP)
+    array set ::env $saved
+    list $unset $high $low $garbled
+} -result {0 1 0 1}
+
 cleanupTests

@@ -288,4 +288,12 @@ test p1db-window-low-power {1.2 mA is a figure in low power and none at full pow
     list $code_low [string match "*icp1db_dbm*" $low] $code_full [string match "*icp1db_dbm*" $full]
 } -result {0 1 0 0}
 
+test ratio-db {a load twice the other is 6.02 dB up, the other way down} -body {
+    list [near [measure::ratio_db 200 100] 6.0206 1e-3] [near [measure::ratio_db 100 200] -6.0206 1e-3]
+} -result {1 1}
+
+test ratio-db-negative {a negative or zero magnitude fails} -body {
+    measure::ratio_db 0 100
+} -returnCodes error -match glob -result {*must be positive*}
+
 cleanupTests

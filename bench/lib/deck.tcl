@@ -5,8 +5,8 @@ namespace eval deck {
     variable bench [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# Writes NAME.cir in directory: title, parameters, the given includes (the
-# body last), then runs ngspice there. Returns its name = number lines as a
+# Writes NAME.cir in directory: title, the given includes with the parameters
+# before the last one (the body), then runs ngspice there. Returns its name = number lines as a
 # dict. Any error line, a non-zero exit or a missing input fails.
 proc deck::run {name directory includes {parameters {}}} {
     if {![dict exists $parameters lp]} {
@@ -20,12 +20,15 @@ proc deck::run {name directory includes {parameters {}}} {
     set deck [file join $directory $name.cir]
     set handle [open $deck w]
     puts $handle "Cuyvel $name (written by bench/lib/deck.tcl)"
+    # parameters after the header and netlist, before the body: ngspice takes
+    # the last .param, and a header may set lp for the bench's own setting
+    foreach path [lrange $includes 0 end-1] {
+        puts $handle ".include [file normalize $path]"
+    }
     dict for {key value} $parameters {
         puts $handle ".param $key = $value"
     }
-    foreach path $includes {
-        puts $handle ".include [file normalize $path]"
-    }
+    puts $handle ".include [file normalize [lindex $includes end]]"
     puts $handle ".end"
     close $handle
 

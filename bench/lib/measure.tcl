@@ -75,6 +75,14 @@ proc measure::in_window {idd {lp 0}} {
     expr {$idd >= $low && $idd <= $high}
 }
 
+# 20 log10 of a ratio of two positive magnitudes (voltages, resistances)
+proc measure::ratio_db {value reference} {
+    if {$value <= 0 || $reference <= 0} {
+        error "ratio of $value to $reference: both must be positive"
+    }
+    expr {20 * log10(double($value) / $reference)}
+}
+
 proc measure::highest {values} {
     if {[llength $values] == 0} {
         error "no values"
