@@ -90,10 +90,12 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/plots/lna_core_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_top.gds doc/plots/lna_top_layout.png
 
-# crossed corners, outside CI: figures into build/crossings/table.md
+# crossed corners, outside CI: figures into build/crossings/table.md, and with
+# CROSSINGS_LP=1 in the low-power setting into build/crossings/lp/table.md
 CROSSINGS_VIEW ?= extracted
+CROSSINGS_LP ?= 0
 crossings: check-pdk extract
-	tclsh bench/crossings.tcl $(CROSSINGS_VIEW)
+	tclsh bench/crossings.tcl $(CROSSINGS_VIEW) $(CROSSINGS_LP)
 
 # datasheet plots (not part of CI); installs gnuplot where it can
 gnuplot:

@@ -1,6 +1,6 @@
 # Crossed corners side by side (make crossings): one signoff sim a bench and
 # corner, four at a time, then one table of what each printed.
-# usage: tclsh bench/crossings.tcl [view]   (view: schematic or extracted)
+# usage: tclsh bench/crossings.tcl [view] [lp]   (view: schematic or extracted; lp 0 or 1)
 
 set config signoff/crossings/cuyvel.toml
 set benches {top rf startup mode}
@@ -10,8 +10,13 @@ if {$view ni {schematic extracted}} {
     puts stderr "crossings: view is schematic or extracted, not $view"
     exit 1
 }
+set setting [expr {$argc > 1 ? [lindex $argv 1] : 0}]
+if {$setting ni {0 1}} {
+    puts stderr "crossings: lp is 0 or 1, not $setting"
+    exit 1
+}
 set jobs 4
-set folder build/crossings
+set folder [expr {$setting ? "build/crossings/lp" : "build/crossings"}]
 file mkdir $folder
 
 # runs
@@ -37,7 +42,10 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
         lassign [lindex $queue 0] bench corner
         set queue [lrange $queue 1 end]
         set key $bench.$corner
-        set command [list signoff sim $config $bench --corner $corner --samples 0 -D run=$key]
+        set command [list signoff sim $config $bench --corner $corner --samples 0 -D run=$key.lp$setting]
+        if {$setting} {
+            lappend command --at lp=1
+        }
         if {$view eq "schematic"} {
             lappend command --schematic
         }
@@ -51,7 +59,7 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
 
 # table: one line a run, as signoff sim summarised it
 set table [open $folder/table.md w]
-puts $table "| bench | corner | figures ($view) |"
+puts $table "| bench | corner | figures ($view, lp $setting) |"
 puts $table "|---|---|---|"
 # signoff sim names the netlist it simulated; a run on the other view fails
 set netlist [dict get {schematic "Schematic of lna_top" extracted "Configured netlists"} $view]
@@ -64,7 +72,7 @@ foreach bench $benches {
         if {[string first "Not a sign-off. $netlist" $text] < 0} {
             puts $table "| $bench | $corner | not the $view netlist: see $folder/$bench.$corner.log |"
             incr failed
-        } elseif {[regexp -line "^$bench $corner: (.*)\$" $text -> figures]} {
+        } elseif {[regexp -line "^$bench $corner(?: lp=\\S+)?: (.*)\$" $text -> figures]} {
             puts $table "| $bench | $corner | $figures |"
         } else {
             puts $table "| $bench | $corner | no figures: see $folder/$bench.$corner.log |"
