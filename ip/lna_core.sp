@@ -83,7 +83,7 @@ xrslp rslp vss vss sky130_fd_pr__res_high_po w=1.41 l=4.48
 * shorts xrslp: 20/0.15 um, 38 ohm at tt; source on vss, so its gate sees the
 * whole supply and the spread over the corners stays under 1% of RS
 xmrs rslp lp_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=3.6 pd=24.6 ps=30.8
++ ad=3.3 as=4.75 pd=21.32 ps=31.9
 * Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
 xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9

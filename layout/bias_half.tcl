@@ -5,6 +5,25 @@ namespace eval bias {
     variable y0 0.0
     variable count 0
 
+    # Low-power setting: sizes as in ip/lna_core.sp, one line a device. W is the
+    # whole width (um, split over nf fingers), L the length; a resistor's W picks
+    # its generator (0.35 or 1.41 um).
+    variable size
+    array set size {
+        xrs   {w 1.41 l 5.73}
+        xrslp {w 1.41 l 4.48}
+        xmrs  {w 20 l 0.15 nf 4}
+        xrc   {w 0.35 l 7.81}
+        xrclp {w 0.35 l 8}
+        xmrc  {w 4 l 0.15 nf 1}
+        xmlpp {w 2 l 0.15 nf 1}
+        xmlpn {w 1 l 0.15 nf 1}
+    }
+
+    # Tracks (met2) of the low-power segments' nets, over the small devices
+    variable lp_track
+    array set lp_track {rclp {30.4 30.9} rslp {31.6 32.1}}
+
     # Trunk columns (met3, vertical), west of the device arrays
     variable trunk
     array set trunk {vss 38.0 gr 39.6 vcas 41.2 kick 42.8 bias_n 44.4
@@ -315,6 +334,167 @@ proc bias::power_down {} {
     bias::tag en_d metal2 88.0 28.5 89.0 29.0
 }
 
+# Generator parameters of a low-power device: W split over its fingers
+proc bias::fet_params {name} {
+    variable size
+    set d $size($name)
+    set nf [dict get $d nf]
+    list w [expr {[dict get $d w] / double($nf)}] l [dict get $d l] nf $nf
+}
+
+# High-po resistor of the size table at (x, y), generator picked by W; returns L.
+# Contacts (met1, x + 0.05 up to 0.25 um inside the poly's east edge): bottom
+# y + 0.03 to 2.135, top y + L + 2.025 to L + 4.13
+proc bias::resistor {name x y} {
+    variable size
+    set w [dict get $size($name) w]
+    set l [dict get $size($name) l]
+    set widths {0.35 0p35 1.41 1p41}
+    if {![dict exists $widths $w]} {
+        error "lna_core: $name at W = $w um, which no generator here draws"
+    }
+    bias::device sky130_fd_pr__res_high_po_[dict get $widths $w] $x $y [list w $w l $l guard 0]
+    return $l
+}
+
+# Via2 from a met2 track (yl..yh) onto a met3 column centred at xc
+proc bias::landing {xc yl yh} {
+    bias::rect metal2 [expr {$xc - 0.4}] $yl [expr {$xc + 0.4}] $yh
+    set yc [expr {($yl + $yh) / 2.0}]
+    bias::rect via2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+}
+
+# Low-power setting (lp high): the lp inverter, and the second segments of RS
+# and Rc with their shorting switches, in a p-tap ring of their own east of the
+# en columns; the inverter's PMOS on the n-tap ring's south side, east of the
+# power-down PMOS. lp runs on a met3 column from its pin on the south edge, then
+# on met4 up to 0.4 um under the north edge, where lna_top takes it to Rsh's
+# switch; lp_b on a met3 spine inside the ring. Generator geometry as in
+# bias::power_down; with nf > 1 the gate pads alternate, even gates at the bottom.
+proc bias::low_power {} {
+    variable lp_track
+    array set column {lp 96.5 lp_b 108.65}
+
+    # Ring, and vss onto the main ring's east side
+    bias::ring psubdiff psubdiffcont 99.0 1.0 110.1 37.8 swne
+    bias::rect metal2 89.1 13.2 99.5 13.7
+    bias::via1 89.3 13.2 13.7
+    bias::via1 99.3 13.2 13.7
+
+    # lp_b spine
+    set sx $column(lp_b)
+    bias::rect metal3 [expr {$sx - 0.4}] 4.3 [expr {$sx + 0.4}] 40.3
+
+    # Tracks from Rc and RS: rclp drops inside the ring's west side
+    lassign $lp_track(rclp) cl ch
+    lassign $lp_track(rslp) sl sh
+    bias::rect metal2 57.4 $cl 99.8 $ch
+    bias::rect metal2 59.9 $sl 108.0 $sh
+
+    # Rc's segment: rclp (top) to vss (bottom, west onto the ring)
+    set x 100.4
+    set y 8.0
+    set l [bias::resistor xrclp $x $y]
+    bias::rect metal1 99.5 [expr {$y + 0.5}] [expr {$x + 0.3}] [expr {$y + 1.8}]
+    set bl [expr {$y + $l + 2.6}]
+    set bh [expr {$bl + 0.6}]
+    bias::via1 [expr {$x + 0.175}] $bl $bh
+    bias::rect metal2 99.3 $bl 103.3 $bh
+    bias::rect metal2 99.3 $bl 99.8 $ch
+
+    # Its switch: drain rclp (west stripe), source vss (east stripe, east to
+    # the ring), gate lp_b (pad at the bottom, east to the spine)
+    lassign [bias::fet_params xmrc] - wf
+    set x 103.0
+    set y [expr {$bh + 0.1 - 0.44 - $wf}]
+    bias::device sky130_fd_pr__nfet_01v8 $x $y [concat [bias::fet_params xmrc] {guard 0 topc 0 botc 1}]
+    bias::via1 [expr {$x + 0.145}] $bl $bh
+    set ym [expr {$y + 0.44 + $wf / 2.0}]
+    bias::rect metal1 [expr {$x + 0.47}] [expr {$ym - 0.25}] 109.5 [expr {$ym + 0.25}]
+    bias::rect metal1 [expr {$x + 0.22}] [expr {$y - 0.6}] [expr {$x + 0.51}] [expr {$y + 0.28}]
+    bias::rect metal1 [expr {$x + 0.22}] [expr {$y - 0.6}] [expr {$x + 1.9}] [expr {$y - 0.1}]
+    bias::via1 [expr {$x + 1.6}] [expr {$y - 0.6}] [expr {$y - 0.1}]
+    bias::rect metal2 [expr {$x + 1.4}] [expr {$y - 0.6}] $sx [expr {$y - 0.1}]
+    bias::landing $sx [expr {$y - 0.6}] [expr {$y - 0.1}]
+
+    # lp inverter's NMOS: drain lp_b (west stripe, met2 east to the spine),
+    # source vss (east stripe, met1 east to the ring), gate lp (down to its track)
+    lassign [bias::fet_params xmlpn] - wf
+    set x 103.0
+    set y 4.0
+    bias::device sky130_fd_pr__nfet_01v8 $x $y [concat [bias::fet_params xmlpn] {guard 0 topc 0 botc 1}]
+    set dl [expr {$y + 0.44}]
+    set dh [expr {$dl + max($wf, 0.5)}]
+    bias::via1 [expr {$x + 0.145}] $dl $dh
+    bias::rect metal2 [expr {$x + 0.015}] $dl $sx $dh
+    bias::landing $sx $dl $dh
+    set ym [expr {$y + 0.44 + $wf / 2.0}]
+    bias::rect metal1 [expr {$x + 0.47}] [expr {$ym - 0.25}] 109.5 [expr {$ym + 0.25}]
+    bias::rect metal1 [expr {$x + 0.22}] 2.9 [expr {$x + 0.51}] [expr {$y + 0.28}]
+    bias::via1 [expr {$x + 0.365}] 2.9 3.5
+    bias::rect metal2 [expr {$column(lp) - 0.4}] 2.9 [expr {$x + 0.6}] 3.5
+    bias::rect via2 [expr {$column(lp) - 0.2}] 3.0 [expr {$column(lp) + 0.2}] 3.4
+
+    # RS's segment: rslp (top, on its track) to vss (bottom, west onto the ring)
+    set x 100.4
+    set y [expr {$sh + 0.3 - [dict get $bias::size(xrslp) l] - 4.13}]
+    bias::resistor xrslp $x $y
+    bias::rect metal1 99.5 [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$y + 1.8}]
+    bias::via1 [expr {$x + 0.7}] $sl $sh
+
+    # Its switch: drains (odd stripes) on the rslp track, sources (even) on a
+    # vss band east to the ring, gates strapped at both ends to a riser
+    lassign [bias::fet_params xmrs] - wf - - - nf
+    set x 104.5
+    set y [expr {$sh + 0.1 - 0.44 - $wf}]
+    bias::device sky130_fd_pr__nfet_01v8 $x $y [concat [bias::fet_params xmrs] {guard 0 topc 1 botc 1}]
+    set vl [expr {$y + 0.64}]
+    set vh [expr {$vl + 0.5}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$x + 0.145 + 0.48 * $k}]
+        if {$k % 2} {
+            bias::via1 $xc $sl $sh
+        } else {
+            bias::via1 $xc $vl $vh
+        }
+    }
+    bias::rect metal2 $x $vl 110.1 $vh
+    bias::via1 109.8 $vl $vh
+    set xr [expr {$x + 0.26 + 0.48 * $nf + 0.3}]
+    set top [expr {$y + $wf + 0.6}]
+    bias::rect metal1 [expr {$x + 0.24}] [expr {$y + 0.05}] [expr {$xr + 0.3}] [expr {$y + 0.28}]
+    bias::rect metal1 [expr {$x + 0.72}] $top [expr {$xr + 0.3}] [expr {$top + 0.23}]
+    bias::rect metal1 $xr [expr {$y + 0.05}] [expr {$xr + 0.3}] [expr {$top + 0.23}]
+    set ym [expr {$y + 0.44 + $wf / 2.0}]
+    bias::rect metal1 $xr [expr {$ym - 0.25}] [expr {$xr + 0.8}] [expr {$ym + 0.25}]
+    bias::via1 [expr {$xr + 0.55}] [expr {$ym - 0.25}] [expr {$ym + 0.25}]
+    bias::rect metal2 [expr {$xr + 0.35}] [expr {$ym - 0.25}] $sx [expr {$ym + 0.25}]
+    bias::landing $sx [expr {$ym - 0.25}] [expr {$ym + 0.25}]
+
+    # lp inverter's PMOS on the n-tap ring: source down to the ring, drain to
+    # the lp_b track, gate east along its pad and down to the lp track
+    set x 106.5
+    set y 40.9
+    bias::device sky130_fd_pr__pfet_01v8 $x $y [concat [bias::fet_params xmlpp] {guard 0 topc 1 botc 0}]
+    bias::rect metal1 [expr {$x + 0.21}] 39.3 [expr {$x + 0.44}] [expr {$y + 0.6}]
+    bias::rect metal1 [expr {$x + 0.65}] 39.77 [expr {$x + 0.88}] [expr {$y + 0.6}]
+    bias::via1 [expr {$x + 0.765}] 39.7 40.2
+    bias::rect metal2 [expr {$x + 0.6}] 39.7 $sx 40.2
+    bias::landing $sx 39.7 40.2
+    bias::rect metal1 [expr {$x + 0.40}] [expr {$y + 2.515}] [expr {$x + 1.6}] [expr {$y + 2.745}]
+    bias::rect metal1 [expr {$x + 1.3}] 41.27 [expr {$x + 1.6}] [expr {$y + 2.745}]
+    bias::via1 [expr {$x + 1.45}] 41.2 41.7
+    bias::rect metal2 [expr {$column(lp) - 0.4}] 41.2 [expr {$x + 1.6}] 41.7
+    bias::rect via2 [expr {$column(lp) - 0.2}] 41.25 [expr {$column(lp) + 0.2}] 41.65
+
+    # lp: column from the south edge, met4 riser to the north edge
+    set lx $column(lp)
+    bias::rect metal3 [expr {$lx - 0.4}] 0.0 [expr {$lx + 0.4}] 41.7
+    bias::rect via3 [expr {$lx - 0.2}] 40.5 [expr {$lx + 0.2}] 40.9
+    bias::rect metal4 [expr {$lx - 0.4}] 40.3 [expr {$lx + 0.4}] 93.6
+    bias::tag lp_b metal3 [expr {$sx - 0.4}] 35.0 [expr {$sx + 0.4}] 36.0
+}
+
 # Draw the bias half with its lower-left corner at (X0, Y0); returns bbox and pins
 proc bias_half {X0 Y0} {
     set bias::x0 $X0
@@ -359,22 +539,23 @@ proc bias_half {X0 Y0} {
     bias::via1 [expr {$x + 1.225}] 21.0 21.5
     bias::tag rcas metal2 [expr {$x + 0.1}] 21.0 [expr {$x + 1.3}] 21.5
 
-    # Rc from rcas to vss
+    # Rc from rcas to rclp (its low-power segment is east of the columns)
     set x 57.5
-    bias::device sky130_fd_pr__res_high_po_0p35 $x 20.0 {w 0.35 l 8 guard 0}
+    set rc_length [bias::resistor xrc $x 20.0]
     bias::rect metal2 54.5 21.0 [expr {$x + 0.4}] 21.5
     bias::via1 [expr {$x + 0.175}] 21.0 21.5
-    bias::rect metal1 [expr {$x + 0.05}] 30.0 [expr {$x + 0.3}] 33.5
-    bias::via1 [expr {$x + 0.175}] 33.0 33.5
+    lassign $bias::lp_track(rclp) tl th
+    bias::rect metal1 [expr {$x + 0.05}] [expr {22.0 + $rc_length}] [expr {$x + 0.3}] $th
+    bias::via1 [expr {$x + 0.175}] $tl $th
 
-    # RS from nrs to vss
+    # RS from nrs to rslp (its low-power segment is east of the columns)
     set x 60.0
-    set rs_length 5.9
-    bias::device sky130_fd_pr__res_high_po_1p41 $x 20.0 [list w 1.41 l $rs_length guard 0]
+    set rs_length [bias::resistor xrs $x 20.0]
     bias::rect metal1 [expr {$x + 0.05}] 17.0 [expr {$x + 0.55}] 22.1
     bias::via1 [expr {$x + 0.3}] 17.0 17.5
-    bias::rect metal1 [expr {$x + 0.05}] [expr {22.1 + $rs_length}] [expr {$x + 0.55}] 33.5
-    bias::via1 [expr {$x + 0.3}] 33.0 33.5
+    lassign $bias::lp_track(rslp) tl th
+    bias::rect metal1 [expr {$x + 0.05}] [expr {22.1 + $rs_length}] [expr {$x + 0.55}] $th
+    bias::via1 [expr {$x + 0.3}] $tl $th
 
     # Start-up sense MSS: kick to vss, gate bias_n
     set x 63.5
@@ -453,6 +634,7 @@ proc bias_half {X0 Y0} {
     bias::rect metal3 0.0 [expr {$y + 31.4}] 19.1 [expr {$y + 32.2}]
 
     bias::power_down
+    bias::low_power
 
     # Trunks
     bias::trunk vss 1.0 92.0
@@ -480,7 +662,8 @@ proc bias_half {X0 Y0} {
         vcas [list metal4 0.0 14.0 2.4 16.0] \
         vss  [list metal3 0.0 4.0 2.0 6.0] \
         vdd  [list metal3 79.0 93.0 81.0 94.0] \
-        en   [list metal3 91.6 0.0 92.4 2.0]]
+        en   [list metal3 91.6 0.0 92.4 2.0] \
+        lp   [list metal3 96.1 0.0 96.9 2.0]]
     bias::rect metal4 0.0 14.0 2.4 16.0
     bias::rect metal3 0.0 4.0 2.0 6.0
     set abs {}

@@ -106,6 +106,8 @@ if {[catch {
     core::label_port vss 5 metal1 $rf_east $vss_low [expr {$stack - 0.6}] $vss_high
     lassign [dict get $bias_pins en] layer xl yl xh yh
     core::label_port en 6 $layer $xl $yl $xh $yh
+    lassign [dict get $bias_pins lp] layer xl yl xh yh
+    core::label_port lp 7 $layer $xl $yl $xh $yh
 
     select top cell
     file mkdir build/layout
