@@ -32,7 +32,7 @@ xrshlp d rshlp vss sky130_fd_pr__res_high_po w=5.73 l=4.0
 * 54 ohm at tt, small enough that the opened segment's R in series with its
 * 70 fF or so of off capacitance hardly loads the tank
 xmsh rshlp lp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
-+ ad=8.7 as=9.6 pd=71.4 ps=80.0
++ ad=9.9 as=11.35 pd=63.96 ps=74.54
 
 * Coupling to the mixer RF port, 2 pF: 2 units of 22 x 22 um (31 x 31 um together)
 xcc1 d rfout sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -6,9 +6,11 @@
 # its labels, so the top follows the core as its bias half moves.
 #
 #   west: Cin (rfin, lg_in), the gate stub onto the core's g pin
-#   over the RF half (the notch west of the channel): Rsh and Ct on d, Cc to rfout
-#   south: s (the source strap, wide and short) and en
+#   over the RF half (the notch west of the channel): Rsh's two segments and Ct
+#   on d, Cc to rfout, and the low-power switch over Rsh's second segment
+#   south: s (the source strap, wide and short), en and lp
 #   east: the decoupling MIMs; vdd on a met4 bar along the north edge, vss on met5
+#   lp: from the core's met4 riser west along the core's north edge to the switch
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
@@ -16,6 +18,15 @@ source [file join $here common.tcl]
 namespace eval top {
     # Magic's internal unit, um
     variable unit 0.005
+
+    # Rsh's segments and the low-power switch: sizes as in ip/lna_top.sp, one
+    # line a device (W the whole width in um, split over nf fingers; L in um)
+    variable size
+    array set size {
+        xrsh   {w 5.73 l 4.0}
+        xrshlp {w 5.73 l 4.0}
+        xmsh   {w 60 l 0.15 nf 12}
+    }
 }
 
 proc top::rect {layer xl yl xh yh} {
@@ -105,6 +116,34 @@ proc top::pin {net} {
     return [list $layer {*}$box]
 }
 
+# Rsh segment of the size table at (x, y), on the 5.73 um generator; returns its box
+proc top::segment {name x y} {
+    variable size
+    set w [dict get $size($name) w]
+    if {$w != 5.73} {
+        error "lna_top: $name at W = $w um, which the 5.73 um generator does not draw"
+    }
+    top::device sky130_fd_pr__res_high_po_5p73 $name $x $y [list w $w l [dict get $size($name) l] guard 0]
+}
+
+# Via1 row over a segment's contact (met1 from c0 to c1), with met2 over it
+proc top::contact {box c0 c1} {
+    lassign $box xl - xh
+    top::rect via1 [expr {$xl + 0.3}] [expr {$c0 + 0.25}] [expr {$xh - 0.3}] [expr {$c1 - 0.25}]
+    top::rect metal2 [expr {$xl + 0.2}] [expr {$c0 + 0.15}] [expr {$xh - 0.2}] [expr {$c1 - 0.15}]
+}
+
+# Stack of vias from metal1 to metal4, 0.4 um cuts in 0.6 um squares, centred
+proc top::stack14 {xc yc} {
+    set a [expr {$xc - 0.2}]
+    set b [expr {$yc - 0.2}]
+    set c [expr {$xc + 0.2}]
+    set d [expr {$yc + 0.2}]
+    top::via via1 metal1 metal2 $a $b $c $d
+    top::via via2 metal2 metal3 $a $b $c $d
+    top::via via3 metal3 metal4 $a $b $c $d
+}
+
 proc top::expect {net pin layer} {
     if {[lindex $pin 0] ne $layer} {
         error "lna_top: core pin $net on [lindex $pin 0], expected $layer"
@@ -135,6 +174,7 @@ if {[catch {
     lassign [top::expect vdd [top::pin vdd] metal3] vxl vyl vxh vyh
     lassign [top::expect vss [top::pin vss] metal1] qxl qyl qxh qyh
     lassign [top::expect en [top::pin en] metal3] exl eyl exh eyh
+    lassign [top::expect lp [top::pin lp] metal3] lxl lyl lxh lyh
 
     cellname create lna_top
     load lna_top
@@ -153,8 +193,9 @@ if {[catch {
     set y [expr {$dyh + 1.5}]
     set ct [top::mim xct 23.45 1.0 $y]
     lassign [dict get $ct box] ctxl ctyl ctxh ctyh
-    set rsh [top::device sky130_fd_pr__res_high_po_5p73 xrsh [expr {$ctxh + 2.0}] $y \
-        {w 5.73 l 1.58 guard 0}]
+    # Rsh's first segment (d to vdd) over the d bar; the second (d to rshlp)
+    # and its switch (rshlp to vdd) above it
+    set rsh [top::segment xrsh [expr {$ctxh + 2.0}] $y]
     lassign $rsh rxl ryl rxh ryh
     # Cc: two units of 22 x 22 um
     set cc_unit 22
@@ -181,16 +222,87 @@ if {[catch {
     set north1 [expr {$ryh - 0.06}]
     top::rect via1 [expr {$rxl + 0.3}] [expr {$south0 + 0.25}] [expr {$rxh - 0.3}] [expr {$south1 - 0.25}]
     top::rect metal2 [expr {$rxl + 0.2}] [expr {$dyl + 0.1}] [expr {$rxh - 0.2}] [expr {$south1 - 0.15}]
-    top::rect metal2 [expr {min($dxh - 1.0, $rxl + 0.2)}] [expr {$dyl + 0.1}] [expr {$rxh - 0.2}] [expr {$dyh - 0.1}]
     top::rect via1 [expr {$rxl + 0.3}] [expr {$north0 + 0.25}] [expr {$rxh - 0.3}] [expr {$north1 - 0.25}]
     top::via via2 metal2 metal3 [expr {$rxl + 0.4}] [expr {$north0 + 0.35}] [expr {$rxh - 0.4}] [expr {$north1 - 0.35}]
     top::rect metal3 [expr {$ctxh - 0.2}] [expr {$north0 + 0.25}] [expr {$rxh - 0.3}] [expr {$north1 - 0.25}]
 
-    # vdd: met3 column from Rsh's north contact up to the north bar
-    set vcol0 $rxl
-    set vcol1 [expr {$rxl + 3.0}]
+    # vdd: met3 column from there up to the north bar, in the gap east of Ct
+    set vcol0 [expr {$ctxh - 0.2}]
+    set vcol1 [expr {$rxl - 0.3}]
     top::rect metal3 $vcol0 [expr {$north0 + 0.25}] $vcol1 $bar1
     top::via via3 metal3 metal4 [expr {$vcol0 + 0.2}] [expr {$bar0 + 0.2}] [expr {$vcol1 - 0.2}] [expr {$bar1 - 0.2}]
+
+    # Second segment: south contact to d by a met2 strap east of the first,
+    # along the d bar's met2; north contact rshlp
+    set rshlp [top::segment xrshlp [expr {$ctxh + 2.0}] [expr {$ryh + 1.2}]]
+    lassign $rshlp r2xl r2yl r2xh r2yh
+    set strap0 [expr {$rxh + 0.35}]
+    set strap1 [expr {$strap0 + 1.0}]
+    top::contact $rshlp [expr {$r2yl + 0.06}] [expr {$r2yl + 2.105}]
+    top::rect metal2 [expr {$r2xh - 0.3}] [expr {$r2yl + 0.21}] $strap1 [expr {$r2yl + 1.955}]
+    top::rect metal2 $strap0 [expr {$dyl + 0.1}] $strap1 [expr {$r2yl + 1.955}]
+    top::rect metal2 [expr {min($dxh - 1.0, $rxl + 0.2)}] [expr {$dyl + 0.1}] $strap1 [expr {$dyh - 0.1}]
+    set lp_north0 [expr {$r2yh - 2.105}]
+    top::contact $rshlp $lp_north0 [expr {$r2yh - 0.06}]
+
+    # Switch: PMOS over the second segment in an n-well of its own, n-tap on
+    # its west side under the vdd column. Drains (odd stripes) rshlp, sources
+    # (even stripes) vdd, gates strapped at both ends to a riser on the east.
+    # The generator's stripes: 0.48 um pitch from x + 0.325, y + 0.5 to
+    # y + 0.5 + W/nf; gate pads alternate, even gates at the bottom.
+    set nf [dict get $top::size(xmsh) nf]
+    set wf [expr {[dict get $top::size(xmsh) w] / double($nf)}]
+    set px [expr {$ctxh + 2.0}]
+    set py [expr {$r2yh + 1.0}]
+    lassign [top::device sky130_fd_pr__pfet_01v8 xmsh $px $py \
+        [list w $wf l [dict get $top::size(xmsh) l] nf $nf guard 0 topc 1 botc 1]] pxl pyl pxh pyh
+    set s0 [expr {$py + 0.5}]
+    set s1 [expr {$s0 + $wf}]
+    set dband [list [expr {$s0 + 0.4}] [expr {$s0 + 0.9}]]
+    set vband [list [expr {$s1 - 0.9}] [expr {$s1 - 0.4}]]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$px + 0.325 + 0.48 * $k}]
+        lassign [expr {$k % 2 ? $dband : $vband}] b0 b1
+        top::rect via1 [expr {$xc - 0.13}] [expr {$b0 + 0.1}] [expr {$xc + 0.13}] [expr {$b1 - 0.1}]
+        top::rect metal1 [expr {$xc - 0.13}] [expr {$b0 + 0.07}] [expr {$xc + 0.13}] [expr {$b1 - 0.07}]
+    }
+    # rshlp: drain band down onto the second segment's north contact
+    lassign $dband b0 b1
+    top::rect metal2 [expr {$px + 0.6}] [expr {$lp_north0 + 0.15}] [expr {$px + 0.48 * $nf + 0.05}] $b1
+    # vdd: source band west over the n-tap to the vdd column
+    lassign $vband b0 b1
+    set tap0 [expr {$px - 1.1}]
+    set tap1 [expr {$px - 0.5}]
+    top::rect metal2 [expr {$tap0 - 0.1}] $b0 [expr {$px + 0.48 * $nf + 0.55}] $b1
+    top::rect nwell [expr {$tap0 - 0.3}] $pyl $pxh $pyh
+    top::rect nsubdiff $tap0 $s0 $tap1 $s1
+    top::rect nsubdiffcont [expr {$tap0 + 0.215}] [expr {$s0 + 0.215}] [expr {$tap1 - 0.215}] [expr {$s1 - 0.215}]
+    top::rect locali [expr {$tap0 + 0.1}] [expr {$s0 + 0.1}] [expr {$tap1 - 0.1}] [expr {$s1 - 0.1}]
+    top::rect mcon [expr {$tap0 + 0.215}] [expr {$s0 + 0.215}] [expr {$tap1 - 0.215}] [expr {$s1 - 0.215}]
+    top::rect metal1 $tap0 $s0 $tap1 $s1
+    top::rect via1 [expr {$tap0 + 0.17}] [expr {$b0 + 0.1}] [expr {$tap1 - 0.17}] [expr {$b1 - 0.1}]
+    top::rect via2 [expr {$tap0 + 0.1}] [expr {$b0 + 0.05}] [expr {$tap0 + 0.5}] [expr {$b1 - 0.05}]
+    if {$tap0 - 0.1 < $vcol0 || $tap1 > $vcol1 + 0.3} {
+        error "lna_top: the switch's n-tap ($tap0 to $tap1) is not under the vdd column"
+    }
+    # lp: gate straps and riser, then a stack to met4 and up to the core's lp riser
+    set xr [expr {$px + 0.48 * $nf + 0.75}]
+    set pads0 [expr {$py + 0.065}]
+    set pads1 [expr {$s1 + 0.435}]
+    top::rect metal1 [expr {$px + 0.42}] $pads0 [expr {$xr + 0.3}] [expr {$pads0 + 0.23}]
+    top::rect metal1 [expr {$px + 0.9}] [expr {$pads1 - 0.23}] [expr {$xr + 0.3}] $pads1
+    top::rect metal1 $xr $pads0 [expr {$xr + 0.3}] $pads1
+    set lpx [expr {$xr + 0.6}]
+    set lpy [expr {($s0 + $s1) / 2.0}]
+    top::rect metal1 $xr [expr {$lpy - 0.4}] [expr {$lpx + 0.4}] [expr {$lpy + 0.4}]
+    top::stack14 $lpx $lpy
+    if {$lpx + 0.5 > $notch_x1 || $pyh > $core_y1 - 3.0} {
+        error "lna_top: Rsh's switch does not fit the notch over the RF half (x to [expr {$lpx + 0.5}], y to $pyh)"
+    }
+    set lp_y0 [expr {$core_y1 - 1.4}]
+    set lp_y1 [expr {$core_y1 - 0.4}]
+    top::rect metal4 [expr {$lpx - 0.4}] [expr {$lpy - 0.4}] [expr {$lpx + 0.4}] $lp_y1
+    top::rect metal4 [expr {$lpx - 0.4}] $lp_y0 $lxh $lp_y1
 
     # rfout: Cc's bottom plates joined on met3, out north
     lassign [dict get $cc1 box] c1xl c1yl c1xh c1yh
@@ -231,9 +343,11 @@ if {[catch {
     set s_box [list $sxl -2.0 $sxh -0.5]
     top::rect metal4 $sxl -2.0 $sxh $syh
 
-    # en: out south
+    # en and lp: out south
     set en_box [list $exl -2.0 $exh -0.5]
     top::rect metal3 $exl -2.0 $exh $eyh
+    set lp_box [list $lxl -2.0 $lxh -0.5]
+    top::rect metal3 $lxl -2.0 $lxh $lyh
 
     # --- Decoupling: two columns of three units east of the core, top plates
     # (vdd) joined on met4 up to the bar, bottom plates (vss) on met3
@@ -304,6 +418,7 @@ if {[catch {
     top::label_port vss 7 metal5 {*}$vss_box
     top::label_port rfout 8 metal3 {*}$rfout_box
     top::label_port en 9 metal3 {*}$en_box
+    top::label_port lp 10 metal3 {*}$lp_box
 
     select top cell
     set box {}
