@@ -81,7 +81,7 @@ test symbol-ports {the symbol's call has ip/lna.sp's ports by name and order} -b
 
 test symbol-swapped {rfin and rfout swapped at the symbol fail} -body {
     check_symbol [file join $cases lna_symbol_swapped.sch]
-} -returnCodes error -match glob -result {call of lna connects {rfout rfin vdd vss en}*}
+} -returnCodes error -match glob -result {call of lna connects {rfout rfin vdd vss en lp}*}
 
 test symbol-missing-schematic {a missing schematic fails} -body {
     check_symbol [file join $cases nothing.sch]
