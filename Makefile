@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert model mode
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot s2p
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract lef layout-plot crossings gnuplot s2p
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -55,6 +55,16 @@ build/layout/lna_top.gds: layout/lna_top.tcl layout/common.tcl build/layout/lna_
 	  || { tail -n 20 build/layout/magic-top.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic-top.log; exit 1; }
 	@grep '^lna_top: ' build/layout/magic-top.log
+
+# LEF abstract of lna_top for a chip's floorplan (never committed)
+lef: build/lef/lna_top.lef
+
+build/lef/lna_top.lef: build/layout/lna_top.gds layout/lef.tcl | check-pdk
+	@mkdir -p build/lef; rm -f $@; echo "== lef: magic layout/lef.tcl"
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/lef/magic.log 2>&1 \
+	  || { tail -n 20 build/lef/magic.log; exit 1; }
+	@test -s $@ || { echo "lef: Magic wrote no $@"; tail -n 20 build/lef/magic.log; exit 1; }
+	@grep '^lna_top.lef: ' build/lef/magic.log
 
 # Magic's netlists of the drawn core and of lna_top, and the same with each
 # device's fingers merged; the benches simulate lna_top's
