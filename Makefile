@@ -126,11 +126,14 @@ plots: check-pdk gnuplot
 budget: synth-tt extract
 	$(TCLSH) bench/budget.tcl
 
-# Touchstone files of lna at the five corners, from the extracted core, into
-# build/s2p/ (not part of CI)
+# Touchstone files of lna at the five corners in both settings, from the
+# extracted lna_top, into build/s2p/ (not part of CI): lna_CORNER.s2p with lp
+# low, lna_CORNER_lp.s2p with lp high
 S2P_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 s2p: check-pdk extract
-	@set -e; for corner in $(S2P_CORNERS); do \
-	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0; \
+	@set -e; rm -f build/s2p/lna_*.s2p; for corner in $(S2P_CORNERS); do \
+	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --out build/signoff/s2p.$$corner; \
 	  test -s build/s2p/lna_$$corner.s2p || { echo "s2p: no build/s2p/lna_$$corner.s2p"; exit 1; }; \
+	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --at lp=1 --out build/signoff/s2p.$${corner}_lp; \
+	  test -s build/s2p/lna_$${corner}_lp.s2p || { echo "s2p: no build/s2p/lna_$${corner}_lp.s2p"; exit 1; }; \
 	done

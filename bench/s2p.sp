@@ -6,6 +6,7 @@ Cuyvel S-parameters: pad, ESD and lna from the input port to the RF port
 
 * setting: 0 full power, 1 low power (signoff's at key sets it)
 .param lp = 0
+.csparam setting = {lp}
 
 vdd vdd 0 {vdd}
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
@@ -21,9 +22,19 @@ vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 set num_threads=1
 set wr_singlescale
 
+* bias, with the setting run
 op
+let idd_ma = -1000 * i(vdd)
 let id_m1_ma = 1000 * i(l.xlna.xls.lcoil)
+echo "idd_ma = $&idd_ma"
 echo "id_m1_ma = $&id_m1_ma"
+set idd_ma = "$&idd_ma"
+set id_m1_ma = "$&id_m1_ma"
+setplot new
+let index = 0
+let idd_ma = $idd_ma
+let id_m1_ma = $id_m1_ma
+wrdata bias.txt idd_ma id_m1_ma setting
 
 * 0.1 to 20 GHz, 50 points a decade
 sp dec 50 0.1G 20G

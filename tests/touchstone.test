@@ -1,4 +1,4 @@
-# Touchstone writer: known two-ports, port order, missing and garbled data
+# Touchstone writer: known two-ports, port order, both settings, missing and garbled data
 
 package require tcltest
 namespace import ::tcltest::*
@@ -47,5 +47,55 @@ test touchstone-empty {an empty data file fails} -setup {
 test touchstone-zero-frequency {a row at 0 Hz fails} -body {
     touchstone::lines {{0 0 0 1 0 1 0 0 0}} {}
 } -returnCodes error -result {frequency 0 is not positive}
+
+test touchstone-names {each setting its own file name} -body {
+    list [touchstone::name tt 0] [touchstone::name ss_cold 1] [touchstone::name ff_hot 1.0]
+} -result {lna_tt.s2p lna_ss_cold_lp.s2p lna_ff_hot_lp.s2p}
+
+# a deck's run folder from case files, and the post's file in a folder of its own
+proc post_run {bias asked} {
+    global cases
+    set directory [makeDirectory run[incr ::runs]]
+    file copy -force [file join $cases $bias] [file join $directory bias.txt]
+    file copy -force [file join $cases touchstone_through.txt] [file join $directory s2p.txt]
+    set path [touchstone::post $directory [file join $directory out] tt 1.8 27 $asked]
+    set handle [open $path r]
+    set head [lrange [split [read $handle] \n] 1 2]
+    close $handle
+    list [file tail $path] {*}$head
+}
+
+test touchstone-post-full {lp low: lna_tt.s2p, its setting and bias in the header} -body {
+    post_run touchstone_bias_full.txt 0
+} -result {lna_tt.s2p {! setting: lp low, full power} {! bias: supply current 2.498 mA, M1 2.313 mA}}
+
+test touchstone-post-lp {lp high: lna_tt_lp.s2p, its setting and bias in the header} -body {
+    post_run touchstone_bias_lp.txt 1
+} -result {lna_tt_lp.s2p {! setting: lp high, low power} {! bias: supply current 1.241 mA, M1 1.149 mA}}
+
+test touchstone-post-asked {a deck that ran lp low where lp high was asked fails} -body {
+    post_run touchstone_bias_full.txt 1
+} -returnCodes error -result {the deck ran lp = 0, the run asked for lp = 1}
+
+test touchstone-post-asked-low {a deck that ran lp high where lp low was asked fails} -body {
+    post_run touchstone_bias_lp.txt 0
+} -returnCodes error -result {the deck ran lp = 1, the run asked for lp = 0}
+
+# 3.0 mA lies in lp low's window (1.5 to 5.0 mA) only, 1.0 mA in lp high's (0.6 to 2.5 mA) only
+test touchstone-post-window-lp {3.0 mA with lp high is outside its window} -body {
+    post_run touchstone_bias_lp_3ma.txt 1
+} -returnCodes error -result {supply current 3 mA outside the bias window of lp = 1; no file written}
+
+test touchstone-post-window-full {1.0 mA with lp low is outside its window} -body {
+    post_run touchstone_bias_full_1ma.txt 0
+} -returnCodes error -result {supply current 1 mA outside the bias window of lp = 0; no file written}
+
+test touchstone-post-setting-garbled {a setting of 0.5 fails} -body {
+    post_run touchstone_bias_half.txt 0
+} -returnCodes error -result {setting '0.5' is neither 0 nor 1}
+
+test touchstone-post-no-bias {a run folder without bias.txt fails} -body {
+    touchstone::post [makeDirectory empty_run] [makeDirectory empty_out] tt 1.8 27 0
+} -returnCodes error -match glob -result {*bias.txt: missing}
 
 cleanupTests
