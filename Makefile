@@ -80,7 +80,7 @@ build/extracted/lna_top.merged.spice: build/layout/lna_top.gds layout/merge.tcl
 	$(SIGNOFF) extract signoff/lna_top.toml lna_top
 	$(TCLSH) layout/merge.tcl build/extracted/lna_top.spice $@
 
-test: unit extract
+test: unit extract lef
 	@mkdir -p build; set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1 || true; \

@@ -6,8 +6,8 @@ drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a consta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
 RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.5 mA
 from 1.8 V (M1 2.3 mA through a 1/32 replica), and under 0.1 uA with its enable pin en low
-(1.8 V CMOS, high = on). Beyond en's two inverters the IP has no logic: there is no SystemVerilog,
-digital flow or logic fault in it.
+(1.8 V CMOS, high = on). Beyond en's two inverters the IP has no logic: its only SystemVerilog is
+lna_top's black box (ip/lna_top.v), and there is no digital flow or logic fault in it.
 Its datasheet is doc/datasheet.md, and its behavioural model model/lna.va.
 
 ```
@@ -134,7 +134,9 @@ fitted parameters at each corner are in doc/datasheet.md.
     make test     # the project's tests: make unit, the drawn core, then signoff run on each configuration, then signoff/pending
 
 `make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
-`make layout` draws the core and lna_top into build/layout/, `make extract` extracts both with
+`make layout` draws the core and lna_top into build/layout/, `make lef` writes lna_top's LEF abstract
+(build/lef/lna_top.lef, Magic's `lef write -hide`, judged by the lef check of `signoff run
+signoff/lna_top.toml`), `make extract` extracts both with
 `signoff extract` and merges their fingers (build/extracted/), `make synth` runs the synthesis at all
 five corners (writes synth/results.txt; it reads the extracted lna_top's wiring, so it needs `make
 extract`), `make budget` the synthesis model against ngspice at the built sizes, `make crossings` the
@@ -143,8 +145,11 @@ transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet`
 datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
 and wake-up plots, `make layout-plot` the layout picture and `make lock` copies the locked rows from the shared
 lock folder. `make s2p` writes
-Touchstone files of lna at the five corners from the extracted lna_top into build/s2p/ (port 1 the
-50 ohm input port with the pad and ESD inside, port 2 the mixer RF port, 50 ohm, 0.1 to 20 GHz).
+Touchstone files of lna at the five corners in both settings from the extracted lna_top into
+build/s2p/, lna_CORNER.s2p with lp low and lna_CORNER_lp.s2p with lp high, each headed by its
+setting (port 1 the 50 ohm input port with the pad and ESD inside, port 2 the mixer RF port, 50 ohm,
+0.1 to 20 GHz). ip/lna_top.v is lna_top's Verilog black box for a chip's top-level netlist, checked
+against ip/lna_top.sp's ports by tests/blackbox.test.
 The crossings, IIP3, curves, datasheet and s2p targets are not part of CI.
 
 ## Tools
@@ -153,22 +158,22 @@ The project needs ngspice (45), tclsh 8.6 with tcllib, GNU make, Magic (8.3), ne
 the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`).
 `make test` runs `signoff run signoff/lna_core.toml` (the drawn core: DRC, LVS, extraction, its own
 bias row and the layout fault), `signoff run signoff/lna_top.toml` (the drawn block: DRC, LVS,
-extraction and its bias row) and `signoff run signoff/cuyvel.toml`, which simulates every bench
+LEF, extraction and its bias row) and `signoff run signoff/cuyvel.toml`, which simulates every bench
 on the extracted lna_top at the five corners of the specification and the mismatch samples and judges
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. signoff/pending lists what is still open, which CI prints after the runs: today
 only the p1db bench's top level, a limit of ngspice's diode model, with the compression point
 printed as a lower bound at the fast corners, where it meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
 where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
-compiles model/lna.va with OpenVAF, and the symbol test netlists ip/lna.sym with xschem (3.4).
+compiles model/lna.va with OpenVAF, the symbol test netlists ip/lna.sym with xschem (3.4), and the black box test reads ip/lna_top.v with Yosys.
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| ip/ | the IP: lna (top: lna_top and the coils), lna_top (the drawn block's schematic), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil), and lna.sym, lna's xschem symbol (checked against the .subckt line by tests/symbol.test) |
+| ip/ | the IP: lna (top: lna_top and the coils), lna_top (the drawn block's schematic), lna_core (the drawn core's schematic), coil (lumped Q = 10 coil), lna.sym, lna's xschem symbol (checked against the .subckt line by tests/symbol.test), and lna_top.v, lna_top's Verilog black box (checked by tests/blackbox.test) |
 | model/ | the Verilog-A model and its fitting procedures |
-| layout/ | Magic scripts of lna_top and lna_core (top, RF half, bias half), the finger merge, the layout picture |
+| layout/ | Magic scripts of lna_top and lna_core (top, RF half, bias half), lna_top's LEF, the finger merge, the layout picture |
 | synth/ | moderate-inversion synthesis in Tcl, its kit sweeps and results |
 | bench/ | ngspice benches and the rf command bench, bench/parts (pad and ESD, mixer, LO), bench/lib (reductions, deck runner) |
 | signoff/ | sign-off configurations (cuyvel, lna_top, lna_core), locked rows, pending list; crossings, curves and iip3 hold the configurations of runs outside CI |
