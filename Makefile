@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert model mode
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot s2p
+.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract lef layout-plot crossings gnuplot s2p
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -56,6 +56,16 @@ build/layout/lna_top.gds: layout/lna_top.tcl layout/common.tcl build/layout/lna_
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 20 build/layout/magic-top.log; exit 1; }
 	@grep '^lna_top: ' build/layout/magic-top.log
 
+# LEF abstract of lna_top for a chip's floorplan (never committed)
+lef: build/lef/lna_top.lef
+
+build/lef/lna_top.lef: build/layout/lna_top.gds layout/lef.tcl | check-pdk
+	@mkdir -p build/lef; rm -f $@; echo "== lef: magic layout/lef.tcl"
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/lef/magic.log 2>&1 \
+	  || { tail -n 20 build/lef/magic.log; exit 1; }
+	@test -s $@ || { echo "lef: Magic wrote no $@"; tail -n 20 build/lef/magic.log; exit 1; }
+	@grep '^lna_top.lef: ' build/lef/magic.log
+
 # Magic's netlists of the drawn core and of lna_top, and the same with each
 # device's fingers merged; the benches simulate lna_top's
 extract: build/extracted/lna_core.merged.spice build/extracted/lna_top.merged.spice
@@ -70,7 +80,7 @@ build/extracted/lna_top.merged.spice: build/layout/lna_top.gds layout/merge.tcl
 	$(SIGNOFF) extract signoff/lna_top.toml lna_top
 	$(TCLSH) layout/merge.tcl build/extracted/lna_top.spice $@
 
-test: unit extract
+test: unit extract lef
 	@mkdir -p build; set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  $(SIGNOFF) run $$config > build/signoff-run.log 2>&1 || true; \
@@ -118,11 +128,14 @@ plots: check-pdk gnuplot
 budget: synth-tt extract
 	$(TCLSH) bench/budget.tcl
 
-# Touchstone files of lna at the five corners, from the extracted core, into
-# build/s2p/ (not part of CI)
+# Touchstone files of lna at the five corners in both settings, from the
+# extracted lna_top, into build/s2p/ (not part of CI): lna_CORNER.s2p with lp
+# low, lna_CORNER_lp.s2p with lp high
 S2P_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 s2p: check-pdk extract
-	@set -e; for corner in $(S2P_CORNERS); do \
-	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0; \
+	@set -e; rm -f build/s2p/lna_*.s2p; for corner in $(S2P_CORNERS); do \
+	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --out build/signoff/s2p.$$corner; \
 	  test -s build/s2p/lna_$$corner.s2p || { echo "s2p: no build/s2p/lna_$$corner.s2p"; exit 1; }; \
+	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --at lp=1 --out build/signoff/s2p.$${corner}_lp; \
+	  test -s build/s2p/lna_$${corner}_lp.s2p || { echo "s2p: no build/s2p/lna_$${corner}_lp.s2p"; exit 1; }; \
 	done
