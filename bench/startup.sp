@@ -28,26 +28,45 @@ cport rfout 0 40f
 * core's inner nets by lna_top's extracted names, xcore_NET)
 .ic v(xlna.xtop.xcore_bias_p)={bias_p_start} v(xlna.xtop.xcore_bias_n)=0
 
+* the supply sweep's start: run 1's last point. In the transients the nodesets
+* sit at the .ic values above (zero at zero supply in runs 1 and 2).
+.param ns_bias_p = {bias_p_start}
+.param ns_bias_n = 0
+.nodeset v(xlna.xtop.xcore_bias_p)={ns_bias_p} v(xlna.xtop.xcore_bias_n)={ns_bias_n}
+
 .control
 set num_threads=1
 set wr_singlescale
-save i(vdd) v(vdd)
+* supply current, M1's current (its source coil) and the start-up's kick
+save i(vdd) v(vdd) l.xlna.xls.lcoil#branch v(xlna.xtop.xcore_kick)
+save v(xlna.xtop.xcore_bias_p) v(xlna.xtop.xcore_bias_n)
 
 * 1 us ramp
 alterparam ramp_time = 1u
 reset
 tran 10n 31u 0 10n
+* time, supply current (mA), kick (V)
 let idd_ma = -1000 * i(vdd)
-wrdata settle_1.txt idd_ma
-let supply = v(vdd)[length(v(vdd)) - 1]
+wrdata settle_1.txt idd_ma v(xlna.xtop.xcore_kick)
+* run 1's last point: supply and M1's current, and the loop's state
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
 set supply = "$&supply"
+let end_idd = idd_ma[last]
+set end_idd = "$&end_idd"
+let end_id_m1 = 1000 * i(l.xlna.xls.lcoil)[last]
+set end_id_m1 = "$&end_id_m1"
+let end_bias_p = v(xlna.xtop.xcore_bias_p)[last]
+set end_bias_p = "$&end_bias_p"
+let end_bias_n = v(xlna.xtop.xcore_bias_n)[last]
+set end_bias_n = "$&end_bias_n"
 
 * 100 us ramp
 alterparam ramp_time = 100u
 reset
 tran 50n 130u 0 50n
 let idd_ma = -1000 * i(vdd)
-wrdata settle_2.txt idd_ma
+wrdata settle_2.txt idd_ma v(xlna.xtop.xcore_kick)
 
 * full supply from the zero-current state
 alterparam supply_start = $supply
@@ -56,37 +75,51 @@ alterparam bias_p_start = $supply
 reset
 tran 10n 30u 0 10n
 let idd_ma = -1000 * i(vdd)
-wrdata settle_3.txt idd_ma
+wrdata settle_3.txt idd_ma v(xlna.xtop.xcore_kick)
 
-* when each ramp ends, s
-setplot new
-let run = vector(3) + 1
-let ramp_end = vector(3)
-let ramp_end[0] = 1u
-let ramp_end[1] = 100u
-let ramp_end[2] = 0
-wrdata ramps.txt ramp_end
-
-* M1's supply sensitivity and the feed PMOS's headroom, from vdd down to 0.9 vdd
+* M1's supply sensitivity and the feed PMOS's headroom, from vdd down to
+* 0.9 vdd, starting from nodesets at run 1's last point
+alterparam ns_bias_p = $end_bias_p
+alterparam ns_bias_n = $end_bias_n
+reset
 save i(vdd) v(vdd) v(xlna.xtop.xcore_pf) l.xlna.xls.lcoil#branch
 let supply_low = 0.9 * $supply
 let supply_step = 0.01 * $supply
 dc vdd $supply $&supply_low -$&supply_step
 let last = length(v(vdd)) - 1
 let id_m1 = i(l.xlna.xls.lcoil)
-let idd_ma = -1000 * i(vdd)[0]
-let id_m1_ma = 1000 * id_m1[0]
-let supply_sensitivity = ((id_m1[0] - id_m1[last]) / id_m1[0]) / ((v(vdd)[0] - v(vdd)[last]) / v(vdd)[0])
+let sweep_idd = -1000 * i(vdd)[0]
+set sweep_idd = "$&sweep_idd"
+let sensitivity = ((id_m1[0] - id_m1[last]) / id_m1[0]) / ((v(vdd)[0] - v(vdd)[last]) / v(vdd)[0])
+set sensitivity = "$&sensitivity"
 * source to drain, positive when the PMOS conducts
-let feed_vds_v = v(vdd)[0] - v(xlna.xtop.xcore_pf)[0]
-let feed_vds_low_v = v(vdd)[last] - v(xlna.xtop.xcore_pf)[last]
-echo "idd_ma = $&idd_ma"
-echo "id_m1_ma = $&id_m1_ma"
-if (idd_ma ge 1.5) and (idd_ma le 5.0)
-  echo "supply_sensitivity = $&supply_sensitivity"
-  echo "feed_vds_v = $&feed_vds_v"
-  echo "feed_vds_low_v = $&feed_vds_low_v"
-end
+let vds = v(vdd)[0] - v(xlna.xtop.xcore_pf)[0]
+set vds = "$&vds"
+let vds_low = v(vdd)[last] - v(xlna.xtop.xcore_pf)[last]
+set vds_low = "$&vds_low"
+
+* when each ramp ends (s), and the setting each run ends in
+setplot new
+let run = vector(3) + 1
+let ramp_end = vector(3)
+let ramp_end[0] = 1u
+let ramp_end[1] = 100u
+let ramp_end[2] = 0
+let ends_in = vector(3) * 0 + setting
+wrdata ramps.txt ramp_end ends_in
+
+* run 1's end beside the sweep's first point: supply current (mA), M1's current
+* (mA), the sweep's supply current (mA), supply sensitivity, the feed's V_DS at
+* vdd and at 0.9 vdd (V)
+setplot new
+let point = vector(1)
+let idd_end = $end_idd
+let id_m1_end = $end_id_m1
+let idd_sweep = $sweep_idd
+let supply_sensitivity = $sensitivity
+let feed_vds = $vds
+let feed_vds_low = $vds_low
+wrdata sweep.txt idd_end id_m1_end idd_sweep supply_sensitivity feed_vds feed_vds_low
 .endc
 
 .end

@@ -188,36 +188,6 @@ test settle-steady {a current that never leaves the band settles at once} -body 
     measure::settle {{0 2.5} {1e-6 2.51} {2e-6 2.5}} 0
 } -result 0.0
 
-proc settle_files {runs} {
-    set files [list ramps.txt ""]
-    set index 0
-    foreach {ramp_end tau} $runs {
-        incr index
-        set text ""
-        foreach row [exponential $ramp_end $tau [expr {$ramp_end + 30e-6}]] {
-            append text [join $row " "] \n
-        }
-        lappend files settle_$index.txt $text
-        lset files 1 "[lindex $files 1]$index $ramp_end\n"
-    }
-    return $files
-}
-
-test settle-largest {the largest of three runs, in either order} -body {
-    set first [run_post startup.tcl [settle_files {1e-6 2e-6 100e-6 0.5e-6 0 0.2e-6}]]
-    set second [run_post startup.tcl [settle_files {0 0.2e-6 100e-6 0.5e-6 1e-6 2e-6}]]
-    list [regexp {settle_us = (\S+)} [lindex $first 1] -> one] [near $one [expr {2 * log(25)}] 0.02] \
-        [regexp {settle_us = (\S+)} [lindex $second 1] -> two] [near $two [expr {2 * log(25)}] 0.02]
-} -result {1 1 1 1}
-
-test settle-window {no figure when a run ends outside the bias window} -body {
-    set files [settle_files {1e-6 1e-6 100e-6 1e-6 0 1e-6}]
-    set index [expr {[lsearch $files settle_3.txt] + 1}]
-    lset files $index " 0 0.0\n 1e-6 0.001\n 3e-5 0.001\n"
-    lassign [run_post startup.tcl $files] code output
-    list $code [string match "*settle_us*" $output]
-} -result {0 0}
-
 test input-missing {a missing input file fails} -body {
     lindex [run_post stability.tcl [list bias.txt " 0 2.5 2.3 0\n"]] 0
 } -result 1

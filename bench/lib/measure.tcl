@@ -38,16 +38,16 @@ proc measure::table {path columns} {
     return $rows
 }
 
-# A deck's list of runs: exactly $count rows of run number and one time (s)
-proc measure::runs {path count} {
-    set rows [table $path 2]
+# A deck's list of runs: exactly $count rows of run number, one time (s) and
+# $columns - 2 more numbers
+proc measure::runs {path count {columns 2}} {
+    set rows [table $path $columns]
     if {[llength $rows] != $count} {
         error "[file tail $path]: [llength $rows] runs, expected $count"
     }
     return $rows
 }
 
-# idd_ma and id_m1_ma as the deck wrote them: one row, scale first
 # One row: the deck's scale column, supply current and M1's current in mA, and
 # the setting lp the run was made in
 proc measure::bias {path} {
@@ -73,6 +73,11 @@ proc measure::in_window {idd {lp 0}} {
     variable windows
     lassign [dict get $windows [setting $lp]] low high
     expr {$idd >= $low && $idd <= $high}
+}
+
+# Whether two currents agree within share of the first
+proc measure::agree {reference value {share 0.01}} {
+    expr {abs($value - $reference) <= $share * abs($reference)}
 }
 
 proc measure::highest {values} {
