@@ -8,17 +8,26 @@ Cuyvel mode: power-down current and state, wake-up after en rises
 .param lp = 0
 .csparam setting = {lp}
 
-* run 1 raises en at full supply; run 2 ramps the supply with en low, then releases en
+* run 1 raises en at full supply; run 2 ramps the supply with en low, then
+* releases en; both stay in the setting lp. Runs 3 and 4 wake at full supply,
+* then change lp with en high: 0 to 1, then 1 to 0.
 .param supply_start = {vdd}
 .param ramp_time = 1n
 .param t_en = 10u
+* lp_change 1: lp goes from lp_from to lp_to at t_lp; 0: lp stays at the parameter lp
+.param lp_change = 0
+.param lp_from = 0
+.param lp_to = 0
+.param t_lp = 1u
 
 vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
-* en through 1 kohm with a 1 ns edge, from a logic gate on the core's supply
+* en and lp through 1 kohm with a 1 ns edge, from logic gates on the core's supply
 vensrc ensrc 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 ren ensrc en 1k
-* low-power setting: lp at the core's logic supply while the parameter lp is 1
-vlp lp 0 {lp * vdd}
+vlpsrc lpsrc 0 pwl(0 {((1 - lp_change) * lp + lp_change * lp_from) * vdd}
++ {t_lp} {((1 - lp_change) * lp + lp_change * lp_from) * vdd}
++ {t_lp + 1n} {((1 - lp_change) * lp + lp_change * lp_to) * vdd})
+rlp lpsrc lp 1k
 rsource in 0 50
 xpad in vdd 0 pad_esd
 xlna in rfout vdd 0 en lp lna
@@ -30,13 +39,17 @@ cport rfout 0 40f
 set num_threads=1
 set wr_singlescale
 save i(vdd) v(vdd) v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) v(xlna.xtop.xcore_bias_p)
+save v(xlna.xtop.xcore_kick)
 
 * en rises at full supply, after 10 us in power-down
 tran 10n 20u 0 10n
-* time, supply current (A), then each node's distance from its rail in power-down (V)
+* time, supply current (A), each node's distance from its rail in power-down
+* (V), kick (V)
 let idd = -i(vdd)
 let far_p = v(vdd) - v(xlna.xtop.xcore_bias_p)
-wrdata mode_1.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p
+wrdata mode_1.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p v(xlna.xtop.xcore_kick)
+let supply = v(vdd)[length(v(vdd)) - 1]
+set supply = "$&supply"
 
 * 1 us supply ramp with en low, en released 19 us after it ends
 alterparam supply_start = 0
@@ -46,15 +59,48 @@ reset
 tran 10n 30u 0 10n
 let idd = -i(vdd)
 let far_p = v(vdd) - v(xlna.xtop.xcore_bias_p)
-wrdata mode_2.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p
+wrdata mode_2.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p v(xlna.xtop.xcore_kick)
 
-* when en rises in each run, s
+* lp rises 4 us after en, at full supply
+alterparam supply_start = $supply
+alterparam ramp_time = 1n
+alterparam t_en = 0.1u
+alterparam lp_change = 1
+alterparam lp_from = 0
+alterparam lp_to = 1
+alterparam t_lp = 4.1u
+reset
+tran 10n 9u 0 10n
+let idd = -i(vdd)
+let far_p = v(vdd) - v(xlna.xtop.xcore_bias_p)
+wrdata mode_3.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p v(xlna.xtop.xcore_kick)
+
+* lp falls 4 us after en
+alterparam lp_from = 1
+alterparam lp_to = 0
+reset
+tran 10n 9u 0 10n
+let idd = -i(vdd)
+let far_p = v(vdd) - v(xlna.xtop.xcore_bias_p)
+wrdata mode_4.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n) far_p v(xlna.xtop.xcore_kick)
+
+* en runs: when en rises (s), and the setting each run ends in
 setplot new
 let run = vector(2) + 1
 let en_rise = vector(2)
 let en_rise[0] = 10u
 let en_rise[1] = 20u
-wrdata edges.txt en_rise
+let ends_in = vector(2) * 0 + setting
+wrdata edges.txt en_rise ends_in
+
+* lp runs: when lp changes (s), and the setting each run ends in
+setplot new
+let run = vector(2) + 3
+let lp_edge = vector(2) * 0 + 4.1u
+let ends_in = vector(2)
+let ends_in[0] = 1
+let ends_in[1] = 0
+wrdata lp_edges.txt lp_edge ends_in
 .endc
 
 .end

@@ -1,4 +1,5 @@
-# The mode bench's reduction: known answers, worst picks both ways, bad inputs
+# The mode bench's reduction: known answers, worst picks both ways, windows by
+# setting, bad inputs
 
 package require tcltest
 namespace import ::tcltest::*
@@ -31,11 +32,12 @@ proc figure {output name} {
     return $value
 }
 
-# One run: power-down current idd_pd (A) and a net's excursion far (V) on
+# One en run: power-down current idd_pd (A) and a net's excursion far (V) on
 # column net (2 to 5) up to en_rise; after it the current settles as
-# 2.5 mA (1 + 0.5 exp(-(t - en_rise) / tau)). A 10 mA, 1 V spike early in
-# power-down (before the window) must not count.
-proc run_text {en_rise idd_pd far net tau {final 2.5e-3}} {
+# final (1 + 0.5 exp(-(t - en_rise) / tau)), 2.5 mA unless given, and kick
+# (V) sits at kick. A 10 mA, 1 V spike early in power-down (before the window)
+# must not count.
+proc run_text {en_rise idd_pd far net tau {final 2.5e-3} {kick 0.03}} {
     set text ""
     set stop [expr {$en_rise + 20e-6}]
     for {set step 0} {$step <= 6000} {incr step} {
@@ -52,14 +54,40 @@ proc run_text {en_rise idd_pd far net tau {final 2.5e-3}} {
             set current [expr {$final * (1 + 0.5 * exp(-($time - $en_rise) / $tau))}]
             set nets {0.7 1.1 0.7 1.1}
         }
-        append text "$time $current [join $nets]\n"
+        append text "$time $current [join $nets] $kick\n"
     }
     return $text
 }
 
-proc files {first second} {
-    list edges.txt " 1 10e-6\n 2 20e-6\n" mode_1.txt [run_text 10e-6 {*}$first] \
-        mode_2.txt [run_text 20e-6 {*}$second]
+# One lp run: the current sits at from (A) until lp's edge at 4.1 us, then
+# moves to final as final + (from - final) exp(-(t - 4.1 us) / tau), which
+# stays within 2% of final after tau ln(|from - final| / (0.02 final))
+proc lp_text {from final tau} {
+    set text ""
+    for {set step 0} {$step <= 9000} {incr step} {
+        set time [expr {9e-6 * $step / 9000.0}]
+        set current $from
+        if {$time >= 4.1e-6} {
+            set current [expr {$final + ($from - $final) * exp(-($time - 4.1e-6) / $tau)}]
+        }
+        append text "$time $current 0.7 1.1 0.7 1.1 0.1\n"
+    }
+    return $text
+}
+
+# en runs first and second (run_text's arguments), in setting setting; lp
+# runs rise (2.5 to 1.25 mA, into setting 1) and fall (1.25 to 2.5 mA, into
+# setting 0), each {from final tau}
+proc files {first second {setting 0} {rise {2.5e-3 1.25e-3 0.1e-6}} {fall {1.25e-3 2.5e-3 0.2e-6}}} {
+    list edges.txt " 1 10e-6 $setting\n 2 20e-6 $setting\n" \
+        lp_edges.txt " 3 4.1e-6 1\n 4 4.1e-6 0\n" \
+        mode_1.txt [run_text 10e-6 {*}$first] mode_2.txt [run_text 20e-6 {*}$second] \
+        mode_3.txt [lp_text {*}$rise] mode_4.txt [lp_text {*}$fall]
+}
+
+# the value of name in a list of files
+proc file_text {files name} {
+    lindex $files [expr {[lsearch $files $name] + 1}]
 }
 
 test mode-known {known current, excursion and settling come back} -body {
@@ -82,6 +110,49 @@ test mode-sign {a net on the wrong side of its rail counts by its distance} -bod
     near [figure $output pd_float_mv] 40 0.01
 } -result 1
 
+test mode-kick {kick_v is the higher kick at the end of the en runs, in either order} -body {
+    lassign [run_post [files {0.1e-6 0.001 2 1e-7 2.5e-3 0.03} {0.1e-6 0.001 2 1e-7 2.5e-3 0.9}]] code first
+    lassign [run_post [files {0.1e-6 0.001 2 1e-7 2.5e-3 0.9} {0.1e-6 0.001 2 1e-7 2.5e-3 0.03}]] code second
+    list [figure $first kick_v] [figure $second kick_v]
+} -result {0.9 0.9}
+
+test mode-lp-known {lp settling: 0.1 us ln 50 rising, 0.2 us ln 25 falling, the longer} -body {
+    lassign [run_post [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]] code output
+    list $code [near [figure $output lp_settle_us] [expr {0.2 * log(25)}] 0.005] \
+        [string match "*note:*" $output]
+} -result {0 1 0}
+
+test mode-lp-both-orders {the slower lp run is picked whichever it is} -body {
+    set en {0.1e-6 0.001 2 1e-7}
+    lassign [run_post [files $en $en 0 {2.5e-3 1.25e-3 0.4e-6} {1.25e-3 2.5e-3 0.1e-6}]] code rising
+    lassign [run_post [files $en $en 0 {2.5e-3 1.25e-3 0.1e-6} {1.25e-3 2.5e-3 0.4e-6}]] code falling
+    list [near [figure $rising lp_settle_us] [expr {0.4 * log(50)}] 0.005] \
+        [near [figure $falling lp_settle_us] [expr {0.4 * log(25)}] 0.005]
+} -result {1 1}
+
+test mode-lp-own-window {an lp run ending at 1.25 mA fails when marked as ending at full power} -body {
+    set files [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]
+    lset files 3 " 3 4.1e-6 0\n 4 4.1e-6 1\n"
+    lassign [run_post $files] code output
+    list $code [figure $output lp_settle_us] [string match "*note: run 3 ends*setting 0*" $output] \
+        [near [figure $output wake_us] [expr {0.1 * log(25)}] 0.01]
+} -result {0 none 1 1}
+
+test mode-lp-dead {an lp run ending at zero current gives no lp figure, and wake stays} -body {
+    set en {0.1e-6 0.001 2 1e-7}
+    lassign [run_post [files $en $en 0 {2.5e-3 1e-6 0.1e-6}]] code output
+    list $code [figure $output lp_settle_us] [string match "*note: run 3 ends*" $output] \
+        [near [figure $output wake_us] [expr {0.1 * log(25)}] 0.01]
+} -result {0 none 1 1}
+
+test mode-low-power-wake {en runs in low power ending at 1.2 mA give a wake figure} -body {
+    set en {0.1e-6 0.001 2 0.3e-6 1.2e-3}
+    lassign [run_post [files $en $en 1]] code low
+    lassign [run_post [files $en $en 0]] code full
+    list [near [figure $low wake_us] [expr {0.3 * log(25)}] 0.01] [figure $full wake_us] \
+        [string match "*note: run 1 ends*setting 0*" $full]
+} -result {1 none 1}
+
 test mode-average {a current rising linearly across the window averages at its middle} -body {
     set rows {}
     foreach time {0 1e-6 2.5e-6 7e-6 10e-6} {
@@ -94,31 +165,55 @@ test mode-window-uncovered {samples that stop before the window ends fail} -body
     measure::average {{0 1 0 0 0 0} {5e-6 1 0 0 0 0}} 1 5e-6 9.9e-6
 } -returnCodes error -match glob -result {samples cover*}
 
-test mode-dead-run {no wake figure when a run ends outside the bias window} -body {
+test mode-dead-run {no wake figure when an en run ends outside the bias window} -body {
     lassign [run_post [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7 0.1e-3}]] code output
     list $code [figure $output wake_us] [string match "*note: run 2 ends*" $output]
 } -result {0 none 1}
 
-test mode-missing {a missing run file fails} -body {
+test mode-missing {a missing run file fails, en or lp} -body {
     set all [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]
-    lindex [run_post [lrange $all 0 3]] 0
-} -result 1
+    set result {}
+    foreach name {mode_2.txt mode_4.txt edges.txt lp_edges.txt} {
+        set index [lsearch $all $name]
+        lappend result [lindex [run_post [lreplace $all $index [expr {$index + 1}]]] 0]
+    }
+    set result
+} -result {1 1 1 1}
 
-test mode-garbled {a garbled line fails} -body {
+test mode-garbled {a garbled line fails, en or lp} -body {
     set all [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]
-    lset all 5 "[lindex $all 5]1e-5 nan 0 0 0 0\n"
+    set result {}
+    foreach name {mode_2.txt mode_3.txt} {
+        set copy $all
+        set index [expr {[lsearch $copy $name] + 1}]
+        lset copy $index "[lindex $copy $index]1e-5 nan 0 0 0 0 0\n"
+        lappend result [lindex [run_post $copy] 0]
+    }
+    set result
+} -result {1 1}
+
+test mode-columns {a run without its kick column fails} -body {
+    set all [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]
+    lset all [expr {[lsearch $all mode_4.txt] + 1}] "0 0.0025 0 0 0 0\n9e-6 0.0025 0 0 0 0\n"
     lindex [run_post $all] 0
 } -result 1
 
-test mode-columns {a run with a column missing fails} -body {
-    lindex [run_post [list edges.txt " 1 10e-6\n 2 20e-6\n" mode_1.txt "0 0 0 0 0\n" \
-        mode_2.txt "0 0 0 0 0\n"]] 0
-} -result 1
-
-test mode-one-edge {an edges file with one run fails} -body {
+test mode-one-edge {an edges file with one run, or without its setting column, fails} -body {
     set all [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]
-    lset all 1 " 1 10e-6\n"
-    lindex [run_post $all] 0
-} -result 1
+    set one $all
+    lset one 1 " 1 10e-6 0\n"
+    set short $all
+    lset short 1 " 1 10e-6\n 2 20e-6\n"
+    list [lindex [run_post $one] 0] [lindex [run_post $short] 0]
+} -result {1 1}
+
+test mode-lp-edges-garbled {lp runs ending in one setting, or in a setting other than 0 or 1, fail} -body {
+    set all [files {0.1e-6 0.001 2 1e-7} {0.1e-6 0.001 2 1e-7}]
+    set same $all
+    lset same 3 " 3 4.1e-6 1\n 4 4.1e-6 1\n"
+    set half $all
+    lset half 3 " 3 4.1e-6 0.5\n 4 4.1e-6 0\n"
+    list [lindex [run_post $same] 0] [lindex [run_post $half] 0]
+} -result {1 1}
 
 cleanupTests
