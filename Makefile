@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert model mode
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches table pending check-pdk plots budget layout extract layout-plot crossings gnuplot s2p
+.PHONY: all unit test lock tt-benches tt-run table pending check-pdk plots budget layout extract layout-plot crossings gnuplot s2p
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -23,15 +23,33 @@ include model/iip3.mk
 # main job: synthesis and every bench at tt
 all: synth-tt tt-benches table
 
+# the tt benches side by side, TT_JOBS at once, a run folder each (build/sim/BENCH);
+# each bench's output is printed whole when it ends, and any failed bench fails
+TT_JOBS ?= 4
+SIM_DIR ?= build/sim
 tt-benches: check-pdk extract
-	@mkdir -p build; set -e; for bench in $(TT_BENCHES); do \
-	  echo "== signoff sim $$bench at tt"; \
-	  $(SIGNOFF) sim signoff/cuyvel.toml $$bench --corner tt --samples 0 | tee build/sim.$$bench.log; \
-	done
+	@$(MAKE) --no-print-directory tt-run
+
+tt-run:
+	@mkdir -p $(SIM_DIR); start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory --keep-going --output-sync=target -j$(TT_JOBS) \
+	  $(addprefix tt-sim-,$(TT_BENCHES)) || status=1; \
+	echo "== tt benches ($(TT_BENCHES)) took $$(( $$(date +%s) - start )) s"; \
+	test $$status -eq 0 || { echo "== tt benches: at least one failed (logs in $(SIM_DIR)/BENCH.log)"; exit 1; }
+
+tt-sim-%:
+	@rm -rf $(SIM_DIR)/$*; start=$$(date +%s); status=0; \
+	$(SIGNOFF) sim signoff/cuyvel.toml $* --corner tt --samples 0 --out $(SIM_DIR)/$* \
+	  > $(SIM_DIR)/$*.log 2>&1 || status=$$?; \
+	echo "== signoff sim $* at tt ($$(( $$(date +%s) - start )) s)"; cat $(SIM_DIR)/$*.log; \
+	test $$status -eq 0 || { echo "== signoff sim $* at tt failed (exit $$status)"; exit 1; }
 
 table:
 	@echo "== figures at tt (extracted lna_top)"
-	@cat build/signoff/cuyvel.sim.*/spec/table.md | grep -E '^[|]' | awk '!seen[$$0]++'
+	@for bench in $(TT_BENCHES); do \
+	  test -s $(SIM_DIR)/$$bench/spec/table.md || { echo "table: no $(SIM_DIR)/$$bench/spec/table.md"; exit 1; }; \
+	done
+	@cat $(addsuffix /spec/table.md,$(addprefix $(SIM_DIR)/,$(TT_BENCHES))) | grep -E '^[|]' | awk '!seen[$$0]++'
 
 unit: check-pdk
 	$(TCLSH) tests/all.tcl
@@ -103,12 +121,12 @@ gnuplot:
 	  && command -v gnuplot >/dev/null 2>&1 \
 	  || { echo "plots: gnuplot is not installed and could not be installed (build/gnuplot-install.log); install it and run make plots again" >&2; exit 1; }; }
 
-STARTUP_RUN := build/signoff/cuyvel.sim.startup/spec/startup/tt
-MODE_RUN    := build/signoff/cuyvel.sim.mode/spec/mode/tt
+STARTUP_RUN := $(SIM_DIR)/startup/spec/startup/tt
+MODE_RUN    := $(SIM_DIR)/mode/spec/mode/tt
 plots: check-pdk gnuplot
-	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0
+	$(SIGNOFF) sim signoff/cuyvel.toml startup --corner tt --samples 0 --out $(SIM_DIR)/startup
 	gnuplot -e "data='$(STARTUP_RUN)/settle_2.txt'" doc/plots/startup.gp
-	$(SIGNOFF) sim signoff/cuyvel.toml mode --corner tt --samples 0
+	$(SIGNOFF) sim signoff/cuyvel.toml mode --corner tt --samples 0 --out $(SIM_DIR)/mode
 	gnuplot -e "data='$(MODE_RUN)/mode_1.txt'" doc/plots/wakeup.gp
 
 # error budget at tt: the synthesis model against ngspice on the schematic and the

@@ -1,5 +1,5 @@
 # Supply current through the 100 us ramp at tt, from the startup bench's second run
-# usage: gnuplot -e "data='build/signoff/cuyvel.sim.startup/spec/startup/tt/settle_2.txt'" doc/plots/startup.gp
+# usage: gnuplot -e "data='build/sim/startup/spec/startup/tt/settle_2.txt'" doc/plots/startup.gp
 set terminal pngcairo size 640,400 font ",10"
 set output "doc/plots/startup_tt.png"
 set title "Supply current, vdd ramped 0 to 1.8 V in 100 us (tt, extracted lna_top)"

@@ -1,6 +1,6 @@
 # Wake-up at tt: supply current and the bias nets after en rises at full supply,
 # from the mode bench's first run (en through 1 kohm, 1 ns edge, at 10 us)
-# usage: gnuplot -e "data='build/signoff/cuyvel.sim.mode/spec/mode/tt/mode_1.txt'" doc/plots/wakeup.gp
+# usage: gnuplot -e "data='build/sim/mode/spec/mode/tt/mode_1.txt'" doc/plots/wakeup.gp
 set terminal pngcairo size 640,400 font ",10" noenhanced
 set output "doc/plots/wakeup_tt.png"
 set title "Wake-up after en rises at 1.8 V (tt, extracted lna_top)"
