@@ -220,6 +220,31 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        give 1.841 mA, the sum of the transistors' currents; the sweep after the transients
        lands on another solution, which was not traced further. idd_ma of this deck gates no
        row.
+   * - R19
+     - The startup bench's DC sweep of vdd after its transients can land on another DC solution
+       (ss_cold, extracted: 1.870 and 1.907 mA against 1.841 mA), and S and the feed's V_DS came
+       from it.
+     - headroom figure misleads
+     - The circuit is reset before the sweep, which starts from nodesets on bias_p and bias_n at
+       run 1's last point. idd_ma and id_m1_ma come from run 1's end; idd_sweep_ma is printed
+       beside them, and S, feed_vds_v and feed_vds_low_v only where the two agree within 1%.
+       Each run is judged in the bias window of its setting, and prints kick at its end
+       (design note on the startup sweep's DC solution).
+     - ``sim startup`` at tt and ss_cold, lp 0 and 1, on the schematic (scratch copy probing the
+       schematic names): the sweep starts within 0.1% of run 1's end in all four. With the reset
+       taken out, 3.039 against 2.498 mA at tt and 2.093 against 1.845 mA at ss_cold, and the
+       figures are dropped with a note. tests/startup.test. Not yet run on the extracted view.
+   * - R20
+     - A mode run that changes lp with en high ends in the other setting, so one bias window per
+       run fails a correct circuit.
+     - a correct circuit fails the wake row
+     - Runs 3 and 4 wake at full supply and change lp 4 us later (0 to 1, then 1 to 0, 1 ns edge
+       through 1 kohm). Each run is judged in the window of the setting it ends in (edges.txt and
+       lp_edges.txt carry it); lp_settle_us, the longer of the two, is its own figure, and
+       wake_us stays with the en runs. The en runs print kick at their end (kick_v).
+     - ``sim mode`` at tt and ss_cold, lp 0 and 1, on the schematic (scratch copy):
+       lp_settle_us 0.473 at tt and 0.570 at ss_cold. tests/mode.test. Not yet run on the
+       extracted view.
 
 Drawn lna_top
 -------------

@@ -130,10 +130,11 @@ fitted parameters at each corner are in doc/datasheet.md.
 
 ## Commands
 
-    make          # synthesis at tt, the drawn core, then every bench at tt through signoff sim, then the figures
+    make          # synthesis at tt, the drawn core, then every bench at tt through signoff sim (four side by side), then the figures
     make test     # the project's tests: make unit, the drawn core, then signoff run on each configuration, then signoff/pending
 
-`make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
+`make` runs the tt benches side by side (TT_JOBS, 4 by default), each in its run folder build/sim/BENCH with its
+log beside it, prints the time taken and fails if any bench fails. `make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
 `make layout` draws the core and lna_top into build/layout/, `make extract` extracts both with
 `signoff extract` and merges their fingers (build/extracted/), `make synth` runs the synthesis at all
 five corners (writes synth/results.txt; it reads the extracted lna_top's wiring, so it needs `make
