@@ -130,10 +130,11 @@ fitted parameters at each corner are in doc/datasheet.md.
 
 ## Commands
 
-    make          # synthesis at tt, the drawn core, then every bench at tt through signoff sim, then the figures
+    make          # synthesis at tt, the drawn core, then every bench at tt through signoff sim (four side by side), then the figures
     make test     # the project's tests: make unit, the drawn core, then signoff run on each configuration, then signoff/pending
 
-`make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
+`make` runs the tt benches side by side (TT_JOBS, 4 by default), each in its run folder build/sim/BENCH with its
+log beside it, prints the time taken and fails if any bench fails. `make unit` runs the project's own tests (synthesis, measurement code, deck runner, finger merge),
 `make layout` draws the core and lna_top into build/layout/, `make lef` writes lna_top's LEF abstract
 (build/lef/lna_top.lef, Magic's `lef write -hide`, judged by the lef check of `signoff run
 signoff/lna_top.toml`), `make extract` extracts both with
