@@ -92,9 +92,11 @@ xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
 * weak pull-up, well under 1 uA; gate on en_b, so it is off in power-down
 xmsu kick en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-* running bias pulls kick to vss
-xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* running bias pulls kick to vss. 6/1 um, I_b / 3.3 when saturated: at half
+* I_b (lp high) and ff_cold, 2/1 um sank less than xmsu sources, kick stayed
+* at 1.47 V and the injector kept feeding bias_n
+xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Injects from vdd into bias_n only at zero current. Not from bias_p: with
 * bias_p near bias_n (ss_cold) that path shorted the two lines into a dead state.
 xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1

@@ -23,8 +23,8 @@ namespace eval top {
     # line a device (W the whole width in um, split over nf fingers; L in um)
     variable size
     array set size {
-        xrsh   {w 5.73 l 4.0}
-        xrshlp {w 5.73 l 4.0}
+        xrsh   {w 5.73 l 4.72}
+        xrshlp {w 5.73 l 3.22}
         xmsh   {w 60 l 0.15 nf 12}
     }
 }
