@@ -34,13 +34,18 @@ measure::main {
         measure::figure load_re_ohm [dict get $lna load_re_ohm]
     }
 
-    # low power: how far the load at d rose from the full-power setting's
+    # low power: the current and the load at d against the full-power setting's
     if {[deck::setting] == 1} {
-        set full [deck::run lna_full $directory \
+        # in a folder of its own, so that its s11.txt leaves this run's alone
+        set other [file join $directory full_power]
+        file mkdir $other
+        set full [deck::run lna_full $other \
             [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
             [dict create mixer_r $resistance mixer_c $capacitance lp 0]]
         deck::require lna_full $full {idd_ma load_re_ohm}
         if {[measure::in_window $idd 1] && [measure::in_window [dict get $full idd_ma] 0]} {
+            measure::figure idd_full_ma [dict get $full idd_ma]
+            measure::figure idd_ratio [expr {$idd / [dict get $full idd_ma]}]
             measure::figure load_full_re_ohm [dict get $full load_re_ohm]
             measure::figure load_rise_db [measure::ratio_db \
                 [dict get $lna load_re_ohm] [dict get $full load_re_ohm]]
