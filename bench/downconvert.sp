@@ -6,6 +6,10 @@ Cuyvel downconvert: the whole receive path in one transient
 .include parts/mixer25.sp
 .include parts/lo4.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+.csparam setting = {lp}
+
 * -40 dBm available at 2.4 GHz: 6.32 mV peak open circuit
 vdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 6.3246m 2.4G)
@@ -60,9 +64,6 @@ let phase_i = cph(fundamental_re + j(fundamental_im))
 let fundamental_in = v(bbqp) - v(bbqn)
 .include lib/fundamental.ctl
 
-* setting: 0 full power, 1 low power (signoff's at key sets it)
-.param lp = 0
-.csparam setting = {lp}
 let if_ok = if_ok * fundamental_ok
 let if_q_mv = 1000 * fundamental_mag
 let if_phase_deg = 180 / pi * (cph(fundamental_re + j(fundamental_im)) - phase_i)

@@ -6,6 +6,9 @@ Cuyvel iip3_mixer: two tones at 2.410 and 2.415 GHz with the mixer switching
 .include parts/mixer25.sp
 .include parts/lo4.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+
 * level: available power of each tone, dBm (signoff sim --at level=...)
 * The products fall at 2.405 and 2.420 GHz, clear of the LO's own products.
 .param power_dbm = {level}
@@ -33,8 +36,6 @@ save v(rfout) v(xlna.g) v(xlna.s) i(vdd) l.xlna.xls.lcoil#branch
 tran 2p 500n 90n 2p
 .include iip3_tones.ctl
 
-* setting: 0 full power, 1 low power (signoff's at key sets it)
-.param lp = 0
 .endc
 
 .end

@@ -4,6 +4,9 @@ Cuyvel iip3_rc: two tones at 2.410 and 2.415 GHz into the mixer port's R and C
 .include ../ip/coil.sp
 .include parts/pad_esd.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+
 * level: available power of each tone, dBm; mixer_r, mixer_c: the RF port at
 * this corner as the volterra bench prints it (signoff sim --at)
 .param power_dbm = {level}
@@ -30,8 +33,6 @@ save v(rfout) v(xlna.g) v(xlna.s) i(vdd) l.xlna.xls.lcoil#branch
 tran 2p 500n 90n 2p
 .include iip3_tones.ctl
 
-* setting: 0 full power, 1 low power (signoff's at key sets it)
-.param lp = 0
 .endc
 
 .end

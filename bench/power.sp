@@ -6,6 +6,9 @@ Cuyvel power: supply power with the LO running
 .include parts/mixer25.sp
 .include parts/lo4.sp
 
+* setting: 0 full power, 1 low power (signoff's at key sets it)
+.param lp = 0
+
 vdd vdd 0 {vdd}
 vsource source 0 dc 0
 rsource source in 50
@@ -36,8 +39,6 @@ let vdd_value = v(vdd)[0]
 let fundamental_in = i(l.xlna.xls.lcoil)
 .include lib/fundamental.ctl
 
-* setting: 0 full power, 1 low power (signoff's at key sets it)
-.param lp = 0
 let id_m1_ma = 1000 * fundamental_re / 2
 let power_mw = vdd_value * idd_ma
 echo "idd_ma = $&idd_ma"
