@@ -557,14 +557,14 @@ proc bias_half {X0 Y0} {
     bias::rect metal1 [expr {$x + 0.05}] [expr {22.1 + $rs_length}] [expr {$x + 0.55}] $th
     bias::via1 [expr {$x + 0.3}] $tl $th
 
-    # Start-up sense MSS: kick to vss, gate bias_n
+    # Start-up sense MSS: kick to vss, gate bias_n; one 6 um finger, up to y 26.44
     set x 63.5
-    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 2 l 1 nf 1 guard 0 topc 0 botc 1}
+    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 6 l 1 nf 1 guard 0 topc 0 botc 1}
     bias::rect metal1 [expr {$x + 0.59}] 15.0 [expr {$x + 0.99}] 20.28
     bias::via1 [expr {$x + 0.79}] 15.0 15.5
-    bias::rect metal1 [expr {$x + 0.03}] 22.4 [expr {$x + 0.26}] 33.5
+    bias::rect metal1 [expr {$x + 0.03}] 26.4 [expr {$x + 0.26}] 33.5
     bias::via1 [expr {$x + 0.145}] 33.0 33.5
-    bias::rect metal1 [expr {$x + 1.32}] 22.4 [expr {$x + 1.55}] 34.5
+    bias::rect metal1 [expr {$x + 1.32}] 26.4 [expr {$x + 1.55}] 34.5
     bias::via1 [expr {$x + 1.435}] 34.0 34.5
 
     # Start-up injector MSI: bias_n from vdd, gate kick
