@@ -251,7 +251,7 @@ Drawn lna_top
 
 lna but for its coils is drawn as lna_top (layout/lna_top.tcl, lna_core as a subcell), clean in
 DRC and matching in LVS, 25,368 um2, with top_bias (M1's current on the block alone, ideal coils
-outside) 1.70 to 3.30 mA over the corners (``signoff run signoff/lna_top.toml``, SIGNOFF PASS).
+outside) 1.71 to 3.27 mA over the corners (``signoff run signoff/lna_top.toml``, SIGNOFF PASS).
 Drawing it removed the wire-load estimates (60 fF at Cin's plate, 20 fF at the gate, 60 fF at d,
 20 fF at rfout) in favour of the drawn wiring and the units' perimeter: at the old Lg and Ls,
 S11 went from -24.9 to -20.2 dB and the tank's peak rose to 2.48 GHz. Lg 10.5 nH and Ls 0.51 nH

@@ -68,8 +68,8 @@ signoff/cuyvel.toml`, and `sim BENCH` is `signoff sim signoff/cuyvel.toml BENCH 
 | wake-up after en rises, worst corner (ss_cold) | 1.38 us | <= 2 us (project row wake) | signoff run (mode), extracted |
 | farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | <= 50 mV (project row pd_float) | signoff run (mode), extracted |
 | area of lna_top (all but the coils), and of lna_core inside it | 25,368 um2 (256.24 x 99.00 um); 14,726 um2 | (design figure) | `signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml` |
-| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.70 to 3.30 mA over the corners) | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
-| M1's current on the core alone | 2.38 mA (1.70 mA at ss_cold, 0.20 mA over the 1.5 mA floor) | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
+| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.71 to 3.27 mA over the corners) | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
+| M1's current on the core alone | 2.38 mA (1.71 mA at ss_cold, 0.21 mA over the 1.5 mA floor) | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
 
 The same benches at the other corners (extracted, from the same `signoff run`):
 
