@@ -43,9 +43,11 @@ measure::main {
             [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
             [dict create mixer_r $resistance mixer_c $capacitance lp 0]]
         deck::require lna_full $full {idd_ma load_re_ohm}
+        # the current ratio is judged whatever the windows say: a setting that
+        # fails to halve the current moves both currents out of their windows
+        measure::figure idd_full_ma [dict get $full idd_ma]
+        measure::figure idd_ratio [expr {$idd / [dict get $full idd_ma]}]
         if {[measure::in_window $idd 1] && [measure::in_window [dict get $full idd_ma] 0]} {
-            measure::figure idd_full_ma [dict get $full idd_ma]
-            measure::figure idd_ratio [expr {$idd / [dict get $full idd_ma]}]
             measure::figure load_full_re_ohm [dict get $full load_re_ohm]
             measure::figure load_rise_db [measure::ratio_db \
                 [dict get $lna load_re_ohm] [dict get $full load_re_ohm]]
