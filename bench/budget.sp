@@ -54,14 +54,23 @@ echo "m1_n = $&m1_n"
 echo "m1_cgb_ff = $&m1_cgb_ff"
 echo "m1_vgs = $&m1_vgs"
 echo "m1_vds = $&m1_vds"
-let rsh_ohm = @r.xlna.xtop.xrsh.rbody[r] + @r.xlna.xtop.xrsh.rhead[r]
+* Rsh in two segments: xrsh always, xrshlp through the switch xmsh (open while
+* lp is high); bench/budget.tcl takes the load each setting has
+let rsh_a_ohm = @r.xlna.xtop.xrsh.rbody[r] + @r.xlna.xtop.xrsh.rhead[r]
+let rsh_b_ohm = @r.xlna.xtop.xrshlp.rbody[r] + @r.xlna.xtop.xrshlp.rhead[r]
+let rsh_switch_ms = 1000 * @m.xlna.xtop.xmsh.msky130_fd_pr__pfet_01v8[gds]
+let lp_v = v(lp)
+set rshb = "$&rsh_b_ohm"
 * Cin and Cc are arrays of units
 let cin_pf = 1e12 * (@c.xlna.xtop.xcin1.c1[capacitance] + @c.xlna.xtop.xcin2.c1[capacitance] + @c.xlna.xtop.xcin3.c1[capacitance] + @c.xlna.xtop.xcin4.c1[capacitance])
 let cc_pf = 1e12 * (@c.xlna.xtop.xcc1.c1[capacitance] + @c.xlna.xtop.xcc2.c1[capacitance])
 let ct_pf = 1e12 * @c.xlna.xtop.xct.c1[capacitance]
 let rport_ohm = @rport[resistance]
 let cport_ff = 1e15 * @cport[capacitance]
-echo "rsh_ohm = $&rsh_ohm"
+echo "rsh_a_ohm = $&rsh_a_ohm"
+echo "rsh_b_ohm = $&rsh_b_ohm"
+echo "rsh_switch_ms = $&rsh_switch_ms"
+echo "lp_v = $&lp_v"
 echo "cin_pf = $&cin_pf"
 echo "cc_pf = $&cc_pf"
 echo "ct_pf = $&ct_pf"
@@ -83,6 +92,12 @@ let hgain = mag(v(rfout)[0]) / 2
 let vgs_v = mag(v(xlna.g)[0] - v(xlna.s)[0])
 let vc_v = mag(v(xlna.xtop.xcore.c)[0])
 let vd_v = mag(v(xlna.d)[0])
+* the second segment's branch at d (xrshlp into the switch), as a parallel R and C
+let yseg = (v(xlna.d)[0] - v(xlna.xtop.rshlp)[0]) / ($rshb * v(xlna.d)[0])
+let seg_r_ohm = 1 / real(yseg)
+let seg_c_ff = 1e15 * imag(yseg) / (2 * pi * 2.40e9)
+echo "seg_r_ohm = $&seg_r_ohm"
+echo "seg_c_ff = $&seg_c_ff"
 echo "vgs_v = $&vgs_v"
 echo "vc_v = $&vc_v"
 echo "vd_v = $&vd_v"
@@ -119,8 +134,10 @@ let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rb
 let m1_body = m1_body / source
 let m2 = onoise.m.xlna.xtop.xcore.xm2.msky130_fd_pr__nfet_01v8^2 / source
 
-* tank shunt and bias feed
-let rsh = (onoise_r.xlna.xtop.xrsh.rbody^2 + onoise_r.xlna.xtop.xrsh.rhead^2) / source
+* tank shunt (both segments and the segment's switch) and bias feed
+let rsh = onoise_r.xlna.xtop.xrsh.rbody^2 + onoise_r.xlna.xtop.xrsh.rhead^2
+let rsh = rsh + onoise_r.xlna.xtop.xrshlp.rbody^2 + onoise_r.xlna.xtop.xrshlp.rhead^2
+let rsh = (rsh + onoise.m.xlna.xtop.xmsh.msky130_fd_pr__pfet_01v8^2) / source
 let rb = (onoise_r.xlna.xtop.xcore.xrb.rbody^2 + onoise_r.xlna.xtop.xcore.xrb.rhead^2) / source
 
 * bias: replica, cascode line, mirror, constant-gm pair, start-up

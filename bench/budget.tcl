@@ -1,11 +1,13 @@
 # Error budget at tt (make budget): the synthesis model against ngspice at the built sizes,
-# on the schematic (bench/budget.sp) and on the extracted lna_top (bench/budget_extracted.tcl).
-# The design point comes from ip/lna.sp, ip/lna_top.sp and ip/lna_core.sp, M1's current, Rsh,
-# Cin, Cc and the port from the operating point of the same ngspice run.
+# on the schematic (bench/budget.sp) and on the extracted lna_top (bench/budget_extracted.tcl),
+# in both settings: full power (lp 0) first, then low power (lp 1).
+# The design point comes from ip/lna.sp, ip/lna_top.sp and ip/lna_core.sp, M1's current, Rsh's
+# segments, Cin, Cc and the port from the operating point of the same ngspice run.
 # usage, from the project root after make synth-tt extract: tclsh bench/budget.tcl
 
 source synth/design.tcl
 source synth/netlist.tcl
+source bench/budget_extracted.tcl
 
 set limits {nf_db 0.3 zin_percent 10.0}
 set extracted build/extracted/lna_top.merged.spice
@@ -61,14 +63,57 @@ proc zin_verdict {script_re script_im spice_re spice_im limit} {
     list $percent [expr {$percent <= $limit ? "pass" : "miss"}]
 }
 
+# The deck's setting from lp's own voltage: lp_v above half the supply is lp high
+proc deck_setting {op vdd} {
+    if {![dict exists $op lp_v]} {
+        error "the deck printed no lp_v"
+    }
+    expr {[dict get $op lp_v] > 0.5 * $vdd ? 1 : 0}
+}
+
+# The load Rsh in a setting (ohm), from the segments' figures of the deck:
+# xrsh (rsh_a_ohm) in parallel with xrshlp (rsh_b_ohm) in series with its switch
+# (rsh_switch_ms, its conductance) while lp is low, xrsh alone while lp is high
+proc load_ohm {lp op} {
+    foreach name {rsh_a_ohm rsh_b_ohm rsh_switch_ms} {
+        if {![dict exists $op $name]} {
+            error "no $name: Rsh's segment is missing"
+        }
+        if {![string is double -strict [dict get $op $name]]} {
+            error "$name is '[dict get $op $name]', no number"
+        }
+    }
+    set a [dict get $op rsh_a_ohm]
+    set b [dict get $op rsh_b_ohm]
+    if {$a <= 0 || $b <= 0} {
+        error "Rsh's segments are $a and $b ohm"
+    }
+    switch -- $lp {
+        0 {
+            set g [dict get $op rsh_switch_ms]
+            if {$g <= 0} {
+                error "the segment's switch conducts [format %g $g] mS while lp is low"
+            }
+            set branch [expr {$b + 1e3 / $g}]
+            return [expr {$a * $branch / ($a + $branch)}]
+        }
+        1 {
+            return [expr {double($a)}]
+        }
+        default {
+            error "setting lp is '$lp', neither 0 nor 1"
+        }
+    }
+}
+
 # script options for one view
-proc options_for {point op wiring} {
+proc options_for {point op wiring lp} {
     set options [dict merge $design::options [dict create \
         -current [expr {[dict get $op m1_id_ma] * 1e-3}] -length [expr {[dict get $point m1_l] * 1e-6}] \
         -cgs kit -rgate [dict get $point rgate] -lstrap [dict get $point lstrap] \
         -cin [expr {[dict get $op cin_pf] * 1e-12}] \
         -m2_width [expr {[dict get $point m2_w] * 1e-6}] \
-        -rsh [dict get $op rsh_ohm] -ld [dict get $point ld] -cc [expr {[dict get $op cc_pf] * 1e-12}] \
+        -rsh [load_ohm $lp $op] -ld [dict get $point ld] -cc [expr {[dict get $op cc_pf] * 1e-12}] \
         -rport [dict get $op rport_ohm] -ct [expr {[dict get $op ct_pf] * 1e-12}] \
         -cport [expr {[dict get $op cport_ff] * 1e-15}]]]
     design::with_wiring $options $wiring
@@ -116,20 +161,36 @@ proc main {} {
     # wiring of the drawn nets by the model's roles (netlist::wiring's lna_top names)
     set wiring [netlist::wiring $extracted]
 
-    set required {m1_id_ma m1_gm_ms rsh_ohm cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im
-                  gain_d_db vgs_v vd_v zdd_ohm}
-    set views [dict create \
-        schematic [dict create run "ngspice -b bench/budget.sp" \
-            op [figures [run {ngspice -b bench/budget.sp}] $required "ngspice -b bench/budget.sp"] wiring {}] \
-        extracted [dict create run "tclsh bench/budget_extracted.tcl" \
-            op [figures [run {tclsh bench/budget_extracted.tcl}] $required "tclsh bench/budget_extracted.tcl"] \
-            wiring $wiring]]
+    set required {m1_id_ma m1_gm_ms gain_db rsh_a_ohm rsh_b_ohm rsh_switch_ms lp_v seg_r_ohm seg_c_ff
+                  cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im gain_d_db vgs_v vd_v zdd_ohm}
+    # the schematic deck in each setting, written out beside the extracted one's
+    set handle [open bench/budget.sp r]
+    set schematic [::read $handle]
+    close $handle
+    file mkdir build/budget
+    set views {}
+    foreach lp {0 1} {
+        set deck [expr {$lp ? "build/budget/schematic_lp1.sp" : "bench/budget.sp"}]
+        if {$lp} {
+            set handle [open $deck w]
+            puts -nonewline $handle [budget::setting_deck $schematic $lp]
+            close $handle
+        }
+        set label [expr {$lp ? " lp=1" : ""}]
+        dict set views schematic$label [dict create lp $lp run "ngspice -b $deck" \
+            op [figures [run [list ngspice -b $deck]] $required "ngspice -b $deck"] wiring {}]
+        dict set views extracted$label [dict create lp $lp run "tclsh bench/budget_extracted.tcl $lp" \
+            op [figures [run [list tclsh bench/budget_extracted.tcl $lp]] $required \
+                "tclsh bench/budget_extracted.tcl $lp"] wiring $wiring]
+    }
 
-    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g, Ct %gx%g, Cc %d units %g um2, Cin %d units %g um2" \
+    puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g and w %g l %g through a %g/%g um switch (nf %d), Ct %gx%g, Cc %d units %g um2, Cin %d units %g um2" \
         [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
         [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
         [expr {[dict get $point ls] * 1e9}] [expr {[dict get $point lstrap] * 1e12}] [dict get $point rgate] \
         [expr {[dict get $point ld] * 1e9}] [dict get $point rsh_w] [dict get $point rsh_l] \
+        [dict get $point rshlp_w] [dict get $point rshlp_l] [dict get $point msh_w] [dict get $point msh_l] \
+        [expr {int([dict get $point msh_nf])}] \
         [dict get $point ct_w] [dict get $point ct_l] [expr {int([dict get $point cc_units])}] \
         [dict get $point cc_area] [expr {int([dict get $point cin_units])}] [dict get $point cin_area]]
     puts -nonewline "extracted wiring (F):"
@@ -142,11 +203,23 @@ proc main {} {
     set total 0
     dict for {view setting} $views {
         set op [dict get $setting op]
-        set options [options_for $point $op [dict get $setting wiring]]
-        lassign [model $device $options $point] design result
+        set lp [dict get $setting lp]
         set run [dict get $setting run]
-        puts [format "%s: %s, M1 %.4f mA, Rsh %.2f ohm, Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
-            $view $run [dict get $op m1_id_ma] [dict get $op rsh_ohm] [dict get $op cin_pf] \
+        if {[deck_setting $op 1.8] != $lp} { ;# tt's supply
+            error "$run ran with lp at [dict get $op lp_v] V, not in setting lp $lp"
+        }
+        set options [options_for $point $op [dict get $setting wiring] $lp]
+        lassign [model $device $options $point] design result
+        set load [load_ohm $lp $op]
+        if {$lp == 0} {
+            set parts [format "xrsh %.2f || (xrshlp %.2f + switch %.2f)" [dict get $op rsh_a_ohm] \
+                [dict get $op rsh_b_ohm] [expr {1e3 / [dict get $op rsh_switch_ms]}]]
+        } else {
+            set parts [format "xrsh %.2f alone; the opened xrshlp still adds %.0f ohm || %.2f fF at d, not in the model" \
+                [dict get $op rsh_a_ohm] [dict get $op seg_r_ohm] [dict get $op seg_c_ff]]
+        }
+        puts [format "%s: %s, lp %d, M1 %.4f mA, Rsh %.2f ohm (%s), Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
+            $view $run $lp [dict get $op m1_id_ma] $load $parts [dict get $op cin_pf] \
             [dict get $op ct_pf] [dict get $op cc_pf] [dict get $op rport_ohm] [dict get $op cport_ff]]
 
         # NF
@@ -168,11 +241,11 @@ proc main {} {
         puts [format "%s zin_ohm: script %.2f %+.2fj, ngspice %.2f %+.2fj, |difference| / |Zin| %.1f %%, limit %.0f %%: %s" \
             $view $re $im $spice_re $spice_im $percent [dict get $limits zin_percent] $verdict]
 
-        # shares of F - 1, where ngspice prints the same group
+        # shares of F - 1, where ngspice prints the same group; M2's term first
         set shares [dict get $result shares]
         set line "$view shares of F - 1 (script/ngspice):"
-        foreach {name spice} {lg_loss lg_loss gate_resistance gate_resistance ls_loss ls_loss \
-                              m1 m1 m2 m2 rsh rsh ld_loss ld_loss} {
+        foreach {name spice} {m2 m2 m1 m1 lg_loss lg_loss gate_resistance gate_resistance ls_loss ls_loss \
+                              rsh rsh ld_loss ld_loss} {
             set value [expr {$name eq "m1" ? [dict get $shares m1_channel] + [dict get $shares m1_gate]
                              : [dict get $shares $name]}]
             append line [format " %s %.3f/%s" $name $value \

@@ -1,14 +1,19 @@
 Cuyvel error budget on the extracted lna_top: M1's bias, match, and the shares of Lg, M1 and M2
 
 * written out by bench/budget_extracted.tcl, which puts the merged extracted
-* netlist's names for M1, M2 and Rsh in place of M1_NAME, M2_NAME and RSH_NAME,
-* and the sums over the units of Cin, Cc and Ct in place of CIN_SUM, CC_SUM, CT_SUM
+* netlist's names for M1, M2, Rsh's two segments and the segment's switch in
+* place of M1_NAME, M2_NAME, RSH_NAME, RSHLP_NAME and MSH_NAME, the net between
+* the segment and its switch in place of SEG_NET, and the sums over the units
+* of Cin, Cc and Ct in place of CIN_SUM, CC_SUM, CT_SUM
 .include build/synth/tt/header.spice
 .include ip/lna.sp
 .include EXTRACTED
 .include ip/coil.sp
 .include bench/parts/pad_esd.sp
 .option wnflag=1
+
+* setting: 0 full power, 1 low power (bench/budget_extracted.tcl sets it)
+.param lp = 0
 
 vdd vdd 0 {vdd}
 * the source drives every run but the last, which puts 1 A into d instead
@@ -36,13 +41,21 @@ let m1_gm_ms = 1000 * @m.xlna.xtop.M1_NAME.msky130_fd_pr__nfet_01v8[gm]
 echo "m1_gm_ms = $&m1_gm_ms"
 echo "idd_ma = $&idd_ma"
 echo "m1_id_ma = $&m1_id_ma"
-let rsh_ohm = @r.xlna.xtop.RSH_NAME.x0.rbody[r] + @r.xlna.xtop.RSH_NAME.x0.rhead[r]
+* Rsh in two segments, the second through its switch (open while lp is high)
+let rsh_a_ohm = @r.xlna.xtop.RSH_NAME.x0.rbody[r] + @r.xlna.xtop.RSH_NAME.x0.rhead[r]
+let rsh_b_ohm = @r.xlna.xtop.RSHLP_NAME.x0.rbody[r] + @r.xlna.xtop.RSHLP_NAME.x0.rhead[r]
+let rsh_switch_ms = 1000 * @m.xlna.xtop.MSH_NAME.msky130_fd_pr__pfet_01v8[gds]
+let lp_v = v(lp)
+set rshb = "$&rsh_b_ohm"
 let cin_pf = 1e12 * (CIN_SUM)
 let cc_pf = 1e12 * (CC_SUM)
 let ct_pf = 1e12 * (CT_SUM)
 let rport_ohm = @rport[resistance]
 let cport_ff = 1e15 * @cport[capacitance]
-echo "rsh_ohm = $&rsh_ohm"
+echo "rsh_a_ohm = $&rsh_a_ohm"
+echo "rsh_b_ohm = $&rsh_b_ohm"
+echo "rsh_switch_ms = $&rsh_switch_ms"
+echo "lp_v = $&lp_v"
 echo "cin_pf = $&cin_pf"
 echo "cc_pf = $&cc_pf"
 echo "ct_pf = $&ct_pf"
@@ -63,6 +76,12 @@ let hgain = mag(v(rfout)[0]) / 2
 let vgs_v = mag(v(xlna.g)[0] - v(xlna.s)[0])
 let vc_v = mag(v(xlna.xtop.xcore_c)[0])
 let vd_v = mag(v(xlna.d)[0])
+* the second segment's branch at d (the segment into its switch), as a parallel R and C
+let yseg = (v(xlna.d)[0] - v(xlna.xtop.SEG_NET)[0]) / ($rshb * v(xlna.d)[0])
+let seg_r_ohm = 1 / real(yseg)
+let seg_c_ff = 1e15 * imag(yseg) / (2 * pi * 2.40e9)
+echo "seg_r_ohm = $&seg_r_ohm"
+echo "seg_c_ff = $&seg_c_ff"
 echo "vgs_v = $&vgs_v"
 echo "vc_v = $&vc_v"
 echo "vd_v = $&vd_v"

@@ -4,13 +4,17 @@ namespace eval netlist {
     variable suffixes {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
     # role {file instance parameter}: lna holds the coils and the two estimates
-    # that stay off the drawn block, lna_top the block's capacitors and Rsh
+    # that stay off the drawn block, lna_top the block's capacitors and Rsh.
+    # Rsh is two segments: xrsh always, xrshlp through the switch xmsh, opened
+    # while lp is high
     variable roles {
         m1_w {core xm1 w}  m1_l {core xm1 l}  m1_nf {core xm1 nf}
         m2_w {core xm2 w}  m2_l {core xm2 l}  m2_nf {core xm2 nf}
         lg {lna xlg l}  ls {lna xls l}  rgate {lna rgate value}  ld {lna xld l}
         lstrap {lna lstrap value}
         rsh_w {top xrsh w}  rsh_l {top xrsh l}  ct_w {top xct w}  ct_l {top xct l}
+        rshlp_w {top xrshlp w}  rshlp_l {top xrshlp l}
+        msh_w {top xmsh w}  msh_l {top xmsh l}  msh_nf {top xmsh nf}
     }
     # MIM capacitors drawn as arrays of units: role {file unit-name prefix}, the
     # units named prefix1, prefix2, ...

@@ -42,4 +42,69 @@ test budget-zin-zero {ngspice's Zin at zero cannot be judged} -body {
     zin_verdict 1 1 0 0 10.0
 } -returnCodes error -result {ngspice's Zin is zero}
 
+# settings: the deck's setting line, the setting the deck ran in, the load each has
+proc case_text {name} {
+    set handle [open [file join $::root tests cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test budget-setting-deck {the one .param lp = 0 line is set, nothing else moves} -body {
+    set text [budget::setting_deck [case_text budget_deck_lp.sp] 1]
+    list [regexp -all -line {^\.param lp = 1$} $text] [regexp -all -line {^\.param lpx = 0$} $text] \
+        [regexp -all -line {^\* \.param lp = 0 in a comment stays$} $text] \
+        [string equal [budget::setting_deck [case_text budget_deck_lp.sp] 0] [case_text budget_deck_lp.sp]]
+} -result {1 1 1 1}
+
+test budget-setting-deck-missing {a deck without its setting line fails} -body {
+    budget::setting_deck [case_text budget_deck_no_lp.sp] 1
+} -returnCodes error -result {the deck has 0 lines '.param lp = 0', not one}
+
+test budget-setting-deck-twice {a deck with two setting lines fails} -body {
+    budget::setting_deck "[case_text budget_deck_lp.sp]\n.param lp = 0\n" 1
+} -returnCodes error -result {the deck has 2 lines '.param lp = 0', not one}
+
+test budget-setting-deck-value {a setting other than 0 or 1 fails} -body {
+    budget::setting_deck [case_text budget_deck_lp.sp] 2
+} -returnCodes error -result {setting lp is '2', neither 0 nor 1}
+
+test budget-deck-setting {lp's voltage gives the setting the deck ran in; none fails} -body {
+    list [deck_setting {lp_v 1.8} 1.8] [deck_setting {lp_v 0} 1.8] [deck_setting {lp_v 0.6} 1.8] \
+        [catch {deck_setting {nf_db 2.7} 1.8} message] $message
+} -result {1 0 0 1 {the deck printed no lp_v}}
+
+# 1 / 20 mS is 50 ohm: 300 || (250 + 50) = 150, and 250 || (300 + 50) = 145.83
+test budget-load {both segments and the switch while lp is low, xrsh alone while high, in both orders} -body {
+    lmap case {{0 300 250 20} {0 250 300 20} {1 300 250 20} {1 250 300 1e-6}} {
+        lassign $case lp a b g
+        format %.2f [load_ohm $lp [dict create rsh_a_ohm $a rsh_b_ohm $b rsh_switch_ms $g]]
+    }
+} -result {150.00 145.83 300.00 250.00}
+
+test budget-load-missing-segment {a deck without the second segment fails} -body {
+    load_ohm 0 {rsh_a_ohm 340 rsh_switch_ms 20}
+} -returnCodes error -result {no rsh_b_ohm: Rsh's segment is missing}
+
+test budget-load-missing-switch {a deck without the segment's switch fails, in either setting} -body {
+    list [catch {load_ohm 1 {rsh_a_ohm 340 rsh_b_ohm 255}} message] $message
+} -result {1 {no rsh_switch_ms: Rsh's segment is missing}}
+
+test budget-load-open-switch {a switch that does not conduct while lp is low fails} -body {
+    load_ohm 0 {rsh_a_ohm 340 rsh_b_ohm 255 rsh_switch_ms 0}
+} -returnCodes error -result {the segment's switch conducts 0 mS while lp is low}
+
+test budget-load-garbled {a segment that is no number fails} -body {
+    load_ohm 1 {rsh_a_ohm 34x rsh_b_ohm 255 rsh_switch_ms 20}
+} -returnCodes error -result {rsh_a_ohm is '34x', no number}
+
+test budget-extracted-names {the extracted block's devices by their nets: both segments, the switch, not lp's inverter} -body {
+    set names [budget::extracted_names [case_text budget_top_extracted.spice]]
+    lmap key {M1_NAME M2_NAME RSH_NAME RSHLP_NAME MSH_NAME SEG_NET CIN_SUM CC_SUM CT_SUM} {dict get $names $key}
+} -result {x7 x20 x140 x129 x45 rshlp {@c.xlna.xtop.x6.c1[capacitance] + @c.xlna.xtop.x171.c1[capacitance]} {@c.xlna.xtop.x47.c1[capacitance]} {@c.xlna.xtop.x118.c1[capacitance]}}
+
+test budget-extracted-no-segment {an extracted block without the second segment fails} -body {
+    budget::extracted_names [case_text budget_top_extracted_no_rshlp.spice] case
+} -returnCodes error -result {no RSHLP_NAME device in case}
+
 cleanupTests

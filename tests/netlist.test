@@ -23,7 +23,8 @@ test netlist-point {the test netlists give their sizes, continuation lines and e
     set point [netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
         [file join $cases netlist_core.sp]]
     set expected {m1_w 300 m1_l 0.15 m1_nf 70 m2_w 200 m2_l 0.25 m2_nf 44 lg 9.1e-9 ls 0.61e-9
-                  rgate 1.5 ld 2.9e-9 lstrap 3e-12 rsh_w 6.5 rsh_l 2.2 ct_w 21 ct_l 22}
+                  rgate 1.5 ld 2.9e-9 lstrap 3e-12 rsh_w 6.5 rsh_l 2.2 ct_w 21 ct_l 22
+                  rshlp_w 6.5 rshlp_l 1.7 msh_w 48 msh_l 0.15 msh_nf 8}
     set wrong {}
     dict for {role value} $expected {
         if {![dict exists $point $role] || ![close_to [dict get $point $role] $value 1e-9]} {
@@ -66,6 +67,16 @@ test netlist-missing-instance {a netlist without M2 fails and names it} -body {
     netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
         [file join $cases netlist_core_no_m2.sp]
 } -returnCodes error -match glob -result {no instance xm2 in *netlist_core_no_m2.sp}
+
+test netlist-missing-segment {a lna_top without Rsh's low-power segment fails and names it} -body {
+    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top_no_rshlp.sp] \
+        [file join $cases netlist_core.sp]
+} -returnCodes error -match glob -result {no instance xrshlp in *netlist_top_no_rshlp.sp}
+
+test netlist-missing-switch {a lna_top without the segment's switch fails and names it} -body {
+    netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top_no_switch.sp] \
+        [file join $cases netlist_core.sp]
+} -returnCodes error -match glob -result {no instance xmsh in *netlist_top_no_switch.sp}
 
 test netlist-missing-file {a missing netlist fails} -body {
     netlist::design_point [file join $cases nothing.sp] [file join $cases netlist_top.sp] \

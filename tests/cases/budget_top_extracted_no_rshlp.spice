@@ -1,0 +1,13 @@
+* test netlist: extracted lna_top without the low-power segment of Rsh (X129)
+.subckt lna_top rfin lg_in gate s d vdd vss rfout en lp
+X7 s gate xcore_c vss sky130_fd_pr__nfet_01v8 w=275.2 l=0.15 nf=64
+X20 d xcore_vcas xcore_c vss sky130_fd_pr__nfet_01v8 w=144 l=0.25 nf=32
+X12 xcore_lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
+X45 rshlp lp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
+X140 vdd d vss sky130_fd_pr__res_high_po_5p73 l=4.72
+X6 rfin lg_in sky130_fd_pr__cap_mim_m3_1 l=22 w=22
+X171 rfin lg_in sky130_fd_pr__cap_mim_m3_1 l=22 w=22
+X47 d rfout sky130_fd_pr__cap_mim_m3_1 l=22 w=22
+X118 d vdd sky130_fd_pr__cap_mim_m3_1 l=23.45 w=23.45
+Cw4 d rshlp 0.2f
+.ends lna_top
