@@ -9,7 +9,73 @@ Cc and the port from the operating point of the same run, and prints the model b
 with a pass or a miss against 0.3 dB of NF and 10% of Zin. The Zin figure is |Zin,script -
 Zin,ngspice| / |Zin,ngspice|, the distance between the two over ngspice's magnitude.
 
-## With lna drawn but for its coils
+`make budget` runs both settings: the full-power point (lp low) first, then the low-power point
+(lp high), each on the schematic and on the extracted lna_top, 8 gated figures in all.
+
+## Both settings
+
+All figures in this section are from one `make budget` (ngspice 45, sky130A at tt). The schematic
+lines are `ngspice -b bench/budget.sp` at lp 0 and the same deck with its `.param lp = 0` line set
+to 1 (build/budget/schematic_lp1.sp); the extracted lines are `tclsh bench/budget_extracted.tcl 0`
+and `1` on build/extracted/lna_top.merged.spice (`make extract`). Each run's own operating point
+gives M1's current and the load, and the script checks that lp's voltage in the run matches the
+setting asked for. Both views had the start-up's sense device xmss at 2/1 um, as the layout
+draws it (ip/lna_core.sp now asks for 6/1 um); it carries no signal, and the bias group's share
+of F - 1 is 0.002 on the schematic.
+
+Rsh is two segments (ip/lna_top.sp): xrsh, 340.54 ohm, always across the tank, and xrshlp,
+255.45 ohm, in series with the PMOS switch xmsh, which conducts 20.84 mS (48.0 ohm) while lp is
+low and is open while lp is high. The model's load is xrsh in parallel with xrshlp and the
+switch, 160.46 ohm, at lp 0, and xrsh alone, 340.54 ohm, at lp 1. The opened segment still hangs
+from d through the switch's off capacitance: at 2.40 GHz it adds 19.5 kohm in parallel with
+28.3 fF on the schematic and 9.1 kohm with 42.0 fF on the extracted block (its wiring to vdd
+included). The model leaves that out; it is about 4 % of xrsh's conductance on the extracted block (2 % on
+the schematic).
+synth/synth.mk still gives `make synth` the single resistor of before the split, 162.41 ohm,
+1.2 % over today's 160.46 ohm.
+
+| figure | setting | model | ngspice | difference | limit | |
+|---|---|---|---|---|---|---|
+| NF, schematic | lp low, M1 2.313 mA | 2.602 dB | 2.681 dB | -0.079 dB | 0.3 dB | pass |
+| Zin, schematic | lp low | 39.44 - j31.64 ohm | 41.66 - j28.17 ohm | 8.2 % of \|Zin\| | 10 % | pass |
+| NF, extracted | lp low | 2.617 dB | 2.775 dB | -0.157 dB | 0.3 dB | pass |
+| Zin, extracted | lp low | 45.54 - j8.33 ohm | 48.29 - j5.02 ohm | 8.9 % of \|Zin\| | 10 % | pass |
+| NF, schematic | lp high, M1 1.149 mA | 3.187 dB | 3.355 dB | -0.168 dB | 0.3 dB | pass |
+| Zin, schematic | lp high | 32.65 - j31.29 ohm | 34.67 - j29.56 ohm | 5.8 % of \|Zin\| | 10 % | pass |
+| NF, extracted | lp high | 3.199 dB | 3.466 dB | -0.267 dB | 0.3 dB | pass |
+| Zin, extracted | lp high | 38.77 - j7.49 ohm | 41.36 - j5.95 ohm | 7.2 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | lp low | 19.23 dB | 18.80 dB | +0.43 dB | none | |
+| gain to rfout, extracted | lp low | 19.03 dB | 18.45 dB | +0.58 dB | none | |
+| gain to rfout, schematic | lp high | 18.73 dB | 18.28 dB | +0.45 dB | none | |
+| gain to rfout, extracted | lp high | 18.98 dB | 18.25 dB | +0.73 dB | none | |
+
+`make budget` ends "budget: 8 of 8 figures within 0.3 dB and 10 %". The extracted NF at lp high
+is the closest to its limit, 0.267 of 0.3 dB.
+
+Shares of F - 1 (model/ngspice; the extracted deck prints M1, M2 and Lg only):
+
+| term | schematic, lp low | extracted, lp low | schematic, lp high | extracted, lp high |
+|---|---|---|---|---|
+| M2 | 0.068/0.102 | 0.095/0.138 | 0.149/0.226 | 0.201/0.293 |
+| M1 | 0.266/0.241 | 0.223/0.221 | 0.414/0.384 | 0.342/0.342 |
+| Lg loss | 0.349/0.348 | 0.362/0.362 | 0.349/0.348 | 0.362/0.361 |
+| Rsh (both segments and the switch) | 0.060/0.065 | 0.067/- | 0.065/0.077 | 0.073/- |
+| Ld loss | 0.021/0.023 | 0.023/- | 0.048/0.056 | 0.054/- |
+
+M2's term is what the low-power setting moves most: at half M1's current it rises from 0.138 to
+0.293 of F - 1 on the extracted block (2.1 times), and the model's from 0.095 to 0.201. The model
+reads M2 short by about a third in both settings (0.09 of F - 1 at lp high on the extracted
+block), which is most of its -0.267 dB there. Switched off in the model, M2's term is worth
+0.440 dB of NF at lp high on the extracted block (0.231 dB at lp low). M1's share rises by 55 to
+60 %. Ld's share goes as 1/Gm^2, like M2's, and more than doubles; Rsh's would too, but its
+conductance halves with the opened segment, so it rises only a little. The gain to d reads 0.73 dB high in the model at lp high on the extracted
+block: +0.32 dB in |V_GS|, +0.30 dB in M1's EKV gm (20.29 against the kit's 19.59 mS, where it is
++0.08 dB at full current), +0.06 dB at node c and M2, and +0.05 dB in |Z_dd|.
+
+## With lna drawn but for its coils (full power, before the split of Rsh)
+
+This section was written before Rsh was split into its two segments, with Rsh one resistor of
+162.41 ohm; the section above has today's figures at full power.
 
 lna_top is drawn around the core (Cin, Ct, Rsh, Cc and the decoupling as MIM and poly units,
 ip/lna_top.sp), its wire-load estimates are gone, Lg and Ls were re-centred on the extracted
