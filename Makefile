@@ -142,7 +142,8 @@ plots: check-pdk gnuplot
 	gnuplot -e "data='$(MODE_RUN)/mode_1.txt'" doc/plots/wakeup.gp
 
 # error budget at tt: the synthesis model against ngspice on the schematic and the
-# extracted core, at the design point in ip/ (doc/error_budget.md)
+# extracted lna_top, at the design point in ip/, with lp low and with lp high
+# (doc/error_budget.md)
 budget: synth-tt extract
 	$(TCLSH) bench/budget.tcl
 

@@ -140,7 +140,7 @@ log beside it, prints the time taken and fails if any bench fails. `make unit` r
 signoff/lna_top.toml`), `make extract` extracts both with
 `signoff extract` and merges their fingers (build/extracted/), `make synth` runs the synthesis at all
 five corners (writes synth/results.txt; it reads the extracted lna_top's wiring, so it needs `make
-extract`), `make budget` the synthesis model against ngspice at the built sizes, `make crossings` the
+extract`), `make budget` the synthesis model against ngspice at the built sizes in both settings, `make crossings` the
 crossed corners (build/crossings/table.md), `make iip3` the two-tone IIP3 by Volterra series against
 transients (doc/iip3.md), `make curves` the datasheet's curves, `make datasheet` refreshes the
 datasheet's tables from the last `signoff run signoff/cuyvel.toml`, `make plots` draws the start-up
