@@ -21,16 +21,16 @@ xcore gate s d vdd vss en lp lna_core
 * capacitance, the drawn wiring at d and the mixer port as the rf bench measures
 * it (1.1 kohm, 36 fF at tt)
 xct d vdd sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
-* 162 ohm at tt, about 18.4 dB into the mixer port at M1's 2.3 mA. Same poly as
-* RS, so the load tracks 1/gm. Wide and short: its body capacitance sits on the
+* Rsh: 160 ohm at tt, about 18.4 dB into the mixer port at M1's 2.3 mA. Same poly
+* as RS, so the load tracks 1/gm. Wide and short: its body capacitance sits on the
 * tank. 5.73 um is the kit's widest drawn high-po width.
-* In two segments: 299 ohm always, and 299 ohm with its switch's 54 ohm opened
-* in low power, 162 ohm together
+* In two segments: 340 ohm always (the low-power load, about 3 dB up), and
+* 255 ohm with its switch's 48 ohm, opened in low power
 xrsh d vdd vss sky130_fd_pr__res_high_po w=5.73 l=4.72
 xrshlp d rshlp vss sky130_fd_pr__res_high_po w=5.73 l=3.22
 * Opens the second segment while lp is high: gate on lp itself. 60/0.15 um,
-* 54 ohm at tt, small enough that the opened segment's R in series with its
-* 70 fF or so of off capacitance hardly loads the tank
+* 48 ohm at tt, small enough that the opened segment's R in series with its
+* 40 fF or so of off capacitance hardly loads the tank (9 kohm across it)
 xmsh rshlp lp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
 + ad=9.9 as=11.35 pd=63.96 ps=74.54
 
