@@ -72,7 +72,7 @@ foreach bench $benches {
         if {[string first "Not a sign-off. $netlist" $text] < 0} {
             puts $table "| $bench | $corner | not the $view netlist: see $folder/$bench.$corner.log |"
             incr failed
-        } elseif {[regexp -line "^$bench $corner(?: lp=\\S+)?: (.*)\$" $text -> figures]} {
+        } elseif {[regexp -line "^$bench ${corner}(?: lp=\\S+)?: (.*)\$" $text -> figures]} {
             puts $table "| $bench | $corner | $figures |"
         } else {
             puts $table "| $bench | $corner | no figures: see $folder/$bench.$corner.log |"

@@ -20,7 +20,7 @@ datasheet:
 	test -n "$$verdict" || { echo "datasheet: no verdict in $(SIGNOFF_RUN_DIR)/report.json" >&2; exit 1; }; \
 	$(TCLSH) doc/datasheet/table.tcl $(SIGNOFF_RUN_DIR)/spec/values.csv signoff/cuyvel.limits.toml signoff/pending \
 	  "signoff run signoff/cuyvel.toml (SIGNOFF $$verdict)" \
-	  --model $(SIGNOFF_RUN_DIR)/spec/model --iip3 doc/plots/iip3_tt.png --into $(DATASHEET)
+	  --model $(SIGNOFF_RUN_DIR)/spec/model --iip3 doc/plots/iip3_tt.png --project signoff/cuyvel.toml --into $(DATASHEET)
 
 # curve benches at the five corners on the extracted core, two at a time,
 # then the plots; each run's log is in build/datasheet/BENCH.CORNER.log

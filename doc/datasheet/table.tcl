@@ -1,5 +1,5 @@
 # Datasheet tables from a signoff run: results against the locked rows, and the model's parameters
-# usage: tclsh doc/datasheet/table.tcl VALUES_CSV LIMITS_TOML PENDING RUN [--model DIR] [--iip3 PNG] [--into DATASHEET]
+# usage: tclsh doc/datasheet/table.tcl VALUES_CSV LIMITS_TOML PENDING RUN [--model DIR] [--iip3 PNG] [--project CONFIG] [--into DATASHEET]
 
 namespace eval table {
     variable script [file normalize [info script]]
@@ -19,7 +19,7 @@ proc table::text {path {hint ""}} {
 # Limits file: the few keys of [[corner]], [[spec]] and [[goal]] that the table
 # needs. Only one-line values are read (strings, numbers, booleans, arrays of
 # those); anything else fails, and so does a spec row with neither min nor max.
-proc table::limits {path} {
+proc table::limits {path {needCorners 1}} {
     set text [text $path]
 
     set corners {}
@@ -58,8 +58,14 @@ proc table::limits {path} {
     }
     close_entry $section $entry corners specs goals $path
 
-    if {[llength $corners] == 0} {
+    if {$needCorners && [llength $corners] == 0} {
         error "$path: no \[\[corner\]\]"
+    }
+    # a locked file's rows are at the default setting; at rows are read with --project
+    foreach spec $specs {
+        if {$needCorners && [dict exists $spec at]} {
+            error "$path:[dict get $spec line]: spec [dict get $spec name] has an at key, which only --project reads"
+        }
     }
     if {[llength $specs] == 0} {
         error "$path: no \[\[spec\]\]"
@@ -108,6 +114,20 @@ proc table::toml_value {text where} {
             }
         }
         return $items
+    }
+    if {[string index $text 0] eq "\{"} {
+        if {[string index $text end] ne "\}"} {
+            error "$where: an inline table must close on its line: $text"
+        }
+        set table {}
+        foreach item [split [string range $text 1 end-1] ,] {
+            if {[string trim $item] eq ""} continue
+            if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(.+?)\s*$} $item -> key value]} {
+                error "$where: cannot read the inline table $text"
+            }
+            dict set table $key [toml_value $value $where]
+        }
+        return $table
     }
     if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> body]} {
         if {[regexp {\\[^"\\nt]} $body]} {
@@ -552,6 +572,60 @@ proc table::iip3 {picture page} {
     return $lines
 }
 
+# The project's own rows (a sign-off configuration's [[spec]] and [[goal]]
+# entries) in two tables on the locked corners: rows without an at key, and
+# rows of the low-power setting (at = {lp = 1}), whose values.csv entries are
+# named "CORNER lp=1". Any other at fails.
+proc table::project {path locked values reasons run} {
+    # the corners are the locked file's; a project configuration has none
+    set project [limits $path 0]
+    set corners [dict get $locked corners]
+    set tables [dict create full {} low {}]
+    foreach spec [dict get $project specs] {
+        set setting full
+        if {[dict exists $spec at]} {
+            set at [dict get $spec at]
+            if {[dict keys $at] ne "lp" || [dict get $at lp] != 1} {
+                error "$path:[dict get $spec line]: spec [dict get $spec name] has at = {$at}; the table knows lp = 1 only"
+            }
+            set setting low
+        }
+        dict lappend tables $setting $spec
+    }
+    set goals [dict create full {} low {}]
+    foreach goal [dict get $project goals] {
+        set setting full
+        if {[regexp {^\s*spec\.(\w+)} [dict get $goal value] -> first]} {
+            foreach spec [dict get $tables low] {
+                if {[dict get $spec name] eq $first} {
+                    set setting low
+                }
+            }
+        }
+        dict lappend goals $setting $goal
+    }
+
+    # low-power values under their corner's name
+    set lowValues {}
+    foreach spec [dict get $tables low] {
+        set row [dict get $spec name]
+        if {![dict exists $values $row]} continue
+        foreach entry [dict get $values $row] {
+            lassign $entry where value netlist
+            if {![regexp {^(\w+) lp=1(\.0)?$} $where -> corner]} {
+                error "row $row: values.csv names $where, not a corner with lp=1"
+            }
+            dict lappend lowValues $row [list $corner $value $netlist]
+        }
+    }
+
+    set full [results [dict create corners $corners specs [dict get $tables full] goals [dict get $goals full]] \
+        $values $reasons $run]
+    set low [results [dict create corners $corners specs [dict get $tables low] goals [dict get $goals low]] \
+        $lowValues $reasons $run]
+    list $full $low
+}
+
 # Replaces the text between <!-- NAME: begin --> and <!-- NAME: end --> in a file
 proc table::fill {path name lines} {
     set text [text $path]
@@ -573,10 +647,10 @@ proc table::fill {path name lines} {
 
 proc table::main {arguments} {
     if {[llength $arguments] < 4} {
-        error "usage: tclsh doc/datasheet/table.tcl VALUES_CSV LIMITS_TOML PENDING RUN \[--model DIR\] \[--iip3 PNG\] \[--into DATASHEET\]"
+        error "usage: tclsh doc/datasheet/table.tcl VALUES_CSV LIMITS_TOML PENDING RUN \[--model DIR\] \[--iip3 PNG\] \[--project CONFIG\] \[--into DATASHEET\]"
     }
     lassign $arguments valuesPath limitsPath pendingPath run
-    set options [dict create --model "" --iip3 "" --into ""]
+    set options [dict create --model "" --iip3 "" --into "" --project ""]
     foreach {key value} [lrange $arguments 4 end] {
         if {![dict exists $options $key] || $value eq ""} {
             error "unknown or empty option $key"
@@ -593,6 +667,12 @@ proc table::main {arguments} {
     }
     fill $into results $lines
     fill $into mismatch [mismatch $limits [values $valuesPath] $run]
+    if {[dict get $options --project] ne ""} {
+        lassign [project [dict get $options --project] $limits [values $valuesPath] \
+            [pending $pendingPath] $run] full low
+        fill $into project $full
+        fill $into lowpower $low
+    }
     if {[dict get $options --model] ne ""} {
         fill $into model [model [dict get $options --model] [dict get $limits corners] $run]
     }

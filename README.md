@@ -5,8 +5,9 @@ an inductively degenerated cascode (nfet_01v8 M1 under M2, gate coil Lg, source 
 drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a constant-gm beta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
 RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.5 mA
-from 1.8 V (M1 2.3 mA through a 1/32 replica), and under 0.1 uA with its enable pin en low
-(1.8 V CMOS, high = on). Beyond en's two inverters the IP has no logic: its only SystemVerilog is
+from 1.8 V (M1 2.3 mA through a 1/32 replica), about 1.24 mA in its low-power setting (pin lp,
+1.8 V CMOS, high = low power), and under 0.2 uA with its enable pin en low (1.8 V CMOS, high = on).
+Beyond the inverters of en and lp the IP has no logic: its only SystemVerilog is
 lna_top's black box (ip/lna_top.v), and there is no digital flow or logic fault in it.
 Its datasheet is doc/datasheet.md, and its behavioural model model/lna.va.
 
@@ -49,49 +50,72 @@ with each device's fingers merged, `make extract`), with lumped Q = 10 coils and
 of ip/lna.sp. Each was made by the run named beside it. `signoff run` is `signoff run
 signoff/cuyvel.toml`, and `sim BENCH` is `signoff sim signoff/cuyvel.toml BENCH --corner tt`.
 
-| figure | value | specification | run |
-|---|---|---|---|
-| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.42 dB | >= 16 dB | signoff run (rf), extracted |
-| noise figure at 2.4 GHz | 2.78 dB | <= 4.5 dB (stretch 3.2 dB) | signoff run (rf), extracted |
-| S11, worst over 2.40 to 2.48 GHz | -25.1 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
-| input 1 dB compression | -14.5 dBm | >= -24 dBm | signoff run (p1db), extracted |
-| supply power | 4.49 mW | <= 10 mW | signoff run (power), extracted |
-| supply current (M1 2.31 mA) | 2.49 mA | 2.40 to 2.60 mA (project row idd_tt); bias window 1.5 to 5.0 mA | signoff run (rf), extracted |
-| gain of the whole chain with the mixer switching | 18.40 dB | >= 16 dB | signoff run (downconvert), extracted |
-| lowest mu, 0.1 to 20 GHz | 1.0005 | >= 1 | signoff run (stability), extracted |
-| lowest mu, 0.5 to 6 GHz, and mu at 2.4 GHz | 1.021, 2.70 | (design figures) | signoff run (stability), extracted |
-| start-up after the ramp, worst of three runs | 0.97 us | <= 10 us | signoff run (startup), extracted |
-| supply sensitivity of M1's current | 0.056 | <= 0.1 (design target) | signoff run (startup), extracted |
-| gain over 20 mismatch samples | 17.59 to 18.91 dB | >= 16 dB | signoff run (rf, 20 samples), extracted |
-| model's gain against the transistors' | 0.06 dB | <= 1 dB | signoff run (model), model against extracted |
-| supply current with en low, worst corner (ff_hot) | 0.096 uA | <= 1 uA (project row idd_pd) | signoff run (mode), extracted |
-| wake-up after en rises, worst corner (ss_cold) | 1.38 us | <= 2 us (project row wake) | signoff run (mode), extracted |
-| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | <= 50 mV (project row pd_float) | signoff run (mode), extracted |
-| area of lna_top (all but the coils), and of lna_core inside it | 25,368 um2 (256.24 x 99.00 um); 14,726 um2 | (design figure) | `signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml` |
-| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.71 to 3.27 mA over the corners) | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
-| M1's current on the core alone | 2.38 mA (1.71 mA at ss_cold, 0.21 mA over the 1.5 mA floor) | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
+Both settings are in the table: lp low (full power) and lp high (low power), the second from the
+same benches with `at = {lp = 1}`.
 
-The same benches at the other corners (extracted, from the same `signoff run`):
+| figure | lp low | lp high | specification | run |
+|---|---|---|---|---|
+| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.45 dB | 18.25 dB | >= 16 dB | signoff run (rf), extracted |
+| noise figure at 2.4 GHz | 2.77 dB | 3.47 dB | <= 4.5 dB (stretch 3.2 dB, lp low) | signoff run (rf), extracted |
+| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -18.8 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
+| input 1 dB compression | -14.5 dBm | > -14 dBm | >= -24 dBm | signoff run (p1db), extracted |
+| supply power | 4.50 mW | | <= 10 mW | signoff run (power), extracted |
+| supply current (M1 2.31 and 1.15 mA) | 2.50 mA | 1.24 mA | 2.40 to 2.60 mA and 1.10 to 1.40 mA (project rows idd_tt, idd_lp_tt); bias windows 1.5 to 5.0 and 0.6 to 2.5 mA | signoff run (rf), extracted |
+| supply current with lp high over lp low | | 0.497 (0.486 to 0.512 over the corners) | 0.40 to 0.60 (project row idd_half_lp) | signoff run (rf), extracted |
+| rise of Re Z at d with lp high | | 3.59 dB (3.02 to 3.59) | >= 2 dB (project row load_rise_lp) | signoff run (rf), extracted |
+| gain of the whole chain with the mixer switching | 18.42 dB | 18.22 dB | >= 16 dB | signoff run (downconvert), extracted |
+| lowest mu, 0.1 to 20 GHz | 1.0005 | 1.0006 | >= 1 | signoff run (stability), extracted |
+| start-up after the ramp, worst of three runs | 1.09 us | 1.27 us | <= 10 us | signoff run (startup), extracted |
+| supply sensitivity of M1's current | 0.083 | 0.051 | <= 0.1 (design target; missed at the ss corners with lp low, signoff/pending) | signoff run (startup), extracted |
+| gain over 20 mismatch samples | 17.57 to 18.90 dB | | >= 16 dB | signoff run (rf, 20 samples), extracted |
+| model's gain against the transistors' | 0.07 dB | 0.08 dB | <= 1 dB | signoff run (model), model against extracted |
+| supply current with en low, worst corner (ff_hot) | 0.096 uA | 0.19 uA | <= 1 uA (project rows idd_pd, idd_pd_lp) | signoff run (mode), extracted |
+| wake-up after en rises, worst corner (ss_cold) | 1.63 us | 1.71 us | <= 2 us (project rows wake, wake_lp) | signoff run (mode), extracted |
+| settling after lp changes with en high, worst corner (ss_hot) | 0.64 us | | <= 2 us (project row lp_settle) | signoff run (mode), extracted |
+| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | 0.0024 mV | <= 50 mV (project rows pd_float, pd_float_lp) | signoff run (mode), extracted |
+| area of lna_top (all but the coils), and of lna_core inside it | 25,368 um2 (256.24 x 99.00 um); 14,726 um2 | | (design figure) | `signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml` |
+| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.71 to 3.27 mA over the corners) | | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
+| M1's current on the core alone | 2.38 mA (1.71 mA at ss_cold, 0.21 mA over the 1.5 mA floor) | | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
+
+The same benches at the other corners (extracted, from the same `signoff run`), lp low:
 
 | corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 18.42 | 2.78 | -25.1 | 2.49 | 1.0005 | 0.97 | 18.40 | -14.5 | 0.06 | 0.0009 | 0.96 |
-| ss, 1.62 V, -40 C | 19.08 | 2.35 | -23.7 | 1.84 | 1.0006 | 1.33 | 19.09 | -17.0 | 0.12 | 0.0005 | 1.38 |
-| ss, 1.62 V, 85 C | 18.73 | 3.38 | -23.5 | 2.40 | 1.0006 | 1.39 | 18.71 | -14.8 | 0.11 | 0.0018 | 1.24 |
-| ff, 1.98 V, -40 C | 17.55 | 2.12 | -23.8 | 2.56 | 1.0004 | 0.76 | 17.53 | > -14 | 0.02 | 0.0005 | 0.74 |
-| ff, 1.98 V, 85 C | 17.35 | 3.10 | -22.2 | 3.39 | 1.0004 | 0.74 | 17.32 | > -14 | 0.02 | 0.096 | 0.72 |
+| tt, 1.80 V, 27 C | 18.45 | 2.77 | -24.9 | 2.50 | 1.0005 | 1.09 | 18.42 | -14.5 | 0.07 | 0.0009 | 1.08 |
+| ss, 1.62 V, -40 C | 19.14 | 2.35 | -23.6 | 1.85 | 1.0006 | 1.60 | 19.15 | -17.0 | 0.12 | 0.0005 | 1.63 |
+| ss, 1.62 V, 85 C | 18.78 | 3.38 | -23.6 | 2.39 | 1.0006 | 1.56 | 18.76 | -14.7 | 0.12 | 0.0018 | 1.42 |
+| ff, 1.98 V, -40 C | 17.56 | 2.11 | -23.9 | 2.59 | 1.0004 | 0.86 | 17.53 | > -14 | 0.02 | 0.0005 | 0.81 |
+| ff, 1.98 V, 85 C | 17.34 | 3.10 | -22.2 | 3.36 | 1.0004 | 0.80 | 17.30 | > -14 | 0.02 | 0.096 | 0.78 |
 
-The gain spread over the corners is 1.73 dB against 3 dB. The lowest mu sits at the ends of the
+and lp high:
+
+| corner | gain (dB) | NF (dB) | S11 (dB) | idd ratio to lp low | load rise (dB) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 18.25 | 3.47 | -18.8 | 0.497 | 3.59 | 1.0006 | 1.27 | 18.22 | > -14 | 0.08 | 0.0014 | 1.09 |
+| ss, 1.62 V, -40 C | 18.75 | 2.99 | -20.3 | 0.504 | 3.33 | 1.0007 | 1.84 | 18.77 | > -14 | 0.15 | 0.0005 | 1.71 |
+| ss, 1.62 V, 85 C | 18.11 | 4.26 | -17.9 | 0.512 | 3.02 | 1.0007 | 1.73 | 18.11 | > -14 | 0.14 | 0.0027 | 1.42 |
+| ff, 1.98 V, -40 C | 17.35 | 2.58 | -18.1 | 0.486 | 3.12 | 1.0004 | 1.03 | 17.32 | > -14 | 0.02 | 0.0006 | 0.80 |
+| ff, 1.98 V, 85 C | 17.12 | 3.78 | -16.6 | 0.494 | 3.10 | 1.0004 | 0.96 | 17.08 | > -14 | 0.01 | 0.19 | 0.76 |
+
+The gain spread over the corners is 1.81 dB with lp low and 1.63 dB with lp high, against 3 dB.
+The tightest low-power row is the noise figure at ss_hot, 4.26 dB against 4.5 dB: M2's share
+roughly doubles at half current (doc/error_budget.md). The lowest mu sits at the ends of the
 0.1 to 20 GHz range, where the DC-blocked RF port is nearly reactive and S12 S21 is tiny, so mu
-tends to 1/|S22|. The stability bench therefore also prints the lowest mu over 0.5 to 6 GHz (1.017
-to 1.027 over the corners, at 0.5 GHz) and mu at 2.4 GHz (2.16 to 3.82). At the fast corners the
+tends to 1/|S22|. The stability bench therefore also prints the lowest mu over 0.5 to 6 GHz (1.016
+to 1.027 over the corners and settings, at 0.5 GHz) and mu at 2.4 GHz (2.12 to 3.80). Where the
 gain does not fall 1 dB below its -40 dBm value by -14 dBm, the highest level the p1db bench can
-run, so -14 dBm is printed there as a lower bound.
+run, -14 dBm is printed as a lower bound (signoff/pending, p1db-upper-levels).
+
+The low-power setting halves the constant-gm reference's unit current with a second RS segment
+(shorted by a 20/0.15 um NMOS while lp is low), keeps node c in place with a second Rc segment, and
+lifts the load from 160 to 340 ohm by opening Rsh's second segment from vdd with a 60/0.15 um PMOS
+(doc/datasheet.md, section Low-power setting; doc/design_review.rst, R18 to R20). One pair of coils
+serves both settings.
 
 M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica (M1 64 fingers, M1r 2, M2 32, M2r 1),
 a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA on the drawn lna_top gives W 265.5 um, Ls 0.44 nH
 and Lg 11.3 nH, and Lg and Ls were centred on the extracted lna_top at 10.5 and 0.51 nH, the tank on
-it with Ct 23.45 um square and Rsh 162 ohm (doc/error_budget.md, doc/notes/lna-top-match-detune.md). The crossed corners (slow and
+it with Ct 23.45 um square and Rsh 162 ohm, now 160 ohm as two segments (doc/error_budget.md, doc/notes/lna-top-match-detune.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
 doc/design_review.rst, run by `make crossings`. The supply ramp at tt is in doc/plots/startup_tt.png
 (`make plots`). With en low every bias net is clamped to its rail, and a wake-up from en rising
@@ -163,8 +187,9 @@ LEF, extraction and its bias row) and `signoff run signoff/cuyvel.toml`, which s
 on the extracted lna_top at the five corners of the specification and the mismatch samples and judges
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. signoff/pending lists what is still open, which CI prints after the runs: today
-only the p1db bench's top level, a limit of ngspice's diode model, with the compression point
-printed as a lower bound at the fast corners, where it meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
+the p1db bench's top level, a limit of ngspice's diode model, with the compression point
+printed as a lower bound where it meets its row, and the supply sensitivity's design target,
+missed at the ss corners with lp low. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
 where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
 compiles model/lna.va with OpenVAF, the symbol test netlists ip/lna.sym with xschem (3.4), and the black box test reads ip/lna_top.v with Yosys.
 

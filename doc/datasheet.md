@@ -43,6 +43,7 @@ diodes, the mixer and its LO belong to the testbench.
 | vdd | supply | 1.8 V nominal, 1.62 to 1.98 V; 2.49 mA at tt | the drain tank (Ld and Rsh), the bias core and 10 pF of on-IP decoupling |
 | vss | ground | 0 V | Ls's return, the core's one substrate net, the decoupling |
 | en | input, 1.8 V CMOS | high (at least 0.7 vdd) enables, low (at most 0.3 vdd) powers down; must be driven, there is no pull resistor | one inverter's gates (2/0.15 um PMOS, 1/0.15 um NMOS) inside lna_core |
+| lp | input, 1.8 V CMOS | high (at least 0.7 vdd) selects the low-power setting, low (at most 0.3 vdd) full power; must be driven, there is no pull resistor | one inverter's gates (2/0.15 um PMOS, 1/0.15 um NMOS) inside lna_core, and the gate of Rsh's 60/0.15 um PMOS switch in lna_top |
 
 The input match is set with the pad and ESD diodes in place, and the output tank is centred with
 the mixer port as its load. At 2.4 GHz that port is 1108 ohm in parallel with 36 fF at tt, taken
@@ -82,23 +83,23 @@ mismatch rows take 20 fixed-seed samples at tt, and the table gives their lowest
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | >= 16 dB | 18.421 | 19.085 | 18.731 | 17.554 | 17.355 |  | 17.355 (ff_hot) | 1.35 dB |
-| gain_highest (stretch) | <= 60 dB | 18.421 | 19.085 | 18.731 | 17.554 | 17.355 |  | 19.085 (ss_cold) | 40.9 dB |
-| nf | <= 4.5 dB | 2.7787 | 2.354 | 3.378 | 2.1191 | 3.0986 |  | 3.378 (ss_hot) | 1.12 dB |
-| s11 | <= -8 dB | -25.056 | -23.73 | -23.527 | -23.793 | -22.187 |  | -22.187 (ff_hot) | 14.2 dB |
-| icp1db | >= -24 dBm | -14.498 | -17.033 | -14.763 | -14 | -14 |  | -17.033 (ss_cold) | 6.97 dB |
-| power | <= 10 mW | 4.4914 |  |  |  |  |  | 4.4914 (tt) | 5.51 mW |
-| model_gain | <= 1 dB | 0.0643 | 0.116 | 0.1102 | 0.0183 | 0.0181 |  | 0.116 (ss_cold) | 0.884 dB |
-| nf_stretch (stretch) | <= 3.2 dB | 2.7787 |  |  |  |  |  | 2.7787 (tt) | 0.421 dB |
-| s11_stretch (stretch) | <= -12 dB | -25.056 | -23.73 | -23.527 | -23.793 | -22.187 |  | -22.187 (ff_hot) | 10.2 dB |
-| function_tt | >= 16 dB | 18.4 |  |  |  |  |  | 18.4 (tt) | 2.4 dB |
-| function | >= 16 dB | 18.4 | 19.093 | 18.71 | 17.528 | 17.323 |  | 17.323 (ff_hot) | 1.32 dB |
+| gain | >= 16 dB | 18.446 | 19.144 | 18.778 | 17.559 | 17.337 |  | 17.337 (ff_hot) | 1.34 dB |
+| gain_highest (stretch) | <= 60 dB | 18.446 | 19.144 | 18.778 | 17.559 | 17.337 |  | 19.144 (ss_cold) | 40.9 dB |
+| nf | <= 4.5 dB | 2.7745 | 2.3465 | 3.3761 | 2.1131 | 3.1046 |  | 3.3761 (ss_hot) | 1.12 dB |
+| s11 | <= -8 dB | -24.9 | -23.601 | -23.599 | -23.922 | -22.24 |  | -22.24 (ff_hot) | 14.2 dB |
+| icp1db | >= -24 dBm | -14.45 | -16.978 | -14.699 | -14 | -14 |  | -16.978 (ss_cold) | 7.02 dB |
+| power | <= 10 mW | 4.4993 |  |  |  |  |  | 4.4993 (tt) | 5.5 mW |
+| model_gain | <= 1 dB | 0.0677 | 0.1168 | 0.1163 | 0.0198 | 0.0201 |  | 0.1168 (ss_cold) | 0.883 dB |
+| nf_stretch (stretch) | <= 3.2 dB | 2.7745 |  |  |  |  |  | 2.7745 (tt) | 0.425 dB |
+| s11_stretch (stretch) | <= -12 dB | -24.9 | -23.601 | -23.599 | -23.922 | -22.24 |  | -22.24 (ff_hot) | 10.2 dB |
+| function_tt | >= 16 dB | 18.425 |  |  |  |  |  | 18.425 (tt) | 2.42 dB |
+| function | >= 16 dB | 18.425 | 19.153 | 18.758 | 17.533 | 17.305 |  | 17.305 (ff_hot) | 1.3 dB |
 | stability | >= 1 | 1.0005 | 1.0006 | 1.0006 | 1.0004 | 1.0004 |  | 1.0004 (ff_cold) | 0.00035 |
-| startup | <= 10 us | 0.97142 | 1.3265 | 1.3944 | 0.76247 | 0.74396 |  | 1.3944 (ss_hot) | 8.61 us |
-| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.588 / 18.907 (20) | 17.588 (tt sample 18) | 1.59 dB |
-| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.6912 / 2.9384 (20) | 2.9384 (tt sample 18) | 1.56 dB |
-| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.23 / -23.502 (20) | -23.502 (tt sample 2) | 15.5 dB |
-| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.7302 (gain_highest - gain) | 1.27 dB |
+| startup | <= 10 us | 1.0911 | 1.6005 | 1.556 | 0.85976 | 0.80327 |  | 1.6005 (ss_cold) | 8.4 us |
+| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.569 / 18.9 (20) | 17.569 (tt sample 16) | 1.57 dB |
+| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.692 / 2.951 (20) | 2.951 (tt sample 16) | 1.55 dB |
+| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.294 / -23.564 (20) | -23.564 (tt sample 6) | 15.6 dB |
+| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.8069 (gain_highest - gain) | 1.19 dB |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- results: end -->
@@ -192,16 +193,25 @@ The mode bench (bench/mode.sp, reduced by bench/lib/mode.tcl) drives en through 
 edge in two runs: en rising at full supply after 10 us in power-down, and a 1 us supply ramp with
 en low, then en released 19 us later. Each figure is the worst of the two runs.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| idd_pd (uA), supply current with en low, last 5 us before en rises | <= 1 | 0.00093 | 0.00045 | 0.0018 | 0.00053 | 0.096 |
-| wake (us), en rising until the supply current stays within 2% of its final value | <= 2 | 0.96 | 1.38 | 1.24 | 0.74 | 0.72 |
-| pd_float (mV), farthest of g, vcas, bias_n from vss and bias_p from vdd with en low | <= 50 | 0.00030 | 0.00035 | 0.00049 | 0.00021 | 0.0024 |
+The project's own rows at the default setting (lp low), with the stated current at tt and the
+settling after a change of lp, from the same run as the results table:
 
-`signoff run signoff/cuyvel.toml` (mode bench), extracted lna_top.
+<!-- project: begin -->
+<!-- generated by doc/datasheet/table.tcl from signoff run signoff/cuyvel.toml (SIGNOFF PASS); do not edit -->
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| idd_tt | >= 2.4 and <= 2.6 mA | 2.4979 |  |  |  |  |  | 2.4979 (tt) | 0.0979 mA |
+| idd_pd | <= 1 uA | 0.00093198 | 0.00045675 | 0.0017807 | 0.00053443 | 0.096468 |  | 0.096468 (ff_hot) | 0.904 uA |
+| wake | <= 2 us | 1.0818 | 1.6288 | 1.4244 | 0.80846 | 0.78443 |  | 1.6288 (ss_cold) | 0.371 us |
+| pd_float | <= 50 mV | 0.00029769 | 0.00034525 | 0.00048636 | 0.00020176 | 0.0024029 |  | 0.0024029 (ff_hot) | 50 mV |
+| lp_settle | <= 2 us | 0.50524 | 0.5912 | 0.63891 | 0.37401 | 0.40216 |  | 0.63891 (ss_hot) | 1.36 us |
+
+Every value was simulated on the extracted layout (values.csv: netlist configured).
+<!-- project: end -->
 
 These are the project's own rows (signoff/cuyvel.toml); the specification names no power-down
-figure. The highest power-down current, at ff_hot, is the leakage of the pad's ESD diodes and of
+figure. The same rows with lp high are in the low-power table below. The highest power-down current, at ff_hot, is the leakage of the pad's ESD diodes and of
 M1. en's switching point (the inverter alone, schematic, DC sweep, kit corners with typical
 passives) lies between 0.70 V (ss, 1.62 V, -40 C) and 1.10 V (ff, 1.98 V, 85 C) for en_b at 90%
 and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
@@ -211,6 +221,54 @@ and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
 The supply current and the bias nets after en rises at 1.8 V, from the mode bench's first run at
 tt (`make plots`, extracted lna_top). The clamps release bias_p first; vcas and g follow once the loop conducts, and
 the current settles within 2% 0.96 us after the edge.
+
+## Low-power setting
+
+With lp high the amplifier runs at about half its current and still meets the specification's
+levels. Three parts of it change with the setting:
+
+- the constant-gm reference's RS gets a second segment in series (0.8 RS), shorted by a 20/0.15 um
+  NMOS while lp is low, so the unit current I_b, and M1's current through the unchanged 1/32
+  replica, about halve;
+- the cascode-gate line's Rc gets a second segment in the same way, so node c stays near its
+  full-power voltage at half I_b;
+- the load Rsh is two parallel segments, 340 ohm and 255 ohm, the second opened from vdd by a
+  60/0.15 um PMOS whose gate is lp itself, so the load rises from 160 to 340 ohm (about 3 dB) and
+  makes up most of the transconductance lost.
+
+The coils, the match and the output network are shared, so S11 moves from about -25 to -17 to
+-20 dB. A change of lp with en high settles like a small wake-up (lp_settle in the table above).
+The rows below are the project's own (signoff/cuyvel.toml), on the same benches with
+`at = {lp = 1}`; the bias window of this setting is 0.6 to 2.5 mA, and the rf bench also prints the
+current and the real part of the load at d against the full-power setting's at the same corner.
+
+<!-- lowpower: begin -->
+<!-- generated by doc/datasheet/table.tcl from signoff run signoff/cuyvel.toml (SIGNOFF PASS); do not edit -->
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| idd_lp_tt | >= 1.1 and <= 1.4 mA | 1.2405 |  |  |  |  |  | 1.2405 (tt) | 0.141 mA |
+| idd_half_lp | >= 0.4 and <= 0.6 | 0.49662 | 0.50396 | 0.5116 | 0.48577 | 0.4938 |  | 0.48577 (ff_cold) | 0.0858 |
+| gain_lp | >= 16 dB | 18.245 | 18.75 | 18.114 | 17.352 | 17.119 |  | 17.119 (ff_hot) | 1.12 dB |
+| gain_lp_highest (stretch) | <= 60 dB | 18.245 | 18.75 | 18.114 | 17.352 | 17.119 |  | 18.75 (ss_cold) | 41.3 dB |
+| nf_lp | <= 4.5 dB | 3.4662 | 2.9861 | 4.2605 | 2.579 | 3.7777 |  | 4.2605 (ss_hot) | 0.239 dB |
+| s11_lp | <= -8 dB | -18.817 | -20.345 | -17.88 | -18.091 | -16.567 |  | -16.567 (ff_hot) | 8.57 dB |
+| load_rise_lp | >= 2 dB | 3.5863 | 3.3334 | 3.0202 | 3.1237 | 3.0956 |  | 3.0202 (ss_hot) | 1.02 dB |
+| stability_lp | >= 1 | 1.0006 | 1.0007 | 1.0007 | 1.0004 | 1.0004 |  | 1.0004 (ff_cold) | 0.00044 |
+| icp1db_lp | >= -24 dBm | -14 | -14 | -14 | -14 | -14 |  | -14 (tt) | 10 dB |
+| function_lp | >= 16 dB | 18.223 | 18.77 | 18.109 | 17.322 | 17.076 |  | 17.076 (ff_hot) | 1.08 dB |
+| model_gain_lp | <= 1 dB | 0.0756 | 0.1531 | 0.1354 | 0.0229 | 0.013 |  | 0.1531 (ss_cold) | 0.847 dB |
+| startup_lp | <= 10 us | 1.2658 | 1.8408 | 1.7308 | 1.0255 | 0.9619 |  | 1.8408 (ss_cold) | 8.16 us |
+| wake_lp | <= 2 us | 1.0871 | 1.7077 | 1.4216 | 0.79543 | 0.76118 |  | 1.7077 (ss_cold) | 0.292 us |
+| idd_pd_lp | <= 1 uA | 0.0013545 | 0.00045699 | 0.0026875 | 0.0006452 | 0.19174 |  | 0.19174 (ff_hot) | 0.808 uA |
+| pd_float_lp | <= 50 mV | 0.00029927 | 0.00034657 | 0.00048666 | 0.00020167 | 0.0024031 |  | 0.0024031 (ff_hot) | 50 mV |
+| gain_spread_lp_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.6304 (gain_lp_highest - gain_lp) | 1.37 dB |
+
+Every value was simulated on the extracted layout (values.csv: netlist configured).
+<!-- lowpower: end -->
+
+No level up to -14 dBm compresses the low-power setting by 1 dB at any corner, so icp1db_lp is
+printed as -14 dBm, a lower bound, for the reason given under Results.
 
 ## Mismatch
 
@@ -224,9 +282,9 @@ the results table.
 
 | row | samples | lowest | mean | highest | standard deviation | limit |
 |---|---|---|---|---|---|---|
-| gain_mismatch | 20 | 17.588 | 18.308 | 18.907 | 0.334 dB | >= 16 dB |
-| nf_mismatch | 20 | 2.6912 | 2.798 | 2.9384 | 0.0627 dB | <= 4.5 dB |
-| s11_mismatch | 20 | -25.23 | -24.64 | -23.502 | 0.523 dB | <= -8 dB |
+| gain_mismatch | 20 | 17.569 | 18.347 | 18.9 | 0.344 dB | >= 16 dB |
+| nf_mismatch | 20 | 2.692 | 2.7953 | 2.951 | 0.0652 dB | <= 4.5 dB |
+| s11_mismatch | 20 | -25.294 | -24.608 | -23.564 | 0.576 dB | <= -8 dB |
 <!-- mismatch: end -->
 
 ## Layout
@@ -288,20 +346,39 @@ the table. rfout has no DC path of its own, as lna's behind Cc.
 <!-- model: begin -->
 <!-- generated by doc/datasheet/table.tcl from build/signoff/cuyvel/spec/model, signoff run signoff/cuyvel.toml (SIGNOFF PASS); do not edit -->
 
+With lp low (full power):
+
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rin | 47.765 | 47.22 | 48.044 | 47.297 | 46.843 |
-| lin | 1.0733e-8 | 1.0621e-8 | 1.0568e-8 | 1.0753e-8 | 1.0761e-8 |
-| cin | 4.2769e-13 | 4.3689e-13 | 4.3474e-13 | 4.212e-13 | 4.1889e-13 |
-| g1 | 0.025913 | 0.024302 | 0.023936 | 0.027915 | 0.026437 |
-| g3 | -0.077509 | -0.13914 | -0.093969 | -0.036642 | -0.033892 |
-| rd | 115.95 | 125.42 | 128.98 | 101.86 | 105.08 |
-| ld | 3.1006e-9 | 3.0975e-9 | 3.0971e-9 | 3.0996e-9 | 3.0991e-9 |
-| cd | 1.2413e-12 | 1.3845e-12 | 1.3858e-12 | 1.1063e-12 | 1.1069e-12 |
+| rin | 47.82 | 47.329 | 48.074 | 47.429 | 46.748 |
+| lin | 1.073e-8 | 1.0606e-8 | 1.0553e-8 | 1.0752e-8 | 1.0765e-8 |
+| cin | 4.2803e-13 | 4.3783e-13 | 4.3557e-13 | 4.2143e-13 | 4.1886e-13 |
+| g1 | 0.025968 | 0.024445 | 0.02393 | 0.028096 | 0.026282 |
+| g3 | -0.077517 | -0.13976 | -0.093395 | -0.036963 | -0.033538 |
+| rd | 115.86 | 126.13 | 130.2 | 100.89 | 104.92 |
+| ld | 3.102e-9 | 3.0989e-9 | 3.0984e-9 | 3.101e-9 | 3.1003e-9 |
+| cd | 1.2498e-12 | 1.3941e-12 | 1.3953e-12 | 1.1141e-12 | 1.1148e-12 |
 | cc | 2.0507e-12 | 2.2952e-12 | 2.2951e-12 | 1.8199e-12 | 1.8199e-12 |
-| co | 2.1681e-14 | 2.1712e-14 | 2.1723e-14 | 2.1639e-14 | 2.1662e-14 |
-| en | 7.309e-10 | 6.5038e-10 | 8.2617e-10 | 6.2185e-10 | 7.9128e-10 |
-| in | 7.6992e-12 | 7.0563e-12 | 9.0306e-12 | 6.2454e-12 | 8.2641e-12 |
+| co | 2.2723e-14 | 2.2754e-14 | 2.2766e-14 | 2.2679e-14 | 2.2707e-14 |
+| en | 7.303e-10 | 6.4928e-10 | 8.2584e-10 | 6.2104e-10 | 7.9205e-10 |
+| in | 7.6847e-12 | 7.0299e-12 | 9.0237e-12 | 6.2222e-12 | 8.2874e-12 |
+
+With lp high (low power):
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| rin | 42.017 | 42.854 | 43.424 | 40.592 | 40.321 |
+| lin | 1.075e-8 | 1.0391e-8 | 1.0314e-8 | 1.0919e-8 | 1.0881e-8 |
+| cin | 4.1666e-13 | 4.3594e-13 | 4.3111e-13 | 4.0844e-13 | 4.0467e-13 |
+| g1 | 0.015385 | 0.014855 | 0.014535 | 0.01662 | 0.015725 |
+| g3 | 0.13112 | 0.24847 | 0.14535 | 0.10041 | 0.0515 |
+| rd | 184.59 | 195.19 | 199.51 | 166.38 | 171.02 |
+| ld | 3.0927e-9 | 3.0911e-9 | 3.0912e-9 | 3.0933e-9 | 3.0922e-9 |
+| cd | 1.2892e-12 | 1.4327e-12 | 1.4369e-12 | 1.1505e-12 | 1.1567e-12 |
+| cc | 2.0505e-12 | 2.295e-12 | 2.295e-12 | 1.8198e-12 | 1.8197e-12 |
+| co | 2.2864e-14 | 2.2881e-14 | 2.2891e-14 | 2.2835e-14 | 2.2854e-14 |
+| en | 8.2581e-10 | 7.3756e-10 | 9.5147e-10 | 6.848e-10 | 8.851e-10 |
+| in | 9.881e-12 | 9.0666e-12 | 1.172e-11 | 7.832e-12 | 1.0448e-11 |
 <!-- model: end -->
 
 ## Two-tone IIP3
