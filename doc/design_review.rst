@@ -220,6 +220,21 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        give 1.841 mA, the sum of the transistors' currents; the sweep after the transients
        lands on another solution, which was not traced further. idd_ma of this deck gates no
        row.
+   * - R18
+     - The opened load segment still loads the tank: a switch sized to vanish with lp low (about
+       8 ohm, 0.3 pF off) leaves the opened branch about 490 ohm across the tank at 2.4 GHz, so the
+       load rises 0.6 dB instead of 3 dB and the low-power gain lands at 14.0 to 15.9 dB.
+     - low-power gain row fails
+     - A small switch (60/0.15 um PMOS, 48 ohm at tt) on the vdd side of its segment, gate on lp,
+       its resistance part of the segment: Rsh is 340 ohm always and 255 ohm plus the switch
+       opened in low power (160 ohm together). The rf bench prints Re Z at d in both settings and
+       their ratio (load_rise_db, project row load_rise_lp of at least 2 dB), and the supply
+       current's ratio (idd_half_lp, 0.40 to 0.60).
+     - ``signoff run signoff/cuyvel.toml``, extracted: load_rise_db 3.02 to 3.59 dB, gain with lp
+       high 17.12 to 18.75 dB, full-power gain 17.34 to 19.14 dB (17.35 to 19.08 before the
+       split). ``make budget``: the opened segment still adds 9.1 kohm in parallel with 42 fF
+       at d on the extracted block. The planted slip lp_wrong_phase fails idd_half_lp at every
+       corner.
    * - R19
      - The startup bench's DC sweep of vdd after its transients can land on another DC solution
        (ss_cold, extracted: 1.870 and 1.907 mA against 1.841 mA), and S and the feed's V_DS came
@@ -233,7 +248,12 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
      - ``sim startup`` at tt and ss_cold, lp 0 and 1, on the schematic (scratch copy probing the
        schematic names): the sweep starts within 0.1% of run 1's end in all four. With the reset
        taken out, 3.039 against 2.498 mA at tt and 2.093 against 1.845 mA at ss_cold, and the
-       figures are dropped with a note. tests/startup.test. Not yet run on the extracted view.
+       figures are dropped with a note. tests/startup.test. ``signoff run
+       signoff/cuyvel.toml``, extracted: the sweep starts within 0.1% of run 1's end at all five
+       corners in both settings (at ss_cold 1.8503 against 1.8488 mA with lp low). Its S at the
+       ss corners with lp low is 0.106, over the 0.1 design target (signoff/pending). At half
+       current kick stayed at 1.47 V at ff_cold, the injector on: xmss is now 6/1 um (design
+       note on the start-up injector at half current), and kick ends at 0.026 V or less.
    * - R20
      - A mode run that changes lp with en high ends in the other setting, so one bias window per
        run fails a correct circuit.
@@ -243,8 +263,10 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        lp_edges.txt carry it); lp_settle_us, the longer of the two, is its own figure, and
        wake_us stays with the en runs. The en runs print kick at their end (kick_v).
      - ``sim mode`` at tt and ss_cold, lp 0 and 1, on the schematic (scratch copy):
-       lp_settle_us 0.473 at tt and 0.570 at ss_cold. tests/mode.test. Not yet run on the
-       extracted view.
+       lp_settle_us 0.473 at tt and 0.570 at ss_cold. tests/mode.test. ``signoff run
+       signoff/cuyvel.toml``, extracted: lp_settle_us 0.37 to 0.64 us (row lp_settle), wake_us
+       0.78 to 1.63 us with lp low and 0.76 to 1.71 us with lp high, every run in the window of
+       the setting it ends in.
 
 Drawn lna_top
 -------------
@@ -366,6 +388,14 @@ last schematic run, with only the core drawn and the same currents, gave gain 17
 NF 2.08 to 3.30 dB and S11 -9.7 to -10.6 dB: Lg and Ls are centred on the extracted block, whose
 gate node carries the drawn wiring that the schematic lacks.
 
+The same benches with lp high (``make crossings CROSSINGS_LP=1``, extracted,
+build/crossings/lp/table.md) hold every low-power row at every crossing: gain 16.93 to 18.85 dB
+(the lowest with fast passives), NF at most 4.23 dB (ss_hot_high_vdd), S11 at most -16.6 dB,
+the current ratio 0.488 to 0.508 and the load's rise 3.03 to 3.50 dB. M1's current on the block
+is 0.89 to 1.55 mA, start-up within 1.68 us with kick at most 0.030 V, wake-up within 1.30 us,
+lp changes settle within 0.64 us, and power-down draws at most 0.094 uA. No block stopped or
+missed a row, so no case was added as a row.
+
 Planted faults
 --------------
 
@@ -394,6 +424,11 @@ names at every corner.
    * - clamp_left_out
      - gr's power-down clamp left out, in ip/lna_core.sp and in the layout script (R15)
      - spec:pd_float in signoff/cuyvel.toml (g floats up by a volt with en low)
+   * - lp_wrong_phase
+     - the reference's low-power switch xmrs gated by lp instead of lp_b, in ip/lna_core.sp and
+       in the layout script, so the setting runs the wrong way round
+     - spec:idd_half_lp in signoff/cuyvel.toml (the current ratio near 2; 1.94 at ss_cold in a
+       patched copy, ``sim rf at ss_cold --at lp=1``)
 
 small_coupling moves the model with the transistors, so model_gain cannot catch it (R10): the
 model now predicts the faulted gain from the faulted output network, as it should. In a patched
@@ -407,6 +442,7 @@ both), since the port is noiseless and the cascode isolates the input from the l
 Release run
 -----------
 
+The release runs below were made before the low-power setting and were not repeated with it.
 ``signoff run signoff/cuyvel.toml --release`` ended SIGNOFF PASS on the extracted lna_top (lock,
 spec 17 of 17 with the three power-down rows, goals, faults 3 of 3; about 3 min on 8 cores).
 ``signoff run signoff/lna_top.toml --release`` (lock, drc, lvs, pex, spec) and ``signoff run
