@@ -173,7 +173,8 @@ ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB abo
 
 The supply current while vdd ramps from 0 to 1.8 V in 100 us, from `make plots` (`signoff sim
 signoff/cuyvel.toml startup --corner tt`, extracted lna_top, second of the start-up bench's three
-runs). The current settles within 2% of its final value less than 1 us after the ramp ends.
+runs). The current settles within 2% of its final value about 1 us after the ramp ends (1.09 us
+for the worst of the three runs at tt).
 
 ## Power-down
 
@@ -220,7 +221,7 @@ and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
 
 The supply current and the bias nets after en rises at 1.8 V, from the mode bench's first run at
 tt (`make plots`, extracted lna_top). The clamps release bias_p first; vcas and g follow once the loop conducts, and
-the current settles within 2% 0.96 us after the edge.
+the current settles within 2% 1.08 us after the edge.
 
 ## Low-power setting
 
