@@ -139,14 +139,15 @@ the port's R and C (Taylor coefficients of M1 and M2) onto the model's control. 
 fits every parameter at the corner from transistor runs of the extracted lna_top, compiles the model
 in its run folder and runs it with the rf bench's source, pad and port:
 
-| figure at tt | transistors (extracted) | model |
-|---|---|---|
-| gain at 2.4 GHz | 18.42 dB | 18.36 dB |
-| NF at 2.4 GHz | 2.78 dB | 2.77 dB |
-| S11, worst over 2.40 to 2.48 GHz | -25.1 dB | -25.3 dB |
+| figure at tt | transistors, lp low (extracted) | model, lp low | transistors, lp high (extracted) | model, lp high |
+|---|---|---|---|---|
+| gain at 2.4 GHz | 18.45 dB | 18.38 dB | 18.25 dB | 18.17 dB |
+| NF at 2.4 GHz | 2.77 dB | 2.77 dB | 3.47 dB | 3.44 dB |
+| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -25.3 dB | -18.8 dB | -18.8 dB |
 
-Both columns are from `signoff run` (model bench) at tt. Over the five corners the model's gain
-lies 0.02 to 0.12 dB below the transistors'. A copy of the model with its control taken across the
+Every column is from `signoff run` (model bench) at tt; the model is fitted anew in each setting.
+Over the five corners the model's gain lies 0.02 to 0.12 dB below the transistors' with lp low
+and 0.01 to 0.15 dB with lp high. A copy of the model with its control taken across the
 wrong element misses the row by 10 dB (doc/design_review.rst, R16). The model's IIP3 is Volterra's
 (-3.5 dBm at tt, -6.2 dBm at ss_cold), 1.4 to 3.9 dB above the two-tone transients into the port's R
 and C (doc/iip3.md). The figure with the mixer switching is a system figure and is left out. The
