@@ -21,3 +21,9 @@ at vss and xmss is off whatever its width, so the start-up itself is unchanged. 
 lna_top (`signoff sim signoff/cuyvel.toml startup --corner ff_cold --at lp=1`) kick now ends at
 0.026 V, the sensitivity is 0.076 and the current 1.255 mA; at ff_cold with lp low kick ends at
 0.014 V.
+
+With the wider xmss the start-up and wake-up take longer at full power too: in `signoff run
+signoff/cuyvel.toml` the worst start-up went from 1.39 to 1.60 us and the worst wake-up from 1.38
+to 1.63 us (ss_cold), against 10 us and 2 us. The same run carries the other changes of the
+low-power setting (lp driven through the mode bench's 1 kohm, the nodesets of the startup
+bench), and the share of each in that rise was not separated.
