@@ -14,19 +14,16 @@ Cuyvel mode: power-down current and state, wake-up after en rises
 .param supply_start = {vdd}
 .param ramp_time = 1n
 .param t_en = 10u
-* lp_change 1: lp goes from lp_from to lp_to at t_lp; 0: lp stays at the parameter lp
-.param lp_change = 0
-.param lp_from = 0
-.param lp_to = 0
+* lp goes from lp_from to lp_to at t_lp; both are the setting lp but in runs 3 and 4
+.param lp_from = {lp}
+.param lp_to = {lp}
 .param t_lp = 1u
 
 vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 * en and lp through 1 kohm with a 1 ns edge, from logic gates on the core's supply
 vensrc ensrc 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 ren ensrc en 1k
-vlpsrc lpsrc 0 pwl(0 {((1 - lp_change) * lp + lp_change * lp_from) * vdd}
-+ {t_lp} {((1 - lp_change) * lp + lp_change * lp_from) * vdd}
-+ {t_lp + 1n} {((1 - lp_change) * lp + lp_change * lp_to) * vdd})
+vlpsrc lpsrc 0 pwl(0 {lp_from * vdd} {t_lp} {lp_from * vdd} {t_lp + 1n} {lp_to * vdd})
 rlp lpsrc lp 1k
 rsource in 0 50
 xpad in vdd 0 pad_esd
@@ -65,7 +62,6 @@ wrdata mode_2.txt idd v(xlna.g) v(xlna.xtop.xcore_vcas) v(xlna.xtop.xcore_bias_n
 alterparam supply_start = $supply
 alterparam ramp_time = 1n
 alterparam t_en = 0.1u
-alterparam lp_change = 1
 alterparam lp_from = 0
 alterparam lp_to = 1
 alterparam t_lp = 4.1u

@@ -1,13 +1,16 @@
 # ngspice runs for the command benches: a deck body from bench/ behind the
 # corner's header and the netlist that signoff gives
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval deck {
     variable bench [file dirname [file dirname [file normalize [info script]]]]
 }
 
 # Writes NAME.cir in directory: title, the given includes with the parameters
-# before the last one (the body), then runs ngspice there. Returns its name = number lines as a
-# dict. Any error line, a non-zero exit or a missing input fails.
+# before the last one (the body), then runs ngspice there. Returns its
+# name = number lines as a dict. Any error line, a non-zero exit or a missing
+# input fails.
 proc deck::run {name directory includes {parameters {}}} {
     if {![dict exists $parameters lp]} {
         dict set parameters lp [setting]
@@ -68,11 +71,7 @@ proc deck::setting {} {
     if {![info exists ::env(SIGNOFF_LP)] || $::env(SIGNOFF_LP) eq ""} {
         return 0
     }
-    set value $::env(SIGNOFF_LP)
-    if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
-        error "SIGNOFF_LP is '$value', neither 0 nor 1"
-    }
-    expr {$value == 0 ? 0 : 1}
+    measure::setting $::env(SIGNOFF_LP)
 }
 
 # The figures that must be there
