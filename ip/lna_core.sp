@@ -75,13 +75,13 @@ xmb2d nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 * RS 1.64 kohm at tt: I_b about 36 uA, which sets M1 at 2.3 mA through the 1/32 replica;
 * same poly as Rsh, so gm and the load move together
-* 1.60 kohm; its switch's 38 ohm in series makes the 1.64 kohm of one setting
+* 1.60 kohm; with its switch's 38 ohm in series, the 1.64 kohm of the full-power setting
 xrs nrs rslp vss sky130_fd_pr__res_high_po w=1.41 l=5.73
 * low power: a second RS segment in series, shorted while lp is low; the pair
 * is in moderate inversion, so about 0.8 RS halves I_b
 xrslp rslp vss vss sky130_fd_pr__res_high_po w=1.41 l=4.48
-* shorts xrslp: 20/0.15 um, 38 ohm at tt; source on vss, so its gate sees the
-* whole supply and the spread over the corners stays under 1% of RS
+* shorts xrslp: 20/0.15 um, 38 ohm at tt (2% of RS), so that its spread over the
+* corners moves I_b by about 1%; source on vss, so its gate sees the whole supply
 xmrs rslp lp_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=3.3 as=4.75 pd=21.32 ps=31.9
 * Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
@@ -103,7 +103,8 @@ xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Low-power setting (lp high)
-* lp_b: drives the two shorting switches only
+* lp_b: drives only the two shorting switches, so minimum length; the PMOS 2x
+* for an even edge, as en's inverter
 xmlpp lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlpn lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
