@@ -108,7 +108,7 @@ run, -14 dBm is printed as a lower bound (signoff/pending, p1db-upper-levels).
 
 The low-power setting halves the constant-gm reference's unit current with a second RS segment
 (shorted by a 20/0.15 um NMOS while lp is low), keeps node c in place with a second Rc segment, and
-lifts the load from 160 to 340 ohm by opening Rsh's second segment from vdd with a 60/0.15 um PMOS
+lifts the load from 160 to 340 ohm (`make budget`) by opening Rsh's second segment from vdd with a 60/0.15 um PMOS
 (doc/datasheet.md, section Low-power setting; doc/design_review.rst, R18 to R20). One pair of coils
 serves both settings.
 

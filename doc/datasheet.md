@@ -234,11 +234,12 @@ levels. Three parts of it change with the setting:
 - the cascode-gate line's Rc gets a second segment in the same way, so node c stays near its
   full-power voltage at half I_b;
 - the load Rsh is two parallel segments, 340 ohm and 255 ohm, the second opened from vdd by a
-  60/0.15 um PMOS whose gate is lp itself, so the load rises from 160 to 340 ohm (about 3 dB) and
-  makes up most of the transconductance lost.
+  60/0.15 um PMOS whose gate is lp itself, so the load rises from 160 to 340 ohm (`make budget`,
+  the segments' resistance at tt) and Re Z at d by 3.0 to 3.6 dB (load_rise_lp below), which makes
+  up most of the transconductance lost.
 
-The coils, the match and the output network are shared, so S11 moves from about -25 to -17 to
--20 dB. A change of lp with en high settles like a small wake-up (lp_settle in the table above).
+The coils, the match and the output network are shared, so the worst S11 over the band moves
+from -22 to -25 dB to -17 to -20 dB (`signoff run signoff/cuyvel.toml`, extracted). A change of lp with en high settles like a small wake-up (lp_settle in the table above).
 The rows below are the project's own (signoff/cuyvel.toml), on the same benches with
 `at = {lp = 1}`; the bias window of this setting is 0.6 to 2.5 mA, and the rf bench also prints the
 current and the real part of the load at d against the full-power setting's at the same corner.
