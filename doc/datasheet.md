@@ -398,9 +398,10 @@ The two-tone IIP3, by Volterra series and checked against two-tone transients of
 S-parameters are written by `make s2p` into build/s2p/lna_CORNER.s2p with lp low and
 build/s2p/lna_CORNER_lp.s2p with lp high (Touchstone, `# GHz S RI R 50`, headed by the setting), from
 the extracted lna_top, with the pad and ESD diodes inside port 1 and 50 ohm at both ports,
-0.1 to 20 GHz. At 2.40 GHz and tt (`make s2p`, extracted lna_top; the nearest point, 2.399 GHz) S21 is
-9.4 dB into 50 ohm, S11 -23.0 dB, S12 -47.7 dB and S22 -8.9 dB. S21 into 50 ohm is well under the
-18.4 dB voltage gain into the mixer port. The figures above are lp low's, from before lp was added. The xschem symbol is ip/lna.sym (pins
+0.1 to 20 GHz. At 2.40 GHz and tt (`make s2p`, extracted lna_top, run with the low-power setting
+in place; the nearest point, 2.399 GHz) S21 is 9.4 dB into 50 ohm, S11 -23.0 dB, S12 -47.4 dB and
+S22 -8.8 dB with lp low, and 6.7, -17.8, -46.0 and -5.3 dB with lp high. S21 into 50 ohm is well
+under the 18.4 dB voltage gain into the mixer port. The xschem symbol is ip/lna.sym (pins
 rfin, rfout, vdd, vss, en, lp), lna_top's Verilog black box ip/lna_top.v, and its LEF abstract
 build/lef/lna_top.lef (`make lef`).
 
