@@ -266,4 +266,8 @@ test ratio-db-negative {a negative or zero magnitude fails} -body {
     measure::ratio_db 0 100
 } -returnCodes error -match glob -result {*must be positive*}
 
+test run-in-window {a run judged in its own setting's window, with a note when outside} -body {
+    list [measure::run_in_window 1 1.2 1] [measure::run_in_window 2 1.2 0]
+} -output "note: run 2 ends at 1.2 mA, outside the bias window of setting 0\n" -result {1 0}
+
 cleanupTests

@@ -75,6 +75,17 @@ proc measure::in_window {idd {lp 0}} {
     expr {$idd >= $low && $idd <= $high}
 }
 
+# Whether a run's final supply current (mA) lies in the window of the setting
+# it ends in; a note when it does not
+proc measure::run_in_window {run final setting} {
+    if {[in_window $final $setting]} {
+        return 1
+    }
+    puts [format "note: run %d ends at %.4g mA, outside the bias window of setting %d" \
+        $run $final $setting]
+    return 0
+}
+
 # 20 log10 of a ratio of two positive magnitudes (voltages, resistances)
 proc measure::ratio_db {value reference} {
     if {$value <= 0 || $reference <= 0} {

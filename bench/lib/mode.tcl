@@ -22,18 +22,6 @@ namespace eval mode {
     variable window_end 0.1e-6
 }
 
-# A run's rows; a note and 0 when its final current (mA) lies outside the
-# window of the setting it ends in, else 1
-proc mode::ends_inside {rows run setting} {
-    set final [expr {1e3 * [lindex $rows end 1]}]
-    if {[measure::in_window $final $setting]} {
-        return 1
-    }
-    puts [format "note: run %d ends at %.4g mA, outside the bias window of setting %d" \
-        $run $final $setting]
-    return 0
-}
-
 measure::main {
     set directory [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
     set edges [measure::runs [file join $directory edges.txt] 2 3]
@@ -53,7 +41,7 @@ measure::main {
         lappend currents [measure::average $rows 1 $from $to]
         lappend distances [measure::farthest $rows $from $to]
         lappend kicks [lindex $rows end 6]
-        if {![mode::ends_inside $rows $run $setting]} {
+        if {![measure::run_in_window $run [expr {1e3 * [lindex $rows end 1]}] $setting]} {
             set woken 0
         }
         lappend wakes [measure::settle [lmap row $rows {lrange $row 0 1}] $en_rise]
@@ -67,7 +55,7 @@ measure::main {
         set setting [measure::setting $ends_in]
         lappend settings $setting
         set rows [measure::table [file join $directory mode_$run.txt] 7]
-        if {![mode::ends_inside $rows $run $setting]} {
+        if {![measure::run_in_window $run [expr {1e3 * [lindex $rows end 1]}] $setting]} {
             set changed 0
         }
         lappend changes [measure::settle [lmap row $rows {lrange $row 0 1}] $lp_edge]

@@ -27,11 +27,9 @@ measure::main {
         set rows [measure::table [file join $directory settle_$run.txt] 3]
         lassign [lindex $rows end] time final kick
         measure::figure kick_v_$run $kick
-        set inside [measure::in_window $final $setting]
+        set inside [measure::run_in_window $run $final $setting]
         dict set windows $run $inside
         if {!$inside} {
-            puts [format "note: run %d ends at %.4g mA, outside the bias window of setting %d" \
-                $run $final $setting]
             set settled 0
         }
         lappend times [measure::settle $rows $ramp_end]
