@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert model mode
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches tt-run table pending check-pdk plots budget layout extract lef layout-plot crossings gnuplot s2p
+.PHONY: all unit test lock tt-benches tt-run table pending check-pdk plots budget layout extract lef layout-plot crossings gnuplot s2p yield yield-run
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -158,3 +158,39 @@ s2p: check-pdk extract
 	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --at lp=1 --out build/signoff/s2p.$${corner}_lp; \
 	  test -s build/s2p/lna_$${corner}_lp.s2p || { echo "s2p: no build/s2p/lna_$${corner}_lp.s2p"; exit 1; }; \
 	done
+
+# yield under mismatch at the worst corners (not part of CI): the rf bench with
+# YIELD_SAMPLES samples at ss_hot and ff_hot, lp low and high, one signoff sim
+# after another (each runs its samples side by side; --at lp=N runs the one
+# setting, where the low-power rows would otherwise add their own samples to
+# the lp low run) into YIELD_DIR/CORNER_lpN
+# with its log beside it, then bench/lib/yield.tcl over the four into
+# YIELD_DIR/table.md (make datasheet-yield copies it into the datasheet).
+# signoff sim exits 1 both when a simulation fails and when a row misses at the
+# corner it is given, and rows written for tt (idd_tt) miss at these corners,
+# so exit 1 alone fails nothing here. A run fails when signoff sim ends with
+# any other status, when its log does not name the extracted netlists, or when
+# the reduction finds a sample without a value (a failed simulation leaves its
+# row without samples) or a count other than YIELD_SAMPLES.
+YIELD_SAMPLES ?= 200
+YIELD_CORNERS := ss_hot ff_hot
+YIELD_DIR     ?= build/yield
+yield: check-pdk extract
+	@$(MAKE) --no-print-directory yield-run
+
+yield-run:
+	@mkdir -p $(YIELD_DIR); rm -f $(YIELD_DIR)/table.md; runs=""; \
+	for corner in $(YIELD_CORNERS); do for lp in 0 1; do \
+	  out=$(YIELD_DIR)/$${corner}_lp$$lp; at="--at lp=$$lp"; \
+	  echo "== signoff sim signoff/cuyvel.toml rf --corner $$corner --samples $(YIELD_SAMPLES) $$at --out $$out"; \
+	  start=$$(date +%s); status=0; \
+	  $(SIGNOFF) sim signoff/cuyvel.toml rf --corner $$corner --samples $(YIELD_SAMPLES) $$at --out $$out \
+	    > $$out.log 2>&1 || status=$$?; \
+	  cat $$out.log; echo "== $$corner lp $$lp took $$(( $$(date +%s) - start )) s, exit $$status"; \
+	  case $$status in 0|1) ;; *) echo "yield: signoff sim at $$corner lp $$lp ended with exit $$status ($$out.log)" >&2; exit 1;; esac; \
+	  grep -q '^Not a sign-off\. Configured netlists' $$out.log \
+	    || { echo "yield: $$out.log does not name the extracted netlists (Configured netlists)" >&2; exit 1; }; \
+	  runs="$$runs $$corner:$$lp:$$out"; \
+	done; done; \
+	$(TCLSH) bench/lib/yield.tcl signoff/cuyvel.limits.toml $(YIELD_SAMPLES) $(YIELD_DIR)/table.md $$runs \
+	  || { echo "yield: the runs could not be reduced; their logs are $(YIELD_DIR)/CORNER_lpN.log" >&2; exit 1; }

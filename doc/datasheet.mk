@@ -1,5 +1,5 @@
-# Datasheet: the results table from the last signoff run, and the curves
-# (make datasheet, make curves; not part of CI)
+# Datasheet: the results table from the last signoff run, the curves and the
+# yield table (make datasheet, make curves, make datasheet-yield; not part of CI)
 
 SIGNOFF_RUN_DIR := build/signoff/cuyvel
 DATASHEET       := doc/datasheet.md
@@ -8,7 +8,7 @@ CURVES_CORNERS  := tt ss_cold ss_hot ff_cold ff_hot
 CURVES_JOBS     ?= 2
 CURVES_DIR      := build/datasheet
 
-.PHONY: datasheet curves
+.PHONY: datasheet curves datasheet-yield
 
 # results, model and IIP3 sections refreshed in place
 datasheet:
@@ -21,6 +21,11 @@ datasheet:
 	$(TCLSH) doc/datasheet/table.tcl $(SIGNOFF_RUN_DIR)/spec/values.csv signoff/cuyvel.limits.toml signoff/pending \
 	  "signoff run signoff/cuyvel.toml (SIGNOFF $$verdict)" \
 	  --model $(SIGNOFF_RUN_DIR)/spec/model --iip3 doc/plots/iip3_tt.png --project signoff/cuyvel.toml --into $(DATASHEET)
+
+# the table of make yield (YIELD_DIR/table.md, YIELD_DIR from the Makefile)
+# copied between the yield markers; a missing table or marker fails
+datasheet-yield:
+	$(TCLSH) bench/lib/yield.tcl --fill $(YIELD_DIR)/table.md $(DATASHEET)
 
 # curve benches at the five corners on the extracted core, two at a time,
 # then the plots; each run's log is in build/datasheet/BENCH.CORNER.log

@@ -175,8 +175,11 @@ Touchstone files of lna at the five corners in both settings from the extracted 
 build/s2p/, lna_CORNER.s2p with lp low and lna_CORNER_lp.s2p with lp high, each headed by its
 setting (port 1 the 50 ohm input port with the pad and ESD inside, port 2 the mixer RF port, 50 ohm,
 0.1 to 20 GHz). ip/lna_top.v is lna_top's Verilog black box for a chip's top-level netlist, checked
-against ip/lna_top.sp's ports by tests/blackbox.test.
-The crossings, IIP3, curves, datasheet and s2p targets are not part of CI.
+against ip/lna_top.sp's ports by tests/blackbox.test. `make yield` runs the rf bench with
+YIELD_SAMPLES (200) mismatch samples at ss_hot and ff_hot in both settings on the extracted lna_top,
+one `signoff sim` after another, and bench/lib/yield.tcl (tested by tests/yield.test) reduces them
+into build/yield/table.md, which `make datasheet-yield` copies into the datasheet.
+The crossings, IIP3, curves, datasheet, s2p, yield and datasheet-yield targets are not part of CI.
 
 ## Tools
 

@@ -289,6 +289,22 @@ the results table.
 | s11_mismatch | 20 | -25.294 | -24.608 | -23.564 | 0.576 dB | <= -8 dB |
 <!-- mismatch: end -->
 
+## Yield under mismatch at the worst corners
+
+The mismatch rows above hold their samples at tt. `make yield` (not part of CI) runs the rf bench
+with 200 mismatch samples at the worst corner of each figure, in both settings: NF at ss_hot, gain
+and S11 at ff_hot (`signoff sim signoff/cuyvel.toml rf --corner C --samples 200 --at lp=L`, L 0 for
+lp low and 1 for lp high, on the extracted lna_top). bench/lib/yield.tcl reduces each figure to its mean, sigma
+(the sample standard deviation), least and greatest sample, its 3-sigma bound against the limit of
+gain_mismatch, nf_mismatch or s11_mismatch and the numbers of the samples outside that limit, and
+prints the other figures at those corners as information. `make datasheet-yield` copies its table
+(build/yield/table.md) between the markers below. That run has not been made yet, so the section
+holds no figures.
+
+<!-- yield: begin -->
+No yield run has been made yet; `make yield`, then `make datasheet-yield`, writes the table here.
+<!-- yield: end -->
+
 ## Layout
 
 ![lna_top as drawn](plots/lna_top_layout.png)
@@ -408,7 +424,8 @@ build/lef/lna_top.lef (`make lef`).
 ## Refreshing this page
 
 The results, mismatch, model and IIP3 sections are written between their marker comments by
-doc/datasheet/table.tcl. Run `signoff run signoff/cuyvel.toml` (several minutes), then `make
+doc/datasheet/table.tcl. The yield section is copied from `make yield`'s table by `make
+datasheet-yield`. Run `signoff run signoff/cuyvel.toml` (several minutes), then `make
 datasheet`. `make curves` runs the curve benches at the five corners, two at a time, and redraws
 the curve plots from build/datasheet/. `make plots` redraws the start-up and wake-up plots. The
 power-down table is copied from the runs named under it. The prose around the tables quotes the
