@@ -9,7 +9,7 @@ TT_BENCHES := rf stability p1db startup power downconvert model mode
 MAGIC_RC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := layout/lna_core.tcl layout/common.tcl layout/rf_half.tcl layout/bias_half.tcl
 
-.PHONY: all unit test lock tt-benches tt-run table pending check-pdk plots budget layout extract lef layout-plot crossings gnuplot s2p yield yield-run
+.PHONY: all unit test lock tt-benches tt-run table pending check-pdk plots budget layout extract lef layout-plot crossings gnuplot s2p yield yield-run supply-split
 .DEFAULT_GOAL := all
 
 check-pdk:
@@ -194,3 +194,25 @@ yield-run:
 	done; done; \
 	$(TCLSH) bench/lib/yield.tcl signoff/cuyvel.limits.toml $(YIELD_SAMPLES) $(YIELD_DIR)/table.md $$runs \
 	  || { echo "yield: the runs could not be reduced; their logs are $(YIELD_DIR)/CORNER_lpN.log" >&2; exit 1; }
+
+# M1's supply sensitivity taken apart into its terms (not part of CI): the
+# split bench of signoff/supply_split/cuyvel.toml on the schematic core, whose
+# analysis copies carry ammeters that the extracted netlist cannot take, at
+# the five corners in both settings, one signoff sim after another into
+# SUPPLY_SPLIT_DIR/CORNER_lpN with its output beside it in CORNER_lpN.log,
+# then bench/lib/supply_split.tcl into SUPPLY_SPLIT_DIR/table.md. Any run
+# that ends with a non-zero status fails, and so does a missing figure.
+SUPPLY_SPLIT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SUPPLY_SPLIT_DIR     ?= build/supply_split
+supply-split: check-pdk
+	@mkdir -p $(SUPPLY_SPLIT_DIR); rm -f $(SUPPLY_SPLIT_DIR)/table.md; runs=""; \
+	for corner in $(SUPPLY_SPLIT_CORNERS); do for lp in 0 1; do \
+	  out=$(SUPPLY_SPLIT_DIR)/$${corner}_lp$$lp; at=""; test $$lp -eq 0 || at="--at lp=1"; rm -rf $$out; \
+	  echo "== signoff sim signoff/supply_split/cuyvel.toml split --corner $$corner --schematic --samples 0 $$at --out $$out"; \
+	  status=0; $(SIGNOFF) sim signoff/supply_split/cuyvel.toml split --corner $$corner --schematic --samples 0 $$at \
+	    --out $$out > $$out.log 2>&1 || status=$$?; \
+	  cat $$out.log; \
+	  test $$status -eq 0 || { echo "supply-split: signoff sim at $$corner lp $$lp ended with exit $$status ($$out.log)" >&2; exit 1; }; \
+	  runs="$$runs $$corner:$$lp:$$out"; \
+	done; done; \
+	$(TCLSH) bench/lib/supply_split.tcl --table $(SUPPLY_SPLIT_DIR)/table.md $$runs

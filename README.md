@@ -179,7 +179,11 @@ against ip/lna_top.sp's ports by tests/blackbox.test. `make yield` runs the rf b
 YIELD_SAMPLES (200) mismatch samples at ss_hot and ff_hot in both settings on the extracted lna_top,
 one `signoff sim` after another, and bench/lib/yield.tcl (tested by tests/yield.test) reduces them
 into build/yield/table.md, which `make datasheet-yield` copies into the datasheet.
-The crossings, IIP3, curves, datasheet, s2p, yield and datasheet-yield targets are not part of CI.
+`make supply-split` takes M1's supply sensitivity apart into its terms (the tank's supply, I_b, the
+lp inverter, the feed and the replica) on analysis copies of the schematic core with ammeters and
+ideal elements, at the five corners in both settings, into build/supply_split/table.md
+(doc/notes/bias-supply-sensitivity-split.md).
+The crossings, IIP3, curves, datasheet, s2p, yield, datasheet-yield and supply-split targets are not part of CI.
 
 ## Tools
 
