@@ -4,7 +4,7 @@
 
 * Input pair of the cascode
 * M1 275 um: 64 fingers of 4.3 um, the finger count nearest the synthesis's width at
-* 2.3 mA that keeps the replica a whole number of fingers at 1/32; sources at both
+* 2.3 mA that keeps the replica a whole number of fingers at 1/32 or 1/16; sources at both
 * ends. Junctions as drawn: the generator's 0.48 um finger pitch makes 0.33 um stripes.
 xm1 c g s vss sky130_fd_pr__nfet_01v8 w=275.2 l=0.15 nf=64
 + ad=45.41 as=47.90 pd=296.32 ps=314.68
@@ -14,15 +14,21 @@ xm1 c g s vss sky130_fd_pr__nfet_01v8 w=275.2 l=0.15 nf=64
 xm2 d vcas c vss sky130_fd_pr__nfet_01v8 w=144 l=0.25 nf=32
 + ad=23.49 as=20.88 pd=172.44 ps=153.28
 
-* Replica, M1 and M2 scaled 1/32 from the same finger: half the feed current of 1/16
+* Replica, M1 and M2 scaled 1/16 from the same finger. Its V_T spread sets M1's
+* current spread: at 1/32 (M1r 1.3 um2) M1's current had a sigma of 6.9% at ss_hot
+* with lp high, 5.0% at 1/16 (2.6 um2); doubling the beta pair moved nothing
+* (doc/notes/replica-mismatch.md). 1/8 would not fit the 2.60 mA row.
 * M1r is diode-connected across M2r, so the stack top sits at V_GS1 and M1r's drain
 * at M1's drain voltage (the plain diode stack left 0.05 V for the feed at ss_cold)
-xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=2
-+ ad=1.42 as=2.67 pd=9.26 ps=18.44
-xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1
-+ ad=1.31 as=1.31 pd=9.58 ps=9.58
-* 30 kohm: noise under 0.1 dB, RB (Cin + Cgs) about 0.15 us
-xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=29
+xm1r rc gr vss vss sky130_fd_pr__nfet_01v8 w=17.2 l=0.15 nf=4
++ ad=2.84 as=4.09 pd=18.52 ps=27.7
+xm2r gr vcas rc vss sky130_fd_pr__nfet_01v8 w=9 l=0.25 nf=2
++ ad=2.61 as=1.31 pd=19.16 ps=9.58
+* about 21 kohm: RB (Cin + Cgs) about 0.1 us. g charges through it after every wake-up,
+* and at 30 kohm (0.15 us) its settling took the wake-up with lp high to 2.05 us at
+* ss_cold once the feed doubled; 0.02 dB of noise at ss_hot with lp high
+* (doc/notes/wake-up-feed-doubled.md)
+xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Cascode gate line
 * sets M1's drain near I_b Rc = 0.3 V
@@ -53,11 +59,12 @@ xmp2 p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmpc2 bias_p vss p2 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
-* two units: I_b x 2 = M1's current / 32
-xmpfeed pf bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
-+ ad=23.2 as=29.0 pd=164.64 ps=205.8
-xmpcf gr vss pf vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16
-+ ad=23.2 as=29.0 pd=164.64 ps=205.8
+* four units: I_b x 4 = M1's current / 16; same density as the mirror, so the
+* feed keeps its V_SD (0.2 V rule at 0.9 vdd and ss_cold)
+xmpfeed pf bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32
++ ad=46.4 as=69.6 pd=329.28 ps=493.92
+xmpcf gr vss pf vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32
++ ad=46.4 as=69.6 pd=329.28 ps=493.92
 xmpcas vcas bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
 
@@ -73,20 +80,25 @@ xmb2c nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmb2d nb bias_n nrs vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
-* RS 1.64 kohm at tt: I_b about 36 uA, which sets M1 at 2.3 mA through the 1/32 replica;
+* RS 1.67 kohm at tt: I_b about 36 uA, which sets M1 at 2.3 mA through the 1/16 replica;
 * same poly as Rsh, so gm and the load move together
-* 1.60 kohm; with its switch's 38 ohm in series, the 1.64 kohm of the full-power setting
-xrs nrs rslp vss sky130_fd_pr__res_high_po w=1.41 l=5.73
+* 1.63 kohm; with its switch's 38 ohm in series, the 1.67 kohm of the full-power setting
+xrs nrs rslp vss sky130_fd_pr__res_high_po w=1.41 l=5.85
 * low power: a second RS segment in series, shorted while lp is low; the pair
-* is in moderate inversion, so about 0.8 RS halves I_b
-xrslp rslp vss vss sky130_fd_pr__res_high_po w=1.41 l=4.48
+* is in moderate inversion, so about 0.7 RS sets I_b at 0.52 of full power: the
+* low-power current near the top of its 1.10 to 1.40 mA row, for noise margin
+xrslp rslp vss vss sky130_fd_pr__res_high_po w=1.41 l=3.95
 * shorts xrslp: 20/0.15 um, 38 ohm at tt (2% of RS), so that its spread over the
 * corners moves I_b by about 1%; source on vss, so its gate sees the whole supply
 xmrs rslp lp_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=3.3 as=4.75 pd=21.32 ps=31.9
-* Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V
-xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8
-+ ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Cascode of the 4x side, gate on bias_n: low V_th holds nb near 0.2 V.
+* 160/1 um: at 0.9 vdd bias_p falls to 0.26 V at ss_cold and the 80/0.5 um cascode
+* let nb follow by 3.5 mV, 0.05 of M1's supply sensitivity; L = 1 um doubles its
+* gm ro and the wider W keeps nb higher: S 0.105 to 0.080 at ss_cold (make supply-split)
+* (doc/notes/bias-supply-sensitivity-split.md)
+xmbc bias_p bias_n nb vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=16
++ ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * Start-up
 * weak pull-up, well under 1 uA; gate on en_b, so it is off in power-down
@@ -99,8 +111,10 @@ xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Injects from vdd into bias_n only at zero current. Not from bias_p: with
 * bias_p near bias_n (ss_cold) that path shorted the two lines into a dead state.
-xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/1 um: the feed's four units load bias_p, and a stronger kick into bias_n
+* starts the 4x side's pull on bias_p sooner (wake-up 0.1 us shorter at ss_cold)
+xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Low-power setting (lp high)
 * lp_b: drives only the two shorting switches, so minimum length; the PMOS 2x
@@ -130,7 +144,7 @@ xmcn bias_n en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * vcas to vss: 1/0.15 um discharges Ccas (1.8 pF) in tens of ns; off leakage sub-nA
 xmcv vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gr to vss: 1/0.15 um; g then falls through RB (30 kohm, about 0.15 us)
+* gr to vss: 1/0.15 um; g then falls through RB (about 21 kohm, about 0.1 us)
 xmcg gr en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * kick held at vss so that the injector stays off

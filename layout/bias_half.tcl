@@ -10,8 +10,8 @@ namespace eval bias {
     # its generator (0.35 or 1.41 um).
     variable size
     array set size {
-        xrs   {w 1.41 l 5.73}
-        xrslp {w 1.41 l 4.48}
+        xrs   {w 1.41 l 5.85}
+        xrslp {w 1.41 l 3.95}
         xmrs  {w 20 l 0.15 nf 4}
         xrc   {w 0.35 l 7.81}
         xrclp {w 0.35 l 8}
@@ -24,7 +24,7 @@ namespace eval bias {
     variable lp_track
     array set lp_track {rclp {30.4 30.9} rslp {31.6 32.1}}
 
-    # Trunk columns (met3, vertical), west of the device arrays
+    # Trunk columns (met3, vertical), west of the device arrays; MBC lies under them
     variable trunk
     array set trunk {vss 38.0 gr 39.6 vcas 41.2 kick 42.8 bias_n 44.4
                      bias_p 46.0 nrs 47.6 p1 49.2 p2 50.8 pf 52.4}
@@ -178,12 +178,29 @@ proc bias::prow {y xs pattern nets tracks gate} {
     }
 }
 
-# Constant-gm row: D B B A B B D (nf=2 units of 20/1), then the cascode MBC
-#   unit stripes at x 0.03 + 1.29 k (y 0.44..10.44), pads y 0.05..0.28 and 10.6..10.83
+# Cascode MBC west, under the trunks, then the constant-gm row D B B A B B D
+# (nf=2 units of 20/1). Generator geometry at l = 1 (both devices):
+#   stripes at x 0.03 + 1.29 k (y 0.44..10.44), gate pads at x 0.31 + 1.29 j ..
+#   1.27 + 1.29 j, y 0.05..0.28 and 10.6..10.83; the lvt array's diffusion ends
+#   at 0.03 + 1.29 nf + 0.23
 proc bias::nrow {y} {
-    set xs 54.5
-    set pitch 3.4
     set tracks {vss {1.0 1.9} nrs {2.8 3.7} bias_n {4.6 5.5} nb {6.4 7.3} bias_p {8.2 9.1}}
+
+    # MBC: nf=16, 10 um fingers, l = 1; source nb (even stripes, both ends),
+    # drain bias_p (odd stripes). One array fills the ring from its west side
+    # to the constant-gm row.
+    set xb 37.5
+    set nfb 16
+    set xbe [expr {$xb + 0.26 + 1.29 * $nfb}]
+    bias::device sky130_fd_pr__nfet_01v8_lvt $xb $y [list w 10 l 1 nf $nfb guard 0 topc 1 botc 1]
+    for {set k 0} {$k <= $nfb} {incr k} {
+        set net [expr {$k % 2 ? "bias_p" : "nb"}]
+        lassign [dict get $tracks $net] tl th
+        bias::via1 [expr {$xb + 0.145 + 1.29 * $k}] [expr {$y + $tl}] [expr {$y + $th}]
+    }
+
+    set xs 59.5
+    set pitch 3.4
     set pattern {D B B A B B D}
     set nets {A {vss bias_n} B {nrs nb}}
     for {set i 0} {$i < 7} {incr i} {
@@ -191,12 +208,9 @@ proc bias::nrow {y} {
         bias::device sky130_fd_pr__nfet_01v8 $u $y {w 10 l 1 nf 2 guard 0 topc 1 botc 1}
         set role [lindex $pattern $i]
         if {$role eq "D"} {
-            # Dummy plate on vss: the west one reaches the ring, the east one the vss track
-            if {$i == 0} {set pl 36.0} else {set pl [expr {$u + 0.03}]}
-            bias::rect metal1 $pl [expr {$y + 0.05}] [expr {$u + 2.84}] [expr {$y + 10.83}]
-            if {$i != 0} {
-                bias::via1 [expr {$u + 1.435}] [expr {$y + 1.0}] [expr {$y + 1.9}]
-            }
+            # Dummy plate on vss, onto the vss track
+            bias::rect metal1 [expr {$u + 0.03}] [expr {$y + 0.05}] [expr {$u + 2.84}] [expr {$y + 10.83}]
+            bias::via1 [expr {$u + 1.435}] [expr {$y + 1.0}] [expr {$y + 1.9}]
             continue
         }
         lassign [dict get $nets $role] snet dnet
@@ -207,34 +221,29 @@ proc bias::nrow {y} {
         }
     }
 
-    # MBC: nf=8, 10 um fingers, l = 0.5 (stripe pitch 0.79); source nb, drain bias_p
-    set xb 79.5
-    bias::device sky130_fd_pr__nfet_01v8_lvt $xb $y {w 10 l 0.5 nf 8 guard 0 topc 1 botc 1}
-    for {set k 0} {$k < 9} {incr k} {
-        set net [expr {$k % 2 ? "bias_p" : "nb"}]
-        lassign [dict get $tracks $net] tl th
-        bias::via1 [expr {$xb + 0.145 + 0.79 * $k}] [expr {$y + $tl}] [expr {$y + $th}]
-    }
-
-    # Gate straps (bias_n) and risers to the bias_n track of the channel above
+    # Gate straps (bias_n) and risers to the bias_n track of the channel above;
+    # MBC's riser at its east end, over the track's reach from its trunk
     set gl [expr {$xs + $pitch + 0.31}]
     set gh [expr {$xs + $pitch * 5 + 2.56}]
-    bias::rect metal1 $gl [expr {$y + 10.6}] $gh [expr {$y + 10.83}]
-    bias::rect metal1 $gl [expr {$y + 0.05}] $gh [expr {$y + 0.28}]
-    bias::rect metal1 [expr {$xb + 0.31}] [expr {$y + 10.6}] [expr {$xb + 6.3}] [expr {$y + 10.83}]
-    bias::rect metal1 [expr {$xb + 0.31}] [expr {$y + 0.05}] [expr {$xb + 6.3}] [expr {$y + 0.28}]
-    foreach x [list $gl [expr {$xb + 0.31}]] {
+    set bl [expr {$xb + 0.31}]
+    set bh [expr {$xb + 1.27 + 1.29 * ($nfb - 1)}]
+    foreach {l h} [list $gl $gh $bl $bh] {
+        bias::rect metal1 $l [expr {$y + 10.6}] $h [expr {$y + 10.83}]
+        bias::rect metal1 $l [expr {$y + 0.05}] $h [expr {$y + 0.28}]
+    }
+    foreach x [list $gl [expr {$bh - 0.4}]] {
         bias::rect metal1 $x [expr {$y + 10.6}] [expr {$x + 0.4}] 15.5
         bias::via1 [expr {$x + 0.2}] 15.0 15.5
     }
 
-    # Tracks
-    set xe [expr {$xb + 6.61}]
+    # Tracks; nb from MBC across to the B units, bias_p over MBC with its drop
+    set xe [expr {$xs + $pitch * 5 + 2.87}]
     bias::track vss [expr {$y + 1.0}] [expr {$y + 1.9}] [expr {$xs + $pitch * 6 + 2.87}]
-    bias::track nrs [expr {$y + 2.8}] [expr {$y + 3.7}] [expr {$xs + $pitch * 5 + 2.87}]
+    bias::track nrs [expr {$y + 2.8}] [expr {$y + 3.7}] $xe
     bias::track bias_n [expr {$y + 4.6}] [expr {$y + 5.5}] [expr {$xs + $pitch * 3 + 2.87}]
-    bias::rect metal2 [expr {$xs + $pitch}] [expr {$y + 6.4}] $xe [expr {$y + 7.3}]
-    bias::track bias_p [expr {$y + 8.2}] [expr {$y + 9.1}] $xe
+    bias::rect metal2 $xb [expr {$y + 6.4}] $xe [expr {$y + 7.3}]
+    bias::rect metal2 $xb [expr {$y + 8.2}] $xbe [expr {$y + 9.1}]
+    bias::drop bias_p [expr {$y + 8.2}] [expr {$y + 9.1}]
     bias::tag nb metal2 [expr {$xs + $pitch}] [expr {$y + 6.4}] [expr {$xs + $pitch + 1.0}] [expr {$y + 7.3}]
 }
 
@@ -511,7 +520,7 @@ proc bias_half {X0 Y0} {
         bias::strip nsubdiff nsubdiffcont 36.0 $y 110.1 [expr {$y + 0.6}] 0
     }
 
-    # Constant-gm pair and MBC
+    # MBC and the constant-gm pair
     bias::nrow 3.5
 
     # Channel under the small devices
@@ -567,9 +576,9 @@ proc bias_half {X0 Y0} {
     bias::rect metal1 [expr {$x + 1.32}] 26.4 [expr {$x + 1.55}] 34.5
     bias::via1 [expr {$x + 1.435}] 34.0 34.5
 
-    # Start-up injector MSI: bias_n from vdd, gate kick
+    # Start-up injector MSI: bias_n from vdd, gate kick; one 4 um finger, up to y 24.44
     set x 67.0
-    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 1 l 1 nf 1 guard 0 topc 0 botc 1}
+    bias::device sky130_fd_pr__nfet_01v8 $x 20.0 {w 4 l 1 nf 1 guard 0 topc 0 botc 1}
     bias::rect metal1 [expr {$x + 0.59}] 16.0 [expr {$x + 0.99}] 20.28
     bias::via1 [expr {$x + 0.79}] 16.0 16.5
     bias::rect metal1 [expr {$x + 0.03}] 21.4 [expr {$x + 0.26}] 35.5
@@ -598,12 +607,12 @@ proc bias_half {X0 Y0} {
     set mnets {A {vdd p1} B {vdd p2} C {vdd vcas} F {vdd pf}}
     set ctracks {p1 {1.0 1.8} p2 {2.5 3.3} pf {4.0 4.8} bias_n {5.5 6.3} bias_p {7.0 7.8} gr {8.5 9.3}}
     set cnets {A {p1 bias_n} B {p2 bias_p} F {pf gr}}
-    # The feed is two units of each row set (1/32 replica); the spare places hold
-    # dummies, so the rows and the ring keep their size.
-    bias::prow 44.0 57.5 {D D F A B F D D} $cnets $ctracks vss
-    bias::prow 56.0 54.5 {D D F A B C F D D} $mnets $mtracks bias_p
-    bias::prow 68.0 54.5 {D D F C B A F D D} $mnets $mtracks bias_p
-    bias::prow 80.0 57.5 {D D F B A F D D} $cnets $ctracks vss
+    # The feed is four units of each row set (1/16 replica), two either side of
+    # the ratio units, with one dummy at each row's end
+    bias::prow 44.0 57.5 {D F F A B F F D} $cnets $ctracks vss
+    bias::prow 56.0 54.5 {D F F A B C F F D} $mnets $mtracks bias_p
+    bias::prow 68.0 54.5 {D F F C B A F F D} $mnets $mtracks bias_p
+    bias::prow 80.0 57.5 {D F F B A F F D} $cnets $ctracks vss
 
     # Inner net labels on the mirror tracks
     foreach {net yl yh} {p1 58.8 59.7 p2 60.6 61.5 pf 64.2 65.1 bias_p 67.15 67.6} {
@@ -619,19 +628,22 @@ proc bias_half {X0 Y0} {
     bias::rect metal4 26.0 33.6 41.7 34.6
     bias::rect via3 41.0 33.9 41.4 34.3
 
-    # RB from gr (south end) to g (north end)
+    # RB from gr (south end) to g (north end); g's via sits on the top contact,
+    # L + 2.5 um over the body's origin, and the g pin beside it
     set x 20.0
     set y 36.5
-    bias::device sky130_fd_pr__res_high_po_0p35 $x $y {w 0.35 l 29 guard 0}
+    set rb_length 20
+    bias::device sky130_fd_pr__res_high_po_0p35 $x $y [list w 0.35 l $rb_length guard 0]
     bias::via1 [expr {$x + 0.175}] [expr {$y + 0.6}] [expr {$y + 1.2}]
     bias::rect metal2 18.4 [expr {$y + 0.55}] 40.0 [expr {$y + 1.25}]
     bias::drop gr [expr {$y + 0.55}] [expr {$y + 1.25}]
     bias::rect via2 18.6 [expr {$y + 0.7}] 19.0 [expr {$y + 1.1}]
     bias::rect metal3 0.0 [expr {$y + 0.5}] 19.1 [expr {$y + 1.3}]
-    bias::via1 [expr {$x + 0.175}] [expr {$y + 31.5}] [expr {$y + 32.1}]
-    bias::rect metal2 18.4 [expr {$y + 31.45}] [expr {$x + 0.4}] [expr {$y + 32.15}]
-    bias::rect via2 18.6 [expr {$y + 31.6}] 19.0 [expr {$y + 32.0}]
-    bias::rect metal3 0.0 [expr {$y + 31.4}] 19.1 [expr {$y + 32.2}]
+    set gy [expr {$y + $rb_length + 2.5}]
+    bias::via1 [expr {$x + 0.175}] $gy [expr {$gy + 0.6}]
+    bias::rect metal2 18.4 [expr {$gy - 0.05}] [expr {$x + 0.4}] [expr {$gy + 0.65}]
+    bias::rect via2 18.6 [expr {$gy + 0.1}] 19.0 [expr {$gy + 0.5}]
+    bias::rect metal3 0.0 [expr {$gy - 0.1}] 19.1 [expr {$gy + 0.7}]
 
     bias::power_down
     bias::low_power
@@ -657,7 +669,7 @@ proc bias_half {X0 Y0} {
 
     # Pins
     set pins [dict create \
-        g    [list metal3 0.0 67.9 2.0 68.7] \
+        g    [list metal3 0.0 [expr {$gy - 0.1}] 2.0 [expr {$gy + 0.7}]] \
         gr   [list metal3 0.0 37.0 2.0 37.8] \
         vcas [list metal4 0.0 14.0 2.4 16.0] \
         vss  [list metal3 0.0 4.0 2.0 6.0] \

@@ -350,8 +350,11 @@ if {[catch {
     top::rect metal3 $lxl -2.0 $lxh $lyh
 
     # --- Decoupling: two columns of three units east of the core, top plates
-    # (vdd) joined on met4 up to the bar, bottom plates (vss) on met3
-    set columns [list [expr {$core_x1 + 4.0}] [expr {$core_x1 + 4.0 + 30.86 + 3.0}]]
+    # (vdd) joined on met4 up to the bar, bottom plates (vss) on met3. The
+    # columns stand 2.04 um apart (capm 4.3 um apart, the bottom plate's met4
+    # strip 2.46 um from the next top plate), which keeps lna_top 256.24 um wide
+    # around the core with its 1/16 replica.
+    set columns [list [expr {$core_x1 + 4.0}] [expr {$core_x1 + 4.0 + 30.86 + 2.04}]]
     set names {{xcdec1a xcdec1b xcdec1c} {xcdec2a xcdec2b xcdec2c}}
     set decaps {}
     foreach x $columns column $names {

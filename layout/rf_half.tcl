@@ -146,11 +146,12 @@ proc rf_half {X0 Y0} {
     # Margin that keeps the ring's implant inside the outline
     set m 0.13
 
-    # M1 row: M1 32 fingers, M1r 2, M1 32 (x extents of diffusion)
+    # M1 row: M1 32 fingers, M1r 4, M1 32 (x extents of diffusion); the replica
+    # is 1/16 of M1 and M2
     set n1 32
-    set n1r 2
+    set n1r 4
     set n2 16
-    set n2r 1
+    set n2r 2
     set ax0 2.03
     set ax1 [expr {$ax0 + [rf::span $n1 $p1 0.77]}]
     set rx0 [expr {$ax1 + $gap}]
@@ -159,7 +160,7 @@ proc rf_half {X0 Y0} {
     set bx1 [expr {$bx0 + [rf::span $n1 $p1 0.77]}]
     set xm [expr {($rx0 + $rx1) / 2.0}]
 
-    # M2 row: M2 16 fingers, M2r 1, M2 16, M2r over M1r
+    # M2 row: M2 16 fingers, M2r 2, M2 16, M2r centred over M1r
     set qx0 [expr {$xm - [rf::span $n2r $p2 0.83] / 2.0}]
     set qx1 [expr {$qx0 + [rf::span $n2r $p2 0.83]}]
     set cx1 [expr {$qx0 - 0.5}]
@@ -304,10 +305,11 @@ proc rf_half {X0 Y0} {
     rf::tag rc m2 $rcl $hi1 $rch $m2lo0
 
     # Net gr: M2r's drain down to M1r's gate on metal3, and out east. The drop onto
-    # the gate bus sits in the gap west of M1r, clear of the rc strap; a second
-    # column of metal3 reaches the drain band over M2r.
+    # the gate bus sits over M1r, east of the rc strap: the gaps beside M1r are
+    # taken by the node c plates of M2's halves, which reach over them with two
+    # M2r fingers. A second column of metal3 reaches the drain band over M2r.
     set grx [rf::band $tr 0 $m2hi0 $m2hi1]
-    set gx [expr {$rx0 - 0.25}]
+    set gx [expr {$rch + 0.45}]
     rf::rect m2 [expr {$gx - 0.2}] [expr {$yc1 + 2.28}] [expr {$gx + 0.2}] [expr {$yc1 + 3.3}]
     rf::rect via1 [expr {$gx - 0.13}] [expr {$yc1 + 2.375}] [expr {$gx + 0.13}] [expr {$yc1 + 2.635}]
     rf::rect via2 [expr {$gx - 0.14}] [expr {$yc1 + 2.87}] [expr {$gx + 0.14}] [expr {$yc1 + 3.15}]
@@ -315,9 +317,9 @@ proc rf_half {X0 Y0} {
     set ryh [expr {$yc2 + 0.25}]
     set grc [expr {([lindex $grx 0] + [lindex $grx 1]) / 2.0}]
     rf::rect m3 [expr {$gx - 0.3}] [expr {$yc1 + 2.28}] [expr {$gx + 0.3}] $ryh
-    rf::rect m3 [expr {$gx - 0.3}] $ryl [expr {$grc + 0.3}] $m2hi1
+    rf::rect m3 [expr {min($gx, $grc) - 0.3}] $ryl [expr {max($gx, $grc) + 0.3}] $m2hi1
     rf::rect via2 [expr {$grc - 0.14}] [expr {$m2hi0 + 0.15}] [expr {$grc + 0.14}] [expr {$m2hi1 - 0.15}]
-    rf::rect m3 [expr {$gx - 0.3}] $ryl $width $ryh
+    rf::rect m3 [expr {min($gx, $grc) - 0.3}] $ryl $width $ryh
 
     # Drain d: M2's even stripes (both ends of each array), up across the gate bus
     # to a bar on the north edge

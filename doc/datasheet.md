@@ -228,9 +228,9 @@ the current settles within 2% 1.08 us after the edge.
 With lp high the amplifier runs at about half its current and still meets the specification's
 levels. Three parts of it change with the setting:
 
-- the constant-gm reference's RS gets a second segment in series (0.8 RS), shorted by a 20/0.15 um
-  NMOS while lp is low, so the unit current I_b, and M1's current through the unchanged 1/32
-  replica, about halve;
+- the constant-gm reference's RS gets a second segment in series (0.7 RS), shorted by a 20/0.15 um
+  NMOS while lp is low, so the unit current I_b, and M1's current through the unchanged 1/16
+  replica, fall to about 0.52 of full power;
 - the cascode-gate line's Rc gets a second segment in the same way, so node c stays near its
   full-power voltage at half I_b;
 - the load Rsh is two parallel segments, 340 ohm and 255 ohm, the second opened from vdd by a
@@ -316,7 +316,7 @@ east); rfin is on the west edge, rfout on the north edge, and s, gate, lg_in and
 edge, where the coils and the source strap connect. The kit's MIM generator draws at most 30 x
 30 um, so the larger capacitors are arrays of units, written unit by unit in ip/lna_top.sp.
 
-The core measures 157 x 94 um (14,726 um2). Its RF half (M1, M2 and the replica inside their
+The core measures 157.62 x 94.00 um (14,816 um2). Its RF half (M1, M2 and the replica inside their
 arrays) is on the west side and the bias half, with the power-down devices, on the east. It is
 drawn by layout/lna_core.tcl from the kit's device generators in Magic. The bias half's PMOS
 mirror rows are cross-coupled, so each ratio's centroid sits at the centre. Both cells are clean
