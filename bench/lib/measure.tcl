@@ -5,15 +5,21 @@ namespace eval measure {
     variable windows {0 {1.5 5.0} 1 {0.6 2.5}}
 }
 
-# Rows of numbers from a wrdata file; every row must have exactly $columns
-# numbers, and at least one row must be there.
-proc measure::table {path columns} {
+# The whole text of a file; a file that can't be read fails
+proc measure::text {path} {
     if {![file readable $path]} {
         error "$path: missing"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Rows of numbers from a wrdata file; every row must have exactly $columns
+# numbers, and at least one row must be there.
+proc measure::table {path columns} {
+    set text [measure::text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {

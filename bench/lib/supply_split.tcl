@@ -141,12 +141,7 @@ proc supply_split::term {ends column {divisor ""}} {
 # The node voltages that ngspice's wrnodev wrote (.ic v(NODE) = VALUE) as
 # .nodeset lines in target, but for the nodes in skip (driven by sources)
 proc supply_split::nodesets {source target skip} {
-    if {![file readable $source]} {
-        error "$source: missing"
-    }
-    set handle [open $source r]
-    set text [read $handle]
-    close $handle
+    set text [measure::text $source]
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -262,12 +257,7 @@ proc supply_split::run_figures {out corner setting} {
         error "$folder/header.spice: the run is at lp=$lp, expected $setting"
     }
     set path [file join $folder command.log]
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path r]
-    set output [read $handle]
-    close $handle
+    set output [measure::text $path]
     set figures {}
     set number 0
     foreach line [split $output \n] {

@@ -575,7 +575,8 @@ proc table::iip3 {picture page} {
 # The project's own rows (a sign-off configuration's [[spec]] and [[goal]]
 # entries) in two tables on the locked corners: rows without an at key, and
 # rows of the low-power setting (at = {lp = 1}), whose values.csv entries are
-# named "CORNER lp=1". Any other at fails.
+# named "CORNER lp=1", or "CORNER lp=1 sample K" for a row with mismatch
+# samples. Any other at fails.
 proc table::project {path locked values reasons run} {
     # the corners are the locked file's; a project configuration has none
     set project [limits $path 0]
@@ -612,10 +613,10 @@ proc table::project {path locked values reasons run} {
         if {![dict exists $values $row]} continue
         foreach entry [dict get $values $row] {
             lassign $entry where value netlist
-            if {![regexp {^(\w+) lp=1(\.0)?$} $where -> corner]} {
+            if {![regexp {^(\w+) lp=1(?:\.0)?( sample \d+)?$} $where -> corner sample]} {
                 error "row $row: values.csv names $where, not a corner with lp=1"
             }
-            dict lappend lowValues $row [list $corner $value $netlist]
+            dict lappend lowValues $row [list $corner$sample $value $netlist]
         }
     }
 
