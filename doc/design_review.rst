@@ -251,7 +251,8 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        figures are dropped with a note. tests/startup.test. ``signoff run
        signoff/cuyvel.toml``, extracted: the sweep starts within 0.1% of run 1's end at all five
        corners in both settings (at ss_cold 1.8503 against 1.8488 mA with lp low). Its S at the
-       ss corners with lp low is 0.106, over the 0.1 design target (signoff/pending). At half
+       ss corners with lp low was 0.106, over the 0.1 design target, until the 4x side's cascode
+       grew to 160/1 um (section Worst-corner mismatch and the bias's supply rejection). At half
        current kick stayed at 1.47 V at ff_cold, the injector on: xmss is now 6/1 um (design
        note on the start-up injector at half current), and kick ends at 0.026 V or less.
    * - R20
@@ -395,6 +396,68 @@ the current ratio 0.488 to 0.508 and the load's rise 3.03 to 3.50 dB. M1's curre
 is 0.89 to 1.55 mA, start-up within 1.68 us with kick at most 0.030 V, wake-up within 1.30 us,
 lp changes settle within 0.64 us, and power-down draws at most 0.094 uA. No block stopped or
 missed a row, so no case was added as a row.
+
+Worst-corner mismatch and the bias's supply rejection
+-----------------------------------------------------
+
+**Finding.** The locked mismatch rows run 20 samples at tt with lp low, where the margins are
+widest. 200 fixed-seed samples of the rf bench at the worst corners on the extracted lna_top
+(1/32 replica; ``signoff sim signoff/cuyvel.toml rf --corner C --samples 200 [--at lp=1]``) put
+the noise figure at ss_hot with lp high at 3.81 to 4.70 dB (sigma 0.15 dB), 12 of 200 samples
+over 4.5 dB, and left the gain at ff_hot with lp high 0.05 dB beyond three sigma of 16 dB. The
+supply current's sigma was 5 to 7 %, and the spread of both figures followed it. Separately, M1's
+supply sensitivity S was 0.106 at the ss corners with lp low, over the 0.1 target of R1.
+
+**Where the spread comes from** (doc/notes/replica-mismatch.md). ``sim rf at ss_hot --at lp=1
+--samples 40 --schematic`` on the same seeds: M1's current has a sigma of 6.84 % with the 1/32
+replica, 4.95 % with the replica's area doubled and 6.96 % with the beta pair's area doubled, so
+the replica holds about 45 of the 47 %2 of variance and everything else about 2 %2.
+
+**Where S comes from** (doc/notes/bias-supply-sensitivity-split.md, ``make supply-split``, on
+analysis copies of the schematic core, since the ammeters and ideal elements do not fit into the
+extracted netlist). At ss_cold with lp low, S = 0.105: the tank's supply alone (M2's drain moving
+M1's drain) 0.023, and I_b's own 0.084, of which the 4x side's cascode (an ideal cascode takes
+I_b's part to 0.039) and the lp inverter (the RS switch's gate on vdd, 0.036) each take about
+half; the feed's and the replica's ratios add under 0.003, and the PMOS mirror's output
+conductance under 0.003.
+
+**Fix.** The replica is 1/16 (M1r 4 fingers, M2r 2, a feed of four mirror units), 70 uA more at
+tt; RS is 5.85 um (M1 stays at 2.31 mA) and the low-power segment 3.95 um (1.35 mA at tt with lp
+high, from 1.24 mA); the 4x side's cascode is 160/1 um (from 80/0.5 um), so nb sits at 0.164 V
+instead of 0.137 V at ss_cold and S falls to 0.080 there. The doubled feed loads bias_p and took
+the wake-up with lp high to 2.05 us at ss_cold (doc/notes/wake-up-feed-doubled.md): RB is 20 um
+(about 21 kohm) and the start-up injector 4/1 um, for 0.02 dB of noise figure. Lg, Ls, Ct and Rsh
+did not move: M1's full-power current and the match are where they were (S11 -24.8 dB at tt), so
+they were not re-centred. Node c's capacitance was left as drawn; on a scratch copy of the
+extracted lna_top (1/32 replica) at ss_hot with lp high, removing node c's wiring to s, g and d
+(56 fF) took NF from 4.26 to 4.08 dB while S11 moved from -17.9 to -13.5 dB. Most of it, 32.9 fF,
+lies between c and s, whose stripes alternate along M1's fingers; the drawing of node c was not
+reworked in this change.
+
+**Rows and runs.** ``signoff run signoff/cuyvel.toml``, extracted lna_top, every row met:
+
+- nf_mismatch_ss_hot and nf_mismatch_ss_hot_lp (20 samples at ss_hot): 3.34 to 3.50 dB and 4.04
+  to 4.37 dB against 4.5 dB;
+- gain_mismatch_ff_hot and gain_mismatch_ff_hot_lp (20 samples at ff_hot): 16.97 to 17.49 dB and
+  16.97 to 17.76 dB against 16 dB;
+- s11_mismatch_ff_hot and s11_mismatch_ff_hot_lp: -22.6 to -21.8 dB and -17.5 to -16.6 dB
+  against -8 dB;
+- supply_sensitivity and supply_sensitivity_lp (startup bench, every corner): 0.065 to 0.084
+  (ff_cold) and 0.029 to 0.066 against 0.1; feed_headroom and feed_headroom_lp at ss_cold:
+  0.207 and 0.235 V against the 0.2 V rule;
+- wake and wake_lp: at most 1.42 and 1.68 us (ss_cold) against 2 us; idd_tt 2.57 mA against
+  2.40 to 2.60 mA, idd_lp_tt 1.35 mA against 1.10 to 1.40 mA.
+
+``make yield`` (200 fixed-seed samples of the rf bench at ss_hot and ff_hot in both settings,
+extracted lna_top; table in doc/datasheet.md): every three-sigma bound lies inside its limit and
+no sample lies outside it. The tightest is NF at ss_hot with lp high, mean 4.171 dB and sigma
+0.099 dB (0.15 dB before), so mean + 3 sigma is 4.468 dB against 4.5 dB and the highest sample
+4.473 dB; the gain at ff_hot with lp high has mean - 3 sigma 16.74 dB (16.05 dB before).
+
+**Left open.** The gain step planned next adds 60 to 80 fF at node c, about 0.15 to 0.2 dB of NF
+with lp high at ss_hot by the plan's estimate; this change leaves 0.03 dB between the three-sigma
+bound and 4.5 dB there, so that margin is not in hand. The levers left are node c's drawn wiring
+(above) and the low-power current, 1.35 of at most 1.40 mA at tt.
 
 Planted faults
 --------------

@@ -4,8 +4,8 @@ Cuyvel is a 2.4 GHz low-noise amplifier for the receive path of a SKY130 short-r
 an inductively degenerated cascode (nfet_01v8 M1 under M2, gate coil Lg, source coil Ls, and a
 drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a constant-gm beta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
-RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.5 mA
-from 1.8 V (M1 2.3 mA through a 1/32 replica), about 1.24 mA in its low-power setting (pin lp,
+RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.6 mA
+from 1.8 V (M1 2.3 mA through a 1/16 replica), about 1.35 mA in its low-power setting (pin lp,
 1.8 V CMOS, high = low power), and under 0.2 uA with its enable pin en low (1.8 V CMOS, high = on).
 Beyond the inverters of en and lp the IP has no logic: its only SystemVerilog is
 lna_top's black box (ip/lna_top.v), and there is no digital flow or logic fault in it.
@@ -39,7 +39,7 @@ as the specification has it.
 
 ![lna_top as drawn](doc/plots/lna_top_layout.png)
 
-lna_top measures 256.24 x 99.00 um (25,368 um2), lna_core inside it 157 x 94 um (14,726 um2), from
+lna_top measures 256.24 x 99.00 um (25,368 um2), lna_core inside it 157.62 x 94.00 um (14,816 um2), from
 `signoff run` of each. The picture is made by `make layout-plot` from build/layout/lna_top.gds;
 doc/plots/lna_core_layout.png shows the core alone.
 
@@ -55,65 +55,88 @@ same benches with `at = {lp = 1}`.
 
 | figure | lp low | lp high | specification | run |
 |---|---|---|---|---|
-| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.45 dB | 18.25 dB | >= 16 dB | signoff run (rf), extracted |
-| noise figure at 2.4 GHz | 2.77 dB | 3.47 dB | <= 4.5 dB (stretch 3.2 dB, lp low) | signoff run (rf), extracted |
-| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -18.8 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
-| input 1 dB compression | -14.5 dBm | > -14 dBm | >= -24 dBm | signoff run (p1db), extracted |
-| supply power | 4.50 mW | | <= 10 mW | signoff run (power), extracted |
-| supply current (M1 2.31 and 1.15 mA) | 2.50 mA | 1.24 mA | 2.40 to 2.60 mA and 1.10 to 1.40 mA (project rows idd_tt, idd_lp_tt); bias windows 1.5 to 5.0 and 0.6 to 2.5 mA | signoff run (rf), extracted |
-| supply current with lp high over lp low | | 0.497 (0.486 to 0.512 over the corners) | 0.40 to 0.60 (project row idd_half_lp) | signoff run (rf), extracted |
-| rise of Re Z at d with lp high | | 3.59 dB (3.02 to 3.59) | >= 2 dB (project row load_rise_lp) | signoff run (rf), extracted |
-| gain of the whole chain with the mixer switching | 18.42 dB | 18.22 dB | >= 16 dB | signoff run (downconvert), extracted |
-| lowest mu, 0.1 to 20 GHz | 1.0005 | 1.0006 | >= 1 | signoff run (stability), extracted |
-| start-up after the ramp, worst of three runs | 1.09 us | 1.27 us | <= 10 us | signoff run (startup), extracted |
-| supply sensitivity of M1's current | 0.083 | 0.051 | <= 0.1 (design target; missed at the ss corners with lp low, signoff/pending) | signoff run (startup), extracted |
-| gain over 20 mismatch samples | 17.57 to 18.90 dB | | >= 16 dB | signoff run (rf, 20 samples), extracted |
-| model's gain against the transistors' | 0.07 dB | 0.08 dB | <= 1 dB | signoff run (model), model against extracted |
-| supply current with en low, worst corner (ff_hot) | 0.096 uA | 0.19 uA | <= 1 uA (project rows idd_pd, idd_pd_lp) | signoff run (mode), extracted |
-| wake-up after en rises, worst corner (ss_cold) | 1.63 us | 1.71 us | <= 2 us (project rows wake, wake_lp) | signoff run (mode), extracted |
-| settling after lp changes with en high, worst corner (ss_hot) | 0.64 us | | <= 2 us (project row lp_settle) | signoff run (mode), extracted |
-| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0024 mV | 0.0024 mV | <= 50 mV (project rows pd_float, pd_float_lp) | signoff run (mode), extracted |
-| area of lna_top (all but the coils), and of lna_core inside it | 25,368 um2 (256.24 x 99.00 um); 14,726 um2 | | (design figure) | `signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml` |
-| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.71 to 3.27 mA over the corners) | | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
-| M1's current on the core alone | 2.38 mA (1.71 mA at ss_cold, 0.21 mA over the 1.5 mA floor) | | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
+| voltage gain at 2.4 GHz, available source voltage to the mixer RF port | 18.42 dB | 18.58 dB | >= 16 dB | signoff run (rf), extracted |
+| noise figure at 2.4 GHz | 2.80 dB | 3.40 dB | <= 4.5 dB (stretch 3.2 dB, lp low) | signoff run (rf), extracted |
+| S11, worst over 2.40 to 2.48 GHz | -24.8 dB | -19.3 dB | <= -8 dB (stretch -12 dB) | signoff run (rf), extracted |
+| input 1 dB compression | -14.4 dBm | > -14 dBm | >= -24 dBm | signoff run (p1db), extracted |
+| supply power | 4.63 mW | | <= 10 mW | signoff run (power), extracted |
+| supply current (M1 2.31 and 1.21 mA) | 2.57 mA | 1.35 mA | 2.40 to 2.60 mA and 1.10 to 1.40 mA (project rows idd_tt, idd_lp_tt); bias windows 1.5 to 5.0 and 0.6 to 2.5 mA | signoff run (rf), extracted |
+| supply current with lp high over lp low | | 0.524 (0.516 to 0.537 over the corners) | 0.40 to 0.60 (project row idd_half_lp) | signoff run (rf), extracted |
+| rise of Re Z at d with lp high | | 3.58 dB (3.01 to 3.58) | >= 2 dB (project row load_rise_lp) | signoff run (rf), extracted |
+| gain of the whole chain with the mixer switching | 18.40 dB | 18.55 dB | >= 16 dB | signoff run (downconvert), extracted |
+| lowest mu, 0.1 to 20 GHz | 1.0006 | 1.0006 | >= 1 | signoff run (stability), extracted |
+| start-up after the ramp, worst of three runs | 0.92 us | 1.10 us | <= 10 us | signoff run (startup), extracted |
+| supply sensitivity of M1's current, worst corner (ff_cold) | 0.065 (0.084) | 0.038 (0.066) | <= 0.1 at every corner (project rows supply_sensitivity, supply_sensitivity_lp) | signoff run (startup), extracted |
+| replica feed PMOS's V_DS at 0.9 vdd, ss_cold | 0.207 V | 0.235 V | >= 0.2 V (project rows feed_headroom, feed_headroom_lp) | signoff run (startup), extracted |
+| gain over 20 mismatch samples | 17.95 to 18.62 dB | | >= 16 dB | signoff run (rf, 20 samples), extracted |
+| NF over 20 mismatch samples at ss_hot | 3.34 to 3.50 dB | 4.04 to 4.37 dB | <= 4.5 dB (project rows nf_mismatch_ss_hot, nf_mismatch_ss_hot_lp) | signoff run (rf, 20 samples), extracted |
+| gain over 20 mismatch samples at ff_hot | 16.97 to 17.49 dB | 16.97 to 17.76 dB | >= 16 dB (project rows gain_mismatch_ff_hot, gain_mismatch_ff_hot_lp) | signoff run (rf, 20 samples), extracted |
+| S11 over 20 mismatch samples at ff_hot | -22.6 to -21.8 dB | -17.5 to -16.6 dB | <= -8 dB (project rows s11_mismatch_ff_hot, s11_mismatch_ff_hot_lp) | signoff run (rf, 20 samples), extracted |
+| model's gain against the transistors' | 0.07 dB | 0.07 dB | <= 1 dB | signoff run (model), model against extracted |
+| supply current with en low, worst corner (ff_hot) | 0.097 uA | 0.19 uA | <= 1 uA (project rows idd_pd, idd_pd_lp) | signoff run (mode), extracted |
+| wake-up after en rises, worst corner (ss_cold) | 1.42 us | 1.68 us | <= 2 us (project rows wake, wake_lp) | signoff run (mode), extracted |
+| settling after lp changes with en high, worst corner (ss_hot) | 0.43 us | | <= 2 us (project row lp_settle) | signoff run (mode), extracted |
+| farthest bias net from its rail with en low, worst corner (ff_hot) | 0.0012 mV | 0.0012 mV | <= 50 mV (project rows pd_float, pd_float_lp) | signoff run (mode), extracted |
+| area of lna_top (all but the coils), and of lna_core inside it | 25,368 um2 (256.24 x 99.00 um); 14,816 um2 | | (design figure) | `signoff run signoff/lna_top.toml`, `signoff run signoff/lna_core.toml` |
+| M1's current on lna_top alone, ideal coils outside | 2.38 mA (1.72 to 3.26 mA over the corners) | | 1.5 to 5.0 mA (project row top_bias) | `signoff run signoff/lna_top.toml`, extracted |
+| M1's current on the core alone | 2.38 mA (1.72 mA at ss_cold, 0.22 mA over the 1.5 mA floor) | | 1.5 to 5.0 mA | `signoff run signoff/lna_core.toml` (core), extracted |
 
 The same benches at the other corners (extracted, from the same `signoff run`), lp low:
 
-| corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 18.45 | 2.77 | -24.9 | 2.50 | 1.0005 | 1.09 | 18.42 | -14.5 | 0.07 | 0.0009 | 1.08 |
-| ss, 1.62 V, -40 C | 19.14 | 2.35 | -23.6 | 1.85 | 1.0006 | 1.60 | 19.15 | -17.0 | 0.12 | 0.0005 | 1.63 |
-| ss, 1.62 V, 85 C | 18.78 | 3.38 | -23.6 | 2.39 | 1.0006 | 1.56 | 18.76 | -14.7 | 0.12 | 0.0018 | 1.42 |
-| ff, 1.98 V, -40 C | 17.56 | 2.11 | -23.9 | 2.59 | 1.0004 | 0.86 | 17.53 | > -14 | 0.02 | 0.0005 | 0.81 |
-| ff, 1.98 V, 85 C | 17.34 | 3.10 | -22.2 | 3.36 | 1.0004 | 0.80 | 17.30 | > -14 | 0.02 | 0.096 | 0.78 |
+| corner | gain (dB) | NF (dB) | S11 (dB) | idd (mA) | mu min | settle (us) | S | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 18.42 | 2.80 | -24.8 | 2.57 | 1.0006 | 0.92 | 0.065 | 18.40 | -14.4 | 0.07 | 0.0011 | 0.91 |
+| ss, 1.62 V, -40 C | 19.08 | 2.37 | -23.7 | 1.89 | 1.0007 | 1.39 | 0.080 | 19.09 | -16.8 | 0.12 | 0.0007 | 1.42 |
+| ss, 1.62 V, 85 C | 18.78 | 3.39 | -23.3 | 2.47 | 1.0007 | 1.32 | 0.076 | 18.76 | -14.5 | 0.11 | 0.0022 | 1.13 |
+| ff, 1.98 V, -40 C | 17.53 | 2.14 | -24.0 | 2.67 | 1.0004 | 0.72 | 0.084 | 17.51 | > -14 | 0.02 | 0.0007 | 0.76 |
+| ff, 1.98 V, 85 C | 17.33 | 3.13 | -22.3 | 3.48 | 1.0004 | 0.74 | 0.070 | 17.30 | > -14 | 0.02 | 0.097 | 0.67 |
 
 and lp high:
 
-| corner | gain (dB) | NF (dB) | S11 (dB) | idd ratio to lp low | load rise (dB) | mu min | settle (us) | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 18.25 | 3.47 | -18.8 | 0.497 | 3.59 | 1.0006 | 1.27 | 18.22 | > -14 | 0.08 | 0.0014 | 1.09 |
-| ss, 1.62 V, -40 C | 18.75 | 2.99 | -20.3 | 0.504 | 3.33 | 1.0007 | 1.84 | 18.77 | > -14 | 0.15 | 0.0005 | 1.71 |
-| ss, 1.62 V, 85 C | 18.11 | 4.26 | -17.9 | 0.512 | 3.02 | 1.0007 | 1.73 | 18.11 | > -14 | 0.14 | 0.0027 | 1.42 |
-| ff, 1.98 V, -40 C | 17.35 | 2.58 | -18.1 | 0.486 | 3.12 | 1.0004 | 1.03 | 17.32 | > -14 | 0.02 | 0.0006 | 0.80 |
-| ff, 1.98 V, 85 C | 17.12 | 3.78 | -16.6 | 0.494 | 3.10 | 1.0004 | 0.96 | 17.08 | > -14 | 0.01 | 0.19 | 0.76 |
+| corner | gain (dB) | NF (dB) | S11 (dB) | idd ratio to lp low | load rise (dB) | mu min | settle (us) | S | downconvert gain (dB) | icp1db (dBm) | model gain error (dB) | idd with en low (uA) | wake (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 18.58 | 3.40 | -19.3 | 0.524 | 3.58 | 1.0006 | 1.10 | 0.038 | 18.55 | > -14 | 0.07 | 0.0016 | 1.09 |
+| ss, 1.62 V, -40 C | 19.03 | 2.94 | -20.6 | 0.531 | 3.33 | 1.0008 | 1.60 | 0.038 | 19.05 | > -14 | 0.15 | 0.0007 | 1.68 |
+| ss, 1.62 V, 85 C | 18.45 | 4.17 | -18.2 | 0.537 | 3.01 | 1.0008 | 1.42 | 0.029 | 18.44 | > -14 | 0.13 | 0.0031 | 1.40 |
+| ff, 1.98 V, -40 C | 17.72 | 2.53 | -18.7 | 0.516 | 3.12 | 1.0005 | 0.84 | 0.066 | 17.69 | > -14 | 0.02 | 0.0008 | 0.88 |
+| ff, 1.98 V, 85 C | 17.48 | 3.70 | -17.1 | 0.522 | 3.09 | 1.0005 | 0.83 | 0.049 | 17.44 | > -14 | 0.01 | 0.19 | 0.81 |
 
-The gain spread over the corners is 1.81 dB with lp low and 1.63 dB with lp high, against 3 dB.
-The tightest low-power row is the noise figure at ss_hot, 4.26 dB against 4.5 dB: M2's share
-roughly doubles at half current (doc/error_budget.md). The lowest mu sits at the ends of the
+The gain spread over the corners is 1.75 dB with lp low and 1.55 dB with lp high, against 3 dB.
+The tightest low-power row is the noise figure at ss_hot, 4.17 dB against 4.5 dB (4.04 to
+4.37 dB over its 20 mismatch samples): M2's share roughly doubles at half current
+(doc/error_budget.md). The lowest mu sits at the ends of the
 0.1 to 20 GHz range, where the DC-blocked RF port is nearly reactive and S12 S21 is tiny, so mu
 tends to 1/|S22|. The stability bench therefore also prints the lowest mu over 0.5 to 6 GHz (1.016
-to 1.027 over the corners and settings, at 0.5 GHz) and mu at 2.4 GHz (2.12 to 3.80). Where the
+to 1.027 over the corners and settings, at 0.5 GHz) and mu at 2.4 GHz (1.61 to 3.80). Where the
 gain does not fall 1 dB below its -40 dBm value by -14 dBm, the highest level the p1db bench can
 run, -14 dBm is printed as a lower bound (signoff/pending, p1db-upper-levels).
 
-The low-power setting halves the constant-gm reference's unit current with a second RS segment
-(shorted by a 20/0.15 um NMOS while lp is low), keeps node c in place with a second Rc segment, and
+Under mismatch at the worst corner of each figure, 200 fixed-seed samples each (`make yield`,
+extracted lna_top; the table is in doc/datasheet.md, section Yield under mismatch at the worst
+corners):
+
+| setting, corner, figure | mean | sigma | mean -/+ 3 sigma | limit | samples outside |
+|---|---|---|---|---|---|
+| lp low, ss_hot, NF | 3.394 dB | 0.051 dB | 3.546 dB | <= 4.5 dB | none |
+| lp high, ss_hot, NF | 4.171 dB | 0.099 dB | 4.468 dB | <= 4.5 dB | none |
+| lp low, ff_hot, gain | 17.331 dB | 0.168 dB | 16.828 dB | >= 16 dB | none |
+| lp high, ff_hot, gain | 17.489 dB | 0.251 dB | 16.737 dB | >= 16 dB | none |
+| lp low, ff_hot, S11 | -22.32 dB | 0.27 dB | -21.51 dB | <= -8 dB | none |
+| lp high, ff_hot, S11 | -17.09 dB | 0.30 dB | -16.20 dB | <= -8 dB | none |
+
+The noise figure with lp high at ss_hot keeps 0.03 dB between its three-sigma bound and 4.5 dB.
+
+The low-power setting cuts the constant-gm reference's unit current to about 0.52 with a second
+RS segment (shorted by a 20/0.15 um NMOS while lp is low), keeps node c in place with a second Rc segment, and
 lifts the load from 160 to 340 ohm (`make budget`) by opening Rsh's second segment from vdd with a 60/0.15 um PMOS
 (doc/datasheet.md, section Low-power setting; doc/design_review.rst, R18 to R20). One pair of coils
 serves both settings.
 
-M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica (M1 64 fingers, M1r 2, M2 32, M2r 1),
-a feed of two PMOS units and a longer RS. The synthesis at 2.3 mA on the drawn lna_top gives W 265.5 um, Ls 0.44 nH
+M1's current was cut from 2.62 to 2.31 mA by a 1/32 replica and a longer RS; the replica is now
+1/16 (M1 64 fingers, M1r 4, M2 32, M2r 2) with a feed of four PMOS units, which halved the
+replica's share of the current's variance (doc/notes/replica-mismatch.md), and the 4x side's
+cascode is 160/1 um, which brought M1's supply sensitivity under 0.1 at every corner
+(doc/notes/bias-supply-sensitivity-split.md, `make supply-split`). The synthesis at 2.3 mA on the drawn lna_top gives W 265.5 um, Ls 0.44 nH
 and Lg 11.3 nH, and Lg and Ls were centred on the extracted lna_top at 10.5 and 0.51 nH, the tank on
 it with Ct 23.45 um square and Rsh 162 ohm, now 160 ohm as two segments (doc/error_budget.md, doc/notes/lna-top-match-detune.md). The crossed corners (slow and
 cold at high supply, fast and hot at low supply, passives against transistors) are in
@@ -141,9 +164,9 @@ in its run folder and runs it with the rf bench's source, pad and port:
 
 | figure at tt | transistors, lp low (extracted) | model, lp low | transistors, lp high (extracted) | model, lp high |
 |---|---|---|---|---|
-| gain at 2.4 GHz | 18.45 dB | 18.38 dB | 18.25 dB | 18.17 dB |
-| NF at 2.4 GHz | 2.77 dB | 2.77 dB | 3.47 dB | 3.44 dB |
-| S11, worst over 2.40 to 2.48 GHz | -24.9 dB | -25.3 dB | -18.8 dB | -18.8 dB |
+| gain at 2.4 GHz | 18.42 dB | 18.35 dB | 18.58 dB | 18.51 dB |
+| NF at 2.4 GHz | 2.80 dB | 2.80 dB | 3.40 dB | 3.38 dB |
+| S11, worst over 2.40 to 2.48 GHz | -24.8 dB | -25.2 dB | -19.3 dB | -19.3 dB |
 
 Every column is from `signoff run` (model bench) at tt; the model is fitted anew in each setting.
 Over the five corners the model's gain lies 0.02 to 0.12 dB below the transistors' with lp low
@@ -196,8 +219,7 @@ on the extracted lna_top at the five corners of the specification and the mismat
 each figure against the locked rows. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. signoff/pending lists what is still open, which CI prints after the runs: today
 the p1db bench's top level, a limit of ngspice's diode model, with the compression point
-printed as a lower bound where it meets its row, and the supply sensitivity's design target,
-missed at the ss corners with lp low. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
+printed as a lower bound where it meets its row. gnuplot is needed for `make plots`, `make curves` and `make iip3` only, and they install it
 where they can; the layout picture needs KLayout's Python module (`PYTHON_EXE`). The model bench
 compiles model/lna.va with OpenVAF, the symbol test netlists ip/lna.sym with xschem (3.4), and the black box test reads ip/lna_top.v with Yosys.
 

@@ -5,7 +5,7 @@ radio. It is an inductively degenerated cascode on sky130A (nfet_01v8 M1 under M
 Lg, a source coil Ls and a drain tank of Ld, a MIM capacitor and a poly shunt resistor. A
 constant-gm beta multiplier with a start-up branch biases it through a replica mirror, so its
 transconductance stays nearly flat over process and temperature. It drives the RF port of a 25%
-passive quadrature mixer through a 2 pF MIM coupling capacitor, and draws about 2.5 mA from 1.8 V.
+passive quadrature mixer through a 2 pF MIM coupling capacitor, and draws about 2.6 mA from 1.8 V.
 
 The gain is a voltage gain, from the available source voltage (half the open-circuit value of the
 50 ohm source) to the mixer's RF port. Every figure on this page comes from ngspice 45 with
@@ -83,23 +83,23 @@ mismatch rows take 20 fixed-seed samples at tt, and the table gives their lowest
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | >= 16 dB | 18.446 | 19.144 | 18.778 | 17.559 | 17.337 |  | 17.337 (ff_hot) | 1.34 dB |
-| gain_highest (stretch) | <= 60 dB | 18.446 | 19.144 | 18.778 | 17.559 | 17.337 |  | 19.144 (ss_cold) | 40.9 dB |
-| nf | <= 4.5 dB | 2.7745 | 2.3465 | 3.3761 | 2.1131 | 3.1046 |  | 3.3761 (ss_hot) | 1.12 dB |
-| s11 | <= -8 dB | -24.9 | -23.601 | -23.599 | -23.922 | -22.24 |  | -22.24 (ff_hot) | 14.2 dB |
-| icp1db | >= -24 dBm | -14.45 | -16.978 | -14.699 | -14 | -14 |  | -16.978 (ss_cold) | 7.02 dB |
-| power | <= 10 mW | 4.4993 |  |  |  |  |  | 4.4993 (tt) | 5.5 mW |
-| model_gain | <= 1 dB | 0.0677 | 0.1168 | 0.1163 | 0.0198 | 0.0201 |  | 0.1168 (ss_cold) | 0.883 dB |
-| nf_stretch (stretch) | <= 3.2 dB | 2.7745 |  |  |  |  |  | 2.7745 (tt) | 0.425 dB |
-| s11_stretch (stretch) | <= -12 dB | -24.9 | -23.601 | -23.599 | -23.922 | -22.24 |  | -22.24 (ff_hot) | 10.2 dB |
-| function_tt | >= 16 dB | 18.425 |  |  |  |  |  | 18.425 (tt) | 2.42 dB |
-| function | >= 16 dB | 18.425 | 19.153 | 18.758 | 17.533 | 17.305 |  | 17.305 (ff_hot) | 1.3 dB |
-| stability | >= 1 | 1.0005 | 1.0006 | 1.0006 | 1.0004 | 1.0004 |  | 1.0004 (ff_cold) | 0.00035 |
-| startup | <= 10 us | 1.0911 | 1.6005 | 1.556 | 0.85976 | 0.80327 |  | 1.6005 (ss_cold) | 8.4 us |
-| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.569 / 18.9 (20) | 17.569 (tt sample 16) | 1.57 dB |
-| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.692 / 2.951 (20) | 2.951 (tt sample 16) | 1.55 dB |
-| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.294 / -23.564 (20) | -23.564 (tt sample 6) | 15.6 dB |
-| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.8069 (gain_highest - gain) | 1.19 dB |
+| gain | >= 16 dB | 18.419 | 19.08 | 18.778 | 17.534 | 17.33 |  | 17.33 (ff_hot) | 1.33 dB |
+| gain_highest (stretch) | <= 60 dB | 18.419 | 19.08 | 18.778 | 17.534 | 17.33 |  | 19.08 (ss_cold) | 40.9 dB |
+| nf | <= 4.5 dB | 2.798 | 2.3727 | 3.3941 | 2.1354 | 3.1277 |  | 3.3941 (ss_hot) | 1.11 dB |
+| s11 | <= -8 dB | -24.813 | -23.731 | -23.342 | -23.986 | -22.307 |  | -22.307 (ff_hot) | 14.3 dB |
+| icp1db | >= -24 dBm | -14.433 | -16.808 | -14.502 | -14 | -14 |  | -16.808 (ss_cold) | 7.19 dB |
+| power | <= 10 mW | 4.6279 |  |  |  |  |  | 4.6279 (tt) | 5.37 mW |
+| model_gain | <= 1 dB | 0.0662 | 0.1194 | 0.1132 | 0.0194 | 0.0193 |  | 0.1194 (ss_cold) | 0.881 dB |
+| nf_stretch (stretch) | <= 3.2 dB | 2.798 |  |  |  |  |  | 2.798 (tt) | 0.402 dB |
+| s11_stretch (stretch) | <= -12 dB | -24.813 | -23.731 | -23.342 | -23.986 | -22.307 |  | -22.307 (ff_hot) | 10.3 dB |
+| function_tt | >= 16 dB | 18.397 |  |  |  |  |  | 18.397 (tt) | 2.4 dB |
+| function | >= 16 dB | 18.397 | 19.088 | 18.757 | 17.506 | 17.297 |  | 17.297 (ff_hot) | 1.3 dB |
+| stability | >= 1 | 1.0006 | 1.0007 | 1.0007 | 1.0004 | 1.0004 |  | 1.0004 (ff_cold) | 0.00044 |
+| startup | <= 10 us | 0.92471 | 1.391 | 1.318 | 0.71743 | 0.73948 |  | 1.391 (ss_cold) | 8.61 us |
+| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.948 / 18.624 (20) | 17.948 (tt sample 9) | 1.95 dB |
+| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.7561 / 2.8877 (20) | 2.8877 (tt sample 9) | 1.61 dB |
+| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.184 / -24.111 (20) | -24.111 (tt sample 4) | 16.1 dB |
+| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.7501 (gain_highest - gain) | 1.25 dB |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- results: end -->
@@ -137,17 +137,17 @@ printed digit). The band of the specification is shaded.
 
 ![Gain against frequency, five corners, extracted lna_top](plots/gain_frequency.png)
 
-The gain peaks at 2.435 GHz at tt (18.45 dB), and is within 3 dB of that peak from 2.02 to
-2.85 GHz. The slow corners, with the kit's capacitors high, peak at 2.365 GHz and the fast ones at
-2.485 to 2.495 GHz. Across the band the gain stays within 0.36 dB of each corner's peak (0.04 dB
+The gain peaks at 2.430 GHz at tt (18.44 dB), and is within 3 dB of that peak from 2.015 to
+2.84 GHz. The slow corners, with the kit's capacitors high, peak at 2.36 GHz and the fast ones at
+2.48 to 2.49 GHz. Across the band the gain stays within 0.40 dB of each corner's peak (0.05 dB
 at tt). The slow corners have the higher gain although they draw less current: the mixer
 port that loads the tank is 2.6 kohm at ss_cold and 1.3 kohm at ss_hot, against 1.1 kohm at tt and
 0.8 kohm at both fast corners.
 
 ![Noise figure against frequency, five corners, extracted lna_top](plots/nf_frequency.png)
 
-The noise figure is lowest at 2.33 to 2.37 GHz at every corner and rises slowly above the band.
-ss_hot is the noisiest corner, with 3.41 dB at the top of the band against 4.5 dB.
+The noise figure is lowest at 2.325 to 2.365 GHz at every corner and rises slowly above the band.
+ss_hot is the noisiest corner, with 3.42 dB at the top of the band against 4.5 dB.
 
 ![S11 against frequency, five corners, extracted lna_top](plots/s11_frequency.png)
 
@@ -161,9 +161,9 @@ S11 stays below -8 dB from 2.16 to 2.78 GHz at every corner, and below -12 dB fr
 The gains are the p1db bench's, at its five levels: `make curves` runs `signoff sim
 signoff/curves/cuyvel.toml p1db --corner C` on the extracted lna_top, the same deck as the sign-off
 run's p1db bench, with the mixer switching, and its gains equal the sign-off run's. At every
-corner the gain first rises, by 0.01 to 0.24 dB at -24 dBm, then falls. At -14 dBm it lies 1.20,
-2.17 and 1.31 dB under the -40 dBm gain at tt, ss_cold and ss_hot, so the compression point is
-interpolated there (-14.5, -17.0 and -14.8 dBm), and 0.78 and 0.47 dB under it at ff_cold and
+corner the gain first rises, by 0.03 to 0.25 dB at -24 dBm, then falls. At -14 dBm it lies 1.18,
+2.09 and 1.20 dB under the -40 dBm gain at tt, ss_cold and ss_hot, so the compression point is
+interpolated there (-14.4, -16.8 and -14.5 dBm), and 0.79 and 0.49 dB under it at ff_cold and
 ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB above the row's
 -24 dBm.
 
@@ -173,7 +173,7 @@ ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB abo
 
 The supply current while vdd ramps from 0 to 1.8 V in 100 us, from `make plots` (`signoff sim
 signoff/cuyvel.toml startup --corner tt`, extracted lna_top, second of the start-up bench's three
-runs). The current settles within 2% of its final value about 1 us after the ramp ends (1.09 us
+runs). The current settles within 2% of its final value within 1 us of the ramp's end (0.92 us
 for the worst of the three runs at tt).
 
 ## Power-down
@@ -202,17 +202,24 @@ settling after a change of lp, from the same run as the results table:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| idd_tt | >= 2.4 and <= 2.6 mA | 2.4979 |  |  |  |  |  | 2.4979 (tt) | 0.0979 mA |
-| idd_pd | <= 1 uA | 0.00093198 | 0.00045675 | 0.0017807 | 0.00053443 | 0.096468 |  | 0.096468 (ff_hot) | 0.904 uA |
-| wake | <= 2 us | 1.0818 | 1.6288 | 1.4244 | 0.80846 | 0.78443 |  | 1.6288 (ss_cold) | 0.371 us |
-| pd_float | <= 50 mV | 0.00029769 | 0.00034525 | 0.00048636 | 0.00020176 | 0.0024029 |  | 0.0024029 (ff_hot) | 50 mV |
-| lp_settle | <= 2 us | 0.50524 | 0.5912 | 0.63891 | 0.37401 | 0.40216 |  | 0.63891 (ss_hot) | 1.36 us |
+| idd_tt | >= 2.4 and <= 2.6 mA | 2.5697 |  |  |  |  |  | 2.5697 (tt) | 0.0303 mA |
+| idd_pd | <= 1 uA | 0.0011495 | 0.00065499 | 0.0021567 | 0.00070417 | 0.096868 |  | 0.096868 (ff_hot) | 0.903 uA |
+| wake | <= 2 us | 0.91103 | 1.4169 | 1.126 | 0.75541 | 0.6729 |  | 1.4169 (ss_cold) | 0.583 us |
+| pd_float | <= 50 mV | 0.0006187 | 0.00060819 | 0.00080616 | 0.00035241 | 0.0012363 |  | 0.0012363 (ff_hot) | 50 mV |
+| lp_settle | <= 2 us | 0.33612 | 0.40325 | 0.42847 | 0.24587 | 0.26401 |  | 0.42847 (ss_hot) | 1.57 us |
+| nf_mismatch_ss_hot | <= 4.5 dB |  |  |  |  |  | 3.3422 / 3.4997 (20) | 3.4997 (ss_hot sample 9) | 1 dB |
+| gain_mismatch_ff_hot | >= 16 dB |  |  |  |  |  | 16.97 / 17.492 (20) | 16.97 (ff_hot sample 9) | 0.97 dB |
+| s11_mismatch_ff_hot | <= -8 dB |  |  |  |  |  | -22.619 / -21.831 (20) | -21.831 (ff_hot sample 11) | 13.8 dB |
+| supply_sensitivity | <= 0.1 | 0.064893 | 0.080221 | 0.076254 | 0.083596 | 0.069858 |  | 0.083596 (ff_cold) | 0.0164 |
+| feed_headroom | >= 0.2 V |  | 0.20728 |  |  |  |  | 0.20728 (ss_cold) | 0.00728 V |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- project: end -->
 
 These are the project's own rows (signoff/cuyvel.toml); the specification names no power-down
-figure. The same rows with lp high are in the low-power table below. The highest power-down current, at ff_hot, is the leakage of the pad's ESD diodes and of
+figure. Among them are the worst-corner mismatch rows (20 fixed-seed samples at ss_hot or ff_hot,
+the 200-sample yield below) and M1's supply sensitivity and the replica feed's headroom
+(startup bench; doc/notes/bias-supply-sensitivity-split.md). The same rows with lp high are in the low-power table below. The highest power-down current, at ff_hot, is the leakage of the pad's ESD diodes and of
 M1. en's switching point (the inverter alone, schematic, DC sweep, kit corners with typical
 passives) lies between 0.70 V (ss, 1.62 V, -40 C) and 1.10 V (ff, 1.98 V, 85 C) for en_b at 90%
 and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
@@ -221,7 +228,7 @@ and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
 
 The supply current and the bias nets after en rises at 1.8 V, from the mode bench's first run at
 tt (`make plots`, extracted lna_top). The clamps release bias_p first; vcas and g follow once the loop conducts, and
-the current settles within 2% 1.08 us after the edge.
+the current settles within 2% 0.91 us after the edge.
 
 ## Low-power setting
 
@@ -249,22 +256,27 @@ current and the real part of the load at d against the full-power setting's at t
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| idd_lp_tt | >= 1.1 and <= 1.4 mA | 1.2405 |  |  |  |  |  | 1.2405 (tt) | 0.141 mA |
-| idd_half_lp | >= 0.4 and <= 0.6 | 0.49662 | 0.50396 | 0.5116 | 0.48577 | 0.4938 |  | 0.48577 (ff_cold) | 0.0858 |
-| gain_lp | >= 16 dB | 18.245 | 18.75 | 18.114 | 17.352 | 17.119 |  | 17.119 (ff_hot) | 1.12 dB |
-| gain_lp_highest (stretch) | <= 60 dB | 18.245 | 18.75 | 18.114 | 17.352 | 17.119 |  | 18.75 (ss_cold) | 41.3 dB |
-| nf_lp | <= 4.5 dB | 3.4662 | 2.9861 | 4.2605 | 2.579 | 3.7777 |  | 4.2605 (ss_hot) | 0.239 dB |
-| s11_lp | <= -8 dB | -18.817 | -20.345 | -17.88 | -18.091 | -16.567 |  | -16.567 (ff_hot) | 8.57 dB |
-| load_rise_lp | >= 2 dB | 3.5863 | 3.3334 | 3.0202 | 3.1237 | 3.0956 |  | 3.0202 (ss_hot) | 1.02 dB |
-| stability_lp | >= 1 | 1.0006 | 1.0007 | 1.0007 | 1.0004 | 1.0004 |  | 1.0004 (ff_cold) | 0.00044 |
+| idd_lp_tt | >= 1.1 and <= 1.4 mA | 1.3478 |  |  |  |  |  | 1.3478 (tt) | 0.0522 mA |
+| idd_half_lp | >= 0.4 and <= 0.6 | 0.52448 | 0.53092 | 0.53675 | 0.51556 | 0.52241 |  | 0.53675 (ss_hot) | 0.0632 |
+| gain_lp | >= 16 dB | 18.576 | 19.029 | 18.446 | 17.721 | 17.481 |  | 17.481 (ff_hot) | 1.48 dB |
+| gain_lp_highest (stretch) | <= 60 dB | 18.576 | 19.029 | 18.446 | 17.721 | 17.481 |  | 19.029 (ss_cold) | 41 dB |
+| nf_lp | <= 4.5 dB | 3.3976 | 2.9351 | 4.1732 | 2.5251 | 3.6981 |  | 4.1732 (ss_hot) | 0.327 dB |
+| s11_lp | <= -8 dB | -19.289 | -20.635 | -18.239 | -18.689 | -17.069 |  | -17.069 (ff_hot) | 9.07 dB |
+| load_rise_lp | >= 2 dB | 3.5819 | 3.3274 | 3.0148 | 3.1223 | 3.0929 |  | 3.0148 (ss_hot) | 1.01 dB |
+| stability_lp | >= 1 | 1.0006 | 1.0008 | 1.0008 | 1.0005 | 1.0005 |  | 1.0005 (ff_cold) | 0.00049 |
 | icp1db_lp | >= -24 dBm | -14 | -14 | -14 | -14 | -14 |  | -14 (tt) | 10 dB |
-| function_lp | >= 16 dB | 18.223 | 18.77 | 18.109 | 17.322 | 17.076 |  | 17.076 (ff_hot) | 1.08 dB |
-| model_gain_lp | <= 1 dB | 0.0756 | 0.1531 | 0.1354 | 0.0229 | 0.013 |  | 0.1531 (ss_cold) | 0.847 dB |
-| startup_lp | <= 10 us | 1.2658 | 1.8408 | 1.7308 | 1.0255 | 0.9619 |  | 1.8408 (ss_cold) | 8.16 us |
-| wake_lp | <= 2 us | 1.0871 | 1.7077 | 1.4216 | 0.79543 | 0.76118 |  | 1.7077 (ss_cold) | 0.292 us |
-| idd_pd_lp | <= 1 uA | 0.0013545 | 0.00045699 | 0.0026875 | 0.0006452 | 0.19174 |  | 0.19174 (ff_hot) | 0.808 uA |
-| pd_float_lp | <= 50 mV | 0.00029927 | 0.00034657 | 0.00048666 | 0.00020167 | 0.0024031 |  | 0.0024031 (ff_hot) | 50 mV |
-| gain_spread_lp_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.6304 (gain_lp_highest - gain_lp) | 1.37 dB |
+| function_lp | >= 16 dB | 18.553 | 19.05 | 18.44 | 17.692 | 17.437 |  | 17.437 (ff_hot) | 1.44 dB |
+| model_gain_lp | <= 1 dB | 0.0707 | 0.1485 | 0.1328 | 0.0165 | 0.0076 |  | 0.1485 (ss_cold) | 0.852 dB |
+| startup_lp | <= 10 us | 1.096 | 1.6023 | 1.4224 | 0.84343 | 0.82901 |  | 1.6023 (ss_cold) | 8.4 us |
+| wake_lp | <= 2 us | 1.091 | 1.6771 | 1.3965 | 0.87867 | 0.8084 |  | 1.6771 (ss_cold) | 0.323 us |
+| idd_pd_lp | <= 1 uA | 0.001572 | 0.00065522 | 0.0030634 | 0.00081493 | 0.19214 |  | 0.19214 (ff_hot) | 0.808 uA |
+| pd_float_lp | <= 50 mV | 0.00062025 | 0.00060972 | 0.00080565 | 0.00035229 | 0.0012359 |  | 0.0012359 (ff_hot) | 50 mV |
+| nf_mismatch_ss_hot_lp | <= 4.5 dB |  |  |  |  |  | 4.0432 / 4.3664 (20) | 4.3664 (ss_hot sample 9) | 0.134 dB |
+| gain_mismatch_ff_hot_lp | >= 16 dB |  |  |  |  |  | 16.974 / 17.761 (20) | 16.974 (ff_hot sample 9) | 0.974 dB |
+| s11_mismatch_ff_hot_lp | <= -8 dB |  |  |  |  |  | -17.481 / -16.561 (20) | -16.561 (ff_hot sample 9) | 8.56 dB |
+| supply_sensitivity_lp | <= 0.1 | 0.037555 | 0.03796 | 0.028808 | 0.066218 | 0.04899 |  | 0.066218 (ff_cold) | 0.0338 |
+| feed_headroom_lp | >= 0.2 V |  | 0.23485 |  |  |  |  | 0.23485 (ss_cold) | 0.0348 V |
+| gain_spread_lp_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.5475 (gain_lp_highest - gain_lp) | 1.45 dB |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- lowpower: end -->
@@ -284,9 +296,9 @@ the results table.
 
 | row | samples | lowest | mean | highest | standard deviation | limit |
 |---|---|---|---|---|---|---|
-| gain_mismatch | 20 | 17.569 | 18.347 | 18.9 | 0.344 dB | >= 16 dB |
-| nf_mismatch | 20 | 2.692 | 2.7953 | 2.951 | 0.0652 dB | <= 4.5 dB |
-| s11_mismatch | 20 | -25.294 | -24.608 | -23.564 | 0.576 dB | <= -8 dB |
+| gain_mismatch | 20 | 17.948 | 18.335 | 18.624 | 0.196 dB | >= 16 dB |
+| nf_mismatch | 20 | 2.7561 | 2.8128 | 2.8877 | 0.0381 dB | <= 4.5 dB |
+| s11_mismatch | 20 | -25.184 | -24.639 | -24.111 | 0.308 dB | <= -8 dB |
 <!-- mismatch: end -->
 
 ## Yield under mismatch at the worst corners
@@ -298,11 +310,33 @@ lp low and 1 for lp high, on the extracted lna_top). bench/lib/yield.tcl reduces
 (the sample standard deviation), least and greatest sample, its 3-sigma bound against the limit of
 gain_mismatch, nf_mismatch or s11_mismatch and the numbers of the samples outside that limit, and
 prints the other figures at those corners as information. `make datasheet-yield` copies its table
-(build/yield/table.md) between the markers below. That run has not been made yet, so the section
-holds no figures.
+(build/yield/table.md) between the markers below. The table is from `make yield` on the
+extracted lna_top of this release (1/16 replica), 200 samples at each corner and setting. The
+tightest bound is the noise figure at ss_hot with lp high: mean 4.17 dB, sigma 0.099 dB, three
+sigma above the mean 4.47 dB against 4.5 dB, and the highest of the 200 samples 4.47 dB. Before
+the 1/16 replica the same run gave a sigma of 0.15 dB there and 12 of 200 samples over 4.5 dB.
 
 <!-- yield: begin -->
-No yield run has been made yet; `make yield`, then `make datasheet-yield`, writes the table here.
+<!-- generated by tclsh bench/lib/yield.tcl signoff/cuyvel.limits.toml 200 build/yield/table.md ss_hot:0:build/yield/ss_hot_lp0 ss_hot:1:build/yield/ss_hot_lp1 ff_hot:0:build/yield/ff_hot_lp0 ff_hot:1:build/yield/ff_hot_lp1 from run folders build/yield/ss_hot_lp0 (ss_hot, lp 0), build/yield/ss_hot_lp1 (ss_hot, lp 1), build/yield/ff_hot_lp0 (ff_hot, lp 0), build/yield/ff_hot_lp1 (ff_hot, lp 1), 200 samples each; figures from the extracted lna_top; do not edit -->
+
+| corner | lp | figure | judged | samples | mean | sigma | least | greatest | 3-sigma bound | limit | bound inside | samples outside the limit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | gain | information | 200 | 18.781 | 0.2168 | 18.174 | 19.356 | 18.131 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ss_hot | 0 | NF | worst corner | 200 | 3.394 | 0.0508 | 3.263 | 3.538 | 3.546 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ss_hot | 0 | S11 | information | 200 | -23.350 | 0.2762 | -24.006 | -22.546 | -22.521 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ss_hot | 1 | gain | information | 200 | 18.460 | 0.3283 | 17.499 | 19.398 | 17.475 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ss_hot | 1 | NF | worst corner | 200 | 4.171 | 0.0992 | 3.906 | 4.473 | 4.468 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ss_hot | 1 | S11 | information | 200 | -18.282 | 0.4630 | -19.672 | -17.031 | -16.893 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ff_hot | 0 | gain | worst corner | 200 | 17.331 | 0.1678 | 16.874 | 17.751 | 16.828 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ff_hot | 0 | NF | information | 200 | 3.128 | 0.0348 | 3.044 | 3.223 | 3.232 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ff_hot | 0 | S11 | worst corner | 200 | -22.324 | 0.2717 | -22.924 | -21.547 | -21.509 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ff_hot | 1 | gain | worst corner | 200 | 17.489 | 0.2505 | 16.757 | 18.181 | 16.737 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ff_hot | 1 | NF | information | 200 | 3.697 | 0.0647 | 3.529 | 3.892 | 3.892 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ff_hot | 1 | S11 | worst corner | 200 | -17.094 | 0.2989 | -17.969 | -16.285 | -16.197 (mean + 3 sigma) | <= -8 dB | yes | none |
+
+Each run folder holds 200 mismatch samples of the rf bench on the extracted lna_top (values.csv: netlist configured): build/yield/ss_hot_lp0 (ss_hot, lp 0), build/yield/ss_hot_lp1 (ss_hot, lp 1), build/yield/ff_hot_lp0 (ff_hot, lp 0), build/yield/ff_hot_lp1 (ff_hot, lp 1). Sigma is the sample standard deviation (divided by n - 1). The worst-corner judgment is NF at ss_hot and gain and S11 at ff_hot, in both settings; the other rows are information. The limits are those of the rows gain_mismatch, nf_mismatch and s11_mismatch.
+
+At the worst corners every 3-sigma bound lies inside its limit and no sample lies outside it.
 <!-- yield: end -->
 
 ## Layout
@@ -368,35 +402,35 @@ With lp low (full power):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rin | 47.82 | 47.329 | 48.074 | 47.429 | 46.748 |
-| lin | 1.073e-8 | 1.0606e-8 | 1.0553e-8 | 1.0752e-8 | 1.0765e-8 |
-| cin | 4.2803e-13 | 4.3783e-13 | 4.3557e-13 | 4.2143e-13 | 4.1886e-13 |
-| g1 | 0.025968 | 0.024445 | 0.02393 | 0.028096 | 0.026282 |
-| g3 | -0.077517 | -0.13976 | -0.093395 | -0.036963 | -0.033538 |
-| rd | 115.86 | 126.13 | 130.2 | 100.89 | 104.92 |
-| ld | 3.102e-9 | 3.0989e-9 | 3.0984e-9 | 3.101e-9 | 3.1003e-9 |
-| cd | 1.2498e-12 | 1.3941e-12 | 1.3953e-12 | 1.1141e-12 | 1.1148e-12 |
+| rin | 48.139 | 47.544 | 48.42 | 47.804 | 47.157 |
+| lin | 1.073e-8 | 1.0608e-8 | 1.0554e-8 | 1.0752e-8 | 1.0764e-8 |
+| cin | 4.2788e-13 | 4.3727e-13 | 4.3519e-13 | 4.2152e-13 | 4.1892e-13 |
+| g1 | 0.025961 | 0.024267 | 0.023994 | 0.028124 | 0.026376 |
+| g3 | -0.077922 | -0.13647 | -0.090212 | -0.037895 | -0.034493 |
+| rd | 115.92 | 126.23 | 130.27 | 100.93 | 104.96 |
+| ld | 3.1008e-9 | 3.0977e-9 | 3.0974e-9 | 3.0998e-9 | 3.0992e-9 |
+| cd | 1.25e-12 | 1.3944e-12 | 1.3955e-12 | 1.1144e-12 | 1.115e-12 |
 | cc | 2.0507e-12 | 2.2952e-12 | 2.2951e-12 | 1.8199e-12 | 1.8199e-12 |
-| co | 2.2723e-14 | 2.2754e-14 | 2.2766e-14 | 2.2679e-14 | 2.2707e-14 |
-| en | 7.303e-10 | 6.4928e-10 | 8.2584e-10 | 6.2104e-10 | 7.9205e-10 |
-| in | 7.6847e-12 | 7.0299e-12 | 9.0237e-12 | 6.2222e-12 | 8.2874e-12 |
+| co | 2.2725e-14 | 2.2758e-14 | 2.2767e-14 | 2.2682e-14 | 2.2708e-14 |
+| en | 7.3553e-10 | 6.546e-10 | 8.3032e-10 | 6.2608e-10 | 7.9754e-10 |
+| in | 7.7063e-12 | 7.0694e-12 | 9.0228e-12 | 6.247e-12 | 8.3003e-12 |
 
 With lp high (low power):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rin | 42.017 | 42.854 | 43.424 | 40.592 | 40.321 |
-| lin | 1.075e-8 | 1.0391e-8 | 1.0314e-8 | 1.0919e-8 | 1.0881e-8 |
-| cin | 4.1666e-13 | 4.3594e-13 | 4.3111e-13 | 4.0844e-13 | 4.0467e-13 |
-| g1 | 0.015385 | 0.014855 | 0.014535 | 0.01662 | 0.015725 |
-| g3 | 0.13112 | 0.24847 | 0.14535 | 0.10041 | 0.0515 |
-| rd | 184.59 | 195.19 | 199.51 | 166.38 | 171.02 |
-| ld | 3.0927e-9 | 3.0911e-9 | 3.0912e-9 | 3.0933e-9 | 3.0922e-9 |
-| cd | 1.2892e-12 | 1.4327e-12 | 1.4369e-12 | 1.1505e-12 | 1.1567e-12 |
-| cc | 2.0505e-12 | 2.295e-12 | 2.295e-12 | 1.8198e-12 | 1.8197e-12 |
-| co | 2.2864e-14 | 2.2881e-14 | 2.2891e-14 | 2.2835e-14 | 2.2854e-14 |
-| en | 8.2581e-10 | 7.3756e-10 | 9.5147e-10 | 6.848e-10 | 8.851e-10 |
-| in | 9.881e-12 | 9.0666e-12 | 1.172e-11 | 7.832e-12 | 1.0448e-11 |
+| rin | 42.639 | 43.353 | 43.985 | 41.413 | 41.095 |
+| lin | 1.0767e-8 | 1.0403e-8 | 1.0329e-8 | 1.0928e-8 | 1.0893e-8 |
+| cin | 4.1654e-13 | 4.3551e-13 | 4.3127e-13 | 4.0853e-13 | 4.0488e-13 |
+| g1 | 0.016097 | 0.015418 | 0.015203 | 0.017522 | 0.016557 |
+| g3 | 0.12559 | 0.24514 | 0.14173 | 0.093329 | 0.047017 |
+| rd | 184.52 | 195.18 | 199.47 | 166.26 | 170.92 |
+| ld | 3.0927e-9 | 3.0909e-9 | 3.0913e-9 | 3.0933e-9 | 3.0923e-9 |
+| cd | 1.2892e-12 | 1.4328e-12 | 1.4369e-12 | 1.1506e-12 | 1.1567e-12 |
+| cc | 2.0506e-12 | 2.295e-12 | 2.295e-12 | 1.8198e-12 | 1.8198e-12 |
+| co | 2.2856e-14 | 2.2875e-14 | 2.2884e-14 | 2.2824e-14 | 2.2844e-14 |
+| en | 8.1828e-10 | 7.3206e-10 | 9.4079e-10 | 6.7959e-10 | 8.7663e-10 |
+| in | 9.6053e-12 | 8.8568e-12 | 1.1392e-11 | 7.5847e-12 | 1.0115e-11 |
 <!-- model: end -->
 
 ## Two-tone IIP3
@@ -415,8 +449,8 @@ S-parameters are written by `make s2p` into build/s2p/lna_CORNER.s2p with lp low
 build/s2p/lna_CORNER_lp.s2p with lp high (Touchstone, `# GHz S RI R 50`, headed by the setting), from
 the extracted lna_top, with the pad and ESD diodes inside port 1 and 50 ohm at both ports,
 0.1 to 20 GHz. At 2.40 GHz and tt (`make s2p`, extracted lna_top, run with the low-power setting
-in place; the nearest point, 2.399 GHz) S21 is 9.4 dB into 50 ohm, S11 -23.0 dB, S12 -47.4 dB and
-S22 -8.8 dB with lp low, and 6.7, -17.8, -46.0 and -5.3 dB with lp high. S21 into 50 ohm is well
+in place; the nearest point, 2.399 GHz) S21 is 9.3 dB into 50 ohm, S11 -22.9 dB, S12 -47.6 dB and
+S22 -8.8 dB with lp low, and 7.0, -18.2, -46.2 and -5.3 dB with lp high. S21 into 50 ohm is well
 under the 18.4 dB voltage gain into the mixer port. The xschem symbol is ip/lna.sym (pins
 rfin, rfout, vdd, vss, en, lp), lna_top's Verilog black box ip/lna_top.v, and its LEF abstract
 build/lef/lna_top.lef (`make lef`).

@@ -19,9 +19,10 @@ lines are `ngspice -b bench/budget.sp` at lp 0 and the same deck with its `.para
 to 1 (build/budget/schematic_lp1.sp); the extracted lines are `tclsh bench/budget_extracted.tcl 0`
 and `1` on build/extracted/lna_top.merged.spice (`make extract`). Each run's own operating point
 gives M1's current and the load, and the script checks that lp's voltage in the run matches the
-setting asked for. Both views had the start-up's sense device xmss at 2/1 um, as the layout
-draws it (ip/lna_core.sp now asks for 6/1 um); it carries no signal, and the bias group's share
-of F - 1 is 0.002 on the schematic.
+setting asked for. The run is of the 1/16 replica, the 160/1 um cascode on the 4x side, RB at
+20 um and the low-power RS segment at 3.95 um (M1 1.214 mA with lp high at tt, from 1.149 mA);
+none of these moved the full-power point, whose figures differ from the run before them by RB's
+noise (about 0.02 dB).
 
 Rsh is two segments (ip/lna_top.sp): xrsh, 340.54 ohm, always across the tank, and xrshlp,
 255.45 ohm, in series with the PMOS switch xmsh, which conducts 20.84 mS (48.0 ohm) while lp is
@@ -36,18 +37,18 @@ synth/synth.mk still gives `make synth` the single resistor of before the split,
 
 | figure | setting | model | ngspice | difference | limit | |
 |---|---|---|---|---|---|---|
-| NF, schematic | lp low, M1 2.313 mA | 2.602 dB | 2.681 dB | -0.079 dB | 0.3 dB | pass |
-| Zin, schematic | lp low | 39.44 - j31.64 ohm | 41.66 - j28.17 ohm | 8.2 % of \|Zin\| | 10 % | pass |
-| NF, extracted | lp low | 2.617 dB | 2.775 dB | -0.157 dB | 0.3 dB | pass |
-| Zin, extracted | lp low | 45.54 - j8.33 ohm | 48.29 - j5.02 ohm | 8.9 % of \|Zin\| | 10 % | pass |
-| NF, schematic | lp high, M1 1.149 mA | 3.187 dB | 3.355 dB | -0.168 dB | 0.3 dB | pass |
-| Zin, schematic | lp high | 32.65 - j31.29 ohm | 34.67 - j29.56 ohm | 5.8 % of \|Zin\| | 10 % | pass |
-| NF, extracted | lp high | 3.199 dB | 3.466 dB | -0.267 dB | 0.3 dB | pass |
-| Zin, extracted | lp high | 38.77 - j7.49 ohm | 41.36 - j5.95 ohm | 7.2 % of \|Zin\| | 10 % | pass |
-| gain to rfout, schematic | lp low | 19.23 dB | 18.80 dB | +0.43 dB | none | |
-| gain to rfout, extracted | lp low | 19.03 dB | 18.45 dB | +0.58 dB | none | |
-| gain to rfout, schematic | lp high | 18.73 dB | 18.28 dB | +0.45 dB | none | |
-| gain to rfout, extracted | lp high | 18.98 dB | 18.25 dB | +0.73 dB | none | |
+| NF, schematic | lp low, M1 2.312 mA | 2.603 dB | 2.704 dB | -0.102 dB | 0.3 dB | pass |
+| Zin, schematic | lp low | 39.43 - j31.64 ohm | 41.96 - j28.24 ohm | 8.4 % of \|Zin\| | 10 % | pass |
+| NF, extracted | lp low | 2.618 dB | 2.798 dB | -0.179 dB | 0.3 dB | pass |
+| Zin, extracted | lp low | 45.54 - j8.44 ohm | 48.54 - j5.22 ohm | 9.0 % of \|Zin\| | 10 % | pass |
+| NF, schematic | lp high, M1 1.214 mA | 3.119 dB | 3.290 dB | -0.171 dB | 0.3 dB | pass |
+| Zin, schematic | lp high | 33.06 - j31.16 ohm | 35.34 - j29.53 ohm | 6.1 % of \|Zin\| | 10 % | pass |
+| NF, extracted | lp high | 3.131 dB | 3.398 dB | -0.267 dB | 0.3 dB | pass |
+| Zin, extracted | lp high | 39.18 - j7.47 ohm | 42.00 - j6.01 ohm | 7.5 % of \|Zin\| | 10 % | pass |
+| gain to rfout, schematic | lp low | 19.23 dB | 18.77 dB | +0.46 dB | none | |
+| gain to rfout, extracted | lp low | 19.03 dB | 18.42 dB | +0.61 dB | none | |
+| gain to rfout, schematic | lp high | 19.06 dB | 18.61 dB | +0.45 dB | none | |
+| gain to rfout, extracted | lp high | 19.30 dB | 18.58 dB | +0.72 dB | none | |
 
 `make budget` ends "budget: 8 of 8 figures within 0.3 dB and 10 %". The extracted NF at lp high
 is the closest to its limit, 0.267 of 0.3 dB.
@@ -56,21 +57,21 @@ Shares of F - 1 (model/ngspice; the extracted deck prints M1, M2 and Lg only):
 
 | term | schematic, lp low | extracted, lp low | schematic, lp high | extracted, lp high |
 |---|---|---|---|---|
-| M2 | 0.068/0.102 | 0.095/0.138 | 0.149/0.226 | 0.201/0.293 |
-| M1 | 0.266/0.241 | 0.223/0.221 | 0.414/0.384 | 0.342/0.342 |
+| M2 | 0.068/0.103 | 0.095/0.138 | 0.139/0.210 | 0.189/0.273 |
+| M1 | 0.266/0.243 | 0.223/0.223 | 0.400/0.371 | 0.331/0.331 |
 | Lg loss | 0.349/0.348 | 0.362/0.362 | 0.349/0.348 | 0.362/0.361 |
-| Rsh (both segments and the switch) | 0.060/0.065 | 0.067/- | 0.065/0.077 | 0.073/- |
-| Ld loss | 0.021/0.023 | 0.023/- | 0.048/0.056 | 0.054/- |
+| Rsh (both segments and the switch) | 0.060/0.066 | 0.067/- | 0.060/0.071 | 0.068/- |
+| Ld loss | 0.021/0.024 | 0.023/- | 0.045/0.052 | 0.050/- |
 
-M2's term is what the low-power setting moves most: at half M1's current it rises from 0.138 to
-0.293 of F - 1 on the extracted block (2.1 times), and the model's from 0.095 to 0.201. The model
-reads M2 short by about a third in both settings (0.09 of F - 1 at lp high on the extracted
-block), which is most of its -0.267 dB there. Switched off in the model, M2's term is worth
-0.440 dB of NF at lp high on the extracted block (0.231 dB at lp low). M1's share rises by 55 to
-60 %. Ld's share goes as 1/Gm^2, like M2's, and more than doubles; Rsh's would too, but its
-conductance halves with the opened segment, so it rises only a little. The gain to d reads 0.73 dB high in the model at lp high on the extracted
-block: +0.32 dB in |V_GS|, +0.30 dB in M1's EKV gm (20.29 against the kit's 19.59 mS, where it is
-+0.08 dB at full current), +0.06 dB at node c and M2, and +0.05 dB in |Z_dd|.
+M2's term is what the low-power setting moves most: at 0.52 of M1's current it rises from 0.138
+to 0.273 of F - 1 on the extracted block (2.0 times), and the model's from 0.095 to 0.189. The
+model reads M2 short by about a third in both settings (0.084 of F - 1 at lp high on the
+extracted block), which is most of its -0.267 dB there. Switched off in the model, M2's term is
+worth 0.419 dB of NF at lp high on the extracted block (0.232 dB at lp low). M1's share rises by
+about 50 %. Ld's share goes as 1/Gm^2, like M2's, and more than doubles; Rsh's would too, but its
+conductance halves with the opened segment, so it rises only a little. The gain to d reads 0.72 dB high in the model at lp high on the extracted
+block: +0.34 dB in |V_GS|, +0.28 dB in M1's EKV gm (21.17 against the kit's 20.48 mS, where it is
++0.08 dB at full current), +0.05 dB at node c and M2, and +0.05 dB in |Z_dd|.
 
 ## With lna drawn but for its coils (full power, before the split of Rsh)
 
