@@ -96,5 +96,17 @@ from 0.045 to 0.019 at ss_cold. With lp low at the ss corners the lp inverter's 
 ss_cold, the tank's and the lp inverter's terms alone.
 
 These figures are the schematic's. The figure that the design target is judged on is the startup
-bench's on the extracted lna_top, which needs the core drawn with the new xmbc; that run is not part
-of this note.
+bench's on the extracted lna_top: with the core drawn with the new xmbc, `signoff run
+signoff/cuyvel.toml` gives 0.065 to 0.084 with lp low (0.080 at ss_cold, 0.084 at ff_cold) and
+0.029 to 0.066 with lp high (rows supply_sensitivity and supply_sensitivity_lp).
+
+## A rerun, and a miss of the ideal-cascode copy
+
+`make supply-split` was run again on the tree after RB went to 20 um and the start-up injector to
+4/1 um (doc/notes/wake-up-feed-doubled.md), which carry no DC current. Copy a agrees with the table
+above within 0.0003 (0.0798 at ss_cold with lp low). Copy b (ideal cascode) at ss_cold with lp low
+did not: its whole-supply sweep turns up by 0.3% at the last 1% step (M1 1.6833 to 1.6883 mA), so
+that run prints S = 0.025, S I_b = -0.027 and S feed/I_b = 0.96, which contradict its own tank
+and but-the-tank terms (0.023 and 0.039). The bench's step check (2%) does not catch a turn that
+small. Copy b's figure at that corner and setting is taken from the first run (0.0392 for I_b); the
+cause of the turn in the rerun was not found.
