@@ -112,7 +112,8 @@ xmss kick bias_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1
 * Injects from vdd into bias_n only at zero current. Not from bias_p: with
 * bias_p near bias_n (ss_cold) that path shorted the two lines into a dead state.
 * 4/1 um: the feed's four units load bias_p, and a stronger kick into bias_n
-* starts the 4x side's pull on bias_p sooner (wake-up 0.1 us shorter at ss_cold)
+* starts the 4x side's pull on bias_p sooner (wake-up at ss_cold 1.40 to 1.12 us
+* with lp low, 2.05 to 2.00 us with lp high; doc/notes/wake-up-feed-doubled.md)
 xmsi vdd kick bias_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -29,8 +29,8 @@
 #   nb_v, nb_move_mv, bias_p_v, bias_p_low_v  the 4x side's drains (nb) at
 #                vdd and their fall to 0.9 vdd, and the diode node at both ends
 # A run fails when a file is missing or garbled, a sweep does not run from
-# vdd to 0.9 vdd or jumps (M1's current or I_b moving by more than 2% in one
-# step of 1% of vdd), a current is not positive, a sweep's first point is more
+# vdd to 0.9 vdd or jumps (any of its currents moving by more than 2% in one
+# step of 0.5% of vdd), a current is not positive, a sweep's first point is more
 # than 1% from the transient's end, or M1's current leaves the bias window of
 # the setting (measure::in_window: 1.5 to 5.0 mA with lp low, 0.6 to 2.5 mA
 # with lp high) at the transient's end or at either end of a sweep: a failed
@@ -82,19 +82,24 @@ proc supply_split::sweep {path supply {jump 0.02}} {
     if {[llength $rows] < 2} {
         error "[file tail $path]: [llength $rows] points, expected at least 2"
     }
-    # steps of 1% of vdd: M1's current and I_b move by well under 1% a step on
-    # the live state; a jump to another state moves them far more
+    # steps of 0.5% of vdd: every current moves by well under 1% a step on the
+    # live state; a jump to another state moves one of them far more (at
+    # ss_cold the ideal-cascode copy once kept M1's current within 0.3% while
+    # the feed's fell 9%)
     set previous {}
     foreach row $rows {
-        lassign $row sweep id_m1 ib
         if {$previous ne ""} {
-            lassign $previous sweep0 id_m10 ib0
-            if {$sweep >= $sweep0} {
-                error "[file tail $path]: the sweep does not fall at $sweep V"
+            if {[lindex $row 0] >= [lindex $previous 0]} {
+                error "[file tail $path]: the sweep does not fall at [lindex $row 0] V"
             }
-            foreach {value before name} [list $id_m1 $id_m10 "M1's current" $ib $ib0 I_b] {
+            foreach {name label} {id_m1 "M1's current" ib I_b feed "the feed's current"
+                    cas "the cascode line's current" diode "the diode branch's current"} {
+                set index [lsearch -exact $columns $name]
+                set value [lindex $row $index]
+                set before [lindex $previous $index]
                 if {abs($value - $before) > $jump * abs($before)} {
-                    error [format "%s: %s jumps from %.4g to %.4g A at %.4g V" [file tail $path] $name $before $value $sweep]
+                    error [format "%s: %s jumps from %.4g to %.4g A at %.4g V" [file tail $path] $label \
+                        $before $value [lindex $row 0]]
                 }
             }
         }

@@ -21,7 +21,7 @@ source); (c) a with an ideal PMOS mirror (each output a current-controlled copy 
 branch's current by its width ratio); (d) b and c together. In every copy the lp inverter xmlpp
 runs from a supply of its own, vdd in the circuit. bench/supply_split_bench.tcl runs each copy from
 zero supply through the start-up, takes the transient's end as a nodeset on every node, and sweeps
-four supplies down to 0.9 vdd in 1% steps: the whole supply, the tank's alone (M2's drain fed
+four supplies down to 0.9 vdd in steps of 0.5% of vdd (1% in the runs of the tables below): the whole supply, the tank's alone (M2's drain fed
 through Ld), all but the tank, and the lp inverter's alone. A run fails if M1's current leaves the
 bias window at either end of a sweep, a sweep's first point is more than 1% off the transient's
 end, or a step moves M1's current or I_b by more than 2%, so a sweep that lands on the beta
@@ -105,8 +105,20 @@ signoff/cuyvel.toml` gives 0.065 to 0.084 with lp low (0.080 at ss_cold, 0.084 a
 `make supply-split` was run again on the tree after RB went to 20 um and the start-up injector to
 4/1 um (doc/notes/wake-up-feed-doubled.md), which carry no DC current. Copy a agrees with the table
 above within 0.0003 (0.0798 at ss_cold with lp low). Copy b (ideal cascode) at ss_cold with lp low
-did not: its whole-supply sweep turns up by 0.3% at the last 1% step (M1 1.6833 to 1.6883 mA), so
-that run prints S = 0.025, S I_b = -0.027 and S feed/I_b = 0.96, which contradict its own tank
-and but-the-tank terms (0.023 and 0.039). The bench's step check (2%) does not catch a turn that
-small. Copy b's figure at that corner and setting is taken from the first run (0.0392 for I_b); the
-cause of the turn in the rerun was not found.
+did not: at the last point of its whole-supply sweep bias_p went back to 0.4196 V, its value at
+vdd and its nodeset, and the feed's current fell 9%, while M1's current turned up by only 0.3%
+(1.6833 to 1.6883 mA). That run printed S = 0.025, S I_b = -0.027 and S feed/I_b = 0.96, against
+its own tank and but-the-tank terms (0.023 and 0.039). ngspice's log shows gmin or source stepping
+at most points of copy b's sweeps: the ideal elements (a source holding nb, a current-controlled
+source into bias_p) leave the DC sweep without a clean Newton path, and where a point fails the
+stepping lands on the nodesets.
+
+Two mends followed. The step check, which watched M1's current and I_b only, now watches every
+current the sweep writes (a 2% move in one step fails the run; tests/supply_split.test has a case
+with the feed's current alone jumping), and the sweeps run in steps of 0.5% of vdd, with which the
+whole-supply sweep of copy b stays on the live state to 0.9 vdd (M1 1.6821 mA, bias_p 0.257 V).
+Copy b's all-but-the-tank sweep at ss_cold with lp low still leaves the live state at 1.466 V, so
+`make supply-split` now stops there with an error instead of printing a wrong figure; it is listed
+in signoff/pending (supply-split-ideal-cascode). The tables above are from the first run, in which
+copy b's figures at that corner agreed with their parts (S I_b 0.0392); copy a, the circuit itself,
+is unaffected.
