@@ -147,16 +147,19 @@ plots: check-pdk gnuplot
 budget: synth-tt extract
 	$(TCLSH) bench/budget.tcl
 
-# Touchstone files of lna at the five corners in both settings, from the
-# extracted lna_top, into build/s2p/ (not part of CI): lna_CORNER.s2p with lp
-# low, lna_CORNER_lp.s2p with lp high
+# Touchstone files of lna at the five corners in both settings and both gains,
+# from the extracted lna_top, into build/s2p/ (not part of CI): lna_CORNER.s2p
+# with lp low and att low (high gain), lna_CORNER_lp.s2p with lp high,
+# lna_CORNER_att.s2p with att high (low gain) and lna_CORNER_lp_att.s2p with both
+# high; each run's file must be there, named by the setting and gain its deck ran
 S2P_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 s2p: check-pdk extract
 	@set -e; rm -f build/s2p/lna_*.s2p; for corner in $(S2P_CORNERS); do \
-	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --out build/signoff/s2p.$$corner; \
-	  test -s build/s2p/lna_$$corner.s2p || { echo "s2p: no build/s2p/lna_$$corner.s2p"; exit 1; }; \
-	  $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 --at lp=1 --out build/signoff/s2p.$${corner}_lp; \
-	  test -s build/s2p/lna_$${corner}_lp.s2p || { echo "s2p: no build/s2p/lna_$${corner}_lp.s2p"; exit 1; }; \
+	  for run in ":" "_lp:--at lp=1" "_att:--at att=1" "_lp_att:--at lp=1 --at att=1"; do \
+	    suffix=$${run%%:*}; at=$${run#*:}; \
+	    $(SIGNOFF) sim signoff/s2p/cuyvel.toml s2p --corner $$corner --samples 0 $$at --out build/signoff/s2p.$$corner$$suffix; \
+	    test -s build/s2p/lna_$$corner$$suffix.s2p || { echo "s2p: no build/s2p/lna_$$corner$$suffix.s2p"; exit 1; }; \
+	  done; \
 	done
 
 # yield under mismatch at the worst corners (not part of CI): the rf bench with

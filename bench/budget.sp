@@ -10,6 +10,8 @@ Cuyvel error budget: gain, match, noise and each device's share of F - 1 at tt
 
 * setting: 0 full power, 1 low power (signoff's at key sets it)
 .param lp = 0
+* gain: 0 high gain, 1 low gain (att high)
+.param att = 0
 
 * bin on W per finger, as the sign-off's runs do (ngspice's default bins
 * M1 on its total 344 um)
@@ -24,11 +26,13 @@ iinject 0 xlna.d dc 0 ac {ac_inject}
 * noiseless; the source's share is computed for 290 K below
 rsource source in 50 noisy=0
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lp lna
+xlna in rfout vdd 0 en lp att lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 * mixer RF port: the rf bench's figures at tt (1107.7 ohm, 36.453 fF)
 rport rfout 0 1107.7 noisy=0
 cport rfout 0 36.45f
@@ -60,6 +64,7 @@ let rsh_a_ohm = @r.xlna.xtop.xrsh.rbody[r] + @r.xlna.xtop.xrsh.rhead[r]
 let rsh_b_ohm = @r.xlna.xtop.xrshlp.rbody[r] + @r.xlna.xtop.xrshlp.rhead[r]
 let rsh_switch_ms = 1000 * @m.xlna.xtop.xmsh.msky130_fd_pr__pfet_01v8[gds]
 let lp_v = v(lp)
+let att_v = v(att)
 set rshb = "$&rsh_b_ohm"
 * Cin and Cc are arrays of units
 let cin_pf = 1e12 * (@c.xlna.xtop.xcin1.c1[capacitance] + @c.xlna.xtop.xcin2.c1[capacitance] + @c.xlna.xtop.xcin3.c1[capacitance] + @c.xlna.xtop.xcin4.c1[capacitance])
@@ -71,6 +76,7 @@ echo "rsh_a_ohm = $&rsh_a_ohm"
 echo "rsh_b_ohm = $&rsh_b_ohm"
 echo "rsh_switch_ms = $&rsh_switch_ms"
 echo "lp_v = $&lp_v"
+echo "att_v = $&att_v"
 echo "cin_pf = $&cin_pf"
 echo "cc_pf = $&cc_pf"
 echo "ct_pf = $&ct_pf"
@@ -132,7 +138,12 @@ let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rb
 let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbsb^2
 let m1_body = m1_body + onoise.m.xlna.xtop.xcore.xm1.msky130_fd_pr__nfet_01v8.rbdb^2
 let m1_body = m1_body / source
-let m2 = onoise.m.xlna.xtop.xcore.xm2.msky130_fd_pr__nfet_01v8^2 / source
+* M2's three groups: M2a always on into d, M2h into d while att is low, M2v into
+* vdd while att is high; m2 is their sum
+let m2a = onoise.m.xlna.xtop.xcore.xm2a.msky130_fd_pr__nfet_01v8^2 / source
+let m2h = onoise.m.xlna.xtop.xcore.xm2h.msky130_fd_pr__nfet_01v8^2 / source
+let m2v = onoise.m.xlna.xtop.xcore.xm2v.msky130_fd_pr__nfet_01v8^2 / source
+let m2 = m2a + m2h + m2v
 
 * tank shunt (both segments and the segment's switch) and bias feed
 let rsh = onoise_r.xlna.xtop.xrsh.rbody^2 + onoise_r.xlna.xtop.xrsh.rhead^2
@@ -140,18 +151,38 @@ let rsh = rsh + onoise_r.xlna.xtop.xrshlp.rbody^2 + onoise_r.xlna.xtop.xrshlp.rh
 let rsh = (rsh + onoise.m.xlna.xtop.xmsh.msky130_fd_pr__pfet_01v8^2) / source
 let rb = (onoise_r.xlna.xtop.xcore.xrb.rbody^2 + onoise_r.xlna.xtop.xcore.xrb.rhead^2) / source
 
-* bias: replica, cascode line, mirror, constant-gm pair, start-up
+* bias: replica, cascode lines, mirror, constant-gm pair, start-up
 let bias = onoise.m.xlna.xtop.xcore.xm1r.msky130_fd_pr__nfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xm2r.msky130_fd_pr__nfet_01v8^2
+* the gate lines vcas, vh and vv: feeds, switches, diodes, clamps, shared Rc
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpcas.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmfc.msky130_fd_pr__pfet_01v8_lvt^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xm2c.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpch.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmpcv.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmfh.msky130_fd_pr__pfet_01v8_lvt^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmfv.msky130_fd_pr__pfet_01v8_lvt^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xm2ch.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xm2cv.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmkh.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmkv.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmshs.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmshp.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmshn.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmsvs.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmsvp.msky130_fd_pr__pfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmsvn.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmcvh.msky130_fd_pr__nfet_01v8^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmcvv.msky130_fd_pr__nfet_01v8^2
 let bias = bias + onoise_r.xlna.xtop.xcore.xrc.rbody^2 + onoise_r.xlna.xtop.xcore.xrc.rhead^2
+let bias = bias + onoise_r.xlna.xtop.xcore.xrclp.rbody^2 + onoise_r.xlna.xtop.xcore.xrclp.rhead^2
+let bias = bias + onoise.m.xlna.xtop.xcore.xmrc.msky130_fd_pr__nfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmp1.msky130_fd_pr__pfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmpc1.msky130_fd_pr__pfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmp2.msky130_fd_pr__pfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmpc2.msky130_fd_pr__pfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmpfeed.msky130_fd_pr__pfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmpcf.msky130_fd_pr__pfet_01v8^2
-let bias = bias + onoise.m.xlna.xtop.xcore.xmpcas.msky130_fd_pr__pfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmb1.msky130_fd_pr__nfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmb2a.msky130_fd_pr__nfet_01v8^2
 let bias = bias + onoise.m.xlna.xtop.xcore.xmb2b.msky130_fd_pr__nfet_01v8^2
@@ -185,6 +216,9 @@ echo "m1_channel = $&m1_channel"
 echo "m1_flicker = $&m1_flicker"
 echo "m1_body = $&m1_body"
 echo "m2 = $&m2"
+echo "m2a = $&m2a"
+echo "m2h = $&m2h"
+echo "m2v = $&m2v"
 echo "rsh = $&rsh"
 echo "rb = $&rb"
 echo "bias = $&bias"

@@ -1,6 +1,7 @@
 # Error budget at tt (make budget): the synthesis model against ngspice at the built sizes,
 # on the schematic (bench/budget.sp) and on the extracted lna_top (bench/budget_extracted.tcl),
-# in both settings: full power (lp 0) first, then low power (lp 1).
+# at three points: full power (lp 0) first, then low power (lp 1), then low gain (att 1,
+# lp 0), where M2's groups steer x of M1's signal current into d (netlist::m2_groups).
 # The design point comes from ip/lna.sp, ip/lna_top.sp and ip/lna_core.sp, M1's current, Rsh's
 # segments, Cin, Cc and the port from the operating point of the same ngspice run.
 # usage, from the project root after make synth-tt extract: tclsh bench/budget.tcl
@@ -9,7 +10,8 @@ source synth/design.tcl
 source synth/netlist.tcl
 source bench/budget_extracted.tcl
 
-set limits {nf_db 0.3 zin_percent 10.0}
+# NF within 0.3 dB of ngspice at high gain, 0.5 dB at low gain; Zin within 10 % at all
+set limits {nf_db 0.3 nf_low_gain_db 0.5 zin_percent 10.0}
 set extracted build/extracted/lna_top.merged.spice
 set sweep build/synth/tt/sweep.dat
 
@@ -71,6 +73,86 @@ proc deck_setting {op vdd} {
     expr {[dict get $op lp_v] > 0.5 * $vdd ? 1 : 0}
 }
 
+# The deck's gain from att's own voltage: att_v above half the supply is low gain
+proc deck_gain {op vdd} {
+    if {![dict exists $op att_v]} {
+        error "the deck printed no att_v"
+    }
+    expr {[dict get $op att_v] > 0.5 * $vdd ? 1 : 0}
+}
+
+# The model's M2 in a gain state: the width of the groups on (m), the fraction x
+# of M1's signal current they put into d, and the width of the group that is off (m)
+proc m2_state {point att} {
+    switch -- $att {
+        0 {
+            return [list [expr {[dict get $point m2_w] * 1e-6}] 1.0 [expr {[dict get $point m2v_w] * 1e-6}]]
+        }
+        1 {
+            return [list [expr {[dict get $point m2_w_low] * 1e-6}] [dict get $point steer] \
+                [expr {[dict get $point m2h_w] * 1e-6}]]
+        }
+        default {
+            error "gain att is '$att', neither 0 nor 1"
+        }
+    }
+}
+
+# Each device's share of F - 1, model beside ngspice, as {label model ngspice} rows:
+# M1; M2's groups into d (M2a, with M2h in high gain), into vdd (M2v in low gain)
+# and the group that is off; M2 by the model's mechanisms, through node c and the
+# partition; Rsh with its switch, Ld's loss, the gate resistance, Lg's and Ls's
+# losses; the rest, which the model does not hold (RB, bias network, pad), is
+# ngspice's F - 1 less every row above. "-" where a side has no such term.
+proc by_device {result op att} {
+    foreach name {m1 m2a m2h m2v rsh ld_loss gate_resistance lg_loss ls_loss f_minus_1} {
+        if {![dict exists $op $name]} {
+            error "the deck printed no $name"
+        }
+    }
+    set shares [dict get $result shares]
+    set groups [dict get $result groups]
+    if {$att} {
+        set into_d [dict get $op m2a]
+        set into_vdd [dict get $op m2v]
+        set off [dict get $op m2h]
+    } else {
+        set into_d [expr {[dict get $op m2a] + [dict get $op m2h]}]
+        set into_vdd 0.0
+        set off [dict get $op m2v]
+    }
+    set rows [list \
+        [list M1 [expr {[dict get $shares m1_channel] + [dict get $shares m1_gate]}] [dict get $op m1]] \
+        [list "M2 into d" [dict get $groups m2a] $into_d] \
+        [list "M2 into vdd" [dict get $groups m2v] $into_vdd] \
+        [list "M2 off" - $off] \
+        [list "M2 through c" [dict get $shares m2] -] \
+        [list "M2 partition" [dict get $shares partition] -] \
+        [list Rsh [dict get $shares rsh] [dict get $op rsh]] \
+        [list "Ld loss" [dict get $shares ld_loss] [dict get $op ld_loss]] \
+        [list Rgate [dict get $shares gate_resistance] [dict get $op gate_resistance]] \
+        [list "Lg loss" [dict get $shares lg_loss] [dict get $op lg_loss]] \
+        [list "Ls loss" [dict get $shares ls_loss] [dict get $op ls_loss]]]
+    set held 0.0
+    foreach row $rows {
+        set value [lindex $row 2]
+        if {$value ne "-"} {
+            set held [expr {$held + $value}]
+        }
+    }
+    lappend rows [list rest - [expr {[dict get $op f_minus_1] - $held}]]
+    lappend rows [list "F - 1" [expr {[dict get $result factor] - 1.0}] [dict get $op f_minus_1]]
+    return $rows
+}
+
+# A share as printed: three decimals, or "-" where a side has no such term
+proc share_text {value} {
+    if {$value eq "-"} {
+        return -
+    }
+    format %.3f $value
+}
+
 # The load Rsh in a setting (ohm), from the segments' figures of the deck:
 # xrsh (rsh_a_ohm) in parallel with xrshlp (rsh_b_ohm) in series with its switch
 # (rsh_switch_ms, its conductance) while lp is low, xrsh alone while lp is high
@@ -107,12 +189,13 @@ proc load_ohm {lp op} {
 }
 
 # script options for one view
-proc options_for {point op wiring lp} {
+proc options_for {point op wiring lp {att 0}} {
+    lassign [m2_state $point $att] m2_width steer m2_off_width
     set options [dict merge $design::options [dict create \
         -current [expr {[dict get $op m1_id_ma] * 1e-3}] -length [expr {[dict get $point m1_l] * 1e-6}] \
         -cgs kit -rgate [dict get $point rgate] -lstrap [dict get $point lstrap] \
         -cin [expr {[dict get $op cin_pf] * 1e-12}] \
-        -m2_width [expr {[dict get $point m2_w] * 1e-6}] \
+        -m2_width $m2_width -steer $steer -m2_off_width $m2_off_width \
         -rsh [load_ohm $lp $op] -ld [dict get $point ld] -cc [expr {[dict get $op cc_pf] * 1e-12}] \
         -rport [dict get $op rport_ohm] -ct [expr {[dict get $op ct_pf] * 1e-12}] \
         -cport [expr {[dict get $op cport_ff] * 1e-15}]]]
@@ -161,29 +244,38 @@ proc main {} {
     # wiring of the drawn nets by the model's roles (netlist::wiring's lna_top names)
     set wiring [netlist::wiring $extracted]
 
-    set required {m1_id_ma m1_gm_ms gain_db rsh_a_ohm rsh_b_ohm rsh_switch_ms lp_v seg_r_ohm seg_c_ff
-                  cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im gain_d_db vgs_v vd_v zdd_ohm}
-    # the schematic deck in each setting, written out beside the extracted one's
+    set required {m1_id_ma m1_gm_ms gain_db rsh_a_ohm rsh_b_ohm rsh_switch_ms lp_v att_v seg_r_ohm seg_c_ff
+                  cin_pf cc_pf ct_pf rport_ohm cport_ff nf_db zin_re zin_im gain_d_db vgs_v vd_v zdd_ohm
+                  f_minus_1 m1 m2a m2h m2v rsh ld_loss gate_resistance lg_loss ls_loss}
+    # the schematic deck at each point, written out beside the extracted one's
     set handle [open bench/budget.sp r]
     set schematic [::read $handle]
     close $handle
     file mkdir build/budget
     set views {}
-    foreach lp {0 1} {
-        set deck [expr {$lp ? "build/budget/schematic_lp1.sp" : "bench/budget.sp"}]
-        if {$lp} {
+    foreach {lp att} {0 0 1 0 0 1} {
+        set deck bench/budget.sp
+        set label ""
+        if {$lp || $att} {
+            set deck "build/budget/schematic[expr {$lp ? "_lp1" : ""}][expr {$att ? "_att1" : ""}].sp"
+            set label [expr {$lp ? " lp=1" : " att=1"}]
             set handle [open $deck w]
-            puts -nonewline $handle [budget::setting_deck $schematic $lp]
+            puts -nonewline $handle [budget::gain_deck [budget::setting_deck $schematic $lp] $att]
             close $handle
         }
-        set label [expr {$lp ? " lp=1" : ""}]
-        dict set views schematic$label [dict create lp $lp run "ngspice -b $deck" \
+        dict set views schematic$label [dict create lp $lp att $att run "ngspice -b $deck" \
             op [figures [run [list ngspice -b $deck]] $required "ngspice -b $deck"] wiring {}]
-        dict set views extracted$label [dict create lp $lp run "tclsh bench/budget_extracted.tcl $lp" \
-            op [figures [run [list tclsh bench/budget_extracted.tcl $lp]] $required \
-                "tclsh bench/budget_extracted.tcl $lp"] wiring $wiring]
+        dict set views extracted$label [dict create lp $lp att $att \
+            run "tclsh bench/budget_extracted.tcl $lp $att" \
+            op [figures [run [list tclsh bench/budget_extracted.tcl $lp $att]] $required \
+                "tclsh bench/budget_extracted.tcl $lp $att"] wiring $wiring]
     }
 
+    puts [format "M2's groups: M2a %d, M2h %d and M2v %d fingers of %g um, L %g um; high gain %g um on into d, low gain %g um on, x = %d / %d = %.4g into d" \
+        [expr {int([dict get $point m2a_nf])}] [expr {int([dict get $point m2h_nf])}] \
+        [expr {int([dict get $point m2v_nf])}] [expr {[dict get $point m2a_w] / [dict get $point m2a_nf]}] \
+        [dict get $point m2_l] [dict get $point m2_w] [dict get $point m2_w_low] \
+        [expr {int([dict get $point m2a_nf])}] [expr {int([dict get $point m2_nf_low])}] [dict get $point steer]]
     puts [format "design point: M1 %g um (nf %d, L %g um), M2 %g um (L %g um), Lg %.4g nH, Ls %.4g nH, Lstrap %.3g pH, rgate %g ohm, Ld %.3g nH, Rsh w %g l %g and w %g l %g through a %g/%g um switch (nf %d), Ct %gx%g, Cc %d units %g um2, Cin %d units %g um2" \
         [dict get $point m1_w] [expr {int([dict get $point m1_nf])}] [dict get $point m1_l] \
         [dict get $point m2_w] [dict get $point m2_l] [expr {[dict get $point lg] * 1e9}] \
@@ -201,15 +293,22 @@ proc main {} {
 
     set passed 0
     set total 0
+    set misses {}
+    set gains {}
     dict for {view setting} $views {
         set op [dict get $setting op]
         set lp [dict get $setting lp]
+        set att [dict get $setting att]
         set run [dict get $setting run]
         if {[deck_setting $op 1.8] != $lp} { ;# tt's supply
             error "$run ran with lp at [dict get $op lp_v] V, not in setting lp $lp"
         }
-        set options [options_for $point $op [dict get $setting wiring] $lp]
+        if {[deck_gain $op 1.8] != $att} {
+            error "$run ran with att at [dict get $op att_v] V, not in gain att $att"
+        }
+        set options [options_for $point $op [dict get $setting wiring] $lp $att]
         lassign [model $device $options $point] design result
+        dict set gains $view [list [dict get $result gain_db] [dict get $op gain_db]]
         set load [load_ohm $lp $op]
         if {$lp == 0} {
             set parts [format "xrsh %.2f || (xrshlp %.2f + switch %.2f)" [dict get $op rsh_a_ohm] \
@@ -218,18 +317,21 @@ proc main {} {
             set parts [format "xrsh %.2f alone; the opened xrshlp still adds %.0f ohm || %.2f fF at d, not in the model" \
                 [dict get $op rsh_a_ohm] [dict get $op seg_r_ohm] [dict get $op seg_c_ff]]
         }
-        puts [format "%s: %s, lp %d, M1 %.4f mA, Rsh %.2f ohm (%s), Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
-            $view $run $lp [dict get $op m1_id_ma] $load $parts [dict get $op cin_pf] \
+        puts [format "%s: %s, lp %d, att %d (x %.4g, M2 on %g um, off %g um, %.1f fF at c), M1 %.4f mA, Rsh %.2f ohm (%s), Cin %.3f pF, Ct %.3f pF, Cc %.3f pF, port %.1f ohm || %.2f fF" \
+            $view $run $lp $att [dict get $design steer] [expr {[dict get $options -m2_width] * 1e6}] \
+            [expr {[dict get $options -m2_off_width] * 1e6}] [expr {[dict get $design css_off] * 1e15}] \
+            [dict get $op m1_id_ma] $load $parts [dict get $op cin_pf] \
             [dict get $op ct_pf] [dict get $op cc_pf] [dict get $op rport_ohm] [dict get $op cport_ff]]
 
         # NF
         set nf_script [dict get $result nf_db]
         set nf_spice [dict get $op nf_db]
-        lassign [nf_verdict $nf_script $nf_spice [dict get $limits nf_db]] difference verdict
+        set nf_limit [dict get $limits [expr {$att ? "nf_low_gain_db" : "nf_db"}]]
+        lassign [nf_verdict $nf_script $nf_spice $nf_limit] difference verdict
         incr total
-        if {$verdict eq "pass"} {incr passed}
+        if {$verdict eq "pass"} {incr passed} else {lappend misses "$view nf_db"}
         puts [format "%s nf_db: script %.3f, ngspice %.3f, difference %+.3f dB, limit %.1f dB: %s" \
-            $view $nf_script $nf_spice $difference [dict get $limits nf_db] $verdict]
+            $view $nf_script $nf_spice $difference $nf_limit $verdict]
 
         # Zin, as the distance between the two over ngspice's |Zin|
         lassign [dict get $result zin] re im
@@ -237,21 +339,33 @@ proc main {} {
         set spice_im [dict get $op zin_im]
         lassign [zin_verdict $re $im $spice_re $spice_im [dict get $limits zin_percent]] percent verdict
         incr total
-        if {$verdict eq "pass"} {incr passed}
+        if {$verdict eq "pass"} {incr passed} else {lappend misses "$view zin_ohm"}
         puts [format "%s zin_ohm: script %.2f %+.2fj, ngspice %.2f %+.2fj, |difference| / |Zin| %.1f %%, limit %.0f %%: %s" \
             $view $re $im $spice_re $spice_im $percent [dict get $limits zin_percent] $verdict]
 
-        # shares of F - 1, where ngspice prints the same group; M2's term first
+        # shares of F - 1, where ngspice prints the same group; M2's term first (every
+        # group, with the partition in low gain)
         set shares [dict get $result shares]
         set line "$view shares of F - 1 (script/ngspice):"
         foreach {name spice} {m2 m2 m1 m1 lg_loss lg_loss gate_resistance gate_resistance ls_loss ls_loss \
                               rsh rsh ld_loss ld_loss} {
-            set value [expr {$name eq "m1" ? [dict get $shares m1_channel] + [dict get $shares m1_gate]
-                             : [dict get $shares $name]}]
+            switch -- $name {
+                m1 {set value [expr {[dict get $shares m1_channel] + [dict get $shares m1_gate]}]}
+                m2 {set value [expr {[dict get $shares m2] + [dict get $shares partition]}]}
+                default {set value [dict get $shares $name]}
+            }
             append line [format " %s %.3f/%s" $name $value \
                 [expr {[dict exists $op $spice] ? [format %.3f [dict get $op $spice]] : "-"}]]
         }
         puts $line
+
+        # each device's share of F - 1 beside the model's terms
+        set line "$view by device, share of F - 1 (script/ngspice):"
+        foreach row [by_device $result $op $att] {
+            lassign $row label script spice
+            append line [format " %s %s/%s;" $label [share_text $script] [share_text $spice]]
+        }
+        puts [string trimright $line ";"]
         puts [format "%s gain_db: script %.2f, ngspice %.2f (to rfout), %.2f and %s (to d); M1 excess %.2f, M2 excess %.2f" \
             $view [dict get $result gain_db] [dict get $op gain_db] [dict get $result gain_d_db] \
             [expr {[dict exists $op gain_d_db] ? [format %.2f [dict get $op gain_d_db]] : "-"}] [dict get $design excess] [dict get $design excess2]]
@@ -280,9 +394,17 @@ proc main {} {
                 $other_re $other_im [expr {$re - $other_re}] [expr {$im - $other_im}]]
         }
     }
-    puts "budget: $passed of $total figures within 0.3 dB and 10 %"
+    # the gain step: high gain less low gain, each view against its own high gain
+    foreach view {schematic extracted} {
+        lassign [dict get $gains $view] high_script high_spice
+        lassign [dict get $gains "$view att=1"] low_script low_spice
+        puts [format "%s gain step: script %.2f dB (20 log10 1/x = %.2f dB), ngspice %.2f dB" \
+            $view [expr {$high_script - $low_script}] [expr {-20.0 * log10([dict get $point steer])}] \
+            [expr {$high_spice - $low_spice}]]
+    }
+    puts "budget: $passed of $total figures within their limits (NF 0.3 dB, 0.5 dB at low gain; Zin 10 %)"
     if {$passed < $total} {
-        error "[expr {$total - $passed}] of $total figures missed"
+        error "[expr {$total - $passed}] of $total figures missed: [join $misses {, }]"
     }
 }
 

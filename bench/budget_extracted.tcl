@@ -1,8 +1,9 @@
 # Error budget on the extracted lna_top (make budget): bench/budget_extracted.sp with
-# the merged netlist's names for M1, M2, Rsh's two segments, the segment's switch and
-# the MIM units of Cin, Cc and Ct (bench/budget.tcl reads the wiring itself, by
-# netlist::wiring), in the setting asked for (lp 0 full power, 1 low power)
-# usage, from the project root: tclsh bench/budget_extracted.tcl ?LP?
+# the merged netlist's names for M1, M2's three groups, Rsh's two segments, the
+# segment's switch and the MIM units of Cin, Cc and Ct (bench/budget.tcl reads the
+# wiring itself, by netlist::wiring), in the setting asked for (lp 0 full power, 1 low
+# power) and the gain (att 0 high gain, 1 low gain)
+# usage, from the project root: tclsh bench/budget_extracted.tcl ?LP? ?ATT?
 
 namespace eval budget {
     variable extracted build/extracted/lna_top.merged.spice
@@ -13,15 +14,28 @@ proc budget::setting_deck {text lp} {
     if {$lp ni {0 1}} {
         error "setting lp is '$lp', neither 0 nor 1"
     }
-    set count [regsub -all -line {^\.param lp = 0$} $text ".param lp = $lp" text]
+    param_deck $text lp $lp
+}
+
+# A deck's text with its one ".param att = 0" line set to the gain (1 low gain)
+proc budget::gain_deck {text att} {
+    if {$att ni {0 1}} {
+        error "gain att is '$att', neither 0 nor 1"
+    }
+    param_deck $text att $att
+}
+
+# A deck's text with its one ".param NAME = 0" line set to value
+proc budget::param_deck {text name value} {
+    set count [regsub -all -line "^\\.param $name = 0\$" $text ".param $name = $value" text]
     if {$count != 1} {
-        error "the deck has $count lines '.param lp = 0', not one"
+        error "the deck has $count lines '.param $name = 0', not one"
     }
     return $text
 }
 
-# The deck's names in the merged extracted netlist's text: M1 and M2 by their
-# nets, Rsh (d to vdd), the segment's switch (gate on lp, one end on vdd) and
+# The deck's names in the merged extracted netlist's text: M1 and M2's groups by
+# their nets (M2a on vcas into d, M2h on vh into d, M2v on vv into vdd), Rsh (d to vdd), the segment's switch (gate on lp, one end on vdd) and
 # the segment from d to the switch's other end (SEG_NET), the MIM sums
 proc budget::extracted_names {netlist {path extracted}} {
     set names {}
@@ -37,6 +51,8 @@ proc budget::extracted_names {netlist {path extracted}} {
             set nets [lsort [lrange $words 1 4]]
             if {$nets eq [lsort {xcore_c gate s vss}]} {dict set names M1_NAME $name}
             if {$nets eq [lsort {d xcore_vcas xcore_c vss}]} {dict set names M2_NAME $name}
+            if {$nets eq [lsort {d xcore_vh xcore_c vss}]} {dict set names M2H_NAME $name}
+            if {$nets eq [lsort {vdd xcore_vv xcore_c vss}]} {dict set names M2V_NAME $name}
         }
         if {[lindex $words 5] eq "sky130_fd_pr__pfet_01v8" && [lindex $words 2] eq "lp"} {
             foreach {end other} [list [lindex $words 1] [lindex $words 3] [lindex $words 3] [lindex $words 1]] {
@@ -77,7 +93,7 @@ proc budget::extracted_names {netlist {path extracted}} {
         }
         dict set names $key [join [dict get $terms $key] " + "]
     }
-    foreach key {M1_NAME M2_NAME RSH_NAME RSHLP_NAME MSH_NAME} {
+    foreach key {M1_NAME M2_NAME M2H_NAME M2V_NAME RSH_NAME RSHLP_NAME MSH_NAME} {
         if {![dict exists $names $key]} {
             error "no $key device in $path"
         }
@@ -85,7 +101,7 @@ proc budget::extracted_names {netlist {path extracted}} {
     return $names
 }
 
-proc budget::extracted_main {lp} {
+proc budget::extracted_main {lp {att 0}} {
     variable extracted
     foreach path [list $extracted build/synth/tt/header.spice bench/budget_extracted.sp] {
         if {![file readable $path]} {
@@ -99,9 +115,9 @@ proc budget::extracted_main {lp} {
     set handle [open bench/budget_extracted.sp r]
     set deck [string map [dict merge $names [dict create EXTRACTED $extracted]] [::read $handle]]
     close $handle
-    set deck [setting_deck $deck $lp]
+    set deck [gain_deck [setting_deck $deck $lp] $att]
     file mkdir build/budget
-    set path [expr {$lp ? "build/budget/extracted_lp1.sp" : "build/budget/extracted.sp"}]
+    set path "build/budget/extracted[expr {$lp ? "_lp1" : ""}][expr {$att ? "_att1" : ""}].sp"
     set handle [open $path w]
     puts -nonewline $handle $deck
     close $handle
@@ -125,8 +141,9 @@ proc budget::extracted_main {lp} {
 
 if {[file tail $::argv0] eq "budget_extracted.tcl"} {
     set lp [expr {[llength $argv] > 0 ? [lindex $argv 0] : 0}]
-    if {[llength $argv] > 1 || [catch {budget::extracted_main $lp} message]} {
-        puts stderr "budget: [expr {[llength $argv] > 1 ? "usage: tclsh bench/budget_extracted.tcl ?LP?" : $message}]"
+    set att [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0}]
+    if {[llength $argv] > 2 || [catch {budget::extracted_main $lp $att} message]} {
+        puts stderr "budget: [expr {[llength $argv] > 2 ? "usage: tclsh bench/budget_extracted.tcl ?LP? ?ATT?" : $message}]"
         exit 1
     }
 }

@@ -4,17 +4,21 @@ Cuyvel core: M1's bias current on the core alone, from the supply ramp
 
 * setting: 0 full power, 1 low power (signoff's at key sets it)
 .param lp = 0
+* gain: 0 high gain, 1 low gain (att high)
+.param att = 0
 
 * d held at vdd and s at vss through sources of their own, which read the current;
 * g is driven only by the replica through RB
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdrain d 0 pwl(0 0 1u {vdd})
 vsource s 0 0
-xcore g s d vdd 0 en lp lna_core
+xcore g s d vdd 0 en lp att lna_core
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 
 .control
 set num_threads=1

@@ -8,6 +8,8 @@ Cuyvel downconvert: the whole receive path in one transient
 
 * setting: 0 full power, 1 low power (signoff's at key sets it)
 .param lp = 0
+* gain: 0 high gain, 1 low gain (att high)
+.param att = 0
 .csparam setting = {lp}
 
 * -40 dBm available at 2.4 GHz: 6.32 mV peak open circuit
@@ -15,11 +17,13 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 6.3246m 2.4G)
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lp lna
+xlna in rfout vdd 0 en lp att lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 xmixer rfout lo0 lo1 lo2 lo3 bbip bbqp bbin bbqn vcm 0 mixer25
 vcm vcm 0 {0.9 + 0}
 xlo lo0 lo1 lo2 lo3 0 lo4

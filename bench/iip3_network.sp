@@ -11,11 +11,13 @@ vdd vdd 0 {vdd}
 vsource source 0 dc 0 ac 1
 rsource source in 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lp lna
+xlna in rfout vdd 0 en lp att lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
 * test currents flow as each drain current does: M1 c to s, M2 d to c

@@ -1,5 +1,11 @@
 # Cuyvel model: fits model/lna.va to the transistors at the corner, runs it
 # with the rf bench's source and load, and compares (command bench, cell lna_top)
+#
+# Every run fits and compares in the setting (lp) and gain (att) that signoff
+# gives it: with att high (low gain) every parameter comes from the low-gain
+# runs, g1 from the core alone in low gain, where only M2's 8 fingers with
+# their drains on d carry M1's current into d. The model has no gain input of its own; its
+# parameters carry the gain, as they carry the setting.
 
 set bench [file dirname [file normalize [info script]]]
 set root [file dirname $bench]
@@ -104,6 +110,19 @@ measure::main {
     set g3_core [fit::cubic $g1 [dict get $block fundamental] $block_product \
         [expr {1.0 / (2 * $fit::pi * $frequency * $cin)}]]
 
+    # low gain: the same core in high gain at the same corner and setting, for
+    # the step that the current split alone makes (the low-gain g1 against the
+    # high-gain one); run after the block's network above has been read, since
+    # it writes the same core_network.txt
+    if {[deck::gain] == 1} {
+        set core_high [deck::run core_high $directory \
+            [list $header $netlist $source [file join $bench model_core.sp]] [dict create att 0]]
+        deck::require core_high $core_high {id_m1_ma beta_re beta_im}
+        set beta_high [list [dict get $core_high beta_re] [dict get $core_high beta_im]]
+        set core_step [fit::current_step_db $beta_high \
+            [list [dict get $core beta_re] [dict get $core beta_im]]]
+    }
+
     # the whole amplifier's third order into the port's R and C, by the same
     # series with M1 and M2 swept about lna's own operating point
     set run [deck::run network $directory [list $header $netlist [file join $bench iip3_network.sp]] $port]
@@ -149,6 +168,11 @@ measure::main {
     measure::figure beta [expr {hypot([dict get $core beta_re], [dict get $core beta_im])}]
     measure::figure beta_departure_deg $departure
     measure::figure g3_core $g3_core
+    if {[deck::gain] == 1} {
+        measure::figure beta_high [expr {hypot([lindex $beta_high 0], [lindex $beta_high 1])}]
+        measure::figure core_id_m1_high_ma [dict get $core_high id_m1_ma]
+        measure::figure core_step_db $core_step
+    }
     dict for {key value} $parameters {
         measure::figure [string range $key 6 end] $value
     }

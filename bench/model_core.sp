@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vdrain d 0 {vdd}
 * gate current in; the replica still biases g through RB
 igate 0 g dc 0 ac 1
-xtop rfin lg_in g s d vdd 0 rfout en lp lna_top
+xtop rfin lg_in g s d vdd 0 rfout en lp att lna_top
 vrfin rfin 0 0
 vlg lg_in 0 0
 vrfout rfout 0 0
@@ -20,6 +20,8 @@ vrfout rfout 0 0
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 xsource s 0 core_source
 * test currents flow as each drain current does: M1 c to s, M2 d to c
 itest1 xtop.xcore_c s dc 0 ac 0

@@ -9,11 +9,13 @@ vdd vdd 0 {vdd}
 * 1 V open circuit behind rs, noiseless: inoise is the amplifier's own
 vsource source 0 dc 0 ac 1
 rsource source rfin {rs} noisy=0
-xlna rfin rfout vdd 0 en lp lna
+xlna rfin rfout vdd 0 en lp att lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 rport rfout 0 {mixer_r} noisy=0
 cport rfout 0 {mixer_c}
 * test currents into d and rfout for the output network, off until then

@@ -18,7 +18,7 @@ measure::main {
     set lna [deck::run lna $directory \
         [list $header $env(SIGNOFF_NETLIST) [file join $bench rf_lna.sp]] \
         [dict create mixer_r $resistance mixer_c $capacitance]]
-    deck::require lna $lna {idd_ma id_m1_ma gain_db gain_top_db nf_db load_re_ohm}
+    deck::require lna $lna {idd_ma id_m1_ma gain_db gain_top_db nf_db load_re_ohm line_offset_mv c_v}
     set idd [dict get $lna idd_ma]
     measure::figure idd_ma $idd
     measure::figure id_m1_ma [dict get $lna id_m1_ma]
@@ -32,6 +32,17 @@ measure::main {
         measure::figure mixer_r_ohm $resistance
         measure::figure mixer_c_ff [dict get $port mixer_c_ff]
         measure::figure load_re_ohm [dict get $lna load_re_ohm]
+        deck::require lna $lna {c_node_ff}
+        measure::figure c_node_ff [dict get $lna c_node_ff]
+        measure::figure c_v [dict get $lna c_v]
+        measure::figure line_offset_mv [dict get $lna line_offset_mv]
+        # low gain: the step against high gain at the same operating point
+        if {[deck::gain] == 1} {
+            deck::require lna $lna {gain_high_db step_db c_node_high_ff}
+            measure::figure gain_high_db [dict get $lna gain_high_db]
+            measure::figure step_db [dict get $lna step_db]
+            measure::figure c_node_high_ff [dict get $lna c_node_high_ff]
+        }
     }
 
     # low power: the current and the load at d against the full-power setting's

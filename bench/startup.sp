@@ -6,6 +6,8 @@ Cuyvel startup: bias start-up after supply ramps and from zero current
 
 * setting: 0 full power, 1 low power (signoff's at key sets it)
 .param lp = 0
+* gain: 0 high gain, 1 low gain (att high)
+.param att = 0
 .csparam setting = {lp}
 
 .param supply_start = 0
@@ -15,11 +17,13 @@ Cuyvel startup: bias start-up after supply ramps and from zero current
 vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 rsource in 0 50
 xpad in vdd 0 pad_esd
-xlna in rfout vdd 0 en lp lna
+xlna in rfout vdd 0 en lp att lna
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 * the mixer's port at 2.4 GHz; rfout is AC coupled, so its DC does not matter
 rport rfout 0 1k
 cport rfout 0 40f
@@ -82,7 +86,7 @@ wrdata settle_3.txt idd_ma v(xlna.xtop.xcore_kick)
 alterparam ns_bias_p = $end_bias_p
 alterparam ns_bias_n = $end_bias_n
 reset
-save i(vdd) v(vdd) v(xlna.xtop.xcore_pf) l.xlna.xls.lcoil#branch
+save i(vdd) v(vdd) v(xlna.xtop.xcore_pf) v(xlna.xtop.xcore_fc) l.xlna.xls.lcoil#branch
 let supply_low = 0.9 * $supply
 let supply_step = 0.01 * $supply
 dc vdd $supply $&supply_low -$&supply_step
@@ -97,6 +101,9 @@ let vds = v(vdd)[0] - v(xlna.xtop.xcore_pf)[0]
 set vds = "$&vds"
 let vds_low = v(vdd)[last] - v(xlna.xtop.xcore_pf)[last]
 set vds_low = "$&vds_low"
+* the cascode gate line's feed (xmpcas, at fc above its switch) at 0.9 vdd
+let cas_vds_low = v(vdd)[last] - v(xlna.xtop.xcore_fc)[last]
+set cas_vds_low = "$&cas_vds_low"
 
 * when each ramp ends (s), and the setting each run ends in
 setplot new
@@ -110,7 +117,7 @@ wrdata ramps.txt ramp_end ends_in
 
 * run 1's end beside the sweep's first point: supply current (mA), M1's current
 * (mA), the sweep's supply current (mA), supply sensitivity, the feed's V_DS at
-* vdd and at 0.9 vdd (V)
+* vdd and at 0.9 vdd (V), the cascode gate line feed's V_DS at 0.9 vdd (V)
 setplot new
 let point = vector(1)
 let idd_end = $end_idd
@@ -119,7 +126,8 @@ let idd_sweep = $sweep_idd
 let supply_sensitivity = $sensitivity
 let feed_vds = $vds
 let feed_vds_low = $vds_low
-wrdata sweep.txt idd_end id_m1_end idd_sweep supply_sensitivity feed_vds feed_vds_low
+let cas_feed_vds_low = $cas_vds_low
+wrdata sweep.txt idd_end id_m1_end idd_sweep supply_sensitivity feed_vds feed_vds_low cas_feed_vds_low
 .endc
 
 .end

@@ -5,12 +5,16 @@ Cuyvel lna_top: M1's current on the drawn block alone, ideal coils outside it, f
 
 * setting: 0 full power, 1 low power (signoff's at key sets it)
 .param lp = 0
+* gain: 0 high gain, 1 low gain (att high)
+.param att = 0
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 * enabled: en at the core's logic supply
 ven en 0 {vdd}
 * low-power setting: lp at the core's logic supply while the parameter lp is 1
 vlp lp 0 {lp * vdd}
+* gain step: att at the core's logic supply while the parameter att is 1
+vatt att 0 {att * vdd}
 * 50 ohm source, no signal
 rsource rfin 0 50
 * ideal coils at lna's values; M1's current is read in Ls's branch, since
@@ -21,7 +25,7 @@ ls s_coil 0 0.51n
 ld vdd d 3n
 * the mixer port's resistance at tt
 rport rfout 0 1.1k
-xtop rfin lg_in gate s d vdd 0 rfout en lp lna_top
+xtop rfin lg_in gate s d vdd 0 rfout en lp att lna_top
 
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
 * Cuyvel LNA: the drawn block lna_top (ip/lna_top.sp) and its three coils
 
-.subckt lna rfin rfout vdd vss en lp
+.subckt lna rfin rfout vdd vss en lp att
 
 * Cin, lna_core, the tank's Ct and Rsh, Cc and the decoupling, as drawn
-xtop rfin in g s d vdd vss rfout en lp lna_top
+xtop rfin in g s d vdd vss rfout en lp att lna_top
 
 * Input match, centred at 2.44 GHz with the pad and ESD diodes at rfin
 * Lg 10.5 nH: synthesis at tt and 2.3 mA on the drawn lna_top gives 11.32 nH at W 265.5 um;

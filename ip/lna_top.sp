@@ -4,7 +4,7 @@
 * The kit's MIM generator draws at most 30 x 30 um, so each capacitor is an
 * array of units, written here unit by unit as drawn.
 
-.subckt lna_top rfin lg_in gate s d vdd vss rfout en lp
+.subckt lna_top rfin lg_in gate s d vdd vss rfout en lp att
 
 * Input match
 * DC block, 4 pF: 4 units of 22 x 22 um, 44 x 44 um together; bottom plates on
@@ -14,7 +14,7 @@ xcin2 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcin3 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcin4 rfin lg_in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-xcore gate s d vdd vss en lp lna_core
+xcore gate s d vdd vss en lp att lna_core
 
 * Tank and gain-setting shunt
 * about 1.11 pF, bottom plate on vdd; peak at 2.44 GHz with M2, Cc, Rsh's own

@@ -40,43 +40,62 @@ if {[catch {
     cellname create lna_core
     load lna_core
 
-    # Halves, bottoms aligned; the channel between them carries g, gr, vcas and vss
+    # Halves, bottoms aligned; the channel between them carries g, gr, vdd, the
+    # three cascode gate lines vcas, vh and vv, and vss
     set rf [rf_half 0 0]
     set rf_east [lindex [dict get $rf bbox] 2]
-    set channel 8.0
+    set channel 11.0
     set bias_west [expr {$rf_east + $channel}]
     set bias [bias_half $bias_west 0]
     set rf_pins [dict get $rf pins]
     set bias_pins [dict get $bias pins]
 
-    # Columns (met4, vertical), west to east: g, gr, vcas, then the vss stack.
-    # Each RF pin runs east on met3 to its column, each bias pin west to it. vcas
-    # reaches its bias pin on met4, so it takes the easternmost column, which no
-    # other vertical crosses; g's RF pin is at the height of the bias vss pin, so
-    # g takes the westernmost.
-    set columns {g 1.5 gr 3.1 vcas 4.7}
-    foreach {net rf_key} {g g_east gr gr vcas vcas} {
+    # Columns (met4, vertical), west to east. Each RF pin runs east on its own
+    # layer (met2, met3, or met4 for vdd, which so takes the westernmost column)
+    # to its column and steps up to met4; each column runs
+    # west onto its bias pin on met3, which steps up to met4 where the pin is met4
+    # (the MIMs' top plates, where the bias pin sits on the plate's west edge, and
+    # vdd's met4 line). Every horizontal run in the channel is on met2 or met3
+    # but vdd's from the RF half, and so crosses the columns. vcas, vh and vv take
+    # the three eastern columns side by side, alike from the RF half to their MIMs.
+    set columns {vdd 1.5 g 3.1 gr 4.7 vcas 6.3 vh 7.9 vv 9.5}
+    foreach {net rf_key} {g g_east gr gr vdd vdd vcas vcas vh vh vv vv} {
         set column [expr {$rf_east + [dict get $columns $net]}]
-        lassign [core::pin $rf_pins $rf_key] rf_layer rf_low rf_high
-        lassign [core::pin $bias_pins $net] bias_layer bias_low bias_high
-        if {$rf_layer ne "metal3"} {
-            error "lna_core: RF pin $rf_key on $rf_layer, expected metal3"
+        lassign [dict get $rf_pins $rf_key] rf_layer - rf_low - rf_high
+        set bias_key [expr {$net eq "vdd" ? "vdd_w" : $net}]
+        lassign [dict get $bias_pins $bias_key] bias_layer - bias_low - bias_high
+        set rf_middle [expr {($rf_low + $rf_high) / 2.0}]
+        set bias_middle [expr {($bias_low + $bias_high) / 2.0}]
+
+        # RF side: east to the column on the pin's layer, vias up to met4
+        if {$rf_layer eq "metal3"} {
+            core::rect metal3 $rf_east $rf_low [expr {$column + 0.4}] $rf_high
+        } elseif {$rf_layer eq "metal4"} {
+            core::rect metal4 $rf_east $rf_low [expr {$column + 0.4}] $rf_high
+        } elseif {$rf_layer eq "metal2"} {
+            core::rect metal2 $rf_east $rf_low [expr {$column + 0.4}] $rf_high
+            core::rect metal3 [expr {$column - 0.4}] [expr {$rf_middle - 0.35}] [expr {$column + 0.4}] [expr {$rf_middle + 0.35}]
+            core::rect via2 [expr {$column - 0.14}] [expr {$rf_middle - 0.14}] [expr {$column + 0.14}] [expr {$rf_middle + 0.14}]
+        } else {
+            error "lna_core: RF pin $rf_key on $rf_layer, expected metal2, metal3 or metal4"
+        }
+        if {$rf_layer ne "metal4"} {
+            core::via via3 $column $rf_middle
         }
 
-        # RF side: met3 east to the column, via3 up
-        set rf_middle [expr {($rf_low + $rf_high) / 2.0}]
-        core::rect metal3 $rf_east $rf_low [expr {$column + 0.4}] $rf_high
-        core::via via3 $column $rf_middle
-
-        # bias side: met4 straight in, or met3 after a via3
-        set bias_middle [expr {($bias_low + $bias_high) / 2.0}]
+        # the column
         core::rect metal4 [expr {$column - 0.4}] [expr {min($rf_low, $bias_low)}] \
             [expr {$column + 0.4}] [expr {max($rf_high, $bias_high)}]
+
+        # bias side: met3 west of the column to the pin, via3 at each end (the
+        # pin's end only where the pin is met4)
+        # (met3 kept 1.34 um from a MIM's capm, capm.11)
+        core::rect metal3 [expr {$column - 0.4}] $bias_low [expr {$bias_west + 0.6}] $bias_high
+        core::via via3 $column $bias_middle
         if {$bias_layer eq "metal4"} {
-            core::rect metal4 [expr {$column - 0.4}] $bias_low $bias_west $bias_high
-        } else {
-            core::rect metal3 [expr {$column - 0.4}] $bias_low $bias_west $bias_high
-            core::via via3 $column $bias_middle
+            core::via via3 [expr {$bias_west + 0.3}] $bias_middle
+        } elseif {$bias_layer ne "metal3"} {
+            error "lna_core: bias pin $bias_key on $bias_layer, expected metal3 or metal4"
         }
     }
 
@@ -108,6 +127,8 @@ if {[catch {
     core::label_port en 6 $layer $xl $yl $xh $yh
     lassign [dict get $bias_pins lp] layer xl yl xh yh
     core::label_port lp 7 $layer $xl $yl $xh $yh
+    lassign [dict get $bias_pins att] layer xl yl xh yh
+    core::label_port att 8 $layer $xl $yl $xh $yh
 
     select top cell
     file mkdir build/layout

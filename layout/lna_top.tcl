@@ -8,7 +8,7 @@
 #   west: Cin (rfin, lg_in), the gate stub onto the core's g pin
 #   over the RF half (the notch west of the channel): Rsh's two segments and Ct
 #   on d, Cc to rfout, and the low-power switch over Rsh's second segment
-#   south: s (the source strap, wide and short), en and lp
+#   south: s (the source strap, wide and short), en, lp and att
 #   east: the decoupling MIMs; vdd on a met4 bar along the north edge, vss on met5
 #   lp: from the core's met4 riser west along the core's north edge to the switch
 
@@ -175,6 +175,7 @@ if {[catch {
     lassign [top::expect vss [top::pin vss] metal1] qxl qyl qxh qyh
     lassign [top::expect en [top::pin en] metal3] exl eyl exh eyh
     lassign [top::expect lp [top::pin lp] metal3] lxl lyl lxh lyh
+    lassign [top::expect att [top::pin att] metal3] axl ayl axh ayh
 
     cellname create lna_top
     load lna_top
@@ -343,16 +344,18 @@ if {[catch {
     set s_box [list $sxl -2.0 $sxh -0.5]
     top::rect metal4 $sxl -2.0 $sxh $syh
 
-    # en and lp: out south
+    # en, lp and att: out south
     set en_box [list $exl -2.0 $exh -0.5]
     top::rect metal3 $exl -2.0 $exh $eyh
     set lp_box [list $lxl -2.0 $lxh -0.5]
     top::rect metal3 $lxl -2.0 $lxh $lyh
+    set att_box [list $axl -2.0 $axh -0.5]
+    top::rect metal3 $axl -2.0 $axh $ayh
 
     # --- Decoupling: two columns of three units east of the core, top plates
     # (vdd) joined on met4 up to the bar, bottom plates (vss) on met3. The
     # columns stand 2.04 um apart (capm 4.3 um apart, the bottom plate's met4
-    # strip 2.46 um from the next top plate), which keeps lna_top 256.24 um wide
+    # strip 2.46 um from the next top plate), which keeps lna_top 259.24 um wide
     # around the core with its 1/16 replica.
     set columns [list [expr {$core_x1 + 4.0}] [expr {$core_x1 + 4.0 + 30.86 + 2.04}]]
     set names {{xcdec1a xcdec1b xcdec1c} {xcdec2a xcdec2b xcdec2c}}
@@ -422,6 +425,7 @@ if {[catch {
     top::label_port rfout 8 metal3 {*}$rfout_box
     top::label_port en 9 metal3 {*}$en_box
     top::label_port lp 10 metal3 {*}$lp_box
+    top::label_port att 11 metal3 {*}$att_box
 
     select top cell
     set box {}

@@ -1,4 +1,5 @@
-# RF half of lna_core: cascode M1/M2 with the replica M1r/M2r in the middle of its arrays
+# RF half of lna_core: cascode M1/M2 with the replica M1r/M2r in the middle of its arrays;
+# M2 in three interdigitated groups (M2a on vcas, M2h on vh, M2v on vv)
 
 namespace eval rf {
     variable x0 0
@@ -150,8 +151,6 @@ proc rf_half {X0 Y0} {
     # is 1/16 of M1 and M2
     set n1 32
     set n1r 4
-    set n2 16
-    set n2r 2
     set ax0 2.03
     set ax1 [expr {$ax0 + [rf::span $n1 $p1 0.77]}]
     set rx0 [expr {$ax1 + $gap}]
@@ -160,17 +159,26 @@ proc rf_half {X0 Y0} {
     set bx1 [expr {$bx0 + [rf::span $n1 $p1 0.77]}]
     set xm [expr {($rx0 + $rx1) / 2.0}]
 
-    # M2 row: M2 16 fingers, M2r 2, M2 16, M2r centred over M1r
+    # M2 row: M2 28 fingers, M2r 2, M2 28, M2r centred over M1r. Each half is two
+    # units of 14 fingers, v v v h h h a a h h h v v v (a: M2a on vcas, h: M2h on
+    # vh, v: M2v on vv), so the three groups' centroids fall on every unit's centre
+    # and on the replica's. Sources (odd stripes, node c) are shared by neighbouring
+    # groups; the drains (even stripes) pair within a drain net, d or vdd, and both
+    # ends of each half are M2v drains on vdd.
+    set n2 28
+    set n2r 2
     set qx0 [expr {$xm - [rf::span $n2r $p2 0.83] / 2.0}]
     set qx1 [expr {$qx0 + [rf::span $n2r $p2 0.83]}]
     set cx1 [expr {$qx0 - 0.5}]
     set cx0 [expr {$cx1 - [rf::span $n2 $p2 0.83]}]
     set dx0 [expr {$qx1 + 0.5}]
     set dx1 [expr {$dx0 + [rf::span $n2 $p2 0.83]}]
+    set unit {v v v h h h a a h h h v v v}
+    set groups [concat $unit $unit]
 
-    # Outline
+    # Outline: the three gate buses over M2, then the d bar
     set width [expr {$bx1 + 0.8 + 0.45 + $t + $m}]
-    set height [expr {$yc2 + 4.2 + $m}]
+    set height [expr {$yc2 + 5.95 + $m}]
 
     # Devices
     set ya [expr {$yc1 - $rf::height1 / 2.0}]
@@ -191,15 +199,12 @@ proc rf_half {X0 Y0} {
     set tr [rf::stripes $qx0 $n2r $p2]
     set tb [rf::stripes $dx0 $n2 $p2]
 
-    # Gate ends: the generator contacts each finger at one end, alternately top and
-    # bottom; bars of poly join all ends, on M1 and M1r with a second contact row
+    # Gate ends of M1 and M1r: the generator contacts each finger at one end,
+    # alternately top and bottom; bars of poly join all ends, with a second
+    # contact row
     foreach {xl xh} [list $ax0 $ax1 $rx0 $rx1 $bx0 $bx1] {
         rf::gate_bar $xl $xh 0.22 $yc1 1
         rf::gate_bar $xl $xh 0.22 $yc1 -1
-    }
-    foreach {xl xh} [list $cx0 $cx1 $qx0 $qx1 $dx0 $dx1] {
-        rf::poly_bar $xl $xh 0.25 [expr {$yc2 + 2.36}] [expr {$yc2 + 2.69}]
-        rf::poly_bar $xl $xh 0.25 [expr {$yc2 - 2.69}] [expr {$yc2 - 2.36}]
     }
 
     # Gate g: top and bottom buses of M1, joined at both outer ends
@@ -233,20 +238,71 @@ proc rf_half {X0 Y0} {
     rf::rect m1 $rl0 [expr {$yc1 - 2.94}] [expr {$rl0 + 0.2}] [expr {$yc1 + 2.94}]
     rf::rect m1 [expr {$rh1 - 0.2}] [expr {$yc1 - 2.94}] $rh1 [expr {$yc1 + 2.94}]
 
-    # Gate vcas: top and bottom buses across all of M2's row, joined at both ends
-    set vw0 [expr {$cx0 - 0.7}]
-    set vw1 [expr {$cx0 - 0.3}]
-    set ve0 [expr {$dx1 + 0.3}]
-    set ve1 [expr {$dx1 + 0.7}]
-    rf::rect m1 $vw0 [expr {$yc2 + 2.41}] $ve1 [expr {$yc2 + 3.0}]
-    rf::rect m1 $vw0 [expr {$yc2 - 3.0}] $ve1 [expr {$yc2 - 2.41}]
-    rf::rect m1 $vw0 [expr {$yc2 - 3.0}] $vw1 [expr {$yc2 + 3.0}]
-    rf::rect m1 $ve0 [expr {$yc2 - 3.0}] $ve1 [expr {$yc2 + 3.0}]
-    set vxe [expr {($ve0 + $ve1) / 2.0}]
-    rf::stack_13 $vxe [expr {$yc2 - 1.72}]
+    # Gates of M2 and M2r: all three lines over the north end of the row, away from
+    # node c. A run of neighbouring fingers of one group is joined by a bar of poly
+    # that rises to its line's level (vcas, then vh, then vv) and is contacted
+    # there along its width; each line is a metal1 bus across the whole row, and
+    # a bar rising to a higher level passes under the lower buses. The generator's
+    # own end contacts stay on their fingers (they carry the same gate). Each bus
+    # leaves east on metal2 at its own height.
+    set levels [dict create a 2.85 h 3.55 v 4.25 r 2.85]
+    set runs {}
+    foreach {x0 half} [list $cx0 $groups $dx0 $groups $qx0 {r r}] {
+        set i 0
+        while {$i < [llength $half]} {
+            set g [lindex $half $i]
+            set j $i
+            while {$j + 1 < [llength $half] && [lindex $half [expr {$j + 1}]] eq $g} {incr j}
+            lappend runs $g [expr {$x0 + 0.29 + $i * $p2}] [expr {$x0 + 0.54 + $j * $p2}]
+            set i [expr {$j + 1}]
+        }
+    }
+    foreach {g a b} $runs {
+        set lv [dict get $levels $g]
+        set c0 [expr {$yc2 + $lv + 0.11}]
+        set c1 [expr {$c0 + 0.17}]
+        rf::rect poly $a [expr {$yc2 + 2.36}] $b [expr {$c1 + 0.08}]
+        rf::rect li [expr {$a + 0.05}] $c0 [expr {$b - 0.05}] $c1
+        rf::rect pc [expr {$a + 0.15}] $c0 [expr {$b - 0.15}] $c1
+        rf::rect mcon [expr {$a + 0.2}] $c0 [expr {$b - 0.2}] $c1
+    }
+    # The generator's end contacts, metal1 islands once no bus covers them, each
+    # lengthened outward to the minimum metal1 area (odd fingers at the north
+    # end, even ones at the south)
+    foreach {x0 nf} [list $cx0 $n2 $dx0 $n2 $qx0 $n2r] {
+        for {set k 0} {$k < $nf} {incr k} {
+            set xc [expr {$x0 + 0.415 + $k * $p2}]
+            if {$k % 2} {
+                rf::rect m1 [expr {$xc - 0.145}] [expr {$yc2 + 2.41}] [expr {$xc + 0.145}] [expr {$yc2 + 2.71}]
+            } else {
+                rf::rect m1 [expr {$xc - 0.145}] [expr {$yc2 - 2.72}] [expr {$xc + 0.145}] [expr {$yc2 - 2.41}]
+            }
+        }
+    }
+    set bw [expr {$cx0 - 0.1}]
+    set be [expr {$dx1 + 0.6}]
+    set gate_pins {}
+    foreach {net g} {vh h vv v} {
+        set lv [dict get $levels $g]
+        set yl [expr {$yc2 + $lv}]
+        set yh [expr {$yl + 0.4}]
+        rf::rect m1 $bw $yl $be $yh
+        rf::rect via1 [expr {$be - 0.4}] [expr {$yl + 0.07}] [expr {$be - 0.14}] [expr {$yh - 0.07}]
+        rf::rect m2 [expr {$be - 0.46}] $yl $width $yh
+        lappend gate_pins $net $yl $yh
+    }
+    # vcas: its bus a little further east, down on metal2 past the row's end and
+    # out east on metal3 under gr's exit, at the height the one-line cascode left by
+    set yl [expr {$yc2 + [dict get $levels a]}]
+    set yh [expr {$yl + 0.4}]
+    set vx [expr {$be + 0.5}]
+    rf::rect m1 $bw $yl [expr {$vx + 0.2}] $yh
+    rf::rect via1 [expr {$vx - 0.13}] [expr {$yl + 0.07}] [expr {$vx + 0.13}] [expr {$yh - 0.07}]
     set vyl [expr {$yc2 - 1.2}]
     set vyh [expr {$yc2 - 0.72}]
-    rf::rect m3 [expr {$vxe - 0.25}] $vyl $width $vyh
+    rf::rect m2 [expr {$vx - 0.2}] [expr {$vyl - 0.05}] [expr {$vx + 0.2}] $yh
+    rf::rect via2 [expr {$vx - 0.14}] [expr {$vyl + 0.1}] [expr {$vx + 0.14}] [expr {$vyh - 0.1}]
+    rf::rect m3 [expr {$vx - 0.25}] $vyl $width $vyh
 
     # Source s: M1's even stripes (both ends of each array) to a metal2 band,
     # stacked to metal4 and out south as one wide, short strap
@@ -274,20 +330,31 @@ proc rf_half {X0 Y0} {
     rf::rect m2 [lindex $vrx 0] [expr {$m + 0.1}] [lindex $vrx 1] $stop
     rf::rect via1 [expr {[lindex $vrx 0] + 0.1}] [expr {$m + 0.17}] [expr {[lindex $vrx 1] - 0.1}] [expr {$m + 0.43}]
 
-    # Node c: M1's odd stripes, M2's odd stripes, one short plate on each side
+    # Node c: M1's odd stripes, M2's odd stripes, and two short plates on each
+    # side, one under the centre of each unit, narrower than the bands so that
+    # less of node c lies over M1's gate bus
     rf::band $sa 1 $hi0 $hi1
     rf::band $sb 1 $hi0 $hi1
     set m2lo0 [expr {$yc2 - 2.1}]
     set m2lo1 [expr {$yc2 - 1.1}]
     set m2hi0 [expr {$yc2 + 1.1}]
     set m2hi1 [expr {$yc2 + 2.1}]
-    set ccx [rf::band $ta 1 $m2lo0 $m2lo1]
-    set cdx [rf::band $tb 1 $m2lo0 $m2lo1]
-    rf::rect m2 [lindex $ccx 0] $hi1 [lindex $ccx 1] $m2lo0
-    rf::rect m2 [lindex $cdx 0] $hi1 [lindex $cdx 1] $m2lo0
-    rf::tag c m2 [lindex $ccx 0] $hi1 [lindex $ccx 1] $m2lo0
+    # M2's d band, under its vdd band; its metal3 straps start 0.45 um over gr's
+    # exit (wide metal3 keeps 0.4 um, met3.3d)
+    set dyl [expr {$yc2 + 0.7}]
+    set dyh [expr {$yc2 + 1.35}]
+    rf::band $ta 1 $m2lo0 $m2lo1
+    rf::band $tb 1 $m2lo0 $m2lo1
+    foreach xs [list $ta $tb] {
+        foreach k {7 21} {
+            set xc [lindex $xs $k]
+            rf::rect m2 [expr {$xc - 1.3}] $hi1 [expr {$xc + 1.3}] $m2lo0
+        }
+    }
+    set xc [lindex $ta 7]
+    rf::tag c m2 [expr {$xc - 1.3}] $hi1 [expr {$xc + 1.3}] $m2lo0
 
-    # Node c: the two plates joined on metal3 over the replica
+    # Node c: the two sides joined on metal3 over the replica
     set jl [expr {[lindex $sa end-6] - 0.2}]
     set jh [expr {[lindex $sb 6] + 0.2}]
     rf::rect m3 $jl [expr {$yc1 + 1.0}] $jh [expr {$yc1 + 1.9}]
@@ -305,9 +372,8 @@ proc rf_half {X0 Y0} {
     rf::tag rc m2 $rcl $hi1 $rch $m2lo0
 
     # Net gr: M2r's drain down to M1r's gate on metal3, and out east. The drop onto
-    # the gate bus sits over M1r, east of the rc strap: the gaps beside M1r are
-    # taken by the node c plates of M2's halves, which reach over them with two
-    # M2r fingers. A second column of metal3 reaches the drain band over M2r.
+    # the gate bus sits over M1r, east of the rc strap. A second column of metal3
+    # reaches the drain band over M2r.
     set grx [rf::band $tr 0 $m2hi0 $m2hi1]
     set gx [expr {$rch + 0.45}]
     rf::rect m2 [expr {$gx - 0.2}] [expr {$yc1 + 2.28}] [expr {$gx + 0.2}] [expr {$yc1 + 3.3}]
@@ -321,15 +387,50 @@ proc rf_half {X0 Y0} {
     rf::rect via2 [expr {$grc - 0.14}] [expr {$m2hi0 + 0.15}] [expr {$grc + 0.14}] [expr {$m2hi1 - 0.15}]
     rf::rect m3 [expr {min($gx, $grc) - 0.3}] $ryl $width $ryh
 
-    # Drain d: M2's even stripes (both ends of each array), up across the gate bus
-    # to a bar on the north edge
-    set dax [rf::band $ta 0 $m2hi0 $m2hi1]
-    set dbx [rf::band $tb 0 $m2hi0 $m2hi1]
-    set bar [expr {$yc2 + 3.2}]
-    rf::rect m2 [lindex $dax 0] $m2hi1 [lindex $dax 1] $bar
-    rf::rect m2 [lindex $dbx 0] $m2hi1 [lindex $dbx 1] $bar
-    set dl [lindex $dax 0]
-    set dh [lindex $dbx 1]
+    # Drains: stripe 0 of each half and every 14th on from it, and the pairs of
+    # M2v fingers, on vdd; the rest on d
+    set vdd_stripes {0 2 12 14 16 26 28}
+    set d_stripes {4 6 8 10 18 20 22 24}
+
+    # vdd: on each half a metal2 band over the top of the vdd stripes, above the d
+    # band and away from node c's band, stacked to metal4 at the half's outer end
+    # (gr's and vcas's exits take metal3 in the middle and the east), and a metal4
+    # strap over the whole row out east
+    set pyl [expr {$yc2 + 1.6}]
+    set pyh [expr {$yc2 + 2.05}]
+    foreach xs [list $ta $tb] px [list [expr {$cx0 - 0.5}] [expr {$dx1 + 0.45}]] {
+        foreach k $vdd_stripes {
+            set x [lindex $xs $k]
+            rf::rect via1 [expr {$x - 0.13}] $pyl [expr {$x + 0.13}] $pyh
+        }
+        set xl [expr {min($px - 0.3, [lindex $xs 0] - 0.18)}]
+        set xh [expr {max($px + 0.3, [lindex $xs end] + 0.18)}]
+        rf::rect m2 $xl [expr {$pyl - 0.05}] $xh [expr {$pyh + 0.05}]
+        rf::rect via2 [expr {$px - 0.14}] [expr {$pyl + 0.085}] [expr {$px + 0.14}] [expr {$pyh - 0.085}]
+        rf::rect m3 [expr {$px - 0.3}] [expr {$pyl - 0.05}] [expr {$px + 0.3}] [expr {$pyh + 0.05}]
+        rf::rect via3 [expr {$px - 0.2}] [expr {$pyl + 0.025}] [expr {$px + 0.2}] [expr {$pyh - 0.025}]
+    }
+    rf::rect m4 [expr {$cx0 - 0.8}] [expr {$pyl - 0.05}] $width [expr {$pyh + 0.05}]
+
+    # Drain d: a metal2 band over the d stripes of each half, up on metal3 over
+    # the gate buses to a bar on the north edge, one strap over each pair of d runs
+    set bar [expr {$yc2 + 4.95}]
+    set dl {}
+    set dh {}
+    foreach xs [list $ta $tb] {
+        foreach k $d_stripes {
+            rf::via1_column [lindex $xs $k] $dyl $dyh
+        }
+        rf::rect m2 [expr {[lindex $xs 4] - 0.18}] [expr {$dyl - 0.05}] [expr {[lindex $xs 24] + 0.18}] [expr {$dyh + 0.05}]
+        foreach {k0 k1} {4 10 18 24} {
+            set xl [expr {[lindex $xs $k0] - 0.2}]
+            set xh [expr {[lindex $xs $k1] + 0.2}]
+            rf::rect m3 $xl $dyl $xh $bar
+            rf::rect via2 [expr {$xl + 0.1}] [expr {$dyl + 0.1}] [expr {$xh - 0.1}] [expr {$dyh - 0.1}]
+            if {$dl eq ""} {set dl $xl}
+            set dh $xh
+        }
+    }
     rf::rect m2 $dl $bar $dh $height
     rf::rect m3 $dl $bar $dh $height
     rf::rect via2 [expr {$dl + 0.1}] [expr {$bar + 0.1}] [expr {$dh - 0.1}] [expr {$height - 0.1}]
@@ -349,7 +450,8 @@ proc rf_half {X0 Y0} {
         s    metal4 $sx0 0 $sx1 $stop \
         d    metal3 $dl $bar $dh $height \
         vss  metal1 [expr {$width - $m - $t}] $m $width [expr {$height - $m}] \
-        vcas metal3 [expr {$vxe - 0.25}] $vyl $width $vyh \
+        vdd  metal4 [expr {$width - 0.5}] [expr {$pyl - 0.05}] $width [expr {$pyh + 0.05}] \
+        vcas metal3 [expr {$width - 0.5}] $vyl $width $vyh \
         gr   metal3 [expr {$gx - 0.3}] $ryl $width $ryh \
         g_east metal3 [expr {$gxe - 0.25}] $gyl $width $gyh] {
         set box {}
@@ -357,6 +459,11 @@ proc rf_half {X0 Y0} {
             lappend box [expr {round($v * 200.0) / 200.0}]
         }
         dict set pins $net [list $layer {*}$box]
+    }
+    foreach {net yl yh} $gate_pins {
+        dict set pins $net [list metal2 [expr {round(($X0 + $width - 0.5) * 200.0) / 200.0}] \
+            [expr {round(($Y0 + $yl) * 200.0) / 200.0}] [expr {round(($X0 + $width) * 200.0) / 200.0}] \
+            [expr {round(($Y0 + $yh) * 200.0) / 200.0}]]
     }
     return [dict create bbox $bbox pins $pins]
 }

@@ -168,6 +168,27 @@ proc fit::transconductance {beta_re beta_im frequency cin} {
     list [expr {$magnitude * 2 * $pi * $frequency * $cin}] $departure
 }
 
+# The gain step that the core's current split alone makes: 20 log10 of the
+# core's short-circuit current gain with att low (high gain) over that with
+# att high (low gain), each beta = i_d / i_g as {re im} at the same frequency
+# and operating point. The model's g1 = |beta| w cin follows beta, so this is
+# the part of the step that the low-gain fit carries in g1; with M2's fingers
+# split 8 : 24 into the tank and 24 past it, it is near 20 log10(32/8) = 12.04 dB.
+proc fit::current_step_db {high low} {
+    foreach beta [list $high $low] {
+        if {[llength $beta] != 2 || ![string is double -strict [lindex $beta 0]]
+                || ![string is double -strict [lindex $beta 1]]} {
+            error "fit::current_step_db: not a {re im} pair: $beta"
+        }
+    }
+    set magnitude_high [expr {hypot([lindex $high 0], [lindex $high 1])}]
+    set magnitude_low [expr {hypot([lindex $low 0], [lindex $low 1])}]
+    if {$magnitude_high == 0 || $magnitude_low == 0} {
+        error [format "fit::current_step_db: no current gain (|beta| %.4g high, %.4g low)" $magnitude_high $magnitude_low]
+    }
+    expr {20.0 * log10($magnitude_high / $magnitude_low)}
+}
+
 # The model's g3 from a third order analysed at tones of amplitude 1 of some
 # drive: fundamental and product are the one-sided complex outputs at f1 and
 # at the larger of 2f1 - f2 and 2f2 - f1 (model/volterra.tcl), so the

@@ -21,6 +21,12 @@ module cuyvel_lna(rfin, rfout, gnd);
     // M1's and M2's Taylor coefficients).
     // beta lies some 25 degrees past -90 (the bench prints beta_departure_deg),
     // which turns only the phase of the one-way gain, so g1 takes |beta|.
+    // The gain step (att high) is a current split inside the core: M2's
+    // fingers on d carry 8/32 of M1's current into the tank and the rest goes
+    // to vdd, so beta, and with it g1, is a quarter of high gain's, and the
+    // tank sees the output admittance of the 8 fingers only (rd, cd). Each gain
+    // has its own fitted parameter set, as each setting (lp) has; the model
+    // has no gain input.
     parameter real g1 = 0.04;
     parameter real g3 = 0;
 

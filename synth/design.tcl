@@ -10,7 +10,7 @@ namespace eval design {
         -current 2.5e-3 -length 0.15e-6 -cgs ekv
         -load 60.0 -cin 4e-12 -cpad 150e-15 -rgate 0.0 -correlation -0.395 -q 10.0
         -cwire 0.0 -cwire_in 0.0 -cwire_gate 0.0 -cwire_s 0.0 -cwire_c 0.0 -cwire_d 0.0 -wiring {}
-        -lstrap 0.0 -m2_width 216e-6
+        -lstrap 0.0 -m2_width 216e-6 -steer 1.0 -m2_off_width 0.0
         -rsh {} -ld 3e-9 -cc 2e-12 -rport {} -cport 0.0 -ct {} -ftank 2.44e9
         -terms {cgb m2 load excess}
     }
@@ -26,6 +26,13 @@ proc design::check {options} {
         if {![string is double -strict $value]} {
             error "$name needs a number"
         }
+    }
+    if {[dict get $options -m2_off_width] < 0.0} {
+        error "-m2_off_width needs a width of 0 or more, not [dict get $options -m2_off_width]"
+    }
+    set steer [dict get $options -steer]
+    if {$steer <= 0.0 || $steer > 1.0} {
+        error "-steer needs a fraction above 0 and at most 1, not $steer"
     }
     foreach term [dict get $options -terms] {
         if {$term ni $terms} {
@@ -72,6 +79,10 @@ proc design::with_wiring {options pairs} {
     return $options
 }
 
+# -m2_width is the width of M2's groups that are on, and -steer the fraction x of
+# M1's signal current they put into d (1 in high gain, M2a's fingers over those on
+# in low gain, netlist::m2_groups). -m2_off_width is the width of the group that is
+# off, whose source capacitance at c is the sweep's M2 finger at V_GS 0 scaled.
 # M1 takes gm and n from EKV at the current, as the synthesis does, and Cgs from (4)
 # or the kit; its other capacitances, body transconductance and output conductance, and
 # all of M2, come from the kit's sweep at the same current density. The kit's drain
@@ -104,6 +115,15 @@ proc design::point {device options width ls lg} {
         [ekv::ispec_scaled [dict get $device ispec_square] $width2 [dict get $device m2_length]]]
     set gnoise2 [ekv::channel_noise_conductance [ekv::gm $current $n $ut $inversion2] $n $inversion2]
 
+    set css_off 0.0
+    set width_off [dict get $options -m2_off_width]
+    if {$width_off > 0.0} {
+        if {[dict get $device m2_off_vgs] > 0.0} {
+            error "the sweep's M2 rows start at V_GS [dict get $device m2_off_vgs] V: no finger that is off"
+        }
+        set css_off [expr {[dict get $device m2_off_css] * $width_off / [dict get $device width]}]
+    }
+
     set terms {}
     foreach term $::design::terms {
         dict set terms $term [expr {$term in [dict get $options -terms]}]
@@ -127,6 +147,7 @@ proc design::point {device options width ls lg} {
         rsh [dict get $options -rsh] ld [dict get $options -ld] cc [dict get $options -cc] \
         rport [dict get $options -rport] cport [dict get $options -cport] \
         ct [dict get $options -ct] ftank [dict get $options -ftank] terms $terms \
+        steer [dict get $options -steer] css_off $css_off \
         correlation [list 0.0 [dict get $options -correlation]]
 }
 

@@ -81,6 +81,8 @@ proc extract::points {rows} {
 # Ispec where gm n U_T / I_D falls to G(1) = 0.618, that is i_F = 1,
 # interpolated in log I_D. C_GDO from Cgd at that point (saturated, so
 # overlap and fringe only); the model card sets cgso = cgdo.
+# M2's finger at its lowest V_GS (m2_off_vgs, 0 V in synth/sweep.sp) stands for a
+# finger that is off: its source capacitance m2_off_css, overlap and junction.
 proc extract::device {data} {
     set ut [ekv::thermal_voltage [dict get $data temp]]
     set width [dict get $data width]
@@ -121,7 +123,9 @@ proc extract::device {data} {
             error "too few conducting points in the sweep's $key"
         }
     }
+    set lowest [lindex [lsort -real -index 0 [dict get $data m2_rows]] 0]
     dict create n $n ut $ut \
+        m2_off_vgs [lindex $lowest 0] m2_off_css [lindex $lowest [lsearch -exact $extract::columns css]] \
         ispec_square [expr {$ispec * $length / $width}] \
         cgdo [expr {$cgd / $width}] cgso [expr {$cgd / $width}] \
         cox [ekv::oxide_capacitance] points $points width $width length $length \

@@ -9,7 +9,6 @@ namespace eval netlist {
     # while lp is high
     variable roles {
         m1_w {core xm1 w}  m1_l {core xm1 l}  m1_nf {core xm1 nf}
-        m2_w {core xm2 w}  m2_l {core xm2 l}  m2_nf {core xm2 nf}
         lg {lna xlg l}  ls {lna xls l}  rgate {lna rgate value}  ld {lna xld l}
         lstrap {lna lstrap value}
         rsh_w {top xrsh w}  rsh_l {top xrsh l}  ct_w {top xct w}  ct_l {top xct l}
@@ -19,6 +18,11 @@ namespace eval netlist {
     # MIM capacitors drawn as arrays of units: role {file unit-name prefix}, the
     # units named prefix1, prefix2, ...
     variable arrays {cin {top xcin}  cc {top xcc}}
+
+    # M2 in three finger groups, sources on node c: group {instance drain}. m2a is
+    # always on into d, m2h into d while att is low (high gain), m2v into vdd while
+    # att is high (low gain)
+    variable groups {m2a {xm2a d}  m2h {xm2h d}  m2v {xm2v vdd}}
 
     # the kit's MIM card at typical (sky130_fd_pr__cap_mim_m3_1): C = ca (w + dw) (l + dw),
     # w and l in um
@@ -93,6 +97,68 @@ proc netlist::mim_capacitance {w l} {
     expr {[dict get $mim ca] * ($w + $dw) * ($l + $dw)}
 }
 
+# M2's groups from lna_core's instances (netlist::read): each group's w, l and nf
+# (m2a_w, ...), and the two gain states. High gain: m2a and m2h on, both into d;
+# m2_w, m2_nf their sum. Low gain: m2a and m2v on, m2_w_low and m2_nf_low their
+# sum, and steer, the fraction x of M1's signal current that reaches d, m2a's
+# fingers over those on (both groups at one bias, so their currents go as their
+# fingers). Every group must have its drain where its role puts it, its source on
+# c, and the same L and finger width as the others.
+proc netlist::m2_groups {instances path} {
+    variable groups
+    set point [dict create]
+    dict for {group where} $groups {
+        lassign $where instance drain
+        if {![dict exists $instances $instance]} {
+            error "no instance $instance in $path"
+        }
+        set device [dict get $instances $instance]
+        set nodes [dict get $device nodes]
+        if {[llength $nodes] != 4} {
+            error "$instance in $path has [llength $nodes] nodes, not drain, gate, source, body"
+        }
+        if {[lindex $nodes 0] ne $drain} {
+            error "$instance in $path drains into [lindex $nodes 0], not $drain"
+        }
+        if {[lindex $nodes 2] ne "c"} {
+            error "$instance in $path has its source on [lindex $nodes 2], not c"
+        }
+        foreach parameter {w l nf} {
+            set parameters [dict get $device parameters]
+            if {![dict exists $parameters $parameter]} {
+                error "$instance in $path has no $parameter"
+            }
+            dict set point ${group}_$parameter [value [dict get $parameters $parameter]]
+        }
+        set nf [dict get $point ${group}_nf]
+        if {$nf < 1 || $nf != round($nf)} {
+            error "$instance in $path has nf=$nf, not a whole number of fingers"
+        }
+    }
+    set finger [expr {[dict get $point m2a_w] / [dict get $point m2a_nf]}]
+    foreach group {m2h m2v} {
+        set other [expr {[dict get $point ${group}_w] / [dict get $point ${group}_nf]}]
+        if {abs($other - $finger) > 1e-9 * $finger} {
+            error "[lindex [dict get $groups $group] 0] in $path has fingers of $other um, m2a $finger um"
+        }
+        if {[dict get $point ${group}_l] != [dict get $point m2a_l]} {
+            error "[lindex [dict get $groups $group] 0] in $path has L [dict get $point ${group}_l] um, m2a [dict get $point m2a_l] um"
+        }
+    }
+    dict set point m2_l [dict get $point m2a_l]
+    dict set point m2_w [expr {[dict get $point m2a_w] + [dict get $point m2h_w]}]
+    dict set point m2_nf [expr {[dict get $point m2a_nf] + [dict get $point m2h_nf]}]
+    dict set point m2_w_low [expr {[dict get $point m2a_w] + [dict get $point m2v_w]}]
+    dict set point m2_nf_low [expr {[dict get $point m2a_nf] + [dict get $point m2v_nf]}]
+    dict set point steer [expr {[dict get $point m2a_nf] / [dict get $point m2_nf_low]}]
+    return $point
+}
+
+# M2's groups of a lna_core netlist file alone
+proc netlist::core_groups {core_path} {
+    m2_groups [read $core_path] $core_path
+}
+
 # Numbers of the roles above from lna, lna_top and lna_core; each array of MIM
 # units gives its count (NAME_units), summed area (NAME_area, um2) and summed
 # capacitance at typical (NAME, F). Units must be numbered 1 to N without a gap.
@@ -114,6 +180,7 @@ proc netlist::design_point {lna_path top_path core_path} {
         }
         dict set point $role [value [dict get $parameters $parameter]]
     }
+    set point [dict merge $point [m2_groups [dict get $files core] $core_path]]
     dict for {role where} $arrays {
         lassign $where file prefix
         set instances [dict get $files $file]

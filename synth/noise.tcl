@@ -131,11 +131,21 @@ namespace eval noise {
         lstrap 0.0  cgb 0.0  gmb {}  gds 0.0  csb 0.0  cdb 0.0  excess 1.0
         gm2 {}  gmb2 {}  gds2 0.0  css2 {}  cdd2 0.0  gnoise2 {}  excess2 {}
         rsh {}  ld 3e-9  cc 2e-12  rport {}  cport 0.0  ct {}  ftank 2.44e9
+        steer 1.0  css_off 0.0
         terms {cgb 1 m2 1 load 1 excess 1}
     }
+    # steer: the fraction x of M1's signal current that M2's groups put into d. At 1
+    # (high gain) every group that is on drains into d. Below 1 (low gain) the groups
+    # on split as x into d (M2a) and 1 - x into vdd (M2v), both at one bias: gm2,
+    # gmb2, gds2, css2 and gnoise2 stay the totals of the groups on, and cdd2 at d
+    # stands for M2a's drain with the drain of the group that is off (M2h), whose
+    # junction and overlap stay on d.
+    # css_off: the source capacitance at c of M2's group that is off (M2v in high
+    # gain, M2h in low gain), gate at AC ground.
     # Terms, each switched off by 0 in terms:
     #   cgb     M1's gate-bulk capacitance
-    #   m2      M2's channel noise (its capacitance at c stays)
+    #   m2      M2's channel noise (its capacitance at c stays), and at steer below 1
+    #           the steering pair's partition noise
     #   load    noise of Rsh and Ld's loss, or of the plain load
     #   excess  the kit's drain noise over the EKV G_nch, on M1 and M2
 }
@@ -264,7 +274,7 @@ proc noise::ymatrix {design {with_source 0}} {
     capacitor matrix g 0 $omega [dict get $design cwire]
     capacitor matrix s 0 $omega [expr {[dict get $design cwire_s] + [dict get $design csb]}]
     capacitor matrix c 0 $omega [expr {[dict get $design cwire_c] + [dict get $design cdb]
-                                       + [dict get $design css2]}]
+                                       + [dict get $design css2] + [dict get $design css_off]}]
     foreach {a b capacitance} [dict get $design wiring] {
         capacitor matrix $a $b $omega $capacitance
     }
@@ -280,9 +290,13 @@ proc noise::ymatrix {design {with_source 0}} {
     transconductance matrix c s 0 s [dict get $design gmb]
     transconductance matrix c s c s [dict get $design gds]
 
-    # M2
-    transconductance matrix d c 0 c [expr {[dict get $design gm2] + [dict get $design gmb2]}]
-    transconductance matrix d c d c [dict get $design gds2]
+    # M2: the groups into d take x of its transconductance and output conductance,
+    # those into vdd (an AC ground) the rest, which loads c alone
+    set steer [dict get $design steer]
+    set g2 [expr {[dict get $design gm2] + [dict get $design gmb2]}]
+    transconductance matrix d c 0 c [expr {$steer * $g2}]
+    transconductance matrix d c d c [expr {$steer * [dict get $design gds2]}]
+    transconductance matrix 0 c 0 c [expr {(1.0 - $steer) * ($g2 + [dict get $design gds2])}]
     capacitor matrix d 0 $omega [dict get $design cdd2]
     stamp matrix d 0 [dict get [tank $design $omega] shunt]
     return $matrix
@@ -338,6 +352,10 @@ proc noise::complete {design} {
     }
     if {[dict get $design excess2] eq ""} {
         dict set design excess2 [dict get $design excess]
+    }
+    set steer [dict get $design steer]
+    if {![string is double -strict $steer] || $steer < 0.0 || $steer > 1.0} {
+        error "steer is '$steer', not a fraction from 0 to 1"
     }
     if {[dict get $design gnoise2] eq ""} {
         dict set design gnoise2 [ekv::channel_noise_conductance [dict get $design gm2] $n \
@@ -397,13 +415,27 @@ proc noise::analyse {design} {
     dict set shares m1_gate [expr {$thermal * $gate_g * (1.0 - [cx::abs $c] ** 2)
                                    * [cx::abs $gate_transfer] ** 2}]
 
-    # M2 from d to c
+    # M2: the channel noise of the groups on, x of it from d to c (M2a) and 1 - x
+    # from vdd to c (M2v), uncorrelated. Written as the sum i_t = i_a + i_v, which
+    # enters c with x of it leaving d (at x = 1 the one device from d to c), and the
+    # partition i_p = (1 - x) i_a - x i_v, which leaves d alone; the two are
+    # uncorrelated, and i_p's density is x (1 - x) of the groups' own. At low
+    # frequency the M2s take all of i_t back out of c and x of it out of d, so only
+    # node c's capacitance lets i_t through; i_p reaches d as the load's noise does.
+    set steer [dict get $design steer]
     set gnoise2 [dict get $design gnoise2]
     if {[dict get $terms excess]} {
         set gnoise2 [expr {$gnoise2 * [dict get $design excess2]}]
     }
-    dict set shares m2 [expr {[dict get $terms m2]
-        ? $thermal * $gnoise2 * [cx::abs [cx::sub $z(d) $z(c)]] ** 2 : 0.0}]
+    set m2_on [dict get $terms m2]
+    dict set shares m2 [expr {$m2_on
+        ? $thermal * $gnoise2 * [cx::abs [cx::sub $z(c) [cx::scale $steer $z(d)]]] ** 2 : 0.0}]
+    dict set shares partition [expr {$m2_on
+        ? $thermal * $gnoise2 * [partition $steer] * [cx::abs $z(d)] ** 2 : 0.0}]
+    # the same noise by group, as ngspice gives it by device (not added to the total)
+    set groups [dict create \
+        m2a [expr {$m2_on ? $thermal * $steer * $gnoise2 * [cx::abs [cx::sub $z(c) $z(d)]] ** 2 : 0.0}] \
+        m2v [expr {$m2_on ? $thermal * (1.0 - $steer) * $gnoise2 * [cx::abs $z(c)] ** 2 : 0.0}]]
 
     # load at d
     set tank [tank $design $omega]
@@ -425,6 +457,9 @@ proc noise::analyse {design} {
         dict set shares $name [expr {$value / $source}]
     }
     set factor [expr {$total / $source}]
+    dict for {name value} $groups {
+        dict set groups $name [expr {$value / $source}]
+    }
 
     # gain from the available source voltage to d, and on to the port through Cc
     set gain_d [expr {2.0 * [cx::abs $z(pad)] / $rs}]
@@ -441,5 +476,11 @@ proc noise::analyse {design} {
         s11_db [expr {20.0 * log10(max([cx::abs $gamma], 1e-12))}] \
         gain $gain gain_db [expr {20.0 * log10($gain)}] \
         gain_d_db [expr {20.0 * log10($gain_d)}] \
-        excess $excess channel_ekv $channel_ekv shares $shares
+        excess $excess channel_ekv $channel_ekv shares $shares groups $groups steer $steer
+}
+
+# The partition of a channel noise between two groups that take x and 1 - x of one
+# current: x (1 - x) of its density, none at x = 0 or 1, a quarter at x = 1/2
+proc noise::partition {steer} {
+    expr {$steer * (1.0 - $steer)}
 }

@@ -15,7 +15,7 @@ proc fail {message} {
 }
 
 set options [dict merge $design::options {
-    -sweeps build/synth -sweep {} -out {} -extracted {} -weight 10.0 -gain_min 18.5 -iterations 200}]
+    -sweeps build/synth -sweep {} -out {} -extracted {} -core {} -weight 10.0 -gain_min 18.5 -iterations 200}]
 set corners {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set word [lindex $argv $i]
@@ -48,8 +48,22 @@ if {[dict get $options -extracted] ne ""} {
     }
     set options $folded
 }
-if {[catch {design::check [dict remove $options -extracted]} message]} {
+if {[catch {design::check [dict remove $options -extracted -core]} message]} {
     fail $message
+}
+# -core: lna_core's netlist, whose M2 groups must hold -m2_width in high gain; the
+# group that is off (M2v) puts its source capacitance on c, and the low gain (att
+# high, M2h off) is evaluated at each answer with the groups' x
+set groups {}
+if {[dict get $options -core] ne ""} {
+    if {[catch {netlist::core_groups [dict get $options -core]} groups]} {
+        fail $groups
+    }
+    set on [expr {[dict get $groups m2_w] * 1e-6}]
+    if {abs([dict get $options -m2_width] - $on) > 1e-9 * $on} {
+        fail "-m2_width [dict get $options -m2_width] m is not the [format %g $on] m of M2's groups on in high gain in [dict get $options -core]"
+    }
+    dict set options -m2_off_width [expr {[dict get $groups m2v_w] * 1e-6}]
 }
 
 # Cgs is (4) with -cgs ekv, or the kit's Cgs at the same current density from the
@@ -74,6 +88,7 @@ proc objective {device options x} {
 }
 
 proc synthesise {corner options} {
+    global groups
     set path [dict get $options -sweep]
     if {$path eq ""} {
         set path [file join [dict get $options -sweeps] $corner sweep.dat]
@@ -92,8 +107,15 @@ proc synthesise {corner options} {
     set design [design_point [dict get $search x] $device $options]
     set result [noise::analyse $design]
     set kit [extract::kit_point $device [dict get $design width] [dict get $options -current]]
+    set low {}
+    if {$groups ne ""} {
+        set low_options [dict replace $options -steer [dict get $groups steer] \
+            -m2_width [expr {[dict get $groups m2_w_low] * 1e-6}] \
+            -m2_off_width [expr {[dict get $groups m2h_w] * 1e-6}]]
+        set low [noise::analyse [design_point [dict get $search x] $device $low_options]]
+    }
     dict create corner $corner device $device design $design result $result kit $kit \
-        iterations [dict get $search iterations]
+        iterations [dict get $search iterations] low $low
 }
 
 set columns {corner cgs_from n ispec_sq_ua w_um ls_nh lg_nh i_f gm_ms gm_kit_ms cgs_ff cgs_kit_ff
@@ -113,6 +135,14 @@ lappend lines "# I_D [dict get $given -current] A, L [dict get $given -length] m
  terms [join [dict get $options -terms] {, }],\
  c = [format %+.3f [dict get $options -correlation]]j, reflection weight [dict get $options -weight],\
  gain floor [dict get $options -gain_min] dB, coil Q 10, 2.4 GHz"
+if {$groups ne ""} {
+    # low gain at each answer: NF, gain to the port, and the partition's share of F - 1
+    lappend columns nf_lg_db gain_lg_db partition_f
+    lappend formats %8.2f %10.2f %11.3f
+    lappend lines "# M2's groups of [dict get $options -core]: high gain with M2v's [format %g [dict get $groups m2v_w]] um off on c;\
+ low gain (att high) with M2a and M2v's [format %g [dict get $groups m2_w_low]] um on, M2h's [format %g [dict get $groups m2h_w]] um off,\
+ x = [format %.4g [dict get $groups steer]] ([expr {int([dict get $groups m2a_nf])}] of [expr {int([dict get $groups m2_nf_low])}] fingers into d)"
+}
 lappend lines "# [join $columns { }]"
 
 foreach corner $corners {
@@ -137,6 +167,10 @@ foreach corner $corners {
             [expr {[dict get $design cgb] * [dict get $design terms cgb] * 1e15}] \
             [dict get $result excess] [dict get $result shares m2] \
             [expr {[dict get $result shares rsh] + [dict get $result shares ld_loss]}]]
+        if {$groups ne ""} {
+            set low [dict get $record low]
+            lappend values [dict get $low nf_db] [dict get $low gain_db] [dict get $low shares partition]
+        }
         set fields {}
         foreach format $formats value $values {
             lappend fields [format $format $value]

@@ -6,8 +6,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
-# en and lp are 1.8 V CMOS inputs; every other port is analog
-set digital {en lp}
+# en, lp and att are 1.8 V CMOS inputs; every other port is analog
+set digital {en lp att}
 
 # port names of a .subckt, continuation lines joined
 proc subckt_ports {path name} {
@@ -105,9 +105,9 @@ test blackbox-ports {ip/lna_top.v has ip/lna_top.sp's ports by name and order} -
     check_blackbox $verilog $spice lna_top
 } -result [subckt_ports $spice lna_top]
 
-test blackbox-directions {analog ports and supplies inout, en and lp inputs} -body {
+test blackbox-directions {analog ports and supplies inout, en, lp and att inputs} -body {
     lindex [blackbox_ports $verilog] 1
-} -result {inout rfin inout lg_in inout gate inout s inout d inout vdd inout vss inout rfout input en input lp}
+} -result {inout rfin inout lg_in inout gate inout s inout d inout vdd inout vss inout rfout input en input lp input att}
 
 test blackbox-swapped {s and d swapped fail and are named} -body {
     check_blackbox [file join $cases lna_top_swapped.v] $spice lna_top
@@ -116,6 +116,15 @@ test blackbox-swapped {s and d swapped fail and are named} -body {
 test blackbox-missing-port {a black box without lp fails and names it} -body {
     check_blackbox [file join $cases lna_top_missing.v] $spice lna_top
 } -returnCodes error -result {ports missing {lp}, extra {}}
+
+test blackbox-missing-att {a black box without att fails and names it} -body {
+    check_blackbox [file join $cases lna_top_no_att.v] $spice lna_top
+} -returnCodes error -result {ports missing {att}, extra {}}
+
+test blackbox-eleven-ports {lna_top has eleven ports, the last att} -body {
+    set ports [subckt_ports $spice lna_top]
+    list [llength $ports] [lindex $ports end]
+} -result {11 att}
 
 test blackbox-garbled {a port list with a lost comma fails} -body {
     check_blackbox [file join $cases lna_top_garbled.v] $spice lna_top
@@ -132,6 +141,13 @@ test blackbox-body {a module with a body is no black box} -setup {
 } -body {
     blackbox_ports $path
 } -returnCodes error -match glob -result {*module lna_top has a body: 'assign rfin = 1'b0;'}
+
+test blackbox-direction-att {att declared inout fails} -setup {
+    set text [string map {{input wire att} {inout wire att}} [viewFile $verilog]]
+    set path [makeFile $text att_inout.v]
+} -body {
+    check_blackbox $path $spice lna_top
+} -returnCodes error -result {port att is inout, expected input}
 
 test blackbox-direction {en declared inout fails} -setup {
     set text [string map {{input wire en} {inout wire en}} [viewFile $verilog]]

@@ -98,13 +98,77 @@ test budget-load-garbled {a segment that is no number fails} -body {
     load_ohm 1 {rsh_a_ohm 34x rsh_b_ohm 255 rsh_switch_ms 20}
 } -returnCodes error -result {rsh_a_ohm is '34x', no number}
 
-test budget-extracted-names {the extracted block's devices by their nets: both segments, the switch, not lp's inverter} -body {
+test budget-extracted-names {the extracted block's devices by their nets: M2's groups, both segments, the switch, not lp's inverter} -body {
     set names [budget::extracted_names [case_text budget_top_extracted.spice]]
-    lmap key {M1_NAME M2_NAME RSH_NAME RSHLP_NAME MSH_NAME SEG_NET CIN_SUM CC_SUM CT_SUM} {dict get $names $key}
-} -result {x7 x20 x140 x129 x45 rshlp {@c.xlna.xtop.x6.c1[capacitance] + @c.xlna.xtop.x171.c1[capacitance]} {@c.xlna.xtop.x47.c1[capacitance]} {@c.xlna.xtop.x118.c1[capacitance]}}
+    lmap key {M1_NAME M2_NAME M2H_NAME M2V_NAME RSH_NAME RSHLP_NAME MSH_NAME SEG_NET CIN_SUM CC_SUM CT_SUM} {dict get $names $key}
+} -result {x7 x20 x21 x23 x140 x129 x45 rshlp {@c.xlna.xtop.x6.c1[capacitance] + @c.xlna.xtop.x171.c1[capacitance]} {@c.xlna.xtop.x47.c1[capacitance]} {@c.xlna.xtop.x118.c1[capacitance]}}
+
+test budget-extracted-no-m2v {an extracted block without M2v, the group into vdd, fails} -body {
+    budget::extracted_names [case_text budget_top_extracted_no_m2v.spice] case
+} -returnCodes error -result {no M2V_NAME device in case}
 
 test budget-extracted-no-segment {an extracted block without the second segment fails} -body {
     budget::extracted_names [case_text budget_top_extracted_no_rshlp.spice] case
 } -returnCodes error -result {no RSHLP_NAME device in case}
+
+# low gain: the deck's att line, the gain the deck ran in, M2 in each state
+
+test budget-gain-deck {the one .param att = 0 line is set, lp's line stays} -body {
+    set deck "[case_text budget_deck_lp.sp].param att = 0\n"
+    set text [budget::gain_deck $deck 1]
+    list [regexp -all -line {^\.param att = 1$} $text] [regexp -all -line {^\.param lp = 0$} $text] \
+        [regexp -all -line {^\.param att = 0$} $text] [string equal [budget::gain_deck $deck 0] $deck]
+} -result {1 1 0 1}
+
+test budget-gain-deck-missing {a deck without its att line fails} -body {
+    budget::gain_deck [case_text budget_deck_lp.sp] 1
+} -returnCodes error -result {the deck has 0 lines '.param att = 0', not one}
+
+test budget-gain-deck-value {a gain other than 0 or 1 fails} -body {
+    budget::gain_deck [case_text budget_deck_lp.sp] 2
+} -returnCodes error -result {gain att is '2', neither 0 nor 1}
+
+test budget-deck-gain {att's voltage gives the gain the deck ran in; none fails} -body {
+    list [deck_gain {att_v 1.8} 1.8] [deck_gain {att_v 0} 1.8] [deck_gain {att_v 1.0} 1.8] \
+        [catch {deck_gain {lp_v 1.8} 1.8} message] $message
+} -result {1 0 1 1 {the deck printed no att_v}}
+
+# groups of unequal widths: 40 um into d always, 180 um into d in high gain, 120 um into vdd in low
+test budget-m2-state {high gain: the groups into d on, x 1, M2v off; low gain: M2a and M2v on, x, M2h off} -body {
+    set point {m2_w 220 m2_w_low 160 steer 0.25 m2h_w 180 m2v_w 120}
+    list [lmap value [m2_state $point 0] {format %.4g $value}] [lmap value [m2_state $point 1] {format %.4g $value}] \
+        [catch {m2_state $point 2} message] $message
+} -result {{0.00022 1 0.00012} {0.00016 0.25 0.00018} 1 {gain att is '2', neither 0 nor 1}}
+
+# by device: unequal figures for each group, so that a swap of M2a, M2h or M2v shows
+set by_op {m1 0.24 m2a 1.40 m2h 0.002 m2v 0.28 rsh 1.05 ld_loss 0.38 gate_resistance 0.045
+           lg_loss 0.35 ls_loss 0.013 f_minus_1 3.82}
+set by_result {factor 4.5 shares {m1_channel 0.2 m1_gate 0.06 m2 0.08 partition 1.4 rsh 0.98 ld_loss 0.34
+               gate_resistance 0.045 lg_loss 0.349 ls_loss 0.012} groups {m2a 1.25 m2v 0.26}}
+proc by_rows {att} {
+    lmap row [by_device $::by_result $::by_op $att] {
+        lassign $row label script spice
+        list $label [share_text $script] [share_text $spice]
+    }
+}
+
+test budget-by-device-low {low gain: M2a into d, M2v into vdd, M2h off; the rest is F - 1 less every row} -body {
+    by_rows 1
+} -result {{M1 0.260 0.240} {{M2 into d} 1.250 1.400} {{M2 into vdd} 0.260 0.280} {{M2 off} - 0.002} {{M2 through c} 0.080 -} {{M2 partition} 1.400 -} {Rsh 0.980 1.050} {{Ld loss} 0.340 0.380} {Rgate 0.045 0.045} {{Lg loss} 0.349 0.350} {{Ls loss} 0.012 0.013} {rest - 0.060} {{F - 1} 3.500 3.820}}
+
+test budget-by-device-high {high gain: M2a and M2h into d, M2v off, nothing into vdd} -body {
+    lrange [by_rows 0] 1 3
+} -result {{{M2 into d} 1.250 1.402} {{M2 into vdd} 0.260 0.000} {{M2 off} - 0.280}}
+
+test budget-by-device-missing {a deck that printed no M2v fails} -body {
+    by_device $by_result [dict remove $by_op m2v] 1
+} -returnCodes error -result {the deck printed no m2v}
+
+test budget-nf-low-gain {the low gain's 0.5 dB holds in both directions, and a doubled difference misses} -body {
+    lmap pair {{6.45 6.83} {7.21 6.83} {6.20 6.83} {7.40 6.83}} {
+        lassign [nf_verdict {*}$pair 0.5] difference verdict
+        format "%+.2f %s" $difference $verdict
+    }
+} -result {{-0.38 pass} {+0.38 pass} {-0.63 miss} {+0.57 miss}}
 
 cleanupTests

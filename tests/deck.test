@@ -63,4 +63,33 @@ test deck-setting {SIGNOFF_LP gives the setting, 0 when unset, and a garbled one
     list $unset $high $low $garbled
 } -result {0 1 0 1}
 
+test deck-gain {SIGNOFF_ATT gives the gain, 0 when unset, and a garbled one fails} -body {
+    set saved [array get ::env SIGNOFF_ATT]
+    unset -nocomplain ::env(SIGNOFF_ATT)
+    set unset [deck::gain]
+    set ::env(SIGNOFF_ATT) 1.0
+    set low [deck::gain]
+    set ::env(SIGNOFF_ATT) 0
+    set high [deck::gain]
+    set ::env(SIGNOFF_ATT) 0.5
+    set garbled [catch {deck::gain}]
+    unset ::env(SIGNOFF_ATT)
+    array set ::env $saved
+    list $unset $low $high $garbled
+} -result {0 1 0 1}
+
+test deck-gain-parameter {the run's gain reaches the body as att, unless the run gives its own} -body {
+    set saved [array get ::env SIGNOFF_ATT]
+    set ::env(SIGNOFF_ATT) 1
+    set directory [makeDirectory gain]
+    deck::run gain $directory [list [file join $cases deck_divider.sp]] \
+        [dict create top 2 upper 3k lower 1k]
+    deck::run gain_own $directory [list [file join $cases deck_divider.sp]] \
+        [dict create top 2 upper 3k lower 1k att 0]
+    unset ::env(SIGNOFF_ATT)
+    array set ::env $saved
+    list [regexp -line {^\.param att = 1$} [viewFile gain.cir $directory]] \
+        [regexp -line {^\.param att = 0$} [viewFile gain_own.cir $directory]]
+} -result {1 1}
+
 cleanupTests

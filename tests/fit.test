@@ -168,6 +168,35 @@ proc block {b1 b3} {
         [list [expr {0.375 * [lindex $b3 0]}] [expr {0.375 * [lindex $b3 1]}]]
 }
 
+# beta of the core at tt in high gain, about 4.05 at 23 degrees past -90; a
+# quarter of it (8 of 32 fingers into the tank) in low gain
+test fit-current-step {a quarter of the current gain is a 12.04 dB step} -body {
+    set high {-1.6 -3.72}
+    set low {-0.4 -0.93}
+    format %.4f [fit::current_step_db $high $low]
+} -result 12.0412
+
+test fit-current-step-order {high and low gain swapped give the step's opposite sign} -body {
+    format %.4f [fit::current_step_db {-0.4 -0.93} {-1.6 -3.72}]
+} -result -12.0412
+
+test fit-current-step-half {half the current gain is 6.02 dB, and a turned phase moves nothing} -body {
+    list [format %.4f [fit::current_step_db {0 -4} {0 -2}]] \
+        [format %.4f [fit::current_step_db {0 -4} {-1 0}]]
+} -result {6.0206 12.0412}
+
+test fit-current-step-g1 {the low-gain fit's g1 is the high-gain g1 less the step, at the same cin} -body {
+    set high [lindex [fit::transconductance -1.6 -3.72 2.4e9 4.27e-13] 0]
+    set low [lindex [fit::transconductance -0.4 -0.93 2.4e9 4.27e-13] 0]
+    format %.4f [expr {20 * log10($high / $low)}]
+} -result 12.0412
+
+test fit-current-step-bad {no current gain in low gain, or a garbled pair, fails} -body {
+    list [catch {fit::current_step_db {-1.6 -3.72} {0 0}} one] $one \
+        [catch {fit::current_step_db {-1.6} {-0.4 -0.93}} two] $two \
+        [catch {fit::current_step_db {-1.6 -3.72} {x -0.93}} three] $three
+} -result {1 {fit::current_step_db: no current gain (|beta| 4.049 high, 0 low)} 1 {fit::current_step_db: not a {re im} pair: -1.6} 1 {fit::current_step_db: not a {re im} pair: x -0.93}}
+
 test fit-cubic {g3 = g1 (w cin)^2 |b3 / b1|, and the model's intercept in v is the block's over w cin} -body {
     set w [expr {2 * 3.14159265358979 * 2.4e9}]
     lassign [block {0 -3.87} {0 -2.0e4}] fundamental product

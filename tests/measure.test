@@ -88,7 +88,7 @@ test p1db-missing {a missing level gives no figure} -body {
 } -result {}
 
 test p1db-post-missing {the post script prints no compression point for a missing level} -body {
-    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 18\n -24 16\n -20 15\n -14 14\n"]] code output
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 18\n -24 16\n -20 15\n -14 14\n"]] code output
     list $code [string match "*icp1db_dbm*" $output]
 } -result {0 0}
 
@@ -98,13 +98,47 @@ test p1db-post {the post script prints the five gains and the point} -body {
     foreach level $levels {
         append text "$level [cubic_gain_db $level $a3]\n"
     }
-    lassign [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt $text]] code output
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 2.5 2.3 0\n" gains.txt $text]] code output
     list $code [regexp {gain_m40_db = } $output] [regexp {gain_m14_db = } $output] \
         [regexp {icp1db_dbm = (\S+)} $output -> value] [near $value -24.5 0.1]
 } -result {0 1 1 1 1}
 
+test p1db-post-change {the gain's change at -14 dBm is the top level's gain less the reference's} -body {
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 18\n -24 17.9\n -20 17.8\n -17 17.6\n -14 17.3\n"]] code output
+    list $code [regexp {gain_change_m14_db = (\S+)} $output -> value] [near $value -0.7 1e-6]
+} -result {0 1 1}
+
+test p1db-post-change-rise {a gain that rises at -14 dBm gives a positive change} -body {
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 6.0\n -24 6.1\n -20 6.2\n -17 6.3\n -14 6.4\n"]] code output
+    list $code [regexp {gain_change_m14_db = (\S+)} $output -> value] [near $value 0.4 1e-6]
+} -result {0 1 1}
+
+test p1db-post-low-gain {two levels in low gain: the change, and -14 dBm as a lower bound} -body {
+    lassign [run_post p1db.tcl [list levels.txt " 0 2\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 6.48\n -14 5.75\n"]] code output
+    list $code [regexp {gain_change_m14_db = (\S+)} $output -> value] [near $value -0.73 1e-6] \
+        [regexp {icp1db_dbm = (\S+)} $output -> point] $point
+} -result {0 1 1 1 -14}
+
+test p1db-post-low-gain-compressed {two levels in low gain falling 2 dB: interpolated below -14 dBm} -body {
+    lassign [run_post p1db.tcl [list levels.txt " 0 2\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 6.0\n -14 4.0\n"]] code output
+    list $code [regexp {icp1db_dbm = (\S+)} $output -> point] [expr {$point < -14}]
+} -result {0 1 1}
+
+test p1db-post-low-gain-missing {two levels planned, one measured: no compression point} -body {
+    lassign [run_post p1db.tcl [list levels.txt " 0 2\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 6.0\n"]] code output
+    list $code [string match "*icp1db_dbm*" $output] [string match "*gain_change*" $output]
+} -result {0 0 0}
+
+test p1db-post-no-levels {no levels.txt fails} -body {
+    lindex [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 18\n -14 17\n"]] 0
+} -result 1
+
+test p1db-post-garbled-levels {a level count other than 5 or 2 fails} -body {
+    lindex [run_post p1db.tcl [list levels.txt " 0 3\n" bias.txt " 0 2.5 2.3 0\n" gains.txt " -40 18\n -20 17\n -14 17\n"]] 0
+} -result 1
+
 test p1db-window {no figure outside the bias window} -body {
-    lassign [run_post p1db.tcl [list bias.txt " 0 0.01 0.0 0\n" gains.txt " -40 18\n -24 18\n -20 18\n -17 18\n -14 18\n"]] code output
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 0.01 0.0 0\n" gains.txt " -40 18\n -24 18\n -20 18\n -17 18\n -14 18\n"]] code output
     list $code [string match "*icp1db_dbm*" $output]
 } -result {0 0}
 
@@ -204,7 +238,7 @@ test input-garbled {a garbled input file fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 test input-empty {an empty input file fails} -body {
-    lindex [run_post p1db.tcl [list bias.txt " 0 2.5 2.3 0\n" gains.txt ""]] 0
+    lindex [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 2.5 2.3 0\n" gains.txt ""]] 0
 } -result 1
 
 test port-rc {a 300 ohm, 300 fF load comes back within 2%} -body {
@@ -253,8 +287,8 @@ test bias-no-setting {a bias file without its setting column fails} -body {
 
 test p1db-window-low-power {1.2 mA is a figure in low power and none at full power} -body {
     set gains " -40 18\n -24 18\n -20 18\n -17 18\n -14 16\n"
-    lassign [run_post p1db.tcl [list bias.txt " 0 1.2 1.1 1\n" gains.txt $gains]] code_low low
-    lassign [run_post p1db.tcl [list bias.txt " 0 1.2 1.1 0\n" gains.txt $gains]] code_full full
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 1.2 1.1 1\n" gains.txt $gains]] code_low low
+    lassign [run_post p1db.tcl [list levels.txt " 0 5\n" bias.txt " 0 1.2 1.1 0\n" gains.txt $gains]] code_full full
     list $code_low [string match "*icp1db_dbm*" $low] $code_full [string match "*icp1db_dbm*" $full]
 } -result {0 1 0 0}
 

@@ -22,7 +22,7 @@ test netlist-garbled-value {a parameter that is no number fails} -body {
 test netlist-point {the test netlists give their sizes, continuation lines and estimates too} -body {
     set point [netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
         [file join $cases netlist_core.sp]]
-    set expected {m1_w 300 m1_l 0.15 m1_nf 70 m2_w 200 m2_l 0.25 m2_nf 44 lg 9.1e-9 ls 0.61e-9
+    set expected {m1_w 300 m1_l 0.15 m1_nf 70 m2_w 220 m2_l 0.25 m2_nf 44 lg 9.1e-9 ls 0.61e-9
                   rgate 1.5 ld 2.9e-9 lstrap 3e-12 rsh_w 6.5 rsh_l 2.2 ct_w 21 ct_l 22
                   rshlp_w 6.5 rshlp_l 1.7 msh_w 48 msh_l 0.15 msh_nf 8}
     set wrong {}
@@ -63,10 +63,44 @@ test netlist-no-units {a lna_top without Cc's units fails} -body {
         [file join $cases netlist_core.sp]
 } -returnCodes error -match glob -result {no instance xrsh in *netlist_lna.sp}
 
-test netlist-missing-instance {a netlist without M2 fails and names it} -body {
+test netlist-missing-instance {a netlist without M2 fails and names its first group} -body {
     netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
         [file join $cases netlist_core_no_m2.sp]
-} -returnCodes error -match glob -result {no instance xm2 in *netlist_core_no_m2.sp}
+} -returnCodes error -match glob -result {no instance xm2a in *netlist_core_no_m2.sp}
+
+# M2's groups: m2a 8, m2h 36 and m2v 24 fingers of 5 um. High gain has m2a and m2h
+# on (44 fingers, 220 um), low gain m2a and m2v (32, 160 um); x is 8 / 32, where
+# m2a over m2a + m2h would be 8 / 44 and m2v's share 24 / 32
+test netlist-m2-groups {M2's groups give each state's width and x = 1/4 from the finger counts} -body {
+    set point [netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top.sp] \
+        [file join $cases netlist_core.sp]]
+    lmap key {m2a_nf m2h_nf m2v_nf m2_w m2_nf m2_w_low m2_nf_low steer} {format %.6g [dict get $point $key]}
+} -result {8 36 24 220 44 160 32 0.25}
+
+test netlist-m2-core-alone {the core file alone gives the same groups} -body {
+    set groups [netlist::core_groups [file join $cases netlist_core.sp]]
+    list [format %.6g [dict get $groups steer]] [format %.6g [dict get $groups m2v_w]]
+} -result {0.25 120}
+
+test netlist-m2-missing-group {a core without M2v fails and names it} -body {
+    netlist::core_groups [file join $cases netlist_core_no_m2v.sp]
+} -returnCodes error -match glob -result {no instance xm2v in *netlist_core_no_m2v.sp}
+
+test netlist-m2-wrong-drain {a steering group into d, not vdd, fails} -body {
+    netlist::core_groups [file join $cases netlist_core_m2v_into_d.sp]
+} -returnCodes error -match glob -result {xm2v in *netlist_core_m2v_into_d.sp drains into d, not vdd}
+
+test netlist-m2-wrong-source {a group whose source is not node c fails} -body {
+    netlist::core_groups [file join $cases netlist_core_m2_source.sp]
+} -returnCodes error -match glob -result {xm2a in *netlist_core_m2_source.sp has its source on s, not c}
+
+test netlist-m2-garbled {a group's finger count that is no number fails} -body {
+    netlist::core_groups [file join $cases netlist_core_m2_garbled.sp]
+} -returnCodes error -result {not a number: '3x6'}
+
+test netlist-m2-finger {a group of other fingers fails: x is a finger ratio only at one finger} -body {
+    netlist::core_groups [file join $cases netlist_core_m2_finger.sp]
+} -returnCodes error -match glob -result {xm2v in *netlist_core_m2_finger.sp has fingers of 4.5 um, m2a 5.0 um}
 
 test netlist-missing-segment {a lna_top without Rsh's low-power segment fails and names it} -body {
     netlist::design_point [file join $cases netlist_lna.sp] [file join $cases netlist_top_no_rshlp.sp] \

@@ -49,8 +49,9 @@ proc settle_text {ramp_end tau final kick} {
 }
 
 # runs: ramp_end tau final kick setting, a run each; sweep: run 1's supply
-# and M1 current, the sweep's first supply current, S, V_DS, V_DS low
-proc files {runs {sweep {2.5 2.3 2.5 0.05 0.5 0.4}}} {
+# and M1 current, the sweep's first supply current, S, V_DS, V_DS low, the
+# cascode gate line feed's V_DS low
+proc files {runs {sweep {2.5 2.3 2.5 0.05 0.5 0.4 0.3}}} {
     set ramps ""
     set files {}
     set index 0
@@ -70,8 +71,9 @@ test startup-known {settling, kicks and the sweep's figures come back} -body {
     list $code [near [figure $output settle_us] [expr {log(25)}] 0.02] \
         [figure $output kick_v_1] [figure $output kick_v_2] [figure $output kick_v_3] \
         [figure $output idd_ma] [figure $output id_m1_ma] [figure $output idd_sweep_ma] \
-        [figure $output supply_sensitivity] [figure $output feed_vds_v] [figure $output feed_vds_low_v]
-} -result {0 1 0.03 0.04 0.05 2.5 2.3 2.5 0.05 0.5 0.4}
+        [figure $output supply_sensitivity] [figure $output feed_vds_v] [figure $output feed_vds_low_v] \
+        [figure $output cas_feed_vds_low_v]
+} -result {0 1 0.03 0.04 0.05 2.5 2.3 2.5 0.05 0.5 0.4 0.3}
 
 test startup-largest {the largest of three runs, in either order} -body {
     set runs {{1e-6 2e-6 2.5 0 0} {100e-6 0.5e-6 2.5 0 0} {0 0.2e-6 2.5 0 0}}
@@ -92,7 +94,7 @@ test startup-window {no settle figure when a run ends outside its window} -body 
 
 test startup-low-power {1.2 mA settles in low power and is outside the window at full power} -body {
     set low {{1e-6 1e-6 1.2 0.1 1} {100e-6 0.5e-6 1.2 0.1 1} {0 0.2e-6 1.2 0.1 1}}
-    set sweep {1.2 1.1 1.2 0.05 0.6 0.45}
+    set sweep {1.2 1.1 1.2 0.05 0.6 0.45 0.35}
     lassign [run_post [files $low $sweep]] code_low output_low
     lassign [run_post [files [lmap run $low {lreplace $run 4 4 0}] $sweep]] code_full output_full
     list $code_low [near [figure $output_low settle_us] [expr {log(25)}] 0.02] \
@@ -102,26 +104,27 @@ test startup-low-power {1.2 mA settles in low power and is outside the window at
 } -result {0 1 0.05 0 none none 1}
 
 test startup-sweep-agrees {a sweep 0.8% off run 1's end gives the sweep's figures} -body {
-    lassign [run_post [files $three {2.5 2.3 2.52 0.07 0.3 0.21}]] code output
+    lassign [run_post [files $three {2.5 2.3 2.52 0.07 0.3 0.21 0.25}]] code output
     list $code [figure $output idd_ma] [figure $output idd_sweep_ma] \
         [figure $output supply_sensitivity] [figure $output feed_vds_low_v] \
-        [string match "*note:*" $output]
-} -result {0 2.5 2.52 0.07 0.21 0}
+        [figure $output cas_feed_vds_low_v] [string match "*note:*" $output]
+} -result {0 2.5 2.52 0.07 0.21 0.25 0}
 
 test startup-sweep-apart {a sweep 1.2% off, above or below, gives a note and no sweep figures} -body {
     set result {}
     foreach sweep_idd {2.53 2.47} {
-        lassign [run_post [files $three [list 2.5 2.3 $sweep_idd 0.07 0.3 0.21]]] code output
+        lassign [run_post [files $three [list 2.5 2.3 $sweep_idd 0.07 0.3 0.21 0.25]]] code output
         lappend result $code [figure $output idd_ma] [figure $output idd_sweep_ma] \
             [figure $output supply_sensitivity] [figure $output feed_vds_v] \
-            [figure $output feed_vds_low_v] [string match "*note: the supply sweep starts*" $output] \
+            [figure $output feed_vds_low_v] [figure $output cas_feed_vds_low_v] \
+            [string match "*note: the supply sweep starts*" $output] \
             [near [figure $output settle_us] [expr {log(25)}] 0.02]
     }
     set result
-} -result {0 2.5 2.53 none none none 1 1 0 2.5 2.47 none none none 1 1}
+} -result {0 2.5 2.53 none none none none 1 1 0 2.5 2.47 none none none none 1 1}
 
 test startup-sweep-dead-run {no sweep figures when run 1 ends outside its window} -body {
-    set files [files $three {0.001 0.0 0.001 0.5 0.3 0.2}]
+    set files [files $three {0.001 0.0 0.001 0.5 0.3 0.2 0.25}]
     set index [expr {[lsearch $files settle_1.txt] + 1}]
     lset files $index " 0 0.0 1.8\n 1e-6 0.001 1.8\n 3e-5 0.001 1.8\n"
     lassign [run_post $files] code output
@@ -139,8 +142,8 @@ test startup-missing-sweep {a missing sweep file fails} -body {
 } -result 1
 
 test startup-garbled-sweep {a sweep file with a column missing or a garbled value fails} -body {
-    set short [files $three {2.5 2.3 2.5 0.05 0.5}]
-    set garbled [files $three {2.5 2.3 nan 0.05 0.5 0.4}]
+    set short [files $three {2.5 2.3 2.5 0.05 0.5 0.4}]
+    set garbled [files $three {2.5 2.3 nan 0.05 0.5 0.4 0.3}]
     list [lindex [run_post $short] 0] [lindex [run_post $garbled] 0]
 } -result {1 1}
 

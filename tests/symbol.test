@@ -24,8 +24,9 @@ proc subckt_ports {path name} {
     error "$path: no .subckt $name"
 }
 
-# xschem in batch with a HOME of its own, so that an empty HOME works
-proc netlist_schematic {schematic} {
+# xschem in batch with a HOME of its own, so that an empty HOME works;
+# symbols are looked up in library (when given) before ip/
+proc netlist_schematic {schematic {library ""}} {
     global root
     if {[auto_execok xschem] eq ""} {
         error "xschem: not installed"
@@ -35,6 +36,9 @@ proc netlist_schematic {schematic} {
     lappend ::folders $folder
     file mkdir [file join $folder home .xschem] [file join $folder out]
     set rc [open [file join $folder home .xschem xschemrc] w]
+    if {$library ne ""} {
+        puts $rc [list append XSCHEM_LIBRARY_PATH :$library]
+    }
     puts $rc [list append XSCHEM_LIBRARY_PATH :[file join $root ip]]
     close $rc
     set name [file rootname [file tail $schematic]].spice
@@ -65,10 +69,10 @@ proc call_nets {netlist name} {
     lindex $calls 0
 }
 
-proc check_symbol {schematic} {
+proc check_symbol {schematic {library ""}} {
     global root
     set ports [subckt_ports [file join $root ip lna.sp] lna]
-    set nets [call_nets [netlist_schematic $schematic] lna]
+    set nets [call_nets [netlist_schematic $schematic $library] lna]
     if {$nets ne $ports} {
         error "call of lna connects {$nets}, ip/lna.sp has ports {$ports}"
     }
@@ -79,9 +83,32 @@ test symbol-ports {the symbol's call has ip/lna.sp's ports by name and order} -b
     check_symbol [file join $cases lna_symbol.sch]
 } -result [subckt_ports [file join $root ip lna.sp] lna]
 
+test symbol-seven-pins {lna has seven ports, the last att, as the symbol's call} -body {
+    subckt_ports [file join $root ip lna.sp] lna
+} -result {rfin rfout vdd vss en lp att}
+
 test symbol-swapped {rfin and rfout swapped at the symbol fail} -body {
     check_symbol [file join $cases lna_symbol_swapped.sch]
-} -returnCodes error -match glob -result {call of lna connects {rfout rfin vdd vss en lp}*}
+} -returnCodes error -match glob -result {call of lna connects {rfout rfin vdd vss en lp att}*}
+
+# Deliberate test bug: a copy of ip/lna.sym with att's pin, stub and label
+# taken out (the symbol as it was before att), found ahead of ip/lna.sym
+test symbol-no-att {a symbol without att fails and its call shows six nets} -setup {
+    set library [file join [tcltest::temporaryDirectory] no_att[pid]]
+    file delete -force $library
+    file mkdir $library
+    lappend folders $library
+    set handle [open [file join $root ip lna.sym] r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set kept [lsearch -all -inline -not -regexp $lines {name=att |^T \{att\}|^L 4 -80 40 -60 40 }]
+    set handle [open [file join $library lna.sym] w]
+    puts -nonewline $handle [join $kept \n]
+    close $handle
+} -body {
+    list [expr {[llength $lines] - [llength $kept]}] \
+        [catch {check_symbol [file join $cases lna_symbol.sch] $library} message] $message
+} -result {3 1 {call of lna connects {rfin rfout vdd vss en lp}, ip/lna.sp has ports {rfin rfout vdd vss en lp att}}}
 
 test symbol-missing-schematic {a missing schematic fails} -body {
     check_symbol [file join $cases nothing.sch]

@@ -16,7 +16,8 @@ proc close_to {value expected tolerance} {
 # leakage adds a constant drain current, which moves the gm/ID peak off the first row.
 # The same rows stand for M1 at node c (m1c) and, at L 0.25 um, for M2. gmbs is (n - 1) gm,
 # Cgb 0.3 Cgs, and the drain noise 1.5 (M1) and 2.0 (M2) times 4 k T G_nch of (9).
-proc ekv_sweep {path n ispec_square {leakage 0.0}} {
+# off_css, if given, adds an M2 row at V_GS 0 (a finger that is off) with that source capacitance.
+proc ekv_sweep {path n ispec_square {leakage 0.0} {off_css {}}} {
     set ut [ekv::thermal_voltage 27]
     set thermal [expr {4.0 * $noise::boltzmann * 300.15}]
     set width 4.5e-6
@@ -25,6 +26,9 @@ proc ekv_sweep {path n ispec_square {leakage 0.0}} {
     puts $handle "temp = 27\nvdd = 1.8\nvds = 0.9\nvc = 0.32\nwidth = $width\nlength = 0.15e-6"
     puts $handle "m2_length = 0.25e-6\nc_esd = 1.86e-13"
     foreach device {m1 m1c m2} length {0.15e-6 0.15e-6 0.25e-6} excess {1.5 1.5 2.0} {
+        if {$device eq "m2" && $off_css ne ""} {
+            puts $handle [list m2 0 1e-14 1e-12 3e-13 1e-14 2e-15 1e-15 1e-15 2e-15 $off_css 1e-28]
+        }
         set ispec [expr {$ispec_square * $width / $length}]
         for {set k 0} {$k <= 400} {incr k} {
             set q [expr {1e-4 * 10 ** ($k / 80.0)}]
@@ -80,6 +84,9 @@ set work [file join [temporaryDirectory] synth_test]
 file mkdir $work
 set sweep [file join $work sweep.dat]
 ekv_sweep $sweep 1.4 1.2e-6
+# the same with an M2 finger that is off, 3 fF at its source
+set offsweep [file join $work off.dat]
+ekv_sweep $offsweep 1.4 1.2e-6 0.0 3e-15
 
 test synth-G-1 {normalised gm n U_T / I_D is 0.618 at i_F = 1} -body {
     set ut [ekv::thermal_voltage 27]
@@ -262,6 +269,121 @@ test synth-garbled-sweep {a garbled sweep line fails, naming file and line} -bod
     lassign [run_synth -sweep $garbled tt] status output
     list $status [string match "*synth_garbled_sweep.dat:12:*" $output]
 } -result {1 1}
+
+# Low gain: M2's groups steer x of M1's signal current into d. gds2 0 leaves d's
+# impedance alone, so the gain goes exactly as x and a share at d as 1 / x^2.
+proc steered {x args} {
+    noise::analyse [dict merge $::built [dict create gds2 0.0 steer $x] $args]
+}
+
+test synth-steer-one {x = 1 gives the high-gain figures exactly, with no partition} -body {
+    set high [noise::analyse $built]
+    set one [noise::analyse [dict replace $built steer 1.0]]
+    list [expr {[dict get $one nf_db] == [dict get $high nf_db]}] \
+        [expr {[dict get $one zin] eq [dict get $high zin]}] \
+        [expr {[dict get $one gain_db] == [dict get $high gain_db]}] \
+        [dict get $one shares partition] [dict get $one groups m2v] \
+        [expr {abs([dict get $one groups m2a] / [dict get $one shares m2] - 1.0) < 1e-12}]
+} -result {1 1 1 0.0 0.0 1}
+
+test synth-steer-gain {the gain falls by 20 log10 x: 12.04 dB at x = 1/4, 6.02 dB at 1/2} -body {
+    set high [steered 1.0]
+    lmap x {0.25 0.5} {
+        format %.4f [expr {[dict get $high gain_db] - [dict get [steered $x] gain_db]}]
+    }
+} -result {12.0412 6.0206}
+
+test synth-steer-load {the load's share of F - 1 rises by 1 / x^2: 16 at x = 1/4, 4 at 1/2} -body {
+    set high [steered 1.0]
+    lmap x {0.25 0.5} {
+        set low [steered $x]
+        list [format %.6f [expr {[dict get $low shares rsh] / [dict get $high shares rsh]}]] \
+            [format %.6f [expr {[dict get $low shares ld_loss] / [dict get $high shares ld_loss]}]]
+    }
+} -result {{16.000000 16.000000} {4.000000 4.000000}}
+
+test synth-partition {x (1 - x): none at 0 and 1, a quarter at 1/2, 3/16 at 1/4 and 3/4} -body {
+    lmap x {0 1 0.5 0.25 0.75 0.4 0.6} {format %.4f [noise::partition $x]}
+} -result {0.0000 0.0000 0.2500 0.1875 0.1875 0.2400 0.2400}
+
+# the partition leaves d as Rsh's noise does: partition over Rsh is
+# x (1 - x) gnoise2 excess2 Rsh at every x, 0.1875 * 0.02 * 2.0 * 171 = 1.2825 at 1/4
+test synth-partition-share {the partition's share against Rsh's is x (1 - x) gnoise2 excess2 Rsh} -body {
+    lmap x {0.25 0.5 0.75 1.0} {
+        set low [steered $x gnoise2 0.02]
+        format %.6f [expr {[dict get $low shares partition] / [dict get $low shares rsh]}]
+    }
+} -result {1.282500 1.710000 1.282500 0.000000}
+
+test synth-partition-groups {M2a's and M2v's shares add up to the share through c and the partition} -body {
+    lmap x {0.25 0.75} {
+        set low [steered $x]
+        set groups [expr {[dict get $low groups m2a] + [dict get $low groups m2v]}]
+        set terms [expr {[dict get $low shares m2] + [dict get $low shares partition]}]
+        expr {abs($groups / $terms - 1.0) < 1e-9}
+    }
+} -result {1 1}
+
+# referred to the input the partition goes as x (1 - x) / x^2 = (1 - x) / x: 3 at 1/4,
+# 1/3 at 3/4, nine times less
+test synth-partition-referred {the partition's share of F - 1 at x = 1/4 is 9 times that at 3/4} -body {
+    format %.6f [expr {[dict get [steered 0.25] shares partition] / [dict get [steered 0.75] shares partition]}]
+} -result 9.000000
+
+test synth-partition-term {switching M2 off takes the partition with it} -body {
+    set low [noise::analyse [dict merge $built {steer 0.25 terms {m2 0}}]]
+    list [dict get $low shares m2] [dict get $low shares partition] [dict get $low groups m2a] [dict get $low groups m2v]
+} -result {0.0 0.0 0.0 0.0}
+
+test synth-steer-garbled {a steered fraction outside 0 to 1, or no number, fails} -body {
+    lmap x {1.5 -0.1 x} {
+        catch {noise::analyse [dict replace $built steer $x]} message
+        set message
+    }
+} -result {{steer is '1.5', not a fraction from 0 to 1} {steer is '-0.1', not a fraction from 0 to 1} {steer is 'x', not a fraction from 0 to 1}}
+
+test synth-steer-option {the -steer option must be above 0 and at most 1} -body {
+    lmap x {0 1.2} {
+        catch {design::check [dict replace $design::options -steer $x]} message
+        set message
+    }
+} -result {{-steer needs a fraction above 0 and at most 1, not 0} {-steer needs a fraction above 0 and at most 1, not 1.2}}
+
+test synth-off-group {the group that is off adds its source capacitance at c, as wiring at c would} -body {
+    set off [noise::analyse [dict replace $built css_off 68e-15]]
+    set wire [noise::analyse [dict replace $built cwire_c 68e-15]]
+    list [expr {abs([dict get $off nf_db] - [dict get $wire nf_db]) < 1e-9}] \
+        [expr {[dict get $off shares m2] > [dict get [noise::analyse $built] shares m2]}]
+} -result {1 1}
+
+test synth-off-group-sweep {the off finger's 3 fF scales by width: 108 um of 4.5 um fingers is 72 fF} -body {
+    set device [design::device $offsweep]
+    set design [design::point $device [dict replace $design::options -current 2.5e-3 -m2_off_width 108e-6] \
+        344e-6 0.5e-9 9e-9]
+    list [format %.4g [expr {[dict get $design css_off] * 1e15}]] [dict get $device m2_off_vgs]
+} -result {72 0}
+
+test synth-off-group-no-point {an off width on a sweep without an M2 row at V_GS 0 fails} -body {
+    set device [design::device $sweep]
+    design::point $device [dict replace $design::options -current 2.5e-3 -m2_off_width 108e-6] 344e-6 0.5e-9 9e-9
+} -returnCodes error -match glob -result {the sweep's M2 rows start at V_GS 0.1* V: no finger that is off}
+
+test synth-core-width {-m2_width against M2's groups in -core: 220 um passes, 200 um fails} -body {
+    set core [file join $root tests cases netlist_core.sp]
+    lassign [run_synth -sweep $offsweep -core $core -m2_width 220e-6 tt] status_right right
+    lassign [run_synth -sweep $offsweep -core $core -m2_width 200e-6 tt] status_wrong wrong
+    list $status_right [string match "*nf_lg_db gain_lg_db partition_f*" $right] $status_wrong \
+        [string match "*-m2_width 200e-6 m is not the 0.00022 m of M2's groups on in high gain*" $wrong]
+} -result {0 1 1 1}
+
+test synth-core-garbled {a -core whose M2 groups are missing or garbled fails} -body {
+    set result {}
+    foreach name {netlist_core_no_m2v.sp netlist_core_m2_garbled.sp} {
+        lassign [run_synth -sweep $offsweep -core [file join $root tests cases $name] -m2_width 220e-6 tt] status output
+        lappend result $status [string match "synth: *" $output]
+    }
+    set result
+} -result {1 1 1 1}
 
 file delete -force $work
 cleanupTests

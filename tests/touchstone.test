@@ -1,4 +1,4 @@
-# Touchstone writer: known two-ports, port order, both settings, missing and garbled data
+# Touchstone writer: known two-ports, port order, both settings and both gains, missing and garbled data
 
 package require tcltest
 namespace import ::tcltest::*
@@ -48,30 +48,66 @@ test touchstone-zero-frequency {a row at 0 Hz fails} -body {
     touchstone::lines {{0 0 0 1 0 1 0 0 0}} {}
 } -returnCodes error -result {frequency 0 is not positive}
 
-test touchstone-names {each setting its own file name} -body {
-    list [touchstone::name tt 0] [touchstone::name ss_cold 1] [touchstone::name ff_hot 1.0]
-} -result {lna_tt.s2p lna_ss_cold_lp.s2p lna_ff_hot_lp.s2p}
+test touchstone-names {each setting and gain its own file name} -body {
+    list [touchstone::name tt 0] [touchstone::name ss_cold 1] [touchstone::name ff_hot 1.0] \
+        [touchstone::name tt 0 1] [touchstone::name ss_hot 1 1.0] [touchstone::name ff_cold 1 0]
+} -result {lna_tt.s2p lna_ss_cold_lp.s2p lna_ff_hot_lp.s2p lna_tt_att.s2p lna_ss_hot_lp_att.s2p lna_ff_cold_lp.s2p}
+
+test touchstone-names-garbled {a gain of 0.5 fails} -body {
+    touchstone::name tt 0 0.5
+} -returnCodes error -result {setting '0.5' is neither 0 nor 1}
 
 # a deck's run folder from case files, and the post's file in a folder of its own
-proc post_run {bias asked} {
+proc post_run {bias asked {gain touchstone_gain_high.txt} {asked_att 0}} {
     global cases
     set directory [makeDirectory run[incr ::runs]]
     file copy -force [file join $cases $bias] [file join $directory bias.txt]
     file copy -force [file join $cases touchstone_through.txt] [file join $directory s2p.txt]
-    set path [touchstone::post $directory [file join $directory out] tt 1.8 27 $asked]
+    if {$gain ne ""} {
+        file copy -force [file join $cases $gain] [file join $directory gain.txt]
+    }
+    set path [touchstone::post $directory [file join $directory out] tt 1.8 27 $asked $asked_att]
     set handle [open $path r]
-    set head [lrange [split [read $handle] \n] 1 2]
+    set lines [split [read $handle] \n]
     close $handle
-    list [file tail $path] {*}$head
+    list [file tail $path] {*}[lrange $lines 1 3] [lsearch -inline -glob $lines {! written by *}]
 }
 
-test touchstone-post-full {lp low: lna_tt.s2p, its setting and bias in the header} -body {
+test touchstone-post-full {lp low: lna_tt.s2p, its setting, gain and bias in the header} -body {
     post_run touchstone_bias_full.txt 0
-} -result {lna_tt.s2p {! setting: lp low, full power} {! bias: supply current 2.498 mA, M1 2.313 mA}}
+} -result {lna_tt.s2p {! setting: lp low, full power} {! gain: att low, high gain} {! bias: supply current 2.498 mA, M1 2.313 mA} {! written by bench/lib/touchstone.tcl from bench/s2p.sp (signoff sim signoff/s2p/cuyvel.toml s2p)}}
 
-test touchstone-post-lp {lp high: lna_tt_lp.s2p, its setting and bias in the header} -body {
+test touchstone-post-lp {lp high: lna_tt_lp.s2p, its setting, gain and bias in the header} -body {
     post_run touchstone_bias_lp.txt 1
-} -result {lna_tt_lp.s2p {! setting: lp high, low power} {! bias: supply current 1.241 mA, M1 1.149 mA}}
+} -result {lna_tt_lp.s2p {! setting: lp high, low power} {! gain: att low, high gain} {! bias: supply current 1.241 mA, M1 1.149 mA} {! written by bench/lib/touchstone.tcl from bench/s2p.sp (signoff sim signoff/s2p/cuyvel.toml s2p --at lp=1)}}
+
+test touchstone-post-att {att high: lna_tt_att.s2p, low gain in the header and the command} -body {
+    post_run touchstone_bias_full.txt 0 touchstone_gain_low.txt 1
+} -result {lna_tt_att.s2p {! setting: lp low, full power} {! gain: att high, low gain} {! bias: supply current 2.498 mA, M1 2.313 mA} {! written by bench/lib/touchstone.tcl from bench/s2p.sp (signoff sim signoff/s2p/cuyvel.toml s2p --at att=1)}}
+
+test touchstone-post-lp-att {lp and att high: lna_tt_lp_att.s2p} -body {
+    post_run touchstone_bias_lp.txt 1 touchstone_gain_low.txt 1
+} -result {lna_tt_lp_att.s2p {! setting: lp high, low power} {! gain: att high, low gain} {! bias: supply current 1.241 mA, M1 1.149 mA} {! written by bench/lib/touchstone.tcl from bench/s2p.sp (signoff sim signoff/s2p/cuyvel.toml s2p --at lp=1 --at att=1)}}
+
+test touchstone-post-att-asked {a deck that ran high gain where low gain was asked fails} -body {
+    post_run touchstone_bias_full.txt 0 touchstone_gain_high.txt 1
+} -returnCodes error -result {the deck ran att = 0, the run asked for att = 1}
+
+test touchstone-post-att-asked-high {a deck that ran low gain where high gain was asked fails} -body {
+    post_run touchstone_bias_full.txt 0 touchstone_gain_low.txt 0
+} -returnCodes error -result {the deck ran att = 1, the run asked for att = 0}
+
+test touchstone-post-gain-garbled {a gain of 0.5 fails} -body {
+    post_run touchstone_bias_full.txt 0 touchstone_gain_half.txt 0
+} -returnCodes error -result {setting '5.00000000e-01' is neither 0 nor 1}
+
+test touchstone-post-gain-short {a gain file without its value fails} -body {
+    post_run touchstone_bias_full.txt 0 touchstone_gain_short.txt 0
+} -returnCodes error -match glob -result {*gain.txt:1: 1 columns, expected 2}
+
+test touchstone-post-no-gain {a run folder without gain.txt fails} -body {
+    post_run touchstone_bias_full.txt 0 ""
+} -returnCodes error -match glob -result {*gain.txt: missing}
 
 test touchstone-post-asked {a deck that ran lp low where lp high was asked fails} -body {
     post_run touchstone_bias_full.txt 1

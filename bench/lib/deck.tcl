@@ -15,6 +15,9 @@ proc deck::run {name directory includes {parameters {}}} {
     if {![dict exists $parameters lp]} {
         dict set parameters lp [setting]
     }
+    if {![dict exists $parameters att]} {
+        dict set parameters att [gain]
+    }
     foreach path $includes {
         if {![file readable $path]} {
             error "$name: missing input $path"
@@ -72,6 +75,15 @@ proc deck::setting {} {
         return 0
     }
     measure::setting $::env(SIGNOFF_LP)
+}
+
+# The gain of the run: signoff gives a bench's att as SIGNOFF_ATT (0 when unset),
+# 1 for the low gain
+proc deck::gain {} {
+    if {![info exists ::env(SIGNOFF_ATT)] || $::env(SIGNOFF_ATT) eq ""} {
+        return 0
+    }
+    measure::setting $::env(SIGNOFF_ATT)
 }
 
 # The figures that must be there

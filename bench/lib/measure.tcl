@@ -224,13 +224,25 @@ proc measure::settle {rows ramp_end {share 0.02}} {
     if {[llength $rows] < 2} {
         error "too few samples"
     }
+    settle_band $rows $ramp_end [expr {abs([lindex $rows end 1]) * $share}]
+}
+
+# Time from edge until the value stays within band (absolute, in its unit) of
+# its final value (the last sample); rows are time and value, interpolated as
+# measure::settle
+proc measure::settle_band {rows edge band} {
+    if {[llength $rows] < 2} {
+        error "too few samples"
+    }
+    if {![string is double -strict $band] || $band <= 0} {
+        error "band '$band' must be a positive number"
+    }
     set final [lindex $rows end 1]
-    set band [expr {abs($final) * $share}]
     set last_outside -1
     set index 0
     foreach row $rows {
-        lassign $row time current
-        if {$time >= $ramp_end && abs($current - $final) > $band} {
+        lassign $row time value
+        if {$time >= $edge && abs($value - $final) > $band} {
             set last_outside $index
         }
         incr index
@@ -238,15 +250,15 @@ proc measure::settle {rows ramp_end {share 0.02}} {
     if {$last_outside < 0} {
         return 0.0
     }
-    lassign [lindex $rows $last_outside] time_out current_out
-    lassign [lindex $rows [expr {$last_outside + 1}]] time_in current_in
-    set excess_out [expr {abs($current_out - $final) - $band}]
-    set excess_in [expr {abs($current_in - $final) - $band}]
+    lassign [lindex $rows $last_outside] time_out value_out
+    lassign [lindex $rows [expr {$last_outside + 1}]] time_in value_in
+    set excess_out [expr {abs($value_out - $final) - $band}]
+    set excess_in [expr {abs($value_in - $final) - $band}]
     set crossing $time_in
     if {$excess_out != $excess_in} {
         set crossing [expr {$time_out + ($time_in - $time_out) * $excess_out / ($excess_out - $excess_in)}]
     }
-    expr {max(0.0, $crossing - $ramp_end)}
+    expr {max(0.0, $crossing - $edge)}
 }
 
 # Time average of column $column (trapezoids) between $from and $to; samples
@@ -275,13 +287,17 @@ proc measure::average {rows column from to} {
     expr {$area / ($to - $from)}
 }
 
-# Largest |value| of columns 2 to 5 at the samples between $from and $to
-proc measure::farthest {rows from to} {
+# Largest |value| of the given columns (2 to 5 unless given) at the samples
+# between $from and $to
+proc measure::farthest {rows from to {columns {2 3 4 5}}} {
     set values {}
     foreach row $rows {
         if {[lindex $row 0] >= $from && [lindex $row 0] <= $to} {
-            foreach value [lrange $row 2 5] {
-                lappend values [expr {abs($value)}]
+            foreach column $columns {
+                if {$column >= [llength $row]} {
+                    error "no column $column in a row of [llength $row]"
+                }
+                lappend values [expr {abs([lindex $row $column])}]
             }
         }
     }
@@ -289,6 +305,20 @@ proc measure::farthest {rows from to} {
         error "no sample between $from and $to s"
     }
     highest $values
+}
+
+# Lowest value of column $column at the samples between $from and $to
+proc measure::lowest_between {rows column from to} {
+    set values {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $from && [lindex $row 0] <= $to} {
+            lappend values [lindex $row $column]
+        }
+    }
+    if {[llength $values] == 0} {
+        error "no sample between $from and $to s"
+    }
+    lowest $values
 }
 
 proc measure::figure {name value} {

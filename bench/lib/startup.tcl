@@ -3,13 +3,14 @@
 #   settle_RUN.txt  time (s), supply current (mA), kick (V)
 #   sweep.txt       one row: scale, run 1's last supply and M1 current (mA),
 #                   the supply sweep's first supply current (mA), supply
-#                   sensitivity, feed PMOS V_DS at vdd and at 0.9 vdd (V)
+#                   sensitivity, feed PMOS V_DS at vdd and at 0.9 vdd (V),
+#                   the cascode gate line feed's (xmpcas) V_DS at 0.9 vdd (V)
 #   settle_us       longest time from a ramp's end until the supply current
 #                   stays within 2% of its final value; no figure unless every
 #                   run ends in the bias window of its setting
 #   kick_v_RUN      kick at each run's end
 #   idd_ma, id_m1_ma  run 1's last point; idd_sweep_ma the sweep's first
-#   supply_sensitivity, feed_vds_v, feed_vds_low_v  only where the sweep
+#   supply_sensitivity, feed_vds_v, feed_vds_low_v, cas_feed_vds_low_v  only where the sweep
 #                   starts within 1% of run 1's end, and run 1 ends in its window
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -38,11 +39,11 @@ measure::main {
         measure::figure settle_us [expr {1e6 * [measure::highest $times]}]
     }
 
-    set sweep [measure::table [file join $directory sweep.txt] 7]
+    set sweep [measure::table [file join $directory sweep.txt] 8]
     if {[llength $sweep] != 1} {
         error "sweep.txt: [llength $sweep] rows, expected 1"
     }
-    lassign [lindex $sweep 0] scale idd id_m1 idd_sweep sensitivity vds vds_low
+    lassign [lindex $sweep 0] scale idd id_m1 idd_sweep sensitivity vds vds_low cas_vds_low
     measure::figure idd_ma $idd
     measure::figure id_m1_ma $id_m1
     measure::figure idd_sweep_ma $idd_sweep
@@ -56,5 +57,6 @@ measure::main {
         measure::figure supply_sensitivity $sensitivity
         measure::figure feed_vds_v $vds
         measure::figure feed_vds_low_v $vds_low
+        measure::figure cas_feed_vds_low_v $cas_vds_low
     }
 }

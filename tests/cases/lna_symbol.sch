@@ -11,3 +11,4 @@ C {lab_pin.sym} 0 -60 0 0 {name=p3 lab=vdd}
 C {lab_pin.sym} 0 60 0 0 {name=p4 lab=vss}
 C {lab_pin.sym} -80 20 0 0 {name=p5 lab=en}
 C {lab_pin.sym} -80 30 0 0 {name=p6 lab=lp}
+C {lab_pin.sym} -80 40 0 0 {name=p7 lab=att}

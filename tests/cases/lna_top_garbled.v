@@ -10,6 +10,7 @@ module lna_top (
     inout wire vss,
     inout wire rfout,
     input wire en,
-    input wire lp
+    input wire lp,
+    input wire att
 );
 endmodule

@@ -1,4 +1,4 @@
-// Deliberate test bug: a copy of ip/lna_top.v without lp, as before lp was added
+// Deliberate test bug: a copy of ip/lna_top.v without lp
 (* blackbox *)
 module lna_top (
     inout wire rfin,
@@ -9,6 +9,7 @@ module lna_top (
     inout wire vdd,
     inout wire vss,
     inout wire rfout,
-    input wire en
+    input wire en,
+    input wire att
 );
 endmodule

@@ -9,10 +9,116 @@ Cc and the port from the operating point of the same run, and prints the model b
 with a pass or a miss against 0.3 dB of NF and 10% of Zin. The Zin figure is |Zin,script -
 Zin,ngspice| / |Zin,ngspice|, the distance between the two over ngspice's magnitude.
 
-`make budget` runs both settings: the full-power point (lp low) first, then the low-power point
-(lp high), each on the schematic and on the extracted lna_top, 8 gated figures in all.
+`make budget` runs three points: the full-power point (lp low) first, then the low-power point
+(lp high), then the low-gain point (att high, lp low), each on the schematic and on the extracted
+lna_top, 12 gated figures in all: NF within 0.3 dB at high gain and 0.5 dB at low gain, Zin
+within 10 % at all three.
 
-## Both settings
+## Three points, with the gain step
+
+All figures in this section are from one `make -o build/extracted/lna_top.merged.spice -o
+build/layout/lna_top.gds -o build/layout/lna_core.gds budget` (`tclsh bench/budget.tcl` after
+`make synth-tt`; ngspice 45, sky130A at tt). The schematic lines are `ngspice -b bench/budget.sp`
+and the same deck with `.param lp = 1` (build/budget/schematic_lp1.sp) or `.param att = 1`
+(build/budget/schematic_att1.sp); the extracted lines are `tclsh bench/budget_extracted.tcl LP
+ATT` with 0 0, 1 0 and 0 1. **The extracted lines are from a stand-in for the extracted
+lna_top**: build/extracted/lna_top.merged.spice with M2's three groups, the new cascode gate
+lines and att's inverter typed into the extraction made before the gain step, without their
+wiring. They are to be rerun once the drawn layout with the gain step is extracted. The script
+checks each run's lp and att voltages against the point asked for.
+
+M2 is three groups of 4.5/0.25 um fingers with their sources on c (ip/lna_core.sp): M2a 8 fingers
+into d, always on; M2h 24 into d while att is low; M2v 24 into vdd while att is high.
+synth/netlist.tcl reads the groups (`netlist::m2_groups`) and gives the model the width on in each
+state (144 um in both), the width off (M2v's 108 um at high gain, M2h's at low gain) and the
+steered fraction x = 8 / (8 + 24) = 0.25, the share of M1's signal current that reaches d at low
+gain. The model (synth/noise.tcl) splits M2's transconductance and output conductance as x into
+d and 1 - x into vdd. Its channel noise is two terms, which do not correlate:
+
+- through c: the noise of the groups on, entering c with x of it leaving d. At x = 1 this is the
+  one cascode of before. It reaches d only through node c's capacitance, and its share of F - 1
+  does not move with x.
+- partition: x (1 - x) of the groups' channel noise (with the kit's excess, as M2 has), leaving d
+  as the load's noise does. It is zero at x = 1 (high gain), where both groups drain into d.
+  Referred to the input it goes as (1 - x) / x, 3 at x = 1/4.
+
+The load's share rises as 1 / x^2, 16 at x = 1/4. The gain falls by 20 log10(1/x) = 12.04 dB.
+The group that is off stays on c through its overlap and source junction. The model takes that
+from the sweep's M2 finger at V_GS 0, 2.82 fF a finger and 67.7 fF for 24. Without it the
+first run missed the extracted lp-high NF (doc/notes/budget-off-group-at-c.md).
+
+| figure | point | model | ngspice | difference | limit | |
+|---|---|---|---|---|---|---|
+| NF, schematic | lp low | 2.633 dB | 2.726 dB | -0.093 dB | 0.3 dB | pass |
+| Zin, schematic | lp low | 40.00 - j32.08 ohm | 42.56 - j29.45 ohm | 7.1 % | 10 % | pass |
+| NF, extracted (stand-in) | lp low | 2.652 dB | 2.819 dB | -0.167 dB | 0.3 dB | pass |
+| Zin, extracted (stand-in) | lp low | 46.09 - j8.99 ohm | 49.08 - j6.49 ohm | 7.9 % | 10 % | pass |
+| NF, schematic | lp high | 3.185 dB | 3.365 dB | -0.180 dB | 0.3 dB | pass |
+| Zin, schematic | lp high | 33.74 - j31.84 ohm | 36.02 - j30.61 ohm | 5.5 % | 10 % | pass |
+| NF, extracted (stand-in) | lp high | 3.202 dB | 3.475 dB | -0.273 dB | 0.3 dB | pass |
+| Zin, extracted (stand-in) | lp high | 39.82 - j8.29 ohm | 42.58 - j7.24 ohm | 6.8 % | 10 % | pass |
+| NF, schematic | low gain | 6.543 dB | 6.834 dB | -0.291 dB | 0.5 dB | pass |
+| Zin, schematic | low gain | 39.76 - j32.77 ohm | 42.06 - j30.92 ohm | 5.7 % | 10 % | pass |
+| NF, extracted (stand-in) | low gain | 6.827 dB | 7.121 dB | -0.294 dB | 0.5 dB | pass |
+| Zin, extracted (stand-in) | low gain | 45.95 - j10.01 ohm | 48.46 - j8.44 ohm | 6.0 % | 10 % | pass |
+| gain to rfout, schematic | lp low / low gain | 19.12 / 7.05 dB | 18.72 / 6.68 dB | | none | |
+| gain to rfout, extracted (stand-in) | lp low / low gain | 18.93 / 6.90 dB | 18.39 / 6.50 dB | | none | |
+| gain step, schematic | | 12.07 dB | 12.04 dB | +0.03 dB | none | |
+| gain step, extracted (stand-in) | | 12.02 dB | 11.88 dB | +0.14 dB | none | |
+
+`make budget` ends "budget: 12 of 12 figures within their limits (NF 0.3 dB, 0.5 dB at low gain;
+Zin 10 %)". The closest to its limit is still the extracted lp-high NF, 0.273 of 0.3 dB. M1 runs
+2.3105 mA at high gain and 2.3108 mA at low gain on the schematic. Both points have Rsh 160.4 ohm.
+
+Each device's share of F - 1 at low gain (model/ngspice; the bench prints them at all three
+points). ngspice gives M2 by group: "into d" is M2a at low gain, and M2a with M2h at high gain.
+The model gives the same by group and by mechanism. rest is ngspice's F - 1 less every row
+above it: RB, the bias network with the three gate lines, and the pad.
+
+| term | schematic, low gain | extracted (stand-in), low gain | schematic, lp low |
+|---|---|---|---|
+| M1 | 0.266/0.241 | 0.223/0.219 | 0.266/0.241 |
+| M2 into d | 1.249/1.400 | 1.454/1.617 | 0.078/0.113 |
+| M2 into vdd (M2v) | 0.264/0.284 | 0.245/0.262 | 0/0.000 |
+| M2, the group that is off | -/0.001 | -/0.001 | -/0.000 |
+| model: M2 through c | 0.078 | 0.101 | 0.078 |
+| model: partition | 1.435 | 1.597 | 0 |
+| Rsh (both segments and the switch) | 0.981/1.048 | 1.092/1.162 | 0.061/0.066 |
+| Ld loss | 0.344/0.377 | 0.384/0.418 | 0.022/0.024 |
+| gate resistance | 0.045/0.045 | 0.047/0.047 | 0.045/0.045 |
+| Lg loss | 0.349/0.348 | 0.362/0.361 | 0.349/0.348 |
+| Ls loss | 0.012/0.013 | 0.010/0.010 | 0.012/0.013 |
+| rest | -/0.067 | -/0.055 | -/0.023 |
+| F - 1 | 3.511/3.824 | 3.816/4.153 | 0.834/0.873 |
+
+On the schematic, the load's share rises from 0.090 to 1.425 with att high, 15.8 times
+(ngspice). The partition dominates: M2's groups together give 1.685 of F - 1 at low gain against
+0.113 at high gain. The model reads low by 0.313 of F - 1 at low gain on the schematic:
+
+- M2's groups: 0.172 of it.
+- Rsh and Ld: 0.100.
+- rest: 0.067.
+
+Most of the first two is the model's gain to d, 0.37 dB high at low gain (7.21 against 6.85 dB):
+|V_GS| +0.22 dB, node c and M2 +0.12 dB, M1's gm +0.06 dB. High gain shows the same 0.40 dB.
+It refers every term at d about 8 % low. At high gain those terms are a quarter of F - 1
+(0.203 of 0.873), so it costs less there; at low gain they are most of it. Of the rest, RB gives 0.022 at both gains. The bias
+network gives 0.045 at low gain against 0.002 at high gain, from the gate lines vcas and vv
+(`bias` in bench/budget.sp): a difference between the two lines steers M1's current between M2a
+and M2v as the partition does. The model leaves it out. The schematic deck's unlisted remainder
+is 0.0002.
+
+The synthesis at tt (`make synth-tt`, synth.mk's circuit with `-core ip/lna_core.sp`, which checks
+-m2_width's 144 um against the groups and puts M2v's 108 um off on c) now gives, with the kit's
+Cgs, W 261.1 um, Ls 0.414 nH, Lg 11.45 nH, NF 2.65 dB and 19.49 dB to the port. Its low-gain
+columns at the same sizes read NF 6.50 dB, 7.48 dB to the port and a partition share of 1.417.
+synth/results.txt (`make synth`) has both rows at the five corners with the low-gain columns. Its
+wiring is also the stand-in's.
+
+## Both settings (before the gain step)
+
+This section's figures are from the run before M2 was split into its three groups; the section
+above has today's figures at all three points.
 
 All figures in this section are from one `make budget` (ngspice 45, sky130A at tt). The schematic
 lines are `ngspice -b bench/budget.sp` at lp 0 and the same deck with its `.param lp = 0` line set

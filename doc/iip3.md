@@ -1,5 +1,9 @@
 # Two-tone IIP3
 
+Every figure on this page is from before the gain step (M2 in one 32-finger device) and was not
+rerun: the analysis still copies M2 as the one device on vcas, now 8 of its fingers (signoff/pending,
+iip3-volterra-m2-groups).
+
 All figures are on the extracted lna_top (build/extracted/lna_top.merged.spice, Magic's
 capacitance extraction with fingers merged), lumped Q = 10 coils, the pad and ESD diodes at the input, ngspice
 45 on one thread. They were made by
