@@ -164,9 +164,9 @@ s2p: check-pdk extract
 
 # yield under mismatch at the worst corners (not part of CI): the rf bench with
 # YIELD_SAMPLES samples at ss_hot and ff_hot, lp low and high, one signoff sim
-# after another (each runs its samples side by side; --at lp=N runs the one
-# setting, where the low-power rows would otherwise add their own samples to
-# the lp low run) into YIELD_DIR/CORNER_lpN
+# after another (each runs its samples side by side; --at lp=N --at att=0 runs
+# the one setting in high gain, where the low-power and low-gain rows would
+# otherwise add their own samples to the run) into YIELD_DIR/CORNER_lpN
 # with its log beside it, then bench/lib/yield.tcl over the four into
 # YIELD_DIR/table.md (make datasheet-yield copies it into the datasheet).
 # signoff sim exits 1 both when a simulation fails and when a row misses at the
@@ -184,7 +184,7 @@ yield: check-pdk extract
 yield-run:
 	@mkdir -p $(YIELD_DIR); rm -f $(YIELD_DIR)/table.md; runs=""; \
 	for corner in $(YIELD_CORNERS); do for lp in 0 1; do \
-	  out=$(YIELD_DIR)/$${corner}_lp$$lp; at="--at lp=$$lp"; \
+	  out=$(YIELD_DIR)/$${corner}_lp$$lp; at="--at lp=$$lp --at att=0"; \
 	  echo "== signoff sim signoff/cuyvel.toml rf --corner $$corner --samples $(YIELD_SAMPLES) $$at --out $$out"; \
 	  start=$$(date +%s); status=0; \
 	  $(SIGNOFF) sim signoff/cuyvel.toml rf --corner $$corner --samples $(YIELD_SAMPLES) $$at --out $$out \

@@ -79,11 +79,11 @@ foreach level $levels
 
   * node c's and M1's drain-source lowest over the same window, at the top level
   if $level eq -14
-    meas tran c_low_v min v(xlna.xtop.xcore_c) from=100n to=200n
+    meas tran c_lowest min v(xlna.xtop.xcore_c) from=100n to=200n
     let m1_vds = v(xlna.xtop.xcore_c) - v(xlna.s)
-    meas tran m1_vds_low_v min m1_vds from=100n to=200n
-    echo "c_low_v = $&c_low_v"
-    echo "m1_vds_low_v = $&m1_vds_low_v"
+    meas tran m1_vds_lowest min m1_vds from=100n to=200n
+    echo "c_low_v = $&c_lowest"
+    echo "m1_vds_low_v = $&m1_vds_lowest"
   end
 
   if $gain_ok

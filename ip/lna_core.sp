@@ -44,7 +44,8 @@ xrb gr g vss sky130_fd_pr__res_high_po w=0.35 l=20
 * Cascode gate lines: vcas (M2a and the replica's M2r), vh (M2h) and vv (M2v)
 * Each line is a diode-connected copy of an M2 finger group fed from the mirror at
 * I_b / 2; the diodes of all three share one Rc, which carries I_b in either state
-* (vcas's feed and the feed of the line that is on), so node c sits near I_b Rc. Sharing Rc
+* (vcas's feed and the feed of the line that is on), so node c sits near I_b Rc less
+* the diodes' V_GS at 1/32 of M2's density against M2's (0.16 V at tt). Sharing Rc
 * keeps the feeds' current mismatch out of the lines' voltages: with a copy of
 * xmpcas and Rc for each line, I_b Rc's mismatch alone moved vv against vcas by up
 * to 13 mV and the step's sigma was 0.25 dB on the tt samples
@@ -122,9 +123,11 @@ xcdh sh vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcdv sv vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Rc, shared by the three lines
-* 12.6 kohm, with its switch's 0.19 kohm 12.8 kohm: node c at 0.29 V at tt, 40 mV
-* above the one-line cascode's, so that M1 keeps V_DS >= 0.1 V at its current peak
-* at -14 dBm (its drain fell to 0.095 V in high gain at tt)
+* about 15.3 kohm, with its switch's 0.19 kohm 15.5 kohm: node c at 0.38 V at tt and
+* 0.29 V at ss_cold (I_b is lowest there), so that M1 keeps V_DS >= 0.1 V at its
+* current peak at -14 dBm in low gain at every corner (its drain fell to 0.095 V in
+* high gain at tt with node c at 0.25 V), while xmpcas keeps 0.25 V of V_SD at
+* 0.9 vdd and ss_cold (doc/notes/node-c-raised-low-gain.md)
 xrc rcas rclp vss sky130_fd_pr__res_high_po w=0.35 l=13.7
 * low power: a second Rc in series, shorted while lp is low, so that node c keeps
 * its voltage at half I_b

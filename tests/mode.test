@@ -262,7 +262,6 @@ test mode-lp-edges-garbled {lp runs ending in one setting, or in a setting other
     list [lindex [run_post $same] 0] [lindex [run_post $half] 0]
 } -result {1 1}
 
-cleanupTests
 
 test mode-vh-float {a steering gate line left up in power-down counts in pd_float} -body {
     lassign [run_post [files {0.1e-6 0.025 8 1e-7} {0.1e-6 0.001 7 1e-7}]] code output
@@ -345,3 +344,5 @@ test settle-band-known {an exponential from 1 V settles within 2 mV after tau ln
 test settle-band-bad {a band that is not a positive number fails} -body {
     measure::settle_band {{0 1} {1 0}} 0 -1
 } -returnCodes error -match glob -result {band*}
+
+cleanupTests

@@ -36,6 +36,15 @@ namespace eval mode {
     variable off_window 0.5e-6
 }
 
+# One run of an edges file: its number, edge time, the state it ends in (0 or
+# 1) and its mode_RUN.txt rows of the given width
+proc mode::run_rows {directory edge columns} {
+    lassign $edge run time ends_in
+    set run [expr {int($run)}]
+    list $run $time [measure::setting $ends_in] \
+        [measure::table [file join $directory mode_$run.txt] $columns]
+}
+
 measure::main {
     set directory [expr {$argc > 0 ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
     set edges [measure::runs [file join $directory edges.txt] 2 3]
@@ -64,11 +73,8 @@ measure::main {
     set changed 1
     set settings {}
     foreach edge $lp_edges {
-        lassign $edge run lp_edge ends_in
-        set run [expr {int($run)}]
-        set setting [measure::setting $ends_in]
+        lassign [mode::run_rows $directory $edge 9] run lp_edge setting rows
         lappend settings $setting
-        set rows [measure::table [file join $directory mode_$run.txt] 9]
         if {![measure::run_in_window $run [expr {1e3 * [lindex $rows end 1]}] $setting]} {
             set changed 0
         }
@@ -86,11 +92,8 @@ measure::main {
     set states {}
     set steered 1
     foreach edge $att_edges {
-        lassign $edge run att_edge ends_in
-        set run [expr {int($run)}]
-        set state [measure::setting $ends_in]
+        lassign [mode::run_rows $directory $edge 8] run att_edge state rows
         lappend states $state
-        set rows [measure::table [file join $directory mode_$run.txt] 8]
         if {![measure::run_in_window $run [expr {1e3 * [lindex $rows end 1]}] $setting]} {
             set steered 0
         }

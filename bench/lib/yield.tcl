@@ -101,7 +101,8 @@ proc yield::samples {folder corner lp limits count} {
         if {![dict exists $values $name]} continue
         foreach entry [dict get $values $name] {
             lassign $entry where value netlist
-            if {![regexp {^(\w+)(?: lp=(\S+))? sample (\d+)$} $where -> at setting number]} {
+            # high gain: a run with --at att=0 names it "CORNER att=0.0 lp=N.0 sample K"
+            if {![regexp {^(\w+)(?: att=0(?:\.0)?)?(?: lp=(\S+))? sample (\d+)$} $where -> at setting number]} {
                 error "$path: $name at '$where' is not a sample"
             }
             set setting [expr {$setting eq "" ? 0 : [measure::setting $setting]}]

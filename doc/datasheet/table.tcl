@@ -61,10 +61,14 @@ proc table::limits {path {needCorners 1}} {
     if {$needCorners && [llength $corners] == 0} {
         error "$path: no \[\[corner\]\]"
     }
-    # a locked file's rows are at the default setting; at rows are read with --project
+    # a locked file's rows are at the default setting, and judged on their
+    # values; at and statistic rows are read with --project
     foreach spec $specs {
         if {$needCorners && [dict exists $spec at]} {
             error "$path:[dict get $spec line]: spec [dict get $spec name] has an at key, which only --project reads"
+        }
+        if {$needCorners && [dict exists $spec statistic]} {
+            error "$path:[dict get $spec line]: spec [dict get $spec name] has a statistic, which only --project reads"
         }
     }
     if {[llength $specs] == 0} {
@@ -157,8 +161,17 @@ proc table::close_entry {section entry cornersName specsName goalsName path} {
             if {![dict exists $entry min] && ![dict exists $entry max]} {
                 error "$path:[dict get $entry line]: spec [dict get $entry name] has neither min nor max"
             }
+            # a statistic row's value is one figure over its samples (signoff's
+            # mean, sigma, sigma/mean or 3sigma), so it needs samples
             if {[dict exists $entry statistic]} {
-                error "$path:[dict get $entry line]: spec [dict get $entry name] has a statistic, which the table does not judge"
+                set statistic [dict get $entry statistic]
+                if {$statistic ni {mean sigma sigma/mean 3sigma}} {
+                    error "$path:[dict get $entry line]: spec [dict get $entry name] has the statistic $statistic, which the table does not know"
+                }
+                if {![dict exists $entry samples] || ![string is double -strict [dict get $entry samples]]
+                        || [dict get $entry samples] < 2} {
+                    error "$path:[dict get $entry line]: spec [dict get $entry name] has a statistic and not 2 or more samples"
+                }
             }
             foreach key {min max samples} {
                 if {[dict exists $entry $key] && ![string is double -strict [dict get $entry $key]]} {
@@ -199,7 +212,7 @@ proc table::values {path} {
     foreach line [lrange $lines 1 end] {
         incr number
         if {[string trim $line] eq ""} continue
-        set fields [split [string trimright $line \r] ,]
+        set fields [csv_fields [string trimright $line \r] $path:$number]
         if {[llength $fields] != 5} {
             error "$path:$number: [llength $fields] fields, expected 5"
         }
@@ -217,6 +230,31 @@ proc table::values {path} {
         error "$path: no values"
     }
     return $values
+}
+
+# The fields of one CSV line: plain, or quoted with "" for a quote inside (as
+# Python's csv writes a place such as "tt att=1, sigma of 20 samples"); a quote
+# inside a plain field, or a quoted field left open, fails
+proc table::csv_fields {line where} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[string index $rest 0] eq "\""} {
+            if {![regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> body separator rest]} {
+                error "$where: a quoted field is left open or runs on after its quote: $line"
+            }
+            lappend fields [string map {\"\" \"} $body]
+        } else {
+            regexp {^([^,]*)(,|$)(.*)$} $rest -> body separator rest
+            if {[string first \" $body] >= 0} {
+                error "$where: a quote inside a plain field: $line"
+            }
+            lappend fields $body
+        }
+        if {$separator eq ""} {
+            return $fields
+        }
+    }
 }
 
 # signoff/pending: key -> reason
@@ -308,6 +346,9 @@ proc table::results {limits values reasons run {name cuyvel}} {
     foreach spec [dict get $limits specs] {
         set row [dict get $spec name]
         set label $row
+        if {[dict exists $spec label]} {
+            append label " ([dict get $spec label])"
+        }
         if {[dict get $spec stretch]} {
             append label " (stretch)"
         }
@@ -340,36 +381,69 @@ proc table::results {limits values reasons run {name cuyvel}} {
         }
         set cells {}
         set sampleEntries [samples $entries $corners]
-        foreach corner $corners {
-            set cell ""
-            if {[dict get $spec samples] == 0 && $corner in $rowCorners} {
-                set cell "no value"
-                foreach entry $entries {
-                    if {[lindex $entry 0] eq $corner} {
-                        set cell [number [lindex $entry 1]]
-                    }
+        if {[dict exists $spec statistic]} {
+            # one figure over the samples at each of its corners, named
+            # "CORNER, STATISTIC of N samples": in its corner's column, with the
+            # statistic and the count beside
+            set statistic [dict get $spec statistic]
+            set byCorner {}
+            set counts {}
+            foreach entry $entries {
+                set where [lindex $entry 0]
+                if {![regexp {^(\w+), (\S+) of (\d+) samples$} $where -> corner named count]
+                        || $corner ni $corners || $named ne $statistic} {
+                    error "row $row: values.csv names $where, not the $statistic of a corner's samples"
+                }
+                dict lappend byCorner $corner [number [lindex $entry 1]]
+                if {"$statistic of $count samples" ni $counts} {
+                    lappend counts "$statistic of $count samples"
                 }
             }
-            lappend cells $cell
-        }
-        set sampleCell ""
-        if {[dict get $spec samples] > 0} {
-            if {[llength $sampleEntries] == 0} {
-                error "row $row asks for samples and values.csv has none"
+            foreach corner $corners {
+                set cell ""
+                if {$corner in $rowCorners} {
+                    set cell [expr {[dict exists $byCorner $corner] ? [join [dict get $byCorner $corner] { / }] : "no value"}]
+                }
+                lappend cells $cell
             }
-            set sampleValues [lmap entry $sampleEntries {lindex $entry 1}]
-            set sampleCell "[number [tcl::mathfunc::min {*}$sampleValues]] / [number [tcl::mathfunc::max {*}$sampleValues]] ([llength $sampleValues])"
-            set judged $sampleEntries
-        } else {
+            set sampleCell [join $counts {; }]
             set judged [lmap entry $entries {
-                if {[lindex $entry 0] ni $rowCorners} continue
+                regexp {^(\w+),} [lindex $entry 0] -> corner
+                if {$corner ni $rowCorners} continue
                 set entry
             }]
-        }
-        foreach entry $entries {
-            set where [lindex $entry 0]
-            if {$where ni $corners && !([regexp {^(\w+) sample \d+$} $where -> corner] && $corner in $corners)} {
-                error "row $row: values.csv names $where, which is neither a corner nor a sample of one"
+        } else {
+            foreach corner $corners {
+                set cell ""
+                if {[dict get $spec samples] == 0 && $corner in $rowCorners} {
+                    set cell "no value"
+                    foreach entry $entries {
+                        if {[lindex $entry 0] eq $corner} {
+                            set cell [number [lindex $entry 1]]
+                        }
+                    }
+                }
+                lappend cells $cell
+            }
+            set sampleCell ""
+            if {[dict get $spec samples] > 0} {
+                if {[llength $sampleEntries] == 0} {
+                    error "row $row asks for samples and values.csv has none"
+                }
+                set sampleValues [lmap entry $sampleEntries {lindex $entry 1}]
+                set sampleCell "[number [tcl::mathfunc::min {*}$sampleValues]] / [number [tcl::mathfunc::max {*}$sampleValues]] ([llength $sampleValues])"
+                set judged $sampleEntries
+            } else {
+                set judged [lmap entry $entries {
+                    if {[lindex $entry 0] ni $rowCorners} continue
+                    set entry
+                }]
+            }
+            foreach entry $entries {
+                set where [lindex $entry 0]
+                if {$where ni $corners && !([regexp {^(\w+) sample \d+$} $where -> corner] && $corner in $corners)} {
+                    error "row $row: values.csv names $where, which is neither a corner nor a sample of one"
+                }
             }
         }
         set missing [expr {"no value" in $cells}]
@@ -467,41 +541,70 @@ proc table::mismatch {limits values run} {
     return $lines
 }
 
-# The model's parameters, one table a setting and a corner a column: lp low
-# from DIR/CORNER/parameters.txt, lp high from DIR/CORNER_lp_1.0 (signoff sim
-# --at lp=1) or DIR/CORNER_lp_1 (a row's at = {lp = 1}), never both
-proc table::model {directory corners run} {
-    set settings {low {{}} high {_lp_1.0 _lp_1}}
+# The model's parameters, one table a setting and a corner a column. Each
+# run's folder under DIR is CORNER plus a suffix: none for lp low, _lp_1.0
+# (signoff sim --at lp=1) or _lp_1 (a row's at = {lp = 1}) for lp high, never
+# both, and _att_1.0 or _att_1 for low gain (att high, lp low). SETTINGS picks
+# the tables: low and high for the model section, gain for the low-gain
+# section; a folder of a setting not picked is left out here and shown in its
+# own section. A folder of any other name fails, so that no other run is taken
+# for one of these.
+proc table::model {directory corners run {settings {low high}}} {
+    set suffixes {low {{}} high {_lp_1.0 _lp_1} gain {_att_1.0 _att_1}}
+    set titles {low "With lp low (full power):" high "With lp high (low power):" gain "With att high (low gain, lp low):"}
+    set known {}
+    dict for {setting names} $suffixes {
+        foreach corner $corners {
+            foreach suffix $names {
+                lappend known $corner$suffix
+            }
+        }
+    }
+    foreach folder [lsort [glob -nocomplain -type d -directory $directory *]] {
+        if {[file tail $folder] ni $known} {
+            error "$folder: a model run the table does not know; it reads CORNER, CORNER_lp_1 and CORNER_att_1 for\
+                the corners [join $corners {, }]"
+        }
+    }
     set found {}
-    dict for {setting suffixes} $settings {
+    foreach setting $settings {
+        if {![dict exists $suffixes $setting]} {
+            error "no model setting $setting"
+        }
         dict set found $setting {}
         foreach corner $corners {
             set paths {}
-            foreach suffix $suffixes {
+            foreach suffix [dict get $suffixes $setting] {
                 set path [file join $directory $corner$suffix parameters.txt]
                 if {[file exists $path]} {
                     lappend paths $path
                 }
             }
             if {[llength $paths] > 1} {
-                error "two runs of $corner with lp $setting: [join $paths { and }]"
+                error "two runs of $corner [phrase $setting]: [join $paths { and }]"
             }
             if {[llength $paths] == 1} {
                 dict set found $setting $corner [parameters [lindex $paths 0]]
             }
         }
     }
-    if {[dict size [dict get $found low]] == 0 && [dict size [dict get $found high]] == 0} {
+    set any 0
+    foreach setting $settings {
+        if {[dict size [dict get $found $setting]] > 0} {
+            set any 1
+        }
+    }
+    if {!$any && $settings eq {low high}} {
         return [list "<!-- generated by doc/datasheet/table.tcl; no parameters.txt under $directory -->" "" \
             "The model and its `model` bench are not built yet, so the last sign-off run has no\
-            parameters for it and the rows model_gain and model_gain_lp have no value."]
+            parameters for it and the rows model_gain, model_gain_lp and model_gain_att have no value."]
     }
     set lines [list "<!-- generated by doc/datasheet/table.tcl from $directory, $run; do not edit -->"]
-    foreach setting {low high} title {"With lp low (full power):" "With lp high (low power):"} {
-        lappend lines "" $title ""
+    foreach setting $settings {
+        lappend lines "" [dict get $titles $setting] ""
         set columns [dict keys [dict get $found $setting]]
         if {[llength $columns] == 0} {
-            lappend lines "This run wrote no parameters with lp $setting."
+            lappend lines "This run wrote no parameters [phrase $setting]."
             continue
         }
         set names {}
@@ -526,10 +629,14 @@ proc table::model {directory corners run} {
             set corner
         }]
         if {[llength $absent] > 0} {
-            lappend lines "" "This run wrote no parameters with lp $setting at [join $absent {, }]."
+            lappend lines "" "This run wrote no parameters [phrase $setting] at [join $absent {, }]."
         }
     }
     return $lines
+}
+
+proc table::phrase {setting} {
+    dict get {low "with lp low" high "with lp high" gain "in low gain"} $setting
 }
 
 # name = value lines; anything else but blanks and # comments fails
@@ -573,58 +680,125 @@ proc table::iip3 {picture page} {
 }
 
 # The project's own rows (a sign-off configuration's [[spec]] and [[goal]]
-# entries) in two tables on the locked corners: rows without an at key, and
-# rows of the low-power setting (at = {lp = 1}), whose values.csv entries are
-# named "CORNER lp=1", or "CORNER lp=1 sample K" for a row with mismatch
-# samples. Any other at fails.
+# entries) in three tables on the locked corners: rows without an at key; rows
+# of the low-power setting (at = {lp = 1}); and rows of low gain (at = {att = 1},
+# lp low, or at = {att = 1, lp = 1}, labelled "lp high"). Any other at fails. A
+# goal goes to the table of the first row it names.
 proc table::project {path locked values reasons run} {
     # the corners are the locked file's; a project configuration has none
     set project [limits $path 0]
     set corners [dict get $locked corners]
-    set tables [dict create full {} low {}]
+    set tables [dict create full {} low {} gain {}]
+    set setting_of {}
     foreach spec [dict get $project specs] {
-        set setting full
-        if {[dict exists $spec at]} {
-            set at [dict get $spec at]
-            if {[dict keys $at] ne "lp" || [dict get $at lp] != 1} {
-                error "$path:[dict get $spec line]: spec [dict get $spec name] has at = {$at}; the table knows lp = 1 only"
-            }
-            set setting low
+        set at [expr {[dict exists $spec at] ? [dict get $spec at] : {}}]
+        set setting [setting $at]
+        if {$setting eq ""} {
+            set text [join [lmap key [dict keys $at] {set key "$key = [dict get $at $key]"}] {, }]
+            error "$path:[dict get $spec line]: spec [dict get $spec name] has at = {$text}; the table knows\
+                at = {lp = 1}, at = {att = 1} and at = {att = 1, lp = 1} only"
+        }
+        if {$setting eq "gain" && [dict exists $at lp]} {
+            dict set spec label "lp high"
         }
         dict lappend tables $setting $spec
+        dict set setting_of [dict get $spec name] $setting
     }
-    set goals [dict create full {} low {}]
+    set goals [dict create full {} low {} gain {}]
     foreach goal [dict get $project goals] {
         set setting full
-        if {[regexp {^\s*spec\.(\w+)} [dict get $goal value] -> first]} {
-            foreach spec [dict get $tables low] {
-                if {[dict get $spec name] eq $first} {
-                    set setting low
-                }
-            }
+        if {[regexp {^\s*spec\.(\w+)} [dict get $goal value] -> first] && [dict exists $setting_of $first]} {
+            set setting [dict get $setting_of $first]
         }
         dict lappend goals $setting $goal
     }
 
-    # low-power values under their corner's name
-    set lowValues {}
-    foreach spec [dict get $tables low] {
+    # every row's values under its corner's name: "CORNER", "CORNER sample K"
+    # or "CORNER, STATISTIC of N samples", once the row's own at is read off
+    set named {}
+    foreach spec [dict get $project specs] {
         set row [dict get $spec name]
         if {![dict exists $values $row]} continue
+        set at [expr {[dict exists $spec at] ? [dict get $spec at] : {}}]
         foreach entry [dict get $values $row] {
             lassign $entry where value netlist
-            if {![regexp {^(\w+) lp=1(?:\.0)?( sample \d+)?$} $where -> corner sample]} {
-                error "row $row: values.csv names $where, not a corner with lp=1"
+            set place [place $where]
+            if {$place eq "" || ![same_at [dict get $place at] $at]} {
+                error "row $row: values.csv names $where, not a corner [at_text $at]"
             }
-            dict lappend lowValues $row [list $corner$sample $value $netlist]
+            dict lappend named $row [list [dict get $place corner][dict get $place rest] $value $netlist]
         }
     }
 
-    set full [results [dict create corners $corners specs [dict get $tables full] goals [dict get $goals full]] \
-        $values $reasons $run]
-    set low [results [dict create corners $corners specs [dict get $tables low] goals [dict get $goals low]] \
-        $lowValues $reasons $run]
-    list $full $low
+    set made {}
+    foreach setting {full low gain} {
+        lappend made [results [dict create corners $corners specs [dict get $tables $setting] \
+            goals [dict get $goals $setting]] $named $reasons $run]
+    }
+    # the low-gain table says which rows run with lp high
+    set gain [lindex $made 2]
+    lappend gain "" "Each row runs with att high (low gain); rows marked (lp high) run with lp high too, the rest\
+        with lp low."
+    lset made 2 $gain
+    return $made
+}
+
+# The table of a row's at: full for none, low for lp = 1, gain for att = 1
+# with or without lp = 1; "" for any other
+proc table::setting {at} {
+    set keys [lsort [dict keys $at]]
+    foreach key $keys {
+        if {![string is double -strict [dict get $at $key]] || [dict get $at $key] != 1} {
+            return ""
+        }
+    }
+    switch -- $keys {
+        "" {return full}
+        lp {return low}
+        att - {att lp} {return gain}
+    }
+    return ""
+}
+
+# A values.csv place: the corner, its conditions NAME=VALUE and what follows
+# (" sample K" or ", STATISTIC of N samples"), as a dict; "" for any other form
+proc table::place {where} {
+    if {![regexp {^(\w+)((?: [A-Za-z]\w*=[^ ,=]+)*)( sample \d+|, \S+ of \d+ samples)?$} $where -> corner conditions rest]} {
+        return ""
+    }
+    set at {}
+    foreach condition [split [string trim $conditions] " "] {
+        lassign [split $condition =] key value
+        if {[dict exists $at $key]} {
+            return ""
+        }
+        dict set at $key $value
+    }
+    dict create corner $corner at $at rest $rest
+}
+
+# Whether a place's conditions are a row's at: the same names, equal numbers
+proc table::same_at {found at} {
+    if {[lsort [dict keys $found]] ne [lsort [dict keys $at]]} {
+        return 0
+    }
+    dict for {key value} $at {
+        set other [dict get $found $key]
+        if {![string is double -strict $other] || $other != $value} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc table::at_text {at} {
+    if {[dict size $at] == 0} {
+        return "at the default setting"
+    }
+    set parts [lmap key [lsort [dict keys $at]] {
+        set key $key=[dict get $at $key]
+    }]
+    return "with [join $parts { }]"
 }
 
 # Replaces the text between <!-- NAME: begin --> and <!-- NAME: end --> in a file
@@ -670,9 +844,14 @@ proc table::main {arguments} {
     fill $into mismatch [mismatch $limits [values $valuesPath] $run]
     if {[dict get $options --project] ne ""} {
         lassign [project [dict get $options --project] $limits [values $valuesPath] \
-            [pending $pendingPath] $run] full low
+            [pending $pendingPath] $run] full low gain
         fill $into project $full
         fill $into lowpower $low
+        # the model's low-gain parameters under the low-gain rows
+        if {[dict get $options --model] ne ""} {
+            lappend gain "" {*}[model [dict get $options --model] [dict get $limits corners] $run gain]
+        }
+        fill $into lowgain $gain
     }
     if {[dict get $options --model] ne ""} {
         fill $into model [model [dict get $options --model] [dict get $limits corners] $run]
