@@ -36,7 +36,9 @@ xld tank d coil l={ld}
 vm1 s s_coil 0
 xls s_coil 0 coil l={ls}
 * g: RB from the replica only; Lg and Cin (lna) carry no DC
-xcore g s d vdd 0 en lp bias_p bias_n nb vdd_lp lna_core_split
+xcore g s d vdd 0 en lp att bias_p bias_n nb vdd_lp lna_core_split
 * en and lp stay at the corner's supply while vdd moves, as in bench/startup.sp
 ven en 0 {vdd}
 vlp lp 0 {lp * vdd}
+* high gain (the split is of M1's bias, which att does not move)
+vatt att 0 {att * vdd}

@@ -10,7 +10,7 @@ CURVES_DIR      := build/datasheet
 
 .PHONY: datasheet curves datasheet-yield
 
-# results, model and IIP3 sections refreshed in place
+# results, project, low-power, low-gain, mismatch, model and IIP3 tables refreshed in place
 datasheet:
 	@test -s $(SIGNOFF_RUN_DIR)/spec/values.csv || { \
 	  echo "datasheet: no $(SIGNOFF_RUN_DIR)/spec/values.csv; run 'signoff run signoff/cuyvel.toml' first" >&2; exit 1; }

@@ -268,6 +268,76 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        signoff/cuyvel.toml``, extracted: lp_settle_us 0.37 to 0.64 us (row lp_settle), wake_us
        0.78 to 1.63 us with lp low and 0.76 to 1.71 us with lp high, every run in the window of
        the setting it ends in.
+   * - R21
+     - The amplifier compresses at M1 through node c, which a step at the cascode leaves as it
+       is: at tt, -14 dBm, node c (0.25 V at rest) fell to 0.09 V and M1's V_DS to 0.095 V at
+       its current peak. Node c sits near I_b Rc, lowest at ss_cold; with the gain step's
+       diodes (8 fingers at I_b / 2) and Rc 11.27 um it read 0.225 V at rest there and M1's
+       lowest V_DS at -14 dBm in low gain 0.082 V, the gain 1.33 dB down (design note on M1's
+       headroom in low gain).
+     - low-gain compression row fails; the step buys no linearity
+     - Node c raised in both gains by Rc (13.7 um, with its low-power segment 11.65 um): 0.377 V
+       at rest at tt, 0.291 V at ss_cold, as far as the cascode gate line's feed keeps the 0.2 V
+       rule of R1 at 0.9 vdd and ss_cold (new rows cas_feed_headroom, cas_feed_headroom_lp).
+       The p1db bench prints node c's and M1's lowest voltage at -14 dBm and the gain's change
+       there, and runs -40 and -14 dBm only in low gain.
+     - ``signoff run signoff/cuyvel.toml``, extracted, low gain (rows m1_headroom_att,
+       p1db_change_att, icp1db_att): M1's lowest V_DS 0.118 V (ss_cold) to 0.269 V (ff_hot), the
+       gain at -14 dBm -0.25 dB (ss_cold) to +0.02 dB from its -40 dBm value, ICP1dB above
+       -14 dBm at every corner (a lower bound, signoff/pending p1db-upper-levels). High gain
+       gained too: no corner now falls 1 dB by -14 dBm (icp1db was -14.4 dBm at tt and -16.8 dBm
+       at ss_cold), M1's lowest V_DS there 0.112 V at ss_cold. The feed's V_DS at 0.9 vdd and
+       ss_cold 0.254 V (0.286 V with lp high). Not a row: node c is highest at the hot corners,
+       where I_b Rc is largest, and at 0.9 vdd and ss_hot xmpcas has 0.165 V across it (scratch
+       operating point, extracted); ``make supply-split`` shows its current following the supply
+       there (S of the cascode line 0.30) while M1's S stays 0.074 (design note on the
+       supply-sensitivity split).
+   * - R22
+     - No series switch from vcas passes vcas (about 1.1 V) at 1.62 V and ss_cold; and copies
+       of the gate line for each switched group set the split by the difference of two lines.
+       With a whole copy of xmpcas, xm2c and Rc per line the step's sigma on the 20 tt samples
+       was 0.25 dB (vv less vcas from -18 to +12 mV, mostly I_b Rc's mismatch), the supply
+       current 2.607 mA against the 2.60 mA row; with vcas's 1.8 pF beside the lines' 1.35 pF
+       the step read 11.55 dB (design notes on the step's spread and on the gate capacitance).
+     - step spread and idd_tt fail; the step sits at its 11.5 dB edge
+     - Each of vcas, vh and vv is fed at I_b / 2 from half a mirror unit through a
+       pfet_01v8_lvt switch (always on for vcas), into a diode of 8 of M2's fingers; the three
+       diodes share one Rc, which carries I_b in either state, so a feed's mismatch reaches its
+       line only through the diode's 1/g_m. The lines' MIMs are in proportion to their groups'
+       fingers (15 x 15 um on vcas, 26 x 26 um on vh and vv). The line that is off is cut at
+       its feed and clamped to vss; with en low every line is clamped to vss.
+     - ``signoff run signoff/cuyvel.toml``, extracted: step 11.90 to 11.92 dB at the five
+       corners (row step), 11.91 dB with lp high at tt (step_lp), sigma 0.070 dB over the 20 tt
+       samples (step_spread); idd_tt 2.567 mA; steer_off (the off line's gate) at most
+       1.16 mV (ff_hot). The planted slip att_wrong_phase reads 1194 to 1379 mV.
+   * - R23
+     - NF <= 7 dB in low gain ignores the steering pair's partition noise: the load's share
+       rises 16 times and M2a/M2v add x (1 - x) of their channel noise.
+     - a low-gain NF row fails at ss_hot
+     - The row is NF <= 10 dB in low gain at every corner (nf_att). The synthesis has the
+       low-gain state as a third point, with the partition term, the load's rise and the off
+       group's capacitance at c, and ``make budget`` prints it beside ngspice by device.
+     - ``signoff run signoff/cuyvel.toml``, extracted: NF in low gain 5.94 dB (ff_cold) to
+       8.08 dB (ss_hot), 7.12 dB at tt. ``make budget`` at tt: model 6.851 dB against ngspice
+       7.125 dB on the extracted lna_top (6.543 against 6.769 dB on the schematic), within
+       0.5 dB; by device, M2's groups 1.870 of F - 1 (ngspice), Rsh and Ld 1.584, M1 0.214
+       (doc/error_budget.md).
+   * - R24
+     - Charge drawn from vcas at a change reaches M1's gate through the replica (M2r's gate is
+       vcas). With one feed steered between vh and vv on the shared Rc, Rc lost that feed's
+       current while the new line's MIM charged: rcas, vcas and node c fell (node c to 0.089 V
+       at tt, 0.060 V at ss_cold) and g moved 10 mV (design note on make-before-break).
+     - a change of gain disturbs M1's bias
+     - Each switched line has its own feed, switched on at once and cut slowly: its switch
+       and clamp share a control node charged from a mirror copy at I_b / 16 into 0.3 pF, so
+       the line going off keeps its current in Rc while the other charges, and both times
+       scale with I_b. The mode bench changes att both ways with en high and prints the
+       settling of vh, vv, vcas, node c, g and gr to 2 mV, and node c's lowest voltage.
+     - ``signoff run signoff/cuyvel.toml``, extracted: att_settle 0.28 to 0.36 us with lp low
+       (row, 0.5 us); node c's lowest during a change 0.29 V (ss_cold) to 0.41 V (ff_hot), 0.36 V
+       at tt against 0.377 V at rest. With lp high (no row) the settling is 0.49 to 0.65 us, the
+       lines charging at half the current. wake_att at most 1.09 us (ss_cold), idd_pd_att at
+       most 0.19 uA (ff_hot).
 
 Drawn lna_top
 -------------
@@ -459,6 +529,18 @@ with lp high at ss_hot by the plan's estimate; this change leaves 0.03 dB betwee
 bound and 4.5 dB there, so that margin is not in hand. The levers left are node c's drawn wiring
 (above) and the low-power current, 1.35 of at most 1.40 mA at tt.
 
+**Measured since, with the gain step drawn** (R21 to R24). The off group costs less than the plan's
+estimate but more than the margin: ``signoff run --only spec`` on a stand-in extraction read NF at
+ss_hot with lp high 4.259 dB nominal (4.17 dB before) and one of the 20 samples of
+nf_mismatch_ss_hot_lp at 4.520 dB. The low-power RS segment went from 3.95 to 3.7 um (1.380 mA at
+tt against the 1.40 mA row), 0.05 dB back; M2 at 6 : 18 : 18 fingers gave 0.01 dB more and was
+rejected (doc/notes/gain-step-noise-low-power.md). On the drawn and extracted lna_top, ``signoff run
+signoff/cuyvel.toml`` reads 4.221 dB nominal and 4.08 to 4.47 dB over the row's 20 samples, and
+``make yield`` (high gain, 200 samples) a mean of 4.226 dB and a sigma of 0.108 dB: every sample
+inside 4.5 dB (the highest 4.492 dB), the three-sigma bound at 4.551 dB, 0.051 dB beyond
+(signoff/pending, yield-nf-ss-hot-lp). Node c's drawn wiring is 73.7 fF (64.9 fF before), c to s
+still the largest part at 32.8 fF.
+
 Planted faults
 --------------
 
@@ -492,6 +574,12 @@ names at every corner.
        in the layout script, so the setting runs the wrong way round
      - spec:idd_half_lp in signoff/cuyvel.toml (the current ratio near 2; 1.94 at ss_cold in a
        patched copy, ``sim rf at ss_cold --at lp=1``)
+   * - att_wrong_phase
+     - the steering gate lines' control (the pull-ups and pull-downs of sh and sv) gated by the
+       wrong phase of att, in ip/lna_core.sp and in the layout script, so the group that should
+       be off is on in each gain state
+     - spec:steer_off in signoff/cuyvel.toml (the off group's gate at 1194 to 1379 mV over the
+       corners)
 
 small_coupling moves the model with the transistors, so model_gain cannot catch it (R10): the
 model now predicts the faulted gain from the faulted output network, as it should. In a patched

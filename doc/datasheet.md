@@ -44,6 +44,7 @@ diodes, the mixer and its LO belong to the testbench.
 | vss | ground | 0 V | Ls's return, the core's one substrate net, the decoupling |
 | en | input, 1.8 V CMOS | high (at least 0.7 vdd) enables, low (at most 0.3 vdd) powers down; must be driven, there is no pull resistor | one inverter's gates (2/0.15 um PMOS, 1/0.15 um NMOS) inside lna_core |
 | lp | input, 1.8 V CMOS | high (at least 0.7 vdd) selects the low-power setting, low (at most 0.3 vdd) full power; must be driven, there is no pull resistor | one inverter's gates (2/0.15 um PMOS, 1/0.15 um NMOS) inside lna_core, and the gate of Rsh's 60/0.15 um PMOS switch in lna_top |
+| att | input, 1.8 V CMOS | high (at least 0.7 vdd) selects low gain (12 dB less), low (at most 0.3 vdd) high gain; must be driven, there is no pull resistor | one inverter's gates (2/0.15 um PMOS, 1/0.15 um NMOS) and the gates of the two gate lines' control (1/0.15 um each) inside lna_core |
 
 The input match is set with the pad and ESD diodes in place, and the output tank is centred with
 the mixer port as its load. At 2.4 GHz that port is 1108 ohm in parallel with 36 fF at tt, taken
@@ -83,23 +84,23 @@ mismatch rows take 20 fixed-seed samples at tt, and the table gives their lowest
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | >= 16 dB | 18.419 | 19.08 | 18.778 | 17.534 | 17.33 |  | 17.33 (ff_hot) | 1.33 dB |
-| gain_highest (stretch) | <= 60 dB | 18.419 | 19.08 | 18.778 | 17.534 | 17.33 |  | 19.08 (ss_cold) | 40.9 dB |
-| nf | <= 4.5 dB | 2.798 | 2.3727 | 3.3941 | 2.1354 | 3.1277 |  | 3.3941 (ss_hot) | 1.11 dB |
-| s11 | <= -8 dB | -24.813 | -23.731 | -23.342 | -23.986 | -22.307 |  | -22.307 (ff_hot) | 14.3 dB |
-| icp1db | >= -24 dBm | -14.433 | -16.808 | -14.502 | -14 | -14 |  | -16.808 (ss_cold) | 7.19 dB |
-| power | <= 10 mW | 4.6279 |  |  |  |  |  | 4.6279 (tt) | 5.37 mW |
-| model_gain | <= 1 dB | 0.0662 | 0.1194 | 0.1132 | 0.0194 | 0.0193 |  | 0.1194 (ss_cold) | 0.881 dB |
-| nf_stretch (stretch) | <= 3.2 dB | 2.798 |  |  |  |  |  | 2.798 (tt) | 0.402 dB |
-| s11_stretch (stretch) | <= -12 dB | -24.813 | -23.731 | -23.342 | -23.986 | -22.307 |  | -22.307 (ff_hot) | 10.3 dB |
-| function_tt | >= 16 dB | 18.397 |  |  |  |  |  | 18.397 (tt) | 2.4 dB |
-| function | >= 16 dB | 18.397 | 19.088 | 18.757 | 17.506 | 17.297 |  | 17.297 (ff_hot) | 1.3 dB |
+| gain | >= 16 dB | 18.456 | 19.122 | 18.762 | 17.766 | 17.492 |  | 17.492 (ff_hot) | 1.49 dB |
+| gain_highest (stretch) | <= 60 dB | 18.456 | 19.122 | 18.762 | 17.766 | 17.492 |  | 19.122 (ss_cold) | 40.9 dB |
+| nf | <= 4.5 dB | 2.8 | 2.3801 | 3.4146 | 2.1054 | 3.0913 |  | 3.4146 (ss_hot) | 1.09 dB |
+| s11 | <= -8 dB | -24.39 | -24.015 | -22.732 | -23.699 | -22.598 |  | -22.598 (ff_hot) | 14.6 dB |
+| icp1db | >= -24 dBm | -14 | -14 | -14 | -14 | -14 |  | -14 (tt) | 10 dB |
+| power | <= 10 mW | 4.6229 |  |  |  |  |  | 4.6229 (tt) | 5.38 mW |
+| model_gain | <= 1 dB | 0.0792 | 0.1296 | 0.1294 | 0.0299 | 0.032 |  | 0.1296 (ss_cold) | 0.87 dB |
+| nf_stretch (stretch) | <= 3.2 dB | 2.8 |  |  |  |  |  | 2.8 (tt) | 0.4 dB |
+| s11_stretch (stretch) | <= -12 dB | -24.39 | -24.015 | -22.732 | -23.699 | -22.598 |  | -22.598 (ff_hot) | 10.6 dB |
+| function_tt | >= 16 dB | 18.436 |  |  |  |  |  | 18.436 (tt) | 2.44 dB |
+| function | >= 16 dB | 18.436 | 19.134 | 18.743 | 17.739 | 17.46 |  | 17.46 (ff_hot) | 1.46 dB |
 | stability | >= 1 | 1.0006 | 1.0007 | 1.0007 | 1.0004 | 1.0004 |  | 1.0004 (ff_cold) | 0.00044 |
-| startup | <= 10 us | 0.92471 | 1.391 | 1.318 | 0.71743 | 0.73948 |  | 1.391 (ss_cold) | 8.61 us |
-| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.948 / 18.624 (20) | 17.948 (tt sample 9) | 1.95 dB |
-| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.7561 / 2.8877 (20) | 2.8877 (tt sample 9) | 1.61 dB |
-| s11_mismatch | <= -8 dB |  |  |  |  |  | -25.184 / -24.111 (20) | -24.111 (tt sample 4) | 16.1 dB |
-| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.7501 (gain_highest - gain) | 1.25 dB |
+| startup | <= 10 us | 0.96134 | 1.4281 | 1.3019 | 0.74677 | 0.75684 |  | 1.4281 (ss_cold) | 8.57 us |
+| gain_mismatch | >= 16 dB |  |  |  |  |  | 17.983 / 18.795 (20) | 17.983 (tt sample 13) | 1.98 dB |
+| nf_mismatch | <= 4.5 dB |  |  |  |  |  | 2.7381 / 2.9069 (20) | 2.9069 (tt sample 13) | 1.59 dB |
+| s11_mismatch | <= -8 dB |  |  |  |  |  | -24.591 / -23.346 (20) | -23.346 (tt sample 11) | 15.3 dB |
+| gain_spread_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.6294 (gain_highest - gain) | 1.37 dB |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- results: end -->
@@ -121,8 +122,8 @@ No corner compresses by 1 dB at the top level of -14 dBm, so icp1db is printed a
 lower bound. Levels above -14 dBm cannot be run yet, because ngspice 45 stops with 'timestep too
 small' once the pw2nd ESD diode passes 0.1 V forward (signoff/pending, item p1db-upper-levels).
 The lowest mu lies at the ends of the 0.1 to 20 GHz range, where the DC-blocked RF port is nearly
-reactive and mu tends to 1/|S22|. Over 0.5 to 6 GHz the lowest mu is 1.017 to 1.027, and at
-2.4 GHz it is 2.2 to 3.8 (stability bench, same run).
+reactive and mu tends to 1/|S22|. Over 0.5 to 6 GHz the lowest mu is 1.016 to 1.027, and at
+2.4 GHz it is 1.6 to 3.9, over the corners, settings and gains (stability bench, same run).
 
 ## Curves
 
@@ -182,12 +183,13 @@ en low turns the amplifier off without a switch in its signal or bias path. An i
 en_b, and a second one a clean copy of en for the PMOS clamp. In power-down:
 
 - bias_p is clamped to vdd, which turns off every PMOS of the mirror and the replica's feed;
-- bias_n, vcas and gr are clamped to vss, so M1's gate falls through RB and M2 is cut off;
+- bias_n, vcas, gr and the steering gate lines vh and vv are clamped to vss, so M1's gate falls
+  through RB and every group of M2 is cut off;
 - the start-up's pull-up is off (its gate is on en_b) and kick is held at vss, so the injector
   stays off and draws nothing from the clamps.
 
 When en rises, the clamps let go and the start-up branch releases the bias loop from the same
-zero-current state that the start-up row covers. Nothing sits in series with the feed, so the
+zero-current state that the start-up row covers. Nothing sits in series with the replica's feed, so the
 headroom and supply sensitivity with en high are those of the design without the power-down.
 
 The mode bench (bench/mode.sp, reduced by bench/lib/mode.tcl) drives en through 1 kohm with a 1 ns
@@ -202,16 +204,19 @@ settling after a change of lp, from the same run as the results table:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| idd_tt | >= 2.4 and <= 2.6 mA | 2.5697 |  |  |  |  |  | 2.5697 (tt) | 0.0303 mA |
-| idd_pd | <= 1 uA | 0.0011495 | 0.00065499 | 0.0021567 | 0.00070417 | 0.096868 |  | 0.096868 (ff_hot) | 0.903 uA |
-| wake | <= 2 us | 0.91103 | 1.4169 | 1.126 | 0.75541 | 0.6729 |  | 1.4169 (ss_cold) | 0.583 us |
-| pd_float | <= 50 mV | 0.0006187 | 0.00060819 | 0.00080616 | 0.00035241 | 0.0012363 |  | 0.0012363 (ff_hot) | 50 mV |
-| lp_settle | <= 2 us | 0.33612 | 0.40325 | 0.42847 | 0.24587 | 0.26401 |  | 0.42847 (ss_hot) | 1.57 us |
-| nf_mismatch_ss_hot | <= 4.5 dB |  |  |  |  |  | 3.3422 / 3.4997 (20) | 3.4997 (ss_hot sample 9) | 1 dB |
-| gain_mismatch_ff_hot | >= 16 dB |  |  |  |  |  | 16.97 / 17.492 (20) | 16.97 (ff_hot sample 9) | 0.97 dB |
-| s11_mismatch_ff_hot | <= -8 dB |  |  |  |  |  | -22.619 / -21.831 (20) | -21.831 (ff_hot sample 11) | 13.8 dB |
-| supply_sensitivity | <= 0.1 | 0.064893 | 0.080221 | 0.076254 | 0.083596 | 0.069858 |  | 0.083596 (ff_cold) | 0.0164 |
-| feed_headroom | >= 0.2 V |  | 0.20728 |  |  |  |  | 0.20728 (ss_cold) | 0.00728 V |
+| idd_tt | >= 2.4 and <= 2.6 mA | 2.5669 |  |  |  |  |  | 2.5669 (tt) | 0.0331 mA |
+| idd_pd | <= 1 uA | 0.0013191 | 0.00080387 | 0.0023764 | 0.0008468 | 0.097039 |  | 0.097039 (ff_hot) | 0.903 uA |
+| wake | <= 2 us | 0.7868 | 1.0914 | 1.0482 | 0.65134 | 0.64473 |  | 1.0914 (ss_cold) | 0.909 us |
+| pd_float | <= 50 mV | 0.0006136 | 0.00060914 | 0.00092999 | 0.00035074 | 0.0019831 |  | 0.0019831 (ff_hot) | 50 mV |
+| lp_settle | <= 2 us | 0.31154 | 0.37968 | 0.40781 | 0.21316 | 0.2396 |  | 0.40781 (ss_hot) | 1.59 us |
+| nf_mismatch_ss_hot | <= 4.5 dB |  |  |  |  |  | 3.3363 / 3.5413 (20) | 3.5413 (ss_hot sample 13) | 0.959 dB |
+| gain_mismatch_ff_hot | >= 16 dB |  |  |  |  |  | 17.118 / 17.768 (20) | 17.118 (ff_hot sample 13) | 1.12 dB |
+| s11_mismatch_ff_hot | <= -8 dB |  |  |  |  |  | -22.848 / -22.084 (20) | -22.084 (ff_hot sample 13) | 14.1 dB |
+| supply_sensitivity | <= 0.1 | 0.061862 | 0.075795 | 0.073868 | 0.076158 | 0.067635 |  | 0.076158 (ff_cold) | 0.0238 |
+| feed_headroom | >= 0.2 V |  | 0.2073 |  |  |  |  | 0.2073 (ss_cold) | 0.0073 V |
+| att_settle | <= 0.5 us | 0.32116 | 0.31228 | 0.35605 | 0.28212 | 0.27982 |  | 0.35605 (ss_hot) | 0.144 us |
+| steer_off | <= 10 mV | 0.0066539 | 5.564e-06 | 0.023105 | 0.00053666 | 1.1591 |  | 1.1591 (ff_hot) | 8.84 mV |
+| cas_feed_headroom | >= 0.2 V |  | 0.25352 |  |  |  |  | 0.25352 (ss_cold) | 0.0535 V |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- project: end -->
@@ -235,18 +240,18 @@ the current settles within 2% 0.91 us after the edge.
 With lp high the amplifier runs at about half its current and still meets the specification's
 levels. Three parts of it change with the setting:
 
-- the constant-gm reference's RS gets a second segment in series (0.7 RS), shorted by a 20/0.15 um
+- the constant-gm reference's RS gets a second segment in series (0.63 RS), shorted by a 20/0.15 um
   NMOS while lp is low, so the unit current I_b, and M1's current through the unchanged 1/16
-  replica, fall to about 0.52 of full power;
-- the cascode-gate line's Rc gets a second segment in the same way, so node c stays near its
-  full-power voltage at half I_b;
+  replica, fall to about 0.54 of full power;
+- the cascode gate lines' shared Rc gets a second segment in the same way, so node c stays near
+  its full-power voltage at half I_b;
 - the load Rsh is two parallel segments, 340 ohm and 255 ohm, the second opened from vdd by a
   60/0.15 um PMOS whose gate is lp itself, so the load rises from 160 to 340 ohm (`make budget`,
   the segments' resistance at tt) and Re Z at d by 3.0 to 3.6 dB (load_rise_lp below), which makes
   up most of the transconductance lost.
 
 The coils, the match and the output network are shared, so the worst S11 over the band moves
-from -22 to -25 dB to -17 to -20 dB (`signoff run signoff/cuyvel.toml`, extracted). A change of lp with en high settles like a small wake-up (lp_settle in the table above).
+from -22.6 to -24.4 dB to -17.9 to -20.7 dB (`signoff run signoff/cuyvel.toml`, extracted). A change of lp with en high settles like a small wake-up (lp_settle in the table above).
 The rows below are the project's own (signoff/cuyvel.toml), on the same benches with
 `at = {lp = 1}`; the bias window of this setting is 0.6 to 2.5 mA, and the rf bench also prints the
 current and the real part of the load at d against the full-power setting's at the same corner.
@@ -256,33 +261,117 @@ current and the real part of the load at d against the full-power setting's at t
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| idd_lp_tt | >= 1.1 and <= 1.4 mA | 1.3478 |  |  |  |  |  | 1.3478 (tt) | 0.0522 mA |
-| idd_half_lp | >= 0.4 and <= 0.6 | 0.52448 | 0.53092 | 0.53675 | 0.51556 | 0.52241 |  | 0.53675 (ss_hot) | 0.0632 |
-| gain_lp | >= 16 dB | 18.576 | 19.029 | 18.446 | 17.721 | 17.481 |  | 17.481 (ff_hot) | 1.48 dB |
-| gain_lp_highest (stretch) | <= 60 dB | 18.576 | 19.029 | 18.446 | 17.721 | 17.481 |  | 19.029 (ss_cold) | 41 dB |
-| nf_lp | <= 4.5 dB | 3.3976 | 2.9351 | 4.1732 | 2.5251 | 3.6981 |  | 4.1732 (ss_hot) | 0.327 dB |
-| s11_lp | <= -8 dB | -19.289 | -20.635 | -18.239 | -18.689 | -17.069 |  | -17.069 (ff_hot) | 9.07 dB |
-| load_rise_lp | >= 2 dB | 3.5819 | 3.3274 | 3.0148 | 3.1223 | 3.0929 |  | 3.0148 (ss_hot) | 1.01 dB |
+| idd_lp_tt | >= 1.1 and <= 1.4 mA | 1.3799 |  |  |  |  |  | 1.3799 (tt) | 0.0201 mA |
+| idd_half_lp | >= 0.4 and <= 0.6 | 0.53758 | 0.54415 | 0.55017 | 0.5279 | 0.53521 |  | 0.55017 (ss_hot) | 0.0498 |
+| gain_lp | >= 16 dB | 18.625 | 19.003 | 18.379 | 18.037 | 17.736 |  | 17.736 (ff_hot) | 1.74 dB |
+| gain_lp_highest (stretch) | <= 60 dB | 18.625 | 19.003 | 18.379 | 18.037 | 17.736 |  | 19.003 (ss_cold) | 41 dB |
+| nf_lp | <= 4.5 dB | 3.4108 | 2.9638 | 4.2212 | 2.4874 | 3.6536 |  | 4.2212 (ss_hot) | 0.279 dB |
+| s11_lp | <= -8 dB | -19.727 | -20.725 | -18.396 | -19.817 | -17.913 |  | -17.913 (ff_hot) | 9.91 dB |
+| load_rise_lp | >= 2 dB | 3.5953 | 3.2706 | 2.9621 | 3.171 | 3.1404 |  | 2.9621 (ss_hot) | 0.962 dB |
 | stability_lp | >= 1 | 1.0006 | 1.0008 | 1.0008 | 1.0005 | 1.0005 |  | 1.0005 (ff_cold) | 0.00049 |
 | icp1db_lp | >= -24 dBm | -14 | -14 | -14 | -14 | -14 |  | -14 (tt) | 10 dB |
-| function_lp | >= 16 dB | 18.553 | 19.05 | 18.44 | 17.692 | 17.437 |  | 17.437 (ff_hot) | 1.44 dB |
-| model_gain_lp | <= 1 dB | 0.0707 | 0.1485 | 0.1328 | 0.0165 | 0.0076 |  | 0.1485 (ss_cold) | 0.852 dB |
-| startup_lp | <= 10 us | 1.096 | 1.6023 | 1.4224 | 0.84343 | 0.82901 |  | 1.6023 (ss_cold) | 8.4 us |
-| wake_lp | <= 2 us | 1.091 | 1.6771 | 1.3965 | 0.87867 | 0.8084 |  | 1.6771 (ss_cold) | 0.323 us |
-| idd_pd_lp | <= 1 uA | 0.001572 | 0.00065522 | 0.0030634 | 0.00081493 | 0.19214 |  | 0.19214 (ff_hot) | 0.808 uA |
-| pd_float_lp | <= 50 mV | 0.00062025 | 0.00060972 | 0.00080565 | 0.00035229 | 0.0012359 |  | 0.0012359 (ff_hot) | 50 mV |
-| nf_mismatch_ss_hot_lp | <= 4.5 dB |  |  |  |  |  | 4.0432 / 4.3664 (20) | 4.3664 (ss_hot sample 9) | 0.134 dB |
-| gain_mismatch_ff_hot_lp | >= 16 dB |  |  |  |  |  | 16.974 / 17.761 (20) | 16.974 (ff_hot sample 9) | 0.974 dB |
-| s11_mismatch_ff_hot_lp | <= -8 dB |  |  |  |  |  | -17.481 / -16.561 (20) | -16.561 (ff_hot sample 9) | 8.56 dB |
-| supply_sensitivity_lp | <= 0.1 | 0.037555 | 0.03796 | 0.028808 | 0.066218 | 0.04899 |  | 0.066218 (ff_cold) | 0.0338 |
-| feed_headroom_lp | >= 0.2 V |  | 0.23485 |  |  |  |  | 0.23485 (ss_cold) | 0.0348 V |
-| gain_spread_lp_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.5475 (gain_lp_highest - gain_lp) | 1.45 dB |
+| function_lp | >= 16 dB | 18.602 | 19.026 | 18.374 | 18.008 | 17.692 |  | 17.692 (ff_hot) | 1.69 dB |
+| model_gain_lp | <= 1 dB | 0.0864 | 0.1615 | 0.1478 | 0.0293 | 0.0213 |  | 0.1615 (ss_cold) | 0.839 dB |
+| startup_lp | <= 10 us | 1.0991 | 1.5952 | 1.4463 | 0.86565 | 0.84944 |  | 1.5952 (ss_cold) | 8.4 us |
+| wake_lp | <= 2 us | 1.0369 | 1.5803 | 1.3038 | 0.85323 | 0.79906 |  | 1.5803 (ss_cold) | 0.42 us |
+| idd_pd_lp | <= 1 uA | 0.0017416 | 0.00080413 | 0.003283 | 0.00095755 | 0.19231 |  | 0.19231 (ff_hot) | 0.808 uA |
+| pd_float_lp | <= 50 mV | 0.00061737 | 0.00060981 | 0.00092937 | 0.00035157 | 0.0019838 |  | 0.0019838 (ff_hot) | 50 mV |
+| nf_mismatch_ss_hot_lp | <= 4.5 dB |  |  |  |  |  | 4.0799 / 4.4744 (20) | 4.4744 (ss_hot sample 13) | 0.0256 dB |
+| gain_mismatch_ff_hot_lp | >= 16 dB |  |  |  |  |  | 17.106 / 18.124 (20) | 17.106 (ff_hot sample 13) | 1.11 dB |
+| s11_mismatch_ff_hot_lp | <= -8 dB |  |  |  |  |  | -18.426 / -17.121 (20) | -17.121 (ff_hot sample 13) | 9.12 dB |
+| supply_sensitivity_lp | <= 0.1 | 0.034982 | 0.035328 | 0.027683 | 0.057716 | 0.04531 |  | 0.057716 (ff_cold) | 0.0423 |
+| feed_headroom_lp | >= 0.2 V |  | 0.23387 |  |  |  |  | 0.23387 (ss_cold) | 0.0339 V |
+| cas_feed_headroom_lp | >= 0.2 V |  | 0.28587 |  |  |  |  | 0.28587 (ss_cold) | 0.0859 V |
+| gain_spread_lp_db (goal) | <= 3 dB |  |  |  |  |  |  | 1.2665 (gain_lp_highest - gain_lp) | 1.73 dB |
 
 Every value was simulated on the extracted layout (values.csv: netlist configured).
 <!-- lowpower: end -->
 
 No level up to -14 dBm compresses the low-power setting by 1 dB at any corner, so icp1db_lp is
 printed as -14 dBm, a lower bound, for the reason given under Results.
+
+## Gain step
+
+With att high the gain falls by 12 dB at the same bias, match and current, for strong signals.
+M2, the cascode, is three groups of 4.5/0.25 um fingers with their sources on node c: M2a (8
+fingers, gate vcas, drain d) is always on; M2h (24 fingers, drain d) is on while att is low; M2v
+(24 fingers, drain vdd) is on while att is high. The groups that are on always total 32 fingers,
+so M1's current, Zin and node c stay as they are, and with att high a quarter of M1's signal
+current reaches the tank: the step is the finger ratio, 20 log10(32/8) = 12.04 dB, and reads 11.90
+to 11.92 dB over the corners on the extracted lna_top (the drain-load term and node c's
+capacitance take the rest). One 24-finger group is off in either state, so node c carries the
+same capacitance in both (1042 fF at 2.4 GHz with att low, 1088 fF with att high, at tt, the rf
+bench's Im(Y)/w at node c).
+
+Each switched group's gate line (vh, vv) is fed from half a mirror unit through a low-V_T PMOS
+switch into a diode of 8 of M2's fingers, with its own MIM (26 x 26 um, and 15 x 15 um on vcas, in
+proportion to the groups' fingers). The three lines' diodes share one Rc, which carries I_b in
+either state, so the feeds' mismatch stays out of the split (sigma of the step 0.070 dB over the
+20 tt samples). The line that is off is cut at its feed and clamped to vss (steer_off, at most
+1.2 mV); with en low every line sits at vss, whatever att is. A line is switched on at once and
+cut slowly (a control node charged from a mirror copy at I_b / 16 into 0.3 pF), so that Rc's
+current holds while the other line charges: after att changes with en high, vh, vv, vcas, node c,
+g and gr settle within 2 mV in 0.28 to 0.36 us with lp low (att_settle), and node c stays above
+0.29 V during the change (0.377 V at rest at tt). With lp high, which the rows leave out, the same
+settling takes 0.49 to 0.65 us, since the lines charge at half the current.
+
+Node c was raised for the gain step (Rc 13.7 um, from 0.253 to 0.377 V at rest at tt), so that M1
+keeps at least 0.1 V across it at its current peak at -14 dBm in low gain at every corner
+(m1_headroom_att, lowest 0.118 V at ss_cold), as far as the cascode gate line's feed keeps 0.2 V at
+0.9 vdd and ss_cold (cas_feed_headroom, 0.254 V). In low gain the p1db bench runs -40 and -14 dBm
+only: the gain at -14 dBm lies within 0.25 dB of its -40 dBm value at every corner, so ICP1dB is
+above -14 dBm, printed as a lower bound (signoff/pending, p1db-upper-levels). The noise figure in
+low gain is 5.9 to 8.1 dB against the project's 10 dB: the load's share of F - 1 rises 16 times
+and M2a and M2v add partition noise (doc/error_budget.md, low-gain point, model within 0.3 dB of
+ngspice). att's switching point is that of an inverter like en's and lp's (2/0.15 um PMOS,
+1/0.15 um NMOS).
+
+The rows below are the project's own (signoff/cuyvel.toml), on the same benches with
+`at = {att = 1}`, from the same `signoff run signoff/cuyvel.toml` as the results table (`make
+datasheet`), then the model's parameters in low gain, fitted from the core alone with att high.
+
+<!-- lowgain: begin -->
+<!-- generated by doc/datasheet/table.tcl from signoff run signoff/cuyvel.toml (SIGNOFF PASS); do not edit -->
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | mismatch samples (min / max) | worst | margin |
+|---|---|---|---|---|---|---|---|---|---|
+| step | >= 11.5 and <= 12.5 dB | 11.915 | 11.907 | 11.898 | 11.909 | 11.914 |  | 11.898 (ss_hot) | 0.398 dB |
+| step_lp (lp high) | >= 11.5 and <= 12.5 dB | 11.914 |  |  |  |  |  | 11.914 (tt) | 0.414 dB |
+| step_spread | <= 0.15 dB | 0.070263 |  |  |  |  | sigma of 20 samples | 0.070263 (tt, sigma of 20 samples) | 0.0797 dB |
+| nf_att | <= 10 dB | 7.1249 | 6.3974 | 8.0799 | 5.9392 | 7.7507 |  | 8.0799 (ss_hot) | 1.92 dB |
+| s11_att | <= -8 dB | -21.903 | -22.751 | -20.775 | -21.261 | -20.476 |  | -20.476 (ff_hot) | 12.5 dB |
+| stability_att | >= 1 | 1.0007 | 1.0009 | 1.0009 | 1.0005 | 1.0005 |  | 1.0005 (ff_cold) | 0.00054 |
+| p1db_change_att | >= -1 and <= 1 dB | -0.05537 | -0.24986 | -0.10337 | 0.01853 | -0.17227 |  | -0.24986 (ss_cold) | 0.75 dB |
+| icp1db_att | >= -14 dBm | -14 | -14 | -14 | -14 | -14 |  | -14 (tt) | 0 dB |
+| m1_headroom_att | >= 0.1 V | 0.18148 | 0.11806 | 0.19356 | 0.15729 | 0.26858 |  | 0.11806 (ss_cold) | 0.0181 V |
+| wake_att | <= 2 us | 0.8002 | 1.0913 | 1.0516 | 0.63595 | 0.64104 |  | 1.0913 (ss_cold) | 0.909 us |
+| idd_pd_att | <= 1 uA | 0.0017383 | 0.00080146 | 0.0032794 | 0.00095491 | 0.19231 |  | 0.19231 (ff_hot) | 0.808 uA |
+| pd_float_att | <= 50 mV | 0.00061359 | 0.00060985 | 0.00092891 | 0.00035071 | 0.001983 |  | 0.001983 (ff_hot) | 50 mV |
+| model_gain_att | <= 1 dB | 0.1109 | 0.11467 | 0.10941 | 0.10676 | 0.10447 |  | 0.11467 (ss_cold) | 0.885 dB |
+
+Every value was simulated on the extracted layout (values.csv: netlist configured).
+
+Each row runs with att high (low gain); rows marked (lp high) run with lp high too, the rest with lp low.
+
+<!-- generated by doc/datasheet/table.tcl from build/signoff/cuyvel/spec/model, signoff run signoff/cuyvel.toml (SIGNOFF PASS); do not edit -->
+
+With att high (low gain, lp low):
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| rin | 49.506 | 48.53 | 49.45 | 50.084 | 49.203 |
+| lin | 1.0567e-8 | 1.0558e-8 | 1.0523e-8 | 1.0547e-8 | 1.0569e-8 |
+| cin | 4.2854e-13 | 4.3187e-13 | 4.3065e-13 | 4.2435e-13 | 4.222e-13 |
+| g1 | 0.0066206 | 0.006122 | 0.0060316 | 0.0074086 | 0.0068862 |
+| g3 | 0.051843 | 0.099575 | 0.04794 | 0.051182 | 0.016889 |
+| rd | 117.44 | 127.72 | 131.91 | 102.45 | 106.49 |
+| ld | 3.0641e-9 | 3.0639e-9 | 3.0637e-9 | 3.0644e-9 | 3.0642e-9 |
+| cd | 1.2655e-12 | 1.4096e-12 | 1.4102e-12 | 1.1289e-12 | 1.1294e-12 |
+| cc | 2.0504e-12 | 2.2949e-12 | 2.2949e-12 | 1.8195e-12 | 1.8195e-12 |
+| co | 2.2808e-14 | 2.2816e-14 | 2.2818e-14 | 2.2795e-14 | 2.2802e-14 |
+| en | 1.4703e-9 | 1.3165e-9 | 1.672e-9 | 1.2396e-9 | 1.6029e-9 |
+| in | 2.1178e-11 | 1.9244e-11 | 2.4265e-11 | 1.7604e-11 | 2.3137e-11 |
+<!-- lowgain: end -->
 
 ## Mismatch
 
@@ -296,9 +385,9 @@ the results table.
 
 | row | samples | lowest | mean | highest | standard deviation | limit |
 |---|---|---|---|---|---|---|
-| gain_mismatch | 20 | 17.948 | 18.335 | 18.624 | 0.196 dB | >= 16 dB |
-| nf_mismatch | 20 | 2.7561 | 2.8128 | 2.8877 | 0.0381 dB | <= 4.5 dB |
-| s11_mismatch | 20 | -25.184 | -24.639 | -24.111 | 0.308 dB | <= -8 dB |
+| gain_mismatch | 20 | 17.983 | 18.486 | 18.795 | 0.229 dB | >= 16 dB |
+| nf_mismatch | 20 | 2.7381 | 2.795 | 2.9069 | 0.0445 dB | <= 4.5 dB |
+| s11_mismatch | 20 | -24.591 | -24.086 | -23.346 | 0.411 dB | <= -8 dB |
 <!-- mismatch: end -->
 
 ## Yield under mismatch at the worst corners
@@ -311,47 +400,56 @@ lp low and 1 for lp high, on the extracted lna_top). bench/lib/yield.tcl reduces
 gain_mismatch, nf_mismatch or s11_mismatch and the numbers of the samples outside that limit, and
 prints the other figures at those corners as information. `make datasheet-yield` copies its table
 (build/yield/table.md) between the markers below. The table is from `make yield` on the
-extracted lna_top of this release (1/16 replica), 200 samples at each corner and setting. The
-tightest bound is the noise figure at ss_hot with lp high: mean 4.17 dB, sigma 0.099 dB, three
-sigma above the mean 4.47 dB against 4.5 dB, and the highest of the 200 samples 4.47 dB. Before
-the 1/16 replica the same run gave a sigma of 0.15 dB there and 12 of 200 samples over 4.5 dB.
+extracted lna_top with the gain step (high gain: `--at att=0`), 200 samples at each corner and
+setting. The tightest figure is the noise figure at ss_hot with lp high: mean 4.226 dB, sigma
+0.108 dB, every sample inside 4.5 dB (the highest 4.492 dB), but three sigma above the mean lies
+at 4.551 dB, 0.051 dB beyond the limit. Before the gain step the same run gave a mean of 4.171 dB
+and a sigma of 0.099 dB (three sigma at 4.468 dB): the group of M2 that is off stays on node c and
+cost about 0.09 dB there, of which a shorter low-power RS segment took back 0.05 dB
+(doc/notes/gain-step-noise-low-power.md; signoff/pending, yield-nf-ss-hot-lp).
 
 <!-- yield: begin -->
 <!-- generated by tclsh bench/lib/yield.tcl signoff/cuyvel.limits.toml 200 build/yield/table.md ss_hot:0:build/yield/ss_hot_lp0 ss_hot:1:build/yield/ss_hot_lp1 ff_hot:0:build/yield/ff_hot_lp0 ff_hot:1:build/yield/ff_hot_lp1 from run folders build/yield/ss_hot_lp0 (ss_hot, lp 0), build/yield/ss_hot_lp1 (ss_hot, lp 1), build/yield/ff_hot_lp0 (ff_hot, lp 0), build/yield/ff_hot_lp1 (ff_hot, lp 1), 200 samples each; figures from the extracted lna_top; do not edit -->
 
 | corner | lp | figure | judged | samples | mean | sigma | least | greatest | 3-sigma bound | limit | bound inside | samples outside the limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | gain | information | 200 | 18.781 | 0.2168 | 18.174 | 19.356 | 18.131 (mean - 3 sigma) | >= 16 dB | yes | none |
-| ss_hot | 0 | NF | worst corner | 200 | 3.394 | 0.0508 | 3.263 | 3.538 | 3.546 (mean + 3 sigma) | <= 4.5 dB | yes | none |
-| ss_hot | 0 | S11 | information | 200 | -23.350 | 0.2762 | -24.006 | -22.546 | -22.521 (mean + 3 sigma) | <= -8 dB | yes | none |
-| ss_hot | 1 | gain | information | 200 | 18.460 | 0.3283 | 17.499 | 19.398 | 17.475 (mean - 3 sigma) | >= 16 dB | yes | none |
-| ss_hot | 1 | NF | worst corner | 200 | 4.171 | 0.0992 | 3.906 | 4.473 | 4.468 (mean + 3 sigma) | <= 4.5 dB | yes | none |
-| ss_hot | 1 | S11 | information | 200 | -18.282 | 0.4630 | -19.672 | -17.031 | -16.893 (mean + 3 sigma) | <= -8 dB | yes | none |
-| ff_hot | 0 | gain | worst corner | 200 | 17.331 | 0.1678 | 16.874 | 17.751 | 16.828 (mean - 3 sigma) | >= 16 dB | yes | none |
-| ff_hot | 0 | NF | information | 200 | 3.128 | 0.0348 | 3.044 | 3.223 | 3.232 (mean + 3 sigma) | <= 4.5 dB | yes | none |
-| ff_hot | 0 | S11 | worst corner | 200 | -22.324 | 0.2717 | -22.924 | -21.547 | -21.509 (mean + 3 sigma) | <= -8 dB | yes | none |
-| ff_hot | 1 | gain | worst corner | 200 | 17.489 | 0.2505 | 16.757 | 18.181 | 16.737 (mean - 3 sigma) | >= 16 dB | yes | none |
-| ff_hot | 1 | NF | information | 200 | 3.697 | 0.0647 | 3.529 | 3.892 | 3.892 (mean + 3 sigma) | <= 4.5 dB | yes | none |
-| ff_hot | 1 | S11 | worst corner | 200 | -17.094 | 0.2989 | -17.969 | -16.285 | -16.197 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ss_hot | 0 | gain | information | 200 | 18.758 | 0.2323 | 18.197 | 19.229 | 18.061 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ss_hot | 0 | NF | worst corner | 200 | 3.417 | 0.0555 | 3.301 | 3.553 | 3.583 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ss_hot | 0 | S11 | information | 200 | -22.695 | 0.1210 | -22.876 | -22.235 | -22.332 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ss_hot | 1 | gain | information | 200 | 18.373 | 0.3497 | 17.545 | 19.112 | 17.324 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ss_hot | 1 | NF | worst corner | 200 | 4.226 | 0.1084 | 4.008 | 4.492 | 4.551 (mean + 3 sigma) | <= 4.5 dB | no | none |
+| ss_hot | 1 | S11 | information | 200 | -18.403 | 0.4978 | -19.467 | -17.241 | -16.909 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ff_hot | 0 | gain | worst corner | 200 | 17.489 | 0.1799 | 17.030 | 17.868 | 16.949 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ff_hot | 0 | NF | information | 200 | 3.093 | 0.0373 | 3.011 | 3.194 | 3.205 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ff_hot | 0 | S11 | worst corner | 200 | -22.575 | 0.1960 | -22.896 | -22.038 | -21.987 (mean + 3 sigma) | <= -8 dB | yes | none |
+| ff_hot | 1 | gain | worst corner | 200 | 17.731 | 0.2743 | 17.101 | 18.307 | 16.908 (mean - 3 sigma) | >= 16 dB | yes | none |
+| ff_hot | 1 | NF | information | 200 | 3.657 | 0.0711 | 3.503 | 3.834 | 3.870 (mean + 3 sigma) | <= 4.5 dB | yes | none |
+| ff_hot | 1 | S11 | worst corner | 200 | -17.918 | 0.3622 | -18.759 | -17.121 | -16.831 (mean + 3 sigma) | <= -8 dB | yes | none |
 
 Each run folder holds 200 mismatch samples of the rf bench on the extracted lna_top (values.csv: netlist configured): build/yield/ss_hot_lp0 (ss_hot, lp 0), build/yield/ss_hot_lp1 (ss_hot, lp 1), build/yield/ff_hot_lp0 (ff_hot, lp 0), build/yield/ff_hot_lp1 (ff_hot, lp 1). Sigma is the sample standard deviation (divided by n - 1). The worst-corner judgment is NF at ss_hot and gain and S11 at ff_hot, in both settings; the other rows are information. The limits are those of the rows gain_mismatch, nf_mismatch and s11_mismatch.
 
-At the worst corners every 3-sigma bound lies inside its limit and no sample lies outside it.
+Misses at the worst corners:
+
+- NF at ss_hot, lp 1: 3-sigma bound 4.551 dB outside <= 4.5 dB
 <!-- yield: end -->
 
 ## Layout
 
 ![lna_top as drawn](plots/lna_top_layout.png)
 
-lna_top, the amplifier but its coils, measures 256.24 x 99.00 um (25,368 um2, `signoff run
+lna_top, the amplifier but its coils, measures 259.24 x 99.00 um (25,665 um2, `signoff run
 signoff/lna_top.toml`). layout/lna_top.tcl places lna_core as a subcell and draws around it Cin
 (four MIM units, west), Ct, Rsh and Cc (over the core's RF half) and the decoupling (six units,
-east); rfin is on the west edge, rfout on the north edge, and s, gate, lg_in and en on the south
-edge, where the coils and the source strap connect. The kit's MIM generator draws at most 30 x
+east); rfin is on the west edge, rfout on the north edge, and s, gate, lg_in, en, lp and att on
+the south edge, where the coils and the source strap connect. The kit's MIM generator draws at most 30 x
 30 um, so the larger capacitors are arrays of units, written unit by unit in ip/lna_top.sp.
 
-The core measures 157.62 x 94.00 um (14,816 um2). Its RF half (M1, M2 and the replica inside their
-arrays) is on the west side and the bias half, with the power-down devices, on the east. It is
+The core measures 160.62 x 94.00 um (15,098 um2). Its RF half (M1, M2 and the replica inside their
+arrays) is on the west side and the bias half, with the power-down devices and the gain step's
+gate lines, on the east. M2's three groups (56 fingers) are interdigitated along M1's array in
+units of v v v h h h a a h h h v v v, mirrored about the replica, so that their centroids
+coincide; the gate lines' MIMs stand in a column beside the RF half
+(doc/notes/layout-gain-step-groups.md). It is
 drawn by layout/lna_core.tcl from the kit's device generators in Magic. The bias half's PMOS
 mirror rows are cross-coupled, so each ratio's centroid sits at the centre. Both cells are clean
 in DRC (KLayout's deck and Magic's full rules) and match their schematics in LVS with netgen. The
@@ -379,18 +477,23 @@ ohm, H, F, S, A/V3, V and A per root Hz.
 The model against the transistors, from the same run (`signoff run signoff/cuyvel.toml`, model
 bench, extracted lna_top, the rf bench's source, pad, ESD diodes and port):
 
-| corner | gain, transistors / model (dB) | NF, transistors / model (dB) | S11, transistors / model (dB) | model's IIP3 (dBm) |
-|---|---|---|---|---|
-| tt | 18.42 / 18.36 | 2.78 / 2.77 | -25.1 / -25.3 | -3.5 |
-| ss_cold | 19.08 / 18.97 | 2.35 / 2.36 | -23.7 / -23.9 | -6.2 |
-| ss_hot | 18.73 / 18.62 | 3.38 / 3.37 | -23.5 / -23.5 | -4.5 |
-| ff_cold | 17.55 / 17.54 | 2.12 / 2.12 | -23.8 / -23.8 | -0.1 |
-| ff_hot | 17.35 / 17.34 | 3.10 / 3.09 | -22.2 / -22.2 | -0.1 |
+| corner | gain, transistors / model (dB) | NF, transistors / model (dB) | S11, transistors / model (dB) | low gain (att high): gain, transistors / model (dB) | low gain: NF, transistors / model (dB) |
+|---|---|---|---|---|---|
+| tt | 18.46 / 18.38 | 2.80 / 2.80 | -24.4 / -24.6 | 6.54 / 6.43 | 7.12 / 7.22 |
+| ss_cold | 19.12 / 18.99 | 2.38 / 2.38 | -24.0 / -24.7 | 7.21 / 7.10 | 6.40 / 6.50 |
+| ss_hot | 18.76 / 18.63 | 3.41 / 3.41 | -22.7 / -22.7 | 6.86 / 6.75 | 8.08 / 8.19 |
+| ff_cold | 17.77 / 17.74 | 2.11 / 2.11 | -23.7 / -23.7 | 5.86 / 5.75 | 5.94 / 6.00 |
+| ff_hot | 17.49 / 17.46 | 3.09 / 3.09 | -22.6 / -22.6 | 5.58 / 5.47 | 7.75 / 7.82 |
 
-The gain, NF and S11 are the model's predictions; the gain lies 0.02 to 0.12 dB below the
-transistors' (row model_gain, at most 1 dB). The model's IIP3 is Volterra's, which lies 1.4 to 3.9 dB
-above the two-tone transients into the port's R and C at tt and ss_cold (doc/iip3.md), so it is
-optimistic by that much. To use the model, compile it (`openvaf model/lna.va`), load it in
+The gain, NF and S11 are the model's predictions; the gain lies 0.03 to 0.13 dB below the
+transistors' with att low and 0.10 to 0.11 dB below with att high (rows model_gain and
+model_gain_att, at most 1 dB). In low gain the model has no pin or parameter of its own: its
+parameters are fitted with att high, from the core alone in low gain (where only M2a's 8 of 32
+fingers deliver M1's current into the tank, so beta and g1 fall to a quarter) and the output
+network in that state. g3 and the model's IIP3 come from a Volterra analysis that still copies M2
+as the one device on vcas, now M2a alone, so they are left out here and not to be used until that
+analysis takes the three groups (signoff/pending, iip3-volterra-m2-groups; doc/iip3.md).
+To use the model, compile it (`openvaf model/lna.va`), load it in
 ngspice with `pre_osdi lna.osdi` in a control block, and instance it as `N1 rfin rfout 0
 lna_model` with a `.model lna_model cuyvel_lna` card that takes the parameters of the corner from
 the table. rfout has no DC path of its own, as lna's behind Cc.
@@ -402,38 +505,41 @@ With lp low (full power):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rin | 48.139 | 47.544 | 48.42 | 47.804 | 47.157 |
-| lin | 1.073e-8 | 1.0608e-8 | 1.0554e-8 | 1.0752e-8 | 1.0764e-8 |
-| cin | 4.2788e-13 | 4.3727e-13 | 4.3519e-13 | 4.2152e-13 | 4.1892e-13 |
-| g1 | 0.025961 | 0.024267 | 0.023994 | 0.028124 | 0.026376 |
-| g3 | -0.077922 | -0.13647 | -0.090212 | -0.037895 | -0.034493 |
-| rd | 115.92 | 126.23 | 130.27 | 100.93 | 104.96 |
-| ld | 3.1008e-9 | 3.0977e-9 | 3.0974e-9 | 3.0998e-9 | 3.0992e-9 |
-| cd | 1.25e-12 | 1.3944e-12 | 1.3955e-12 | 1.1144e-12 | 1.115e-12 |
+| rin | 49.147 | 48.689 | 49.695 | 49.24 | 48.429 |
+| lin | 1.0678e-8 | 1.0528e-8 | 1.0477e-8 | 1.0711e-8 | 1.073e-8 |
+| cin | 4.2961e-13 | 4.3887e-13 | 4.3837e-13 | 4.23e-13 | 4.2089e-13 |
+| g1 | 0.026338 | 0.024741 | 0.024412 | 0.029232 | 0.027183 |
+| g3 | -0.043929 | -0.073748 | -0.04282 | -0.06698 | -0.037347 |
+| rd | 116.04 | 126.36 | 130.33 | 101.14 | 105.11 |
+| ld | 3.1027e-9 | 3.0993e-9 | 3.0999e-9 | 3.103e-9 | 3.1025e-9 |
+| cd | 1.2571e-12 | 1.401e-12 | 1.4018e-12 | 1.1218e-12 | 1.1223e-12 |
 | cc | 2.0507e-12 | 2.2952e-12 | 2.2951e-12 | 1.8199e-12 | 1.8199e-12 |
-| co | 2.2725e-14 | 2.2758e-14 | 2.2767e-14 | 2.2682e-14 | 2.2708e-14 |
-| en | 7.3553e-10 | 6.546e-10 | 8.3032e-10 | 6.2608e-10 | 7.9754e-10 |
-| in | 7.7063e-12 | 7.0694e-12 | 9.0228e-12 | 6.247e-12 | 8.3003e-12 |
+| co | 2.2482e-14 | 2.2513e-14 | 2.2522e-14 | 2.2431e-14 | 2.2459e-14 |
+| en | 7.3765e-10 | 6.5648e-10 | 8.3511e-10 | 6.2416e-10 | 7.9605e-10 |
+| in | 7.6336e-12 | 7.0419e-12 | 9.0123e-12 | 6.0228e-12 | 8.0264e-12 |
 
 With lp high (low power):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rin | 42.639 | 43.353 | 43.985 | 41.413 | 41.095 |
-| lin | 1.0767e-8 | 1.0403e-8 | 1.0329e-8 | 1.0928e-8 | 1.0893e-8 |
-| cin | 4.1654e-13 | 4.3551e-13 | 4.3127e-13 | 4.0853e-13 | 4.0488e-13 |
-| g1 | 0.016097 | 0.015418 | 0.015203 | 0.017522 | 0.016557 |
-| g3 | 0.12559 | 0.24514 | 0.14173 | 0.093329 | 0.047017 |
-| rd | 184.52 | 195.18 | 199.47 | 166.26 | 170.92 |
-| ld | 3.0927e-9 | 3.0909e-9 | 3.0913e-9 | 3.0933e-9 | 3.0923e-9 |
-| cd | 1.2892e-12 | 1.4328e-12 | 1.4369e-12 | 1.1506e-12 | 1.1567e-12 |
+| rin | 43.715 | 44.422 | 45.094 | 42.972 | 42.476 |
+| lin | 1.0685e-8 | 1.0298e-8 | 1.023e-8 | 1.0885e-8 | 1.0851e-8 |
+| cin | 4.1961e-13 | 4.3893e-13 | 4.3518e-13 | 4.1097e-13 | 4.0743e-13 |
+| g1 | 0.016415 | 0.015708 | 0.015435 | 0.018421 | 0.017257 |
+| g3 | 0.088209 | 0.17299 | 0.10488 | 0.061134 | 0.029641 |
+| rd | 184.61 | 195.25 | 199.49 | 166.47 | 171.1 |
+| ld | 3.0943e-9 | 3.0923e-9 | 3.093e-9 | 3.0961e-9 | 3.0949e-9 |
+| cd | 1.2964e-12 | 1.4396e-12 | 1.4434e-12 | 1.1582e-12 | 1.1641e-12 |
 | cc | 2.0506e-12 | 2.295e-12 | 2.295e-12 | 1.8198e-12 | 1.8198e-12 |
-| co | 2.2856e-14 | 2.2875e-14 | 2.2884e-14 | 2.2824e-14 | 2.2844e-14 |
-| en | 8.1828e-10 | 7.3206e-10 | 9.4079e-10 | 6.7959e-10 | 8.7663e-10 |
-| in | 9.6053e-12 | 8.8568e-12 | 1.1392e-11 | 7.5847e-12 | 1.0115e-11 |
+| co | 2.261e-14 | 2.2629e-14 | 2.2638e-14 | 2.2569e-14 | 2.2591e-14 |
+| en | 8.2285e-10 | 7.3774e-10 | 9.5042e-10 | 6.7759e-10 | 8.7507e-10 |
+| in | 9.5586e-12 | 8.8909e-12 | 1.1469e-11 | 7.3294e-12 | 9.8064e-12 |
 <!-- model: end -->
 
 ## Two-tone IIP3
+
+The IIP3 page and its plot are from before the gain step and were not rerun (signoff/pending,
+iip3-volterra-m2-groups).
 
 <!-- iip3: begin -->
 <!-- generated by doc/datasheet/table.tcl; do not edit -->
@@ -445,20 +551,22 @@ The two-tone IIP3, by Volterra series and checked against two-tone transients of
 
 ## Views
 
-S-parameters are written by `make s2p` into build/s2p/lna_CORNER.s2p with lp low and
-build/s2p/lna_CORNER_lp.s2p with lp high (Touchstone, `# GHz S RI R 50`, headed by the setting), from
+S-parameters are written by `make s2p` into build/s2p/lna_CORNER.s2p with lp low,
+build/s2p/lna_CORNER_lp.s2p with lp high, and lna_CORNER_att.s2p and lna_CORNER_lp_att.s2p the
+same in low gain (Touchstone, `# GHz S RI R 50`, headed by the setting and the gain), from
 the extracted lna_top, with the pad and ESD diodes inside port 1 and 50 ohm at both ports,
-0.1 to 20 GHz. At 2.40 GHz and tt (`make s2p`, extracted lna_top, run with the low-power setting
-in place; the nearest point, 2.399 GHz) S21 is 9.3 dB into 50 ohm, S11 -22.9 dB, S12 -47.6 dB and
-S22 -8.8 dB with lp low, and 7.0, -18.2, -46.2 and -5.3 dB with lp high. S21 into 50 ohm is well
-under the 18.4 dB voltage gain into the mixer port. The xschem symbol is ip/lna.sym (pins
-rfin, rfout, vdd, vss, en, lp), lna_top's Verilog black box ip/lna_top.v, and its LEF abstract
-build/lef/lna_top.lef (`make lef`).
+0.1 to 20 GHz. At 2.40 GHz and tt (`make s2p`, extracted lna_top with the gain step; the nearest
+point, 2.399 GHz) S21 is 9.3 dB into 50 ohm, S11 -22.3 dB, S12 -47.9 dB and S22 -8.7 dB with lp
+low, and 7.0, -18.5, -46.5 and -5.3 dB with lp high; in low gain S21 is -2.6 dB, S11 -21.6 dB,
+S12 -53.7 dB and S22 -8.7 dB with lp low, and -4.9, -18.0, -51.6 and -5.3 dB with lp high.
+S21 into 50 ohm is well under the 18.5 dB voltage gain into the mixer port. The xschem symbol is ip/lna.sym
+(pins rfin, rfout, vdd, vss, en, lp, att), lna_top's Verilog black box ip/lna_top.v (eleven
+ports, att last), and its LEF abstract build/lef/lna_top.lef (`make lef`, eleven pins).
 
 ## Refreshing this page
 
-The results, mismatch, model and IIP3 sections are written between their marker comments by
-doc/datasheet/table.tcl. The yield section is copied from `make yield`'s table by `make
+The results, project (Power-down), low-power, low-gain (Gain step), mismatch, model and IIP3
+tables are written between their marker comments by doc/datasheet/table.tcl. The yield section is copied from `make yield`'s table by `make
 datasheet-yield`. Run `signoff run signoff/cuyvel.toml` (several minutes), then `make
 datasheet`. `make curves` runs the curve benches at the five corners, two at a time, and redraws
 the curve plots from build/datasheet/. `make plots` redraws the start-up and wake-up plots. The

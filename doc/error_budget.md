@@ -16,15 +16,12 @@ within 10 % at all three.
 
 ## Three points, with the gain step
 
-All figures in this section are from one `make -o build/extracted/lna_top.merged.spice -o
-build/layout/lna_top.gds -o build/layout/lna_core.gds budget` (`tclsh bench/budget.tcl` after
-`make synth-tt`; ngspice 45, sky130A at tt). The schematic lines are `ngspice -b bench/budget.sp`
-and the same deck with `.param lp = 1` (build/budget/schematic_lp1.sp) or `.param att = 1`
-(build/budget/schematic_att1.sp); the extracted lines are `tclsh bench/budget_extracted.tcl LP
-ATT` with 0 0, 1 0 and 0 1. **The extracted lines are from a stand-in for the extracted
-lna_top**: build/extracted/lna_top.merged.spice with M2's three groups, the new cascode gate
-lines and att's inverter typed into the extraction made before the gain step, without their
-wiring. They are to be rerun once the drawn layout with the gain step is extracted. The script
+All figures in this section are from one `make budget` (`make synth-tt`, then `tclsh
+bench/budget.tcl`; ngspice 45, sky130A at tt) on the drawn and extracted lna_top with the gain
+step (`make extract`, the sizes of `signoff run signoff/cuyvel.toml` in README). The schematic
+lines are `ngspice -b bench/budget.sp` and the same deck with `.param lp = 1`
+(build/budget/schematic_lp1.sp) or `.param att = 1` (build/budget/schematic_att1.sp); the
+extracted lines are `tclsh bench/budget_extracted.tcl LP ATT` with 0 0, 1 0 and 0 1. The script
 checks each run's lp and att voltages against the point asked for.
 
 M2 is three groups of 4.5/0.25 um fingers with their sources on c (ip/lna_core.sp): M2a 8 fingers
@@ -45,75 +42,70 @@ d and 1 - x into vdd. Its channel noise is two terms, which do not correlate:
 The load's share rises as 1 / x^2, 16 at x = 1/4. The gain falls by 20 log10(1/x) = 12.04 dB.
 The group that is off stays on c through its overlap and source junction. The model takes that
 from the sweep's M2 finger at V_GS 0, 2.82 fF a finger and 67.7 fF for 24. Without it the
-first run missed the extracted lp-high NF (doc/notes/budget-off-group-at-c.md).
+first run (on a stand-in extraction with the new devices typed in) missed the extracted lp-high NF
+(doc/notes/budget-off-group-at-c.md).
 
 | figure | point | model | ngspice | difference | limit | |
 |---|---|---|---|---|---|---|
-| NF, schematic | lp low | 2.633 dB | 2.726 dB | -0.093 dB | 0.3 dB | pass |
-| Zin, schematic | lp low | 40.00 - j32.08 ohm | 42.56 - j29.45 ohm | 7.1 % | 10 % | pass |
-| NF, extracted (stand-in) | lp low | 2.652 dB | 2.819 dB | -0.167 dB | 0.3 dB | pass |
-| Zin, extracted (stand-in) | lp low | 46.09 - j8.99 ohm | 49.08 - j6.49 ohm | 7.9 % | 10 % | pass |
-| NF, schematic | lp high | 3.185 dB | 3.365 dB | -0.180 dB | 0.3 dB | pass |
-| Zin, schematic | lp high | 33.74 - j31.84 ohm | 36.02 - j30.61 ohm | 5.5 % | 10 % | pass |
-| NF, extracted (stand-in) | lp high | 3.202 dB | 3.475 dB | -0.273 dB | 0.3 dB | pass |
-| Zin, extracted (stand-in) | lp high | 39.82 - j8.29 ohm | 42.58 - j7.24 ohm | 6.8 % | 10 % | pass |
-| NF, schematic | low gain | 6.543 dB | 6.834 dB | -0.291 dB | 0.5 dB | pass |
-| Zin, schematic | low gain | 39.76 - j32.77 ohm | 42.06 - j30.92 ohm | 5.7 % | 10 % | pass |
-| NF, extracted (stand-in) | low gain | 6.827 dB | 7.121 dB | -0.294 dB | 0.5 dB | pass |
-| Zin, extracted (stand-in) | low gain | 45.95 - j10.01 ohm | 48.46 - j8.44 ohm | 6.0 % | 10 % | pass |
-| gain to rfout, schematic | lp low / low gain | 19.12 / 7.05 dB | 18.72 / 6.68 dB | | none | |
-| gain to rfout, extracted (stand-in) | lp low / low gain | 18.93 / 6.90 dB | 18.39 / 6.50 dB | | none | |
-| gain step, schematic | | 12.07 dB | 12.04 dB | +0.03 dB | none | |
-| gain step, extracted (stand-in) | | 12.02 dB | 11.88 dB | +0.14 dB | none | |
+| NF, schematic | lp low | 2.633 dB | 2.703 dB | -0.069 dB | 0.3 dB | pass |
+| Zin, schematic | lp low | 40.00 - j32.08 ohm | 42.55 - j29.96 ohm | 6.4 % | 10 % | pass |
+| NF, extracted | lp low | 2.656 dB | 2.800 dB | -0.144 dB | 0.3 dB | pass |
+| Zin, extracted | lp low | 46.46 - j7.78 ohm | 49.36 - j5.85 ohm | 7.0 % | 10 % | pass |
+| NF, schematic | lp high | 3.154 dB | 3.293 dB | -0.139 dB | 0.3 dB | pass |
+| Zin, schematic | lp high | 33.93 - j31.78 ohm | 36.05 - j31.01 ohm | 4.8 % | 10 % | pass |
+| NF, extracted | lp high | 3.179 dB | 3.411 dB | -0.232 dB | 0.3 dB | pass |
+| Zin, extracted | lp high | 40.39 - j7.05 ohm | 42.94 - j6.52 ohm | 6.0 % | 10 % | pass |
+| NF, schematic | low gain | 6.543 dB | 6.769 dB | -0.225 dB | 0.5 dB | pass |
+| Zin, schematic | low gain | 39.75 - j32.77 ohm | 42.03 - j31.45 ohm | 5.0 % | 10 % | pass |
+| NF, extracted | low gain | 6.851 dB | 7.125 dB | -0.274 dB | 0.5 dB | pass |
+| Zin, extracted | low gain | 46.26 - j8.87 ohm | 48.68 - j7.84 ohm | 5.3 % | 10 % | pass |
+| gain to rfout, schematic | lp low / low gain | 19.12 / 7.05 dB | 18.79 / 6.74 dB | | none | |
+| gain to rfout, extracted | lp low / low gain | 18.91 / 6.89 dB | 18.46 / 6.54 dB | | none | |
+| gain step, schematic | | 12.07 dB | 12.05 dB | +0.02 dB | none | |
+| gain step, extracted | | 12.02 dB | 11.91 dB | +0.11 dB | none | |
 
 `make budget` ends "budget: 12 of 12 figures within their limits (NF 0.3 dB, 0.5 dB at low gain;
-Zin 10 %)". The closest to its limit is still the extracted lp-high NF, 0.273 of 0.3 dB. M1 runs
-2.3105 mA at high gain and 2.3108 mA at low gain on the schematic. Both points have Rsh 160.4 ohm.
+Zin 10 %)". The closest to its limit is the extracted lp-high NF, 0.232 of 0.3 dB. M1 runs
+2.3096 mA at high gain and 2.3099 mA at low gain, and 1.2426 mA with lp high (the low-power RS
+segment at 3.7 um, doc/notes/gain-step-noise-low-power.md). Both gains have Rsh 160.4 ohm.
 
-Each device's share of F - 1 at low gain (model/ngspice; the bench prints them at all three
-points). ngspice gives M2 by group: "into d" is M2a at low gain, and M2a with M2h at high gain.
-The model gives the same by group and by mechanism. rest is ngspice's F - 1 less every row
-above it: RB, the bias network with the three gate lines, and the pad.
+Each device's share of F - 1 (model/ngspice; the bench prints them at all three points).
+ngspice gives M2 by group: "into d" is M2a at low gain, and M2a with M2h at high gain. The model
+gives the same by group and by mechanism. rest is ngspice's F - 1 less every row above it: RB,
+the bias network with the three gate lines, and the pad.
 
-| term | schematic, low gain | extracted (stand-in), low gain | schematic, lp low |
-|---|---|---|---|
-| M1 | 0.266/0.241 | 0.223/0.219 | 0.266/0.241 |
-| M2 into d | 1.249/1.400 | 1.454/1.617 | 0.078/0.113 |
-| M2 into vdd (M2v) | 0.264/0.284 | 0.245/0.262 | 0/0.000 |
-| M2, the group that is off | -/0.001 | -/0.001 | -/0.000 |
-| model: M2 through c | 0.078 | 0.101 | 0.078 |
-| model: partition | 1.435 | 1.597 | 0 |
-| Rsh (both segments and the switch) | 0.981/1.048 | 1.092/1.162 | 0.061/0.066 |
-| Ld loss | 0.344/0.377 | 0.384/0.418 | 0.022/0.024 |
-| gate resistance | 0.045/0.045 | 0.047/0.047 | 0.045/0.045 |
-| Lg loss | 0.349/0.348 | 0.362/0.361 | 0.349/0.348 |
-| Ls loss | 0.012/0.013 | 0.010/0.010 | 0.012/0.013 |
-| rest | -/0.067 | -/0.055 | -/0.023 |
-| F - 1 | 3.511/3.824 | 3.816/4.153 | 0.834/0.873 |
+| term | schematic, low gain | extracted, low gain | schematic, lp low | extracted, lp low |
+|---|---|---|---|---|
+| M1 | 0.266/0.235 | 0.222/0.214 | 0.266/0.235 | 0.223/0.215 |
+| M2 into d | 1.249/1.361 | 1.470/1.610 | 0.078/0.110 | 0.109/0.147 |
+| M2 into vdd (M2v) | 0.264/0.282 | 0.244/0.259 | 0/0.000 | 0/0.000 |
+| M2, the group that is off | -/0.001 | -/0.001 | -/0.000 | -/0.000 |
+| model: M2 through c | 0.078 | 0.103 | 0.078 | 0.109 |
+| model: partition | 1.435 | 1.611 | 0 | 0 |
+| Rsh (both segments and the switch) | 0.981/1.030 | 1.102/1.165 | 0.061/0.065 | 0.069/0.074 |
+| Ld loss | 0.345/0.371 | 0.387/0.419 | 0.022/0.023 | 0.024/0.027 |
+| gate resistance | 0.045/0.045 | 0.047/0.047 | 0.045/0.045 | 0.047/0.047 |
+| Lg loss | 0.349/0.348 | 0.362/0.361 | 0.349/0.348 | 0.362/0.362 |
+| Ls loss | 0.012/0.013 | 0.010/0.010 | 0.012/0.013 | 0.010/0.010 |
+| rest | -/0.066 | -/0.071 | -/0.023 | -/0.024 |
+| F - 1 | 3.512/3.752 | 3.842/4.158 | 0.834/0.863 | 0.843/0.905 |
 
-On the schematic, the load's share rises from 0.090 to 1.425 with att high, 15.8 times
-(ngspice). The partition dominates: M2's groups together give 1.685 of F - 1 at low gain against
-0.113 at high gain. The model reads low by 0.313 of F - 1 at low gain on the schematic:
-
-- M2's groups: 0.172 of it.
-- Rsh and Ld: 0.100.
-- rest: 0.067.
-
-Most of the first two is the model's gain to d, 0.37 dB high at low gain (7.21 against 6.85 dB):
-|V_GS| +0.22 dB, node c and M2 +0.12 dB, M1's gm +0.06 dB. High gain shows the same 0.40 dB.
-It refers every term at d about 8 % low. At high gain those terms are a quarter of F - 1
-(0.203 of 0.873), so it costs less there; at low gain they are most of it. Of the rest, RB gives 0.022 at both gains. The bias
-network gives 0.045 at low gain against 0.002 at high gain, from the gate lines vcas and vv
-(`bias` in bench/budget.sp): a difference between the two lines steers M1's current between M2a
-and M2v as the partition does. The model leaves it out. The schematic deck's unlisted remainder
-is 0.0002.
+On the schematic, the load's share (Rsh and Ld) rises from 0.088 to 1.401 with att high, 15.9
+times (ngspice). The partition dominates: M2's groups together give 1.644 of F - 1 at low gain
+against 0.110 at high gain. The model reads low by 0.240 of F - 1 at low gain on the schematic,
+and by 0.316 on the extracted lna_top, mostly in the terms at d (M2's groups, Rsh and Ld): the
+model's gain to d is 0.31 to 0.35 dB high at low gain (7.21 against 6.90 dB on the schematic),
+mostly |V_GS|, as at high gain, and at low gain those terms are most of F - 1. rest, 0.066 to
+0.071 at low gain against 0.023 at high gain, holds RB (about 0.02 at both gains) and the bias
+network: a difference between the gate lines vcas and vv steers M1's current between M2a and M2v
+as the partition does. The model leaves it out.
 
 The synthesis at tt (`make synth-tt`, synth.mk's circuit with `-core ip/lna_core.sp`, which checks
--m2_width's 144 um against the groups and puts M2v's 108 um off on c) now gives, with the kit's
-Cgs, W 261.1 um, Ls 0.414 nH, Lg 11.45 nH, NF 2.65 dB and 19.49 dB to the port. Its low-gain
-columns at the same sizes read NF 6.50 dB, 7.48 dB to the port and a partition share of 1.417.
-synth/results.txt (`make synth`) has both rows at the five corners with the low-gain columns. Its
-wiring is also the stand-in's.
+-m2_width's 144 um against the groups and puts M2v's 108 um off on c) gives, with the kit's Cgs,
+W 259.4 um, Ls 0.419 nH, Lg 11.42 nH, NF 2.65 dB and 19.47 dB to the port; its low-gain columns at
+the same sizes read NF 6.53 dB, 7.46 dB to the port and a partition share of 1.432.
+synth/results.txt (`make synth`, rerun on the drawn layout's extraction) has both gains at the
+five corners.
 
 ## Both settings (before the gain step)
 

@@ -122,3 +122,24 @@ Copy b's all-but-the-tank sweep at ss_cold with lp low still leaves the live sta
 in signoff/pending (supply-split-ideal-cascode). The tables above are from the first run, in which
 copy b's figures at that corner agreed with their parts (S I_b 0.0392); copy a, the circuit itself,
 is unaffected.
+
+## Rerun with the gain step
+
+`make supply-split` was run again on the schematic with the gain step (three gate lines on one
+Rc, xmpcas at half a unit, the two lines' feeds and their control; bench/supply_split.sp now ties
+the copies' att port low). It first stopped at once: the deck's instance of the copies had no
+att, and ngspice read an incomplete netlist. With att added, every copy ran at every corner in
+both settings, copy b at ss_cold with lp low too, so the pending row on it is closed:
+
+- copy a (the circuit): S 0.062 (tt), 0.076 (ss_cold), 0.074 (ss_hot), 0.076 (ff_cold), 0.068
+  (ff_hot) with lp low and 0.035, 0.035, 0.028, 0.058, 0.045 with lp high, as the startup bench
+  reads on the extracted lna_top (0.062 to 0.076 and 0.028 to 0.058);
+- copy b (ideal cascode) at ss_cold with lp low: S 0.057, S I_b 0.039, the lp inverter 0.036.
+
+The column "S cascode line" (xmpcas's current) reads 0.30 at ss_hot with lp low (0.12 with lp
+high) against 0.03 to 0.08 elsewhere: node c, and with it vcas, is highest at the hot corners
+(I_b Rc is largest there), so at 0.9 vdd xmpcas has 0.165 V across it at ss_hot (a scratch
+operating point on the extracted lna_top), against 0.249 V at ss_cold, where the headroom row
+cas_feed_headroom is stated. It moves vcas and node c, not M1's current, whose S stays 0.074
+there. The ideal mirror copies (c, d) replace xmp1, xmpc1, xmpfeed, xmpcf and xmpcas only; the
+gate lines' other feeds (xmpch, xmpcv) and the control's copies (xmshs, xmsvs) stay real in them.
