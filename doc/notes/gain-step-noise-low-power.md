@@ -28,8 +28,22 @@ On a scratch copy of the tree, the same edit in ip/lna_core.sp and in the stand-
 The smaller M2 raised its current density, lowered node c and with it M1's current (M1's drain
 against the replica's), for 0.01 dB: rejected, the drawn 56 fingers stay.
 
+A third attempt, later, on a scratch copy of the drawn layout's extraction (where 3.7 um gives
+4.221 dB): the low-power RS segment at 3.55 um gave 1.401 mA at tt, over the 1.40 mA row, and
+4.189 dB at ss_hot.
+
 ## Fix
 
 The low-power RS segment is 3.7 um: 1.380 mA at tt against the row's 1.40 mA. The same 20 samples
-at ss_hot with lp high then read 3.989 to 4.459 dB (sigma 0.127 dB). The 200-sample yield at the
-final sizes is in doc/datasheet.md (make yield).
+at ss_hot with lp high then read 3.989 to 4.459 dB (sigma 0.127 dB) on the stand-in, and 4.08 to
+4.47 dB on the drawn layout (`signoff run signoff/cuyvel.toml`).
+
+## Left open
+
+`make yield` (200 samples, drawn layout, high gain): mean 4.226 dB, sigma 0.108 dB, every sample
+inside 4.5 dB (highest 4.492 dB), the three-sigma bound at 4.551 dB. The third attempt shows
+that the current cannot close it: the whole room left under the 1.40 mA row (3.55 um reaches
+1.401 mA) is worth 0.03 dB, against the 0.051 dB needed. What is left is the noise itself: node c's
+capacitance (73.7 fF of wiring, 32.8 fF of it between c and s along M1's stripes, and the off
+group's 68 fF) or M1's current spread (the replica's mismatch). Listed in signoff/pending
+(yield-nf-ss-hot-lp).
