@@ -13,3 +13,18 @@ by `let` before the first transient (the tone's amplitude) then lived in that pl
 loop's gain expression, evaluated in the transient's plot, found no `amplitude`: "no such vector
 gain" at every corner. Fix: the level list and its count are control variables (`set`), and the
 count is written to levels.txt after the loop, in a plot of its own as bias.txt is.
+
+## make yield ran the low-gain rows' samples too
+
+With rows at `at = {att = 1}` in signoff/cuyvel.toml, `signoff sim ... rf --samples 200 --at lp=L`
+also ran every sample with att high (a low-gain run of each sample beside the high-gain one), so
+the first `make yield` with the gain step took 24.6 min instead of about 10. Fix: the Makefile
+passes `--at lp=L --at att=0`, which runs high gain alone, and bench/lib/yield.tcl reads the
+places signoff then writes ("ss_hot att=0.0 lp=1.0 sample K"), with a test, and refuses a
+low-gain sample.
+
+## tests/mode.test: cases after cleanupTests
+
+The mode reduction's new cases were first appended after the file's `cleanupTests`; tcltest ran
+them but its count (and tests/all.tcl's) stopped at the 17 before. `cleanupTests` is the file's
+last line again, and the count is 29.
