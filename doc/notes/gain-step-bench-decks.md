@@ -18,7 +18,7 @@ count is written to levels.txt after the loop, in a plot of its own as bias.txt 
 
 With rows at `at = {att = 1}` in signoff/cuyvel.toml, `signoff sim ... rf --samples 200 --at lp=L`
 also ran every sample with att high (a low-gain run of each sample beside the high-gain one), so
-the first `make yield` with the gain step took 24.6 min instead of about 10. Fix: the Makefile
+the first `make yield` with the gain step ran twice the simulations it reduces (24.6 min, with other runs beside it). Fix: the Makefile
 passes `--at lp=L --at att=0`, which runs high gain alone, and bench/lib/yield.tcl reads the
 places signoff then writes ("ss_hot att=0.0 lp=1.0 sample K"), with a test, and refuses a
 low-gain sample.
