@@ -138,22 +138,23 @@ printed digit). The band of the specification is shaded.
 
 ![Gain against frequency, five corners, extracted lna_top](plots/gain_frequency.png)
 
-The gain peaks at 2.430 GHz at tt (18.44 dB), and is within 3 dB of that peak from 2.015 to
-2.84 GHz. The slow corners, with the kit's capacitors high, peak at 2.36 GHz and the fast ones at
-2.48 to 2.49 GHz. Across the band the gain stays within 0.40 dB of each corner's peak (0.05 dB
+The gain peaks at 2.425 GHz at tt (18.47 dB), and is within 3 dB of that peak from 2.010 to
+2.835 GHz. The slow corners, with the kit's capacitors high, peak at 2.355 GHz and the fast ones at
+2.475 to 2.485 GHz. Across the band the gain stays within 0.43 dB of each corner's peak (0.06 dB
 at tt). The slow corners have the higher gain although they draw less current: the mixer
 port that loads the tank is 2.6 kohm at ss_cold and 1.3 kohm at ss_hot, against 1.1 kohm at tt and
-0.8 kohm at both fast corners.
+0.8 kohm at both fast corners. The curves are of high gain (att low) with lp low, from `make curves`
+on the extracted lna_top with the gain step.
 
 ![Noise figure against frequency, five corners, extracted lna_top](plots/nf_frequency.png)
 
-The noise figure is lowest at 2.325 to 2.365 GHz at every corner and rises slowly above the band.
-ss_hot is the noisiest corner, with 3.42 dB at the top of the band against 4.5 dB.
+The noise figure is lowest at 2.315 to 2.355 GHz at every corner and rises slowly above the band.
+ss_hot is the noisiest corner, with 3.45 dB at its highest in the band against 4.5 dB.
 
 ![S11 against frequency, five corners, extracted lna_top](plots/s11_frequency.png)
 
-S11 stays below -8 dB from 2.16 to 2.78 GHz at every corner, and below -12 dB from 2.275 to
-2.635 GHz. Its null lies between 2.430 and 2.455 GHz at all five corners.
+S11 stays below -8 dB from 2.15 to 2.79 GHz at every corner, and below -12 dB from 2.27 to
+2.64 GHz. Its null lies between 2.435 and 2.455 GHz at all five corners.
 
 ### Gain against input level
 
@@ -162,11 +163,11 @@ S11 stays below -8 dB from 2.16 to 2.78 GHz at every corner, and below -12 dB fr
 The gains are the p1db bench's, at its five levels: `make curves` runs `signoff sim
 signoff/curves/cuyvel.toml p1db --corner C` on the extracted lna_top, the same deck as the sign-off
 run's p1db bench, with the mixer switching, and its gains equal the sign-off run's. At every
-corner the gain first rises, by 0.03 to 0.25 dB at -24 dBm, then falls. At -14 dBm it lies 1.18,
-2.09 and 1.20 dB under the -40 dBm gain at tt, ss_cold and ss_hot, so the compression point is
-interpolated there (-14.4, -16.8 and -14.5 dBm), and 0.79 and 0.49 dB under it at ff_cold and
-ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB above the row's
--24 dBm.
+corner the gain first rises, by 0.18 to 0.36 dB up to -24 to -17 dBm, then falls back: at -14 dBm it
+lies 0.15 to 0.20 dB over the -40 dBm gain at tt, ss_hot and the fast corners and 0.28 dB under it
+at ss_cold, so no corner compresses by 1 dB and -14 dBm stands as a lower bound. Before node c was
+raised for the gain step, tt and the ss corners fell 1.2 to 2.1 dB by -14 dBm (-14.4 to -16.8 dBm).
+Every corner is at least 10 dB above the row's -24 dBm.
 
 ### Start-up
 
@@ -174,7 +175,7 @@ ff_hot, where -14 dBm stands as a lower bound. Every corner is at least 7 dB abo
 
 The supply current while vdd ramps from 0 to 1.8 V in 100 us, from `make plots` (`signoff sim
 signoff/cuyvel.toml startup --corner tt`, extracted lna_top, second of the start-up bench's three
-runs). The current settles within 2% of its final value within 1 us of the ramp's end (0.92 us
+runs). The current settles within 2% of its final value within 1 us of the ramp's end (0.96 us
 for the worst of the three runs at tt).
 
 ## Power-down
@@ -233,7 +234,7 @@ and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
 
 The supply current and the bias nets after en rises at 1.8 V, from the mode bench's first run at
 tt (`make plots`, extracted lna_top). The clamps release bias_p first; vcas and g follow once the loop conducts, and
-the current settles within 2% 0.91 us after the edge.
+the current settles within 2% 0.79 us after the edge.
 
 ## Low-power setting
 
