@@ -28,3 +28,11 @@ low-gain sample.
 The mode reduction's new cases were first appended after the file's `cleanupTests`; tcltest ran
 them but its count (and tests/all.tcl's) stopped at the 17 before. `cleanupTests` is the file's
 last line again, and the count is 29.
+
+## steer_off read as a wrong unit by signoff sim
+
+The off gate line sits a few microvolts from vss, printed in mV (0.0067 mV at tt). `signoff sim
+... mode --corner tt` took so small a figure against a 10 mV limit for one printed in another unit
+and left the row steer_off unmeasured, exiting 1, so `make` (the tt benches) failed, while
+`signoff run` had judged the row. Fix: the mode bench lists steer_off_mv in as_printed, as it
+does the power-down figures; `make tt-run` then passes, every bench at tt.
