@@ -89,12 +89,14 @@ xm2cv vv vv rcas vss sky130_fd_pr__nfet_01v8 w=36 l=0.25 nf=8
 * local AC grounds of M2h's and M2v's gates: about 1.35 pF each
 xcvh vh vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcvv vv vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-* clamps of the line that is off, on the same control as its switch
+* clamps of the line that is off, on the same control as its switch; 1/0.15 um:
+* they carry no DC current once the feed is cut, and take a line's 1.5 pF to vss
+* in a few ns
 xmkh vh sh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkv vv sv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* power-down: both lines to vss whatever att is
+* power-down: both lines to vss whatever att is; 1/0.15 um as vcas's clamp xmcv
 xmcvh vh en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcvv vv en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -106,8 +108,10 @@ xmcvv vv en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * and both times scale with I_b. With one feed steered between the lines, Rc lost
 * half its current during the charge and node c fell to 0.09 V at tt; a pull-up of
 * fixed strength let it fall to 0.05 V with lp high (doc/notes/gain-step-make-before-break.md).
+* 5/1 um: I_b / 16, the mirror's unit density and length, so it tracks the feeds
 xmshs shs bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1/0.15 um switches: they pass I_b / 16 or discharge 0.3 pF, no more
 xmshp sh att_b shs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmshn sh att_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1

@@ -69,21 +69,23 @@ proc deck::figures {name output} {
     return $figures
 }
 
-# The setting of the run: signoff gives a bench's lp as SIGNOFF_LP (0 when unset)
-proc deck::setting {} {
-    if {![info exists ::env(SIGNOFF_LP)] || $::env(SIGNOFF_LP) eq ""} {
+# A 0/1 parameter of the run, which signoff gives a bench in the environment
+# (SIGNOFF_LP, SIGNOFF_ATT); 0 when unset, and anything but 0 or 1 fails
+proc deck::flag {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
         return 0
     }
-    measure::setting $::env(SIGNOFF_LP)
+    measure::setting $::env($name)
 }
 
-# The gain of the run: signoff gives a bench's att as SIGNOFF_ATT (0 when unset),
-# 1 for the low gain
+# The setting of the run (lp: 1 for the low-power setting)
+proc deck::setting {} {
+    flag SIGNOFF_LP
+}
+
+# The gain of the run (att: 1 for the low gain)
 proc deck::gain {} {
-    if {![info exists ::env(SIGNOFF_ATT)] || $::env(SIGNOFF_ATT) eq ""} {
-        return 0
-    }
-    measure::setting $::env(SIGNOFF_ATT)
+    flag SIGNOFF_ATT
 }
 
 # The figures that must be there

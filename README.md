@@ -158,13 +158,14 @@ either gain, where tt and the ss corners with lp low did before (-14.4 to -16.8 
 The gain step (doc/design_review.rst, R21 to R24; doc/datasheet.md, section Gain step): with att
 high, M2h (24 fingers into d) is off and M2v (24 fingers into vdd) on, so 8 of the 32 fingers on
 node c drain into the tank and the gain falls by the finger ratio, 20 log10(32/8) = 12.04 dB
-(11.90 to 11.92 dB over the corners, extracted). M1's current, node c and the match do not move.
+(11.90 to 11.92 dB over the corners, signoff run, extracted). M1's current, node c and the match do not move.
 Each switched group's gate line is fed from half a mirror unit through a low-V_T switch into a
 diode of 8 of M2's fingers; the three lines (vcas, vh, vv) share one Rc, so that the feeds'
 mismatch stays out of the split, and their MIMs are in proportion to their groups' fingers. A line
 is switched on at once and cut slowly, from a mirror copy at I_b / 16 into 0.3 pF, so that Rc's
 current holds while the other line charges (make-before-break). The noise figure in low gain is
-5.9 to 8.1 dB: the load's share rises 16 times and the steering pair adds partition noise.
+5.9 to 8.1 dB (signoff run, extracted): the load's share rises 16 times and the steering pair adds
+partition noise.
 
 Under mismatch at the worst corner of each figure, 200 fixed-seed samples each in high gain (`make yield`,
 extracted lna_top; the table is in doc/datasheet.md, section Yield under mismatch at the worst

@@ -293,6 +293,9 @@ printed as -14 dBm, a lower bound, for the reason given under Results.
 
 ## Gain step
 
+The figures in this section are from `signoff run signoff/cuyvel.toml` on the extracted lna_top
+(the same run as the results table), unless another run is named beside them.
+
 With att high the gain falls by 12 dB at the same bias, match and current, for strong signals.
 M2, the cascode, is three groups of 4.5/0.25 um fingers with their sources on node c: M2a (8
 fingers, gate vcas, drain d) is always on; M2h (24 fingers, drain d) is on while att is low; M2v
