@@ -338,6 +338,12 @@ schematic (ngspice 45, sky130A) unless a row says otherwise; ``sim B at C`` stan
        at tt against 0.377 V at rest. With lp high (no row) the settling is 0.49 to 0.65 us, the
        lines charging at half the current. wake_att at most 1.09 us (ss_cold), idd_pd_att at
        most 0.19 uA (ff_hot).
+   * - R25
+     - Power-down figures named no pin levels, nor any figure its supply: a pin between the rails
+       adds current, and a bond wire in vdd shrinks the gain step.
+     - wrong budget
+     - Datasheet and README state both conditions.
+     - documents only
 
 Drawn lna_top
 -------------

@@ -6,7 +6,8 @@ drain tank of Ld, a MIM capacitor and a poly shunt resistor), biased by a consta
 multiplier through a replica mirror, and sized by moderate-inversion (EKV) synthesis. It drives the
 RF port of a 25% passive quadrature mixer through a MIM coupling capacitor. It draws about 2.6 mA
 from 1.8 V (M1 2.3 mA through a 1/16 replica), about 1.38 mA in its low-power setting (pin lp,
-1.8 V CMOS, high = low power), and under 0.2 uA with its enable pin en low (1.8 V CMOS, high = on).
+1.8 V CMOS, high = low power), and under 0.2 uA with en low and en, lp and att at the rails (en, the
+enable pin, 1.8 V CMOS, high = on).
 Its gain steps down by 12 dB with pin att high (1.8 V CMOS, high = low gain), for strong signals:
 M2, the cascode, is three groups of fingers, and with att high three quarters of M1's current
 are steered past the tank to vdd at the same bias and match.

@@ -55,6 +55,10 @@ from a mixer transient with the 2.39 GHz four-phase LO at 1.8 V.
 The supply ranges from 1.62 to 1.98 V and the temperature from -40 to 85 C. Sign-off covers the
 five corners below. Slow devices go with high resistance and capacitance, fast ones with low.
 
+Every figure assumes vdd from an ideal source. In low gain three quarters of M1's signal current
+returns through vdd, so a bond wire in vdd with only the IP's own 10 pF of decoupling shrinks the
+gain step. vdd must stay low-impedance at 2.4 GHz.
+
 | corner | process | vdd (V) | temperature (C) | resistors and capacitors | chosen to bound |
 |---|---|---|---|---|---|
 | tt | tt | 1.80 | 27 | typical | typical figures, power |
@@ -229,6 +233,10 @@ the 200-sample yield below) and M1's supply sensitivity and the replica feed's h
 M1. en's switching point (the inverter alone, schematic, DC sweep, kit corners with typical
 passives) lies between 0.70 V (ss, 1.62 V, -40 C) and 1.10 V (ff, 1.98 V, 85 C) for en_b at 90%
 and 10% of vdd, inside the 0.3 vdd and 0.7 vdd levels above at every corner.
+
+The power-down figures hold with en, lp and att driven to the rails. A pin held between the rails,
+even within its valid levels, turns on both devices of its inverter, whose through current then
+adds to them.
 
 ![Wake-up at tt](plots/wakeup_tt.png)
 
